@@ -1,0 +1,78 @@
+"""The cell catalogue: every cell is data in cells/<function>/<cell>.py (a CELL object)."""
+import importlib.util
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+from . import CELLS_DIR, BUILD
+
+
+@dataclass
+class Cell:
+    name: str                 # e.g. cd_and2_1
+    inputs: tuple             # logic inputs in pin order, e.g. ("A", "B")
+    function: str             # Verilog expression of the evaluated output, e.g. "A & B"
+    plan_n: str               # stick plan of the nfet row (see layout/stick.py)
+    plan_p: str               # stick plan of the pfet row
+    output: str = "X"
+    clock: str = "CLK"
+    family: str = "cd"
+    neighbour: str = ""       # nearest hs cell, for comparisons
+    pad_rows: dict = field(default_factory=dict)  # optional gate-pad row overrides {slot: (n_row, p_row)}
+
+    @property
+    def folder(self) -> Path:
+        return CELLS_DIR / self.name.rsplit("_", 1)[0]
+
+    @property
+    def cdl(self) -> Path:
+        return self.folder / f"{self.name}.cdl"
+
+    @property
+    def lef(self) -> Path:
+        return self.folder / f"{self.name}.lef"
+
+    @property
+    def verilog(self) -> Path:
+        return self.folder / f"{self.name}.v"
+
+    @property
+    def build(self) -> Path:
+        return BUILD / "cells" / self.name
+
+    @property
+    def pins(self) -> tuple:
+        """Pin order of the hand CDL subckt (inputs, CLK, power, output), as in hs."""
+        return (*self.inputs, self.clock, "VGND", "VNB", "VPB", "VPWR", self.output)
+
+
+def _load(path: Path) -> Cell:
+    spec = importlib.util.spec_from_file_location(f"cells_{path.stem}", path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod.CELL
+
+
+@lru_cache(maxsize=1)
+def all_cells() -> dict:
+    cells = {}
+    for p in sorted(CELLS_DIR.glob("*/*.py")):
+        c = _load(p)
+        cells[c.name] = c
+    return cells
+
+
+def get(name: str) -> Cell:
+    cells = all_cells()
+    if name not in cells:
+        raise SystemExit(f"error: unknown cell '{name}'; choose one of: {' '.join(cells)}")
+    return cells[name]
+
+
+def select(names) -> list:
+    """Cells named on the command line (CELL=a,b or all when empty)."""
+    if not names:
+        return list(all_cells().values())
+    if isinstance(names, str):
+        names = [n for n in names.replace(",", " ").split() if n]
+    return [get(n) for n in names]
