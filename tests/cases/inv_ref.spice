@@ -1,0 +1,5 @@
+* Hand-written inverter, reference for the netgen LVS tests.
+.subckt inv A Y VPWR VGND VPB VNB
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.74 l=0.15
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
+.ends
