@@ -1,0 +1,35 @@
+"""The behavioural Verilog views: deterministic, in step with the catalogue, compile in Icarus."""
+import shutil
+import subprocess
+
+import pytest
+
+from steadydelaycells import BUILD
+from steadydelaycells.catalog import all_cells
+from steadydelaycells.views.verilog import write_verilog
+
+CELLS = sorted(all_cells())
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_deterministic_and_current(name):
+    cell = all_cells()[name]
+    text = write_verilog(cell)
+    assert text == write_verilog(cell)
+    assert cell.verilog.read_text() == text, f"{cell.verilog} is stale: run python -m steadydelaycells.views.verilog"
+    assert f"module {cell.name} (" in text
+    assert f"assign X = CLK ? 1'b1 : ({cell.function});" in text
+    for p in (*cell.inputs, "CLK"):
+        assert f"({p} => X) = (0, 0);" in text
+
+
+@pytest.mark.skipif(not shutil.which("iverilog"), reason="iverilog not on PATH")
+@pytest.mark.parametrize("define", [[], ["-DUSE_POWER_PINS"]])
+def test_compiles(define):
+    out = BUILD / "tests" / "verilog"
+    out.mkdir(parents=True, exist_ok=True)
+    files = [str(all_cells()[n].verilog) for n in CELLS]
+    r = subprocess.run(["iverilog", "-g2012", "-Wall", *define, "-o", str(out / "all.vvp"), *files],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    assert "warning" not in r.stderr.lower(), r.stderr
