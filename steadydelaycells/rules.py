@@ -64,6 +64,7 @@ class Rules:
     licon_poly_enc2: int = nm(0.08)
     licon_poly_gate_space: int = nm(0.055)
     polylicon_diff_space: int = nm(0.19)
+    polylicon_pdiff_space: int = nm(0.235)  # licon.9 with psdm.5a
     li_w: int = nm(0.17)
     li_space: int = nm(0.17)
     li_licon_enc2: int = nm(0.08)
@@ -82,10 +83,10 @@ class Rules:
     w_min_model: int = nm(0.42)     # the models reject less at L=0.15
     w_min_stdc: int = nm(0.36)      # areaid.standardc minimum
     # --- the generator's device bands (inside the rules above)
-    ndiff_y0: int = nm(0.33)        # nfet diffusion bottom
+    ndiff_y0: int = nm(0.37)        # nfet diffusion bottom (lvtn grown 0.18 stays 0.19 inside, as hs)
     pdiff_y1: int = nm(3.0)         # pfet diffusion top
-    nfet_w_max: int = nm(0.67)
-    pfet_w_max: int = nm(0.875)
+    nfet_w_max: int = nm(0.65)
+    pfet_w_max: int = nm(0.83)       # a split-gate pad (row 10) keeps poly licon 0.235 from pdiff (licon.9 + psdm.5a)
 
     @property
     def w_min(self) -> int:

@@ -14,12 +14,12 @@ XY2P ny nx ym VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XY1N ny clkd VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XY2N ny nx VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 * logic block: clock pull-up M2, P1 (gate ny), pre-discharge MD, pull-down network
-XM2 xm CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XP1 nx ny xm VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XM2 xm CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.82 l=0.15
+XP1 nx ny xm VPB sky130_fd_pr__pfet_01v8 w=0.82 l=0.15
 XMD nx CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XNA nx A na VNB sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15
 XNB na B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15
 * output inverter
-XOP X nx VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XOP X nx VPWR VPB sky130_fd_pr__pfet_01v8 w=0.82 l=0.15
 XON X nx VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15
 .ends cd_and2_1

@@ -1,0 +1,84 @@
+"""Magic in batch: run a Tcl script with the kit's rc file, from a folder inside build/."""
+import re
+import subprocess
+from pathlib import Path
+
+from .. import env
+
+
+class MagicError(RuntimeError):
+    pass
+
+
+def run(script_text: str, workdir: Path, name="run", timeout=900) -> str:
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    script = workdir / f"{name}.tcl"
+    script.write_text(script_text)
+    cmd = [env.tool("magic"), "-dnull", "-noconsole", "-rcfile", str(env.magicrc()), str(script)]
+    p = subprocess.run(cmd, cwd=workdir, capture_output=True, text=True, timeout=timeout)
+    log = p.stdout + p.stderr
+    (workdir / f"{name}.log").write_text(log)
+    if p.returncode != 0 or "Error while reading" in log:
+        raise MagicError(f"magic failed ({name}), see {workdir / (name + '.log')}")
+    return log
+
+
+DRC_TCL = """
+drc style drc(full)
+drc on
+select top cell
+expand
+drc check
+drc catchup
+set n 0
+set out [open {report} w]
+foreach {{why boxes}} [drc listall why] {{
+    foreach b $boxes {{ incr n; puts $out "$why :: $b" }}
+}}
+close $out
+puts "DRCCOUNT $n"
+"""
+
+
+def drc_count(load_cmds: str, workdir: Path, name: str):
+    """Full-style DRC of the cell loaded by `load_cmds`; returns (count, {rule: count})."""
+    report = Path(workdir) / f"{name}.drc.txt"
+    log = run(load_cmds + DRC_TCL.format(report=report) + "quit -noprompt\n", workdir, f"{name}.drc")
+    m = re.search(r"DRCCOUNT (\d+)", log)
+    if not m:
+        raise MagicError(f"no DRC count from magic ({name})")
+    rules = {}
+    for line in report.read_text().splitlines():
+        why = line.split(" :: ")[0]
+        rules[why] = rules.get(why, 0) + 1
+    return int(m.group(1)), rules
+
+
+EXTRACT_TCL = """
+load {mag}
+select top cell
+extract do local
+extract no all
+extract do capacitance
+extract do coupling
+extract all
+ext2spice lvs
+ext2spice -o {name}.lvs.spice
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice -o {name}.pex.spice
+quit -noprompt
+"""
+
+
+def extract(mag: Path, workdir: Path):
+    """Magic extraction from the .mag into workdir: (lvs netlist, netlist with parasitic C)."""
+    workdir = Path(workdir)
+    name = Path(mag).stem
+    run(EXTRACT_TCL.format(mag=Path(mag).resolve().with_suffix(""), name=name), workdir, f"{name}.extract")
+    lvs, pex = workdir / f"{name}.lvs.spice", workdir / f"{name}.pex.spice"
+    for p in (lvs, pex):
+        if not p.exists():
+            raise MagicError(f"extraction wrote no {p.name}; see {workdir}")
+    return lvs, pex

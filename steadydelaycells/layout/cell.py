@@ -1,0 +1,75 @@
+"""Cell assembly: stick devices + routing + the hs row frame (rails, well, implants, ids, pins)."""
+from dataclasses import dataclass, field
+
+from ..rules import rules
+from . import grid
+from .router import route_cell
+from .shapes import Shape, box
+from .stick import Stick
+
+
+@dataclass
+class Layout:
+    name: str
+    width: int
+    shapes: list
+    pins: dict                 # signal pin -> li1 Shape (0.17 square on a track crossing)
+    pin_dirs: dict
+    hints: dict = field(default_factory=dict)   # Magic MASKHINTS_<layer> rectangles
+    devices: list = field(default_factory=list)
+
+    @property
+    def height(self):
+        return rules().row_h
+
+
+def frame(width):
+    """Rails, their mcons and the nwell of one hs row, for a cell `width` nm wide."""
+    r = rules()
+    out = []
+    for net, y in (("VGND", 0), ("VPWR", r.row_h)):
+        out.append(Shape("metal1", 0, y - r.rail_w // 2, width, y + r.rail_w // 2, net))
+        out.append(Shape("locali", 0, y - r.li_rail_w // 2, width, y + r.li_rail_w // 2, net))
+        for i in range(width // r.site_w):
+            out.append(box("mcon", r.li_track_x(i), y, r.mcon, r.mcon, net))
+    out.append(Shape("nwell", -r.nwell_overhang, r.nwell_y0, width + r.nwell_overhang, r.nwell_y1, "VPB"))
+    return out
+
+
+def hints(width, shapes):
+    r = rules()
+    pcs = [s for s in shapes if s.layer == "pc"]
+    h = {
+        "NSDM": [(0, r.nsdm_y0, width, r.implant_split)],
+        "PSDM": [(0, r.implant_split, width, r.psdm_y1)],
+        "LVTN": [(r.lvtn_inset, r.lvtn_inset, width - r.lvtn_inset,
+                  max(s.y1 for s in shapes if s.layer == "nfetlvt") + 180)],
+        "STDCELL": [(0, 0, width, r.row_h)],
+    }
+    if pcs:  # one npc band across the cell, as hs draws it
+        h["NPC"] = [(0, min(s.y0 for s in pcs) - 100, width, max(s.y1 for s in pcs) + 100)]
+    return h
+
+
+def generate(cell) -> Layout:
+    st = Stick(cell)
+    dev_shapes, terms = st.build()
+    base = frame(st.width) + dev_shapes
+    signal_pins = [*cell.inputs, cell.clock, cell.output]
+    routed, pin_nodes = route_cell(st.width, base, terms, signal_pins)
+    shapes = base + routed
+    pins = {}
+    for p in signal_pins:
+        nodes = pin_nodes.get(p)
+        if not nodes:
+            raise RuntimeError(f"{cell.name}: pin {p} reaches no li1 track crossing")
+        # prefer a pin position with no met1 of the cell above it (keeps router access open)
+        def covered(n):
+            sq = box("metal1", grid.node_x(n[1]), grid.node_y(n[2]), 170, 170)
+            return any(s.layer == "metal1" and not (s.x1 <= sq.x0 or s.x0 >= sq.x1 or s.y1 <= sq.y0 or s.y0 >= sq.y1)
+                       for s in shapes)
+        n = sorted(nodes, key=lambda n: (covered(n), abs(n[2] * 185 - 1480), n[1]))[0]
+        pins[p] = box("locali", grid.node_x(n[1]), grid.node_y(n[2]), 170, 170, p)
+    dirs = {p: "input" for p in (*cell.inputs, cell.clock)}
+    dirs[cell.output] = "output"
+    return Layout(cell.name, st.width, shapes, pins, dirs, hints(st.width, shapes), st.devices)
