@@ -59,9 +59,6 @@ EXTRACT_TCL = """
 load {mag}
 select top cell
 extract do local
-extract no all
-extract do capacitance
-extract do coupling
 extract all
 ext2spice lvs
 ext2spice -o {name}.lvs.spice

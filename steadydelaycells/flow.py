@@ -1,0 +1,174 @@
+"""The build: every cell through layout, views and checks, one progress line per cell and step,
+then a pass/fail table. `python -m steadydelaycells.flow build|check [--jobs N] [CELL ...]`."""
+import argparse
+import json
+import os
+import shutil
+import sys
+import time
+import traceback
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+from . import BUILD, catalog, env
+
+TOOLS = ("magic", "netgen", "klayout", "ngspice", "iverilog", "vvp", "openroad")
+
+
+def preflight():
+    """Fail early, in one line, on a missing kit, flow or tool."""
+    env.pdk_root()
+    env.flow_home()
+    for t in TOOLS:
+        env.tool(t)
+
+
+def _write_atomic(path: Path, text: str):
+    tmp = path.with_suffix(path.suffix + ".tmp")
+    tmp.write_text(text)
+    os.replace(tmp, path)
+
+
+def _fresh(folder: Path) -> Path:
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    return folder
+
+
+# ---- steps: each takes (cell, ctx) and returns (ok, summary, data)
+def step_layout(cell, ctx):
+    from .checks import magic
+    from .layout.cell import generate
+    from .layout.magic_export import tcl
+    lay = generate(cell)
+    d = _fresh(cell.build / "layout")
+    magic.run(tcl(lay, cell.pins, d, d / f"{cell.name}.gds"), d, "export")
+    ctx["layout"] = lay
+    sites = lay.width // 480
+    return True, f"{sites} sites, {len(lay.devices)} transistors", {
+        "width_um": lay.width / 1000, "sites": sites, "transistors": len(lay.devices),
+        "total_w_um": round(sum(d.w for d in lay.devices) / 1000, 3)}
+
+
+def step_views(cell, ctx):
+    from .views.lef import write_lef
+    from .views import verilog
+    _write_atomic(cell.lef, write_lef(cell, ctx["layout"]))
+    verilog.write(cell)
+    return True, "lef, verilog", {}
+
+
+def step_drc(cell, ctx):
+    from .checks import klayout_drc, magic
+    from .layout import arrays
+    gds = cell.build / "layout" / f"{cell.name}.gds"
+    d = _fresh(cell.build / "drc")
+    data, ok = {}, True
+    for kind, make in (("tapsw", arrays.sandwich), ("abut", arrays.abutment)):
+        top = f"{cell.name}_{kind}"
+        out = make(cell.name, gds, d / f"{top}.gds")
+        n_m, r_m = magic.drc_count(f"gds read {out}\nload {top}\n", d, top)
+        n_k, r_k = klayout_drc.run(out, top, d / f"klayout_{kind}", threads=1)
+        data[kind] = {"magic": n_m, "magic_rules": r_m, "klayout": n_k, "klayout_rules": r_k}
+        ok &= n_m == 0 and n_k == 0
+    s = " ".join(f"{k}: magic {v['magic']} klayout {v['klayout']}" for k, v in data.items())
+    return ok, s, data
+
+
+def step_lvs(cell, ctx):
+    from .checks import magic, netgen_lvs
+    d = cell.build
+    lvs, pex = magic.extract(d / "layout" / f"{cell.name}.mag", _fresh(d / "ext"))
+    r = netgen_lvs.run(lvs, cell.name, cell.cdl, cell.name, _fresh(d / "lvs"))
+    ctx["pex"] = pex
+    return r.match, r.reason, {"match": r.match, "reason": r.reason, "devices": r.devices, "nets": r.nets,
+                               "pins_ok": r.pins_ok, "property_errors": len(r.property_errors)}
+
+
+def step_sim(cell, ctx):
+    from .sim import functional
+    pex = ctx.get("pex") or cell.build / "ext" / f"{cell.name}.pex.spice"
+    res = functional.run(cell, pex, cell.name, _fresh(cell.build / "sim"), corners=("tt", "ss"))
+    data = {c: {"pass": v["pass"], "vectors": len(v["vectors"]), "x_high_min": v["x_high_min"],
+                "x_low_max": v["x_low_max"],
+                "mismatches": [str(x) for x in v["vectors"] if x[1] != x[2]]} for c, v in res.items()}
+    ok = all(v["pass"] for v in data.values())
+    return ok, " ".join(f"{c} {'ok' if v['pass'] else 'FAIL'} ({v['vectors']} samples)" for c, v in data.items()), data
+
+
+def step_place(cell, ctx):
+    from .checks import openroad_place
+    r = openroad_place.run([cell.lef], [cell.name, cell.name], _fresh(cell.build / "place"))
+    return r.ok, "; ".join(r.messages[:3]) if not r.ok else f"{r.instances} instances, {r.taps} taps", {
+        "ok": r.ok, "messages": r.messages, "instances": r.instances, "taps": r.taps}
+
+
+BUILD_STEPS = [("layout", step_layout), ("views", step_views), ("drc", step_drc), ("lvs", step_lvs),
+               ("sim", step_sim), ("place", step_place)]
+CHECK_STEPS = [s for s in BUILD_STEPS if s[0] != "views"]
+
+
+def run_cell(name, steps, quiet=False):
+    cell = catalog.get(name)
+    cell.build.mkdir(parents=True, exist_ok=True)
+    ctx, results = {}, {}
+    if not any(n == "layout" for n, _ in steps):
+        from .layout.cell import generate
+        ctx["layout"] = generate(cell)
+    for sname, fn in steps:
+        t = time.time()
+        try:
+            ok, summary, data = fn(cell, ctx)
+        except Exception as e:  # a failing step is reported, the others still run where they can
+            ok, summary, data = False, f"{type(e).__name__}: {e}".splitlines()[0], {"error": traceback.format_exc()}
+        dt = time.time() - t
+        results[sname] = {"ok": ok, "summary": summary, "seconds": round(dt, 1), **data}
+        if not quiet:
+            print(f"{cell.name:12s} {sname:7s} {'ok  ' if ok else 'FAIL'} {dt:6.1f}s  {summary}", flush=True)
+        if not ok and sname == "layout":
+            break
+    _write_atomic(cell.build / "results.json", json.dumps(results, indent=1, default=str))
+    return name, results
+
+
+def run(names, steps, jobs, quiet=False):
+    cells = catalog.select(names)
+    out = {}
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(cells)))) as ex:
+        futs = [ex.submit(run_cell, c.name, steps, quiet) for c in cells]
+        for f in as_completed(futs):
+            name, res = f.result()
+            out[name] = res
+    return {c.name: out[c.name] for c in cells}
+
+
+def table(results, steps):
+    names = [s for s, _ in steps]
+    lines = [f"{'cell':12s} " + " ".join(f"{n:7s}" for n in names)]
+    for cell, res in results.items():
+        lines.append(f"{cell:12s} " + " ".join(
+            f"{('pass' if res[n]['ok'] else 'FAIL') if n in res else '-':7s}" for n in names))
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="steadydelaycells.flow")
+    ap.add_argument("action", choices=["build", "check"])
+    ap.add_argument("cells", nargs="*")
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    a = ap.parse_args(argv)
+    preflight()
+    catalog.select(a.cells)  # unknown names fail here, before anything is written
+    steps = BUILD_STEPS if a.action == "build" else CHECK_STEPS
+    t = time.time()
+    res = run(a.cells, steps, a.jobs)
+    print()
+    print(table(res, steps))
+    bad = sum(not r["ok"] for cr in res.values() for r in cr.values())
+    print(f"\n{len(res)} cells, {bad} failed steps, {time.time() - t:.0f} s")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,12 @@
+"""Shared fixtures: the library built once per test session (in parallel, into build/)."""
+import os
+
+import pytest
+
+
+@pytest.fixture(scope="session")
+def built():
+    """Results of the full build of every cell: {cell: {step: {...}}}."""
+    from steadydelaycells import flow
+    flow.preflight()
+    return flow.run([], flow.BUILD_STEPS, jobs=os.cpu_count() or 1, quiet=True)

@@ -1,0 +1,59 @@
+# steadydelaycells
+
+```
+make          # installs what is missing (a venv with pinned packages) and builds the library into build/
+make test     # the test suite (pytest), the same that .ci/run calls
+```
+
+An add-on standard-cell library for SkyWater SKY130 that sits beside `sky130_fd_sc_hs`: constant-delay
+(CD) logic cells after Chuang, Li and Sachdev, generated from Python. Cells are drawn on the hs row
+(3.33 um high, 0.48 um site, met1 rails, li1 pins on the hs track crossings, wells and implants lined up
+with hs) with `sky130_fd_pr__nfet_01v8_lvt` and `sky130_fd_pr__pfet_01v8` at L = 0.15 um.
+
+Needs `PDK_ROOT` (holding `sky130A`), `FLOW_HOME` (OpenROAD-flow-scripts `flow/`, for the sky130hs platform)
+and on PATH: magic, netgen, klayout, ngspice, iverilog/vvp, openroad. A missing one stops the build with a
+one-line message that names it.
+
+## Commands
+- `make` / `make library`: every cell: layout, views (LEF, Verilog), DRC, LVS, simulation, placement;
+  one progress line per cell and step, then a pass/fail table. `make CELL=cd_and2_1` for one cell.
+- `make check [CELL=...]`: the checks only.
+- `make test`: pytest (`tests/`); it builds every cell into `build/` first.
+- `make clean`: removes `build/`.
+
+## Cells
+| cell | function (CLK low) | CLK high | width | transistors |
+|---|---|---|---|---|
+| cd_buf_1 | X = A | X = 1 | 13 sites | 14 |
+| cd_and2_1 | X = A & B | X = 1 | 13 sites | 15 |
+
+Each cell lives in `cells/<function>/`: the hand-written schematic (`.cdl`, never derived from layout),
+the placement script (`.py`: the stick plan, data only), the LEF and Verilog (generated, committed).
+Layout (`.mag`, `.gds`), extraction, reports of the checks and waveforms are rebuilt in `build/`.
+
+## How a cell is made
+- `steadydelaycells/rules.py`: the one rule table. Row, site, tracks and rail width are read from the
+  sky130hs platform under `FLOW_HOME`; process numbers and the device bands are kept there only.
+- `layout/grid.py`: laygo2 grids of the hs row (placement, li1/met1 tracks, routing nodes).
+- `layout/stick.py`: a stick plan (one token string per row, diffusion and gate slots 0.24 apart) becomes
+  diffusion, gates, contacts and gate pads; transistor sizes are taken from the hand CDL, and the plan must
+  realise exactly its transistors.
+- `layout/router.py`: a maze router on li1/met1 whose every step keeps the layer spacing.
+- `layout/cell.py`, `layout/magic_export.py`: the row frame (rails, nwell) and the export through laygo2's
+  Magic Tcl route. Where laygo2 has no object we fall back to Magic Tcl: port class/use, the abutment box
+  (`FIXED_BBOX`) and mask hints that make Magic draw nsdm/psdm/lvtn/npc/areaid.standardc as full-width
+  bands like hs. laygo2's own GDS exporter is not used (see the toolchain notes); Magic writes the GDS.
+- `layout/arrays.py`: test layouts in gdstk: the cell between two hs tap cells, and an abutment array
+  (the cell beside itself normal and mirrored, beside hs inv_1/and2_1/a22oi_1/dfxtp_1 and taps, in three
+  rows R0/MX/R0 sharing both rails). hs cells are read from the platform GDS at build time, never copied.
+
+## Checks
+- Magic DRC, style drc(full), and the kit's KLayout deck (feol, beol, offgrid) on both test layouts: 0.
+- netgen LVS of the Magic extraction against the hand CDL, verdict parsed from netgen's JSON.
+- ngspice on the extracted netlist with parasitic C at tt (25 C, 1.8 V) and ss (100 C, 1.6 V), every input
+  vector over several clock cycles, compared with the Verilog model run in Icarus.
+- OpenROAD: the LEF placed between hs cells with taps, `detailed_placement` and `check_placement`.
+
+## Packages
+Python packages are pinned in `pyproject.toml`. laygo2 0.6.9 declares no dependencies; numpy, PyYAML and
+matplotlib are listed beside it.
