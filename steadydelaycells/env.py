@@ -5,11 +5,10 @@ from pathlib import Path
 
 
 class SetupError(SystemExit):
-    """Raised for a missing kit, flow or tool: prints one line and exits 2."""
+    """A missing kit, flow or tool: exits with one line that names the fix."""
 
     def __init__(self, msg):
         super().__init__(f"error: {msg}")
-        self.code = 2  # keep SystemExit semantics but a clear message
 
 
 def pdk_root() -> Path:

@@ -157,7 +157,7 @@ def main(argv=None):
     ap.add_argument("action", choices=["build", "check"])
     ap.add_argument("cells", nargs="*")
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
-    a = ap.parse_args(argv)
+    a = ap.parse_intermixed_args(argv)
     preflight()
     catalog.select(a.cells)  # unknown names fail here, before anything is written
     steps = BUILD_STEPS if a.action == "build" else CHECK_STEPS
