@@ -19,6 +19,8 @@ class Cell:
     family: str = "cd"
     neighbour: str = ""       # nearest hs cell, for comparisons
     pad_rows: dict = field(default_factory=dict)  # optional gate-pad row overrides {slot: (n_row, p_row)}
+    # timing-block cells (family "tb"): CLK in, CLKD out; the datasheet's CLK->CLKD delay range per corner (ps)
+    delay_range_ps: dict = field(default_factory=dict)
 
     @property
     def folder(self) -> Path:

@@ -87,8 +87,12 @@ def step_lvs(cell, ctx):
 
 
 def step_sim(cell, ctx):
-    from .sim import functional
+    from .sim import functional, tbdelay
     pex = ctx.get("pex") or cell.build / "ext" / f"{cell.name}.pex.spice"
+    if cell.family == "tb":  # no logic: the stated CLK->CLKD transient test instead
+        data = tbdelay.run(cell, pex, _fresh(cell.build / "sim"))
+        ok = all(v["pass"] for v in data.values())
+        return ok, " ".join(f"{c} {v['rise_ps']}/{v['fall_ps']} ps in {v['range_ps']}" for c, v in data.items()), data
     res = functional.run(cell, pex, cell.name, _fresh(cell.build / "sim"), corners=("tt", "ss"))
     data = {c: {"pass": v["pass"], "vectors": len(v["vectors"]), "x_high_min": v["x_high_min"],
                 "x_low_max": v["x_low_max"],

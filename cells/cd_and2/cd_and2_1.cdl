@@ -1,13 +1,19 @@
 * cd_and2_1: constant-delay AND2 (Chuang, Li, Sachdev), hand-written schematic.
 * X = A & B while CLK is low (evaluation), X = 1 while CLK is high (pre-discharge of nx).
 * Internal nodes: nx = the paper's X (dynamic node), ny = the paper's Y (self-reset),
-* tb1/clkd = timing block inverter chain, xm/ym/na = series-stack nodes.
+* tb1..tb3/clkd = timing block inverter chain (long window: the stacked pull-down),
+* xm/ym/na = series-stack nodes.
 .subckt cd_and2_1 A B CLK VGND VNB VPB VPWR X
-* timing block: CLK -> tb1 -> clkd; the window is open while clkd is still high after CLK falls
+* timing block (long, as cd_tbl_1): CLK -> tb1 -> tb2 -> tb3 -> clkd; the window is open while
+* clkd is still high after CLK falls
 XT1P tb1 CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
 XT1N tb1 CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-XT2P clkd tb1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
-XT2N clkd tb1 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XT2P tb2 tb1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
+XT2N tb2 tb1 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XT3P tb3 tb2 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
+XT3N tb3 tb2 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XT4P clkd tb3 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
+XT4N clkd tb3 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 * self-reset: ny = NOR(nx, clkd); ny high turns P1 off once the window closes with nx low
 XY1P ym clkd VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XY2P ny nx ym VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15

@@ -6,11 +6,12 @@ from steadydelaycells.catalog import Cell
 
 CELL = Cell(
     name="cd_and2_1", inputs=("A", "B"), function="A & B", neighbour="sky130_fd_sc_hs__and2_1",
-    #        TB (two inverters)       gap    LB: out inv, M2/MD, PDN A-B, P1    NOR (self-reset Y)
-    plan_n="clkd tb1 VGND CLK tb1   . . .   X nx VGND CLK nx A na B VGND - VGND nx ny clkd VGND",
-    plan_p="clkd tb1 VPWR CLK tb1   . . .   X nx VPWR CLK xm ny nx . . . ny nx ym clkd VPWR",
+    # stacked pull-down: the long timing block (cd_tbl_1's plan)
+    #        TB long (four inverters)                       gap    LB: out inv, M2/MD, PDN A-B, P1    NOR (self-reset Y)
+    plan_n="tb1 CLK VGND tb1 tb2 . . . clkd tb3 VGND tb2 tb3   . . .   X nx VGND CLK nx A na B VGND - VGND nx ny clkd VGND",
+    plan_p="tb1 CLK VPWR tb1 tb2 . . . clkd tb3 VPWR tb2 tb3   . . .   X nx VPWR CLK xm ny nx . . . ny nx ym clkd VPWR",
 )
 
 if __name__ == "__main__":
-    from steadydelaycells.layout.build import main
-    main([CELL.name])
+    from steadydelaycells.flow import main
+    main(["build", CELL.name])

@@ -14,5 +14,5 @@ CELL = Cell(
 )
 
 if __name__ == "__main__":
-    from steadydelaycells.layout.build import main
-    main([CELL.name])
+    from steadydelaycells.flow import main
+    main(["build", CELL.name])
