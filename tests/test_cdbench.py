@@ -42,7 +42,8 @@ def test_lb_has_no_timing_block(name):
     cell = get(name)
     hand = cdbench.Subckt.read(cell.cdl.read_text(), name)
     lb = cdbench.lb_subckt(cell)
-    assert len(hand.fets()) - len(lb.fets()) == 4
+    chain = cdbench.tb_chain(hand, cell)
+    assert len(hand.fets()) - len(lb.fets()) == 2 * len(chain)
     assert "clkd" in lb.pins and "tb1" not in lb.nets()
     # clkd only gates FETs in the LB (it is driven from outside)
     assert all("clkd" not in (f[2], f[4]) for f in lb.fets())
@@ -55,7 +56,8 @@ def test_tb_cut_copy_is_one_stage(name):
     assert BUILD in path.parents
     cut = cdbench.Subckt.read(path.read_text(), name)
     hand = cdbench.Subckt.read(cell.cdl.read_text(), name)
-    assert len(hand.fets()) - len(cut.fets()) == 2
+    chain = cdbench.tb_chain(hand, cell)
+    assert len(hand.fets()) - len(cut.fets()) == 2 * (len(chain) - 1)
     assert "tb1" not in cut.nets()
     drivers = [f for f in cut.fets() if "clkd" in (f[2], f[4])]
     assert len(drivers) == 2 and all("CLK" in (f[2], f[4]) for f in drivers)   # CLK -> clkd, one stage
@@ -71,7 +73,9 @@ def test_roles_found_in_extracted_netlist(name):
     assert probes == ["nx", "ny", "tb1", "clkd"]
     # nx gates the output inverter; clkd is driven by FETs gated by tb1
     assert {f[3] for f in sub.fets() if "X" in (f[2], f[4])} == {"nx"}
-    assert {f[3] for f in sub.fets() if "clkd" in (f[2], f[4])} == {"tb1"}
+    chain = cdbench.tb_chain(sub, cell)
+    assert chain[0] == "tb1" and chain[-1] == "clkd"
+    assert {f[3] for f in sub.fets() if "clkd" in (f[2], f[4])} == {chain[-2]}
 
 
 # ---------------------------------------------------------------- benches on the extracted layout

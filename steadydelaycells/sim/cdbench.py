@@ -185,13 +185,44 @@ def _is_n(model):
     return "nfet" in model
 
 
+def _inverter_out(fets, net, vgnd, vpwr):
+    """The net an inverter gated by `net` drives (an nFET to VGND and a pFET to VPWR), or None."""
+    n = {f[2] if f[4] == vgnd else f[4] for f in fets if _is_n(f[6]) and f[3] == net and vgnd in (f[2], f[4])}
+    p = {f[2] if f[4] == vpwr else f[4] for f in fets if not _is_n(f[6]) and f[3] == net and vpwr in (f[2], f[4])}
+    both = n & p
+    return both.pop() if len(both) == 1 else None
+
+
+def tb_chain(sub: Subckt, cell: Cell) -> list:
+    """Nets of the timing block's inverter chain from CLK: [tb1, ..., clkd]. The chain goes on while
+    the next stage is a plain inverter; clkd is the last net, the one the NOR (ny) and nothing else
+    in the chain reads."""
+    fets = sub.fets()
+    pins = {p.upper(): p for p in sub.pins}
+    clk, vgnd, vpwr = pins[cell.clock.upper()], pins["VGND"], pins["VPWR"]
+    chain, net = [], clk
+    while True:
+        nxt = _inverter_out(fets, net, vgnd, vpwr)
+        if nxt is None or nxt in chain or nxt.upper() in pins:
+            break
+        # a chain stage drives only gates of the next stage (the NOR's gate for clkd)
+        chain.append(nxt)
+        net = nxt
+        gated = {f[0] for f in fets if f[3] == net}
+        if len(gated) != 2 or _inverter_out(fets, net, vgnd, vpwr) is None:
+            break
+    if not chain:
+        raise ValueError(f"{cell.name}: no timing-block inverter gated by {clk}")
+    return chain
+
+
 def identify(sub: Subckt, cell: Cell) -> dict:
     """{role: net} for nx, ny, tb1, clkd (tb1 absent when the TB has none).
 
     The hand CDL's names are used when present; otherwise (a Magic netlist) the nets are
     found from the topology: nx = gate of the FETs on X; tb1 = the net that an nFET and a
-    pFET, both gated by CLK, drive from the rails; clkd = what the FETs gated by tb1 drive;
-    ny = gate of the pFET with a terminal on nx.
+    pFET, both gated by CLK, drive from the rails; clkd = the last net of the inverter chain
+    that starts there (tb_chain); ny = gate of the pFET with a terminal on nx.
     """
     nets = sub.nets()
     lower = {n.lower(): n for n in nets}
@@ -209,10 +240,8 @@ def identify(sub: Subckt, cell: Cell) -> dict:
         return found.pop()
 
     nx = one([f[3] for f in fets if out in (f[2], f[4])], "nx (gate of the output inverter)")
-    n_clk = {f[2] if f[4] == vgnd else f[4] for f in fets if _is_n(f[6]) and f[3] == clk and vgnd in (f[2], f[4])}
-    p_clk = {f[2] if f[4] == vpwr else f[4] for f in fets if not _is_n(f[6]) and f[3] == clk and vpwr in (f[2], f[4])}
-    tb1 = one(n_clk & p_clk, "tb1 (first timing-block inverter)")
-    clkd = one([x for f in fets if f[3] == tb1 for x in (f[2], f[4]) if x not in (vgnd, vpwr)], "clkd")
+    chain = tb_chain(sub, cell)
+    tb1, clkd = chain[0], chain[-1]
     ny = one([f[3] for f in fets if not _is_n(f[6]) and nx in (f[2], f[4]) and f[3] != nx], "ny")
     roles = {"nx": nx, "ny": ny, "tb1": tb1, "clkd": clkd}
     if len(set(roles.values())) != 4:
@@ -232,10 +261,10 @@ def probe_subckt(path, cell: Cell, subckt=None):
 
 
 def lb_subckt(cell: Cell) -> Subckt:
-    """The hand CDL's logic block: the TB's FETs (any FET driving tb1 or clkd) removed; clkd a pin."""
+    """The hand CDL's logic block: the TB's FETs (any FET driving a net of the chain) removed; clkd a pin."""
     sub = Subckt.read(cell.cdl.read_text(), cell.name)
     roles = identify(sub, cell)
-    tb = {roles["clkd"], roles.get("tb1")}
+    tb = set(tb_chain(sub, cell))
     keep = [c for i, c in enumerate(sub.cards)
             if not any(i == f[0] and (f[2] in tb or f[4] in tb) for f in sub.fets())]
     lb = Subckt(cell.name + "_lb", [*sub.pins, roles["clkd"]], keep).rename({net: role for role, net in roles.items()})
@@ -260,25 +289,29 @@ def write_tb_cut(cell: Cell, folder=None) -> Path:
     folder.mkdir(parents=True, exist_ok=True)
     sub = Subckt.read(cell.cdl.read_text(), cell.name)
     roles = identify(sub, cell)
-    tb1, clkd = roles["tb1"], roles["clkd"]
+    chain = tb_chain(sub, cell)
+    clkd = roles["clkd"]
+    before_last = chain[-2] if len(chain) > 1 else None
+    drop = set(chain[:-1])
     pins = {p.upper(): p for p in sub.pins}
     clk, vgnd, vpwr = pins[cell.clock.upper()], pins["VGND"], pins["VPWR"]
     fets = {f[0]: f for f in sub.fets()}
     cards, cut, rewired = [], 0, 0
     for i, c in enumerate(sub.cards):
         f = fets.get(i)
-        if f and f[3] == clk and tb1 in (f[2], f[4]):
+        if f and (f[2] in drop or f[4] in drop) and clkd not in (f[2], f[4]):
             cut += 1
             continue
-        if f and f[3] == tb1 and clkd in (f[2], f[4]):
+        if f and clkd in (f[2], f[4]) and f[3] in (before_last, clk) and f[3] != clkd:
             gate = vpwr if _is_n(f[6]) else vgnd
             rest = c.split()[5:]
             cards.append(" ".join([f[1], clkd, gate, clk, f[5], *rest]))
             rewired += 1
             continue
         cards.append(c)
-    if cut != 2 or rewired != 2:
-        raise ValueError(f"{cell.name}: TB cut removed {cut} and rewired {rewired} FETs (expected 2 and 2)")
+    if cut != 2 * (len(chain) - 1) or rewired != 2:
+        raise ValueError(f"{cell.name}: TB cut removed {cut} and rewired {rewired} FETs "
+                         f"(expected {2 * (len(chain) - 1)} and 2)")
     path = folder / f"{cell.name}_tbcut.cdl"
     path.write_text(f"* {cell.name} with its timing block cut to one stage (steadydelaycells.sim.cdbench)\n"
                     + Subckt(cell.name, sub.pins, cards).text())
