@@ -101,6 +101,22 @@ def step_sim(cell, ctx):
     return ok, " ".join(f"{c} {'ok' if v['pass'] else 'FAIL'} ({v['vectors']} samples)" for c, v in data.items()), data
 
 
+BENCH_OK = ("cq_ok", "dq_ok", "glitch_logic_ok", "glitch_nx_ok", "glitch_x_ok", "margin_ok")
+
+
+def step_bench(cell, ctx):
+    """CD benches on the extracted layout: C-Q, D-Q, glitch against its Vt bound, window margin."""
+    if cell.family != "cd":
+        return True, "no logic block (tb cell)", {"skipped": True}
+    from .sim import cdbench
+    pex = ctx.get("pex") or cell.build / "ext" / f"{cell.name}.pex.spice"
+    res = cdbench.run(cell, dut=pex, workdir=_fresh(cell.build / "cdbench"))
+    ok = all(res[c].get(k) for c in res for k in BENCH_OK)
+    tt = res["tt"]
+    return ok, (f"tt C-Q {tt['cq_ps']:.0f} D-Q {tt['dq_ps']:.0f} ps, nx glitch {tt['glitch_nx_V'] * 1000:.0f}/"
+                f"{tt['bound_nx_V'] * 1000:.0f} mV, margin " + "/".join(f"{res[c]['margin']:.2f}" for c in res)), res
+
+
 def step_place(cell, ctx):
     from .checks import openroad_place
     r = openroad_place.run([cell.lef], [cell.name, cell.name], _fresh(cell.build / "place"))
@@ -109,7 +125,7 @@ def step_place(cell, ctx):
 
 
 BUILD_STEPS = [("layout", step_layout), ("views", step_views), ("drc", step_drc), ("lvs", step_lvs),
-               ("sim", step_sim), ("place", step_place)]
+               ("sim", step_sim), ("bench", step_bench), ("place", step_place)]
 CHECK_STEPS = [s for s in BUILD_STEPS if s[0] != "views"]
 
 

@@ -24,7 +24,7 @@ def test_lvs_matches_hand_cdl(built, cell):
     assert lvs["pins_ok"] and lvs["property_errors"] == 0
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", [c for c in CELLS if catalog.get(c).family == "cd"])
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_extracted_sim_equals_verilog(built, cell, corner):
     sim = built[cell]["sim"]
@@ -45,3 +45,25 @@ def test_openroad_places_beside_hs(built, cell):
 def test_committed_lef_is_regenerated(built, cell):
     c = catalog.get(cell)
     assert c.lef.read_text() == write_lef(c, generate(c))
+
+
+@pytest.mark.parametrize("cell", [c for c in CELLS if catalog.get(c).family == "cd"])
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_cd_bench(built, cell, corner):
+    """C-Q/D-Q measured, glitch under its Vt bound, shipped window >= 1.3 x the minimum."""
+    b = built[cell]["bench"]
+    assert "error" not in b, b.get("error")
+    r = b[corner]
+    assert r["cq_ok"] and r["dq_ok"] and 0 < r["dq_ps"] and 0 < r["cq_ps"]
+    assert r["glitch_logic_ok"]
+    assert r["glitch_nx_V"] < r["bound_nx_V"] and r["glitch_x_V"] < r["bound_x_V"]
+    assert r["window_ps"] >= 1.3 * r["min_window_ps"], (r["window_ps"], r["min_window_ps"])
+
+
+@pytest.mark.parametrize("cell", [c for c in CELLS if catalog.get(c).family == "tb"])
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_tb_delay_in_stated_range(built, cell, corner):
+    d = built[cell]["sim"][corner]
+    lo, hi = catalog.get(cell).delay_range_ps[corner]
+    assert lo <= d["rise_ps"] <= hi and lo <= d["fall_ps"] <= hi, d
+    assert d["pass"]
