@@ -163,6 +163,24 @@ def run(names, steps, jobs, quiet=False):
     return {c.name: out[c.name] for c in cells}
 
 
+def library_drc(names):
+    """The abutment array of every built cell beside every other: Magic and KLayout DRC counts."""
+    from .checks import klayout_drc, magic
+    from .layout import arrays
+    cells = {c.name: c.build / "layout" / f"{c.name}.gds" for c in catalog.select(names)}
+    missing = [n for n, p in cells.items() if not p.exists()]
+    if missing:
+        return {"ok": False, "summary": f"no layout for {' '.join(missing)}"}
+    d = _fresh(BUILD / "library" / "drc")
+    out = arrays.library(cells, d / "sdc_library_abut.gds")
+    n_m, r_m = magic.drc_count(f"gds read {out}\nload sdc_library_abut\n", d, "sdc_library_abut")
+    n_k, r_k = klayout_drc.run(out, "sdc_library_abut", d / "klayout", threads=4)
+    res = {"ok": n_m == 0 and n_k == 0, "magic": n_m, "magic_rules": r_m, "klayout": n_k,
+           "klayout_rules": r_k, "cells": list(cells), "summary": f"magic {n_m} klayout {n_k}"}
+    _write_atomic(BUILD / "library" / "drc.json", json.dumps(res, indent=1))
+    return res
+
+
 def table(results, steps):
     names = [s for s, _ in steps]
     lines = [f"{'cell':12s} " + " ".join(f"{n:7s}" for n in names)]
@@ -183,9 +201,11 @@ def main(argv=None):
     steps = BUILD_STEPS if a.action == "build" else CHECK_STEPS
     t = time.time()
     res = run(a.cells, steps, a.jobs)
+    lib = library_drc(a.cells)
+    print(f"{'library':12s} {'abut':7s} {'ok  ' if lib['ok'] else 'FAIL'}          {lib['summary']}", flush=True)
     print()
     print(table(res, steps))
-    bad = sum(not r["ok"] for cr in res.values() for r in cr.values())
+    bad = sum(not r["ok"] for cr in res.values() for r in cr.values()) + (not lib["ok"])
     print(f"\n{len(res)} cells, {bad} failed steps, {time.time() - t:.0f} s")
     return 1 if bad else 0
 

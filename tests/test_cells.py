@@ -67,3 +67,9 @@ def test_tb_delay_in_stated_range(built, cell, corner):
     lo, hi = catalog.get(cell).delay_range_ps[corner]
     assert lo <= d["rise_ps"] <= hi and lo <= d["fall_ps"] <= hi, d
     assert d["pass"]
+
+
+def test_library_abutment_array_drc_zero(library_drc):
+    assert set(library_drc["cells"]) == set(CELLS)
+    assert library_drc["magic"] == 0, library_drc["magic_rules"]
+    assert library_drc["klayout"] == 0, library_drc["klayout_rules"]

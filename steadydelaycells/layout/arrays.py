@@ -129,3 +129,20 @@ def abutment(cell: str, gds: Path, out: Path, others: dict | None = None) -> Pat
              (cell, True), (and2, False), *extra[::-1]]
     rows = [with_taps(row_a), with_taps(row_b), with_taps(row_a[::-1])]
     return compose(f"{cell}_abut", rows, ours, out)
+
+
+def library(cells: dict, out: Path) -> Path:
+    """Every library cell beside every other, in both orientations, beside hs neighbours and taps:
+    row 1 in catalogue order (R0), row 2 (MX, sharing VPWR) mirrored cells in reverse order,
+    row 3 (R0, sharing VGND) each cell beside its mirror; hs cells between groups."""
+    register_widths(cells)
+    names = list(cells)
+    hs = HS_NEIGHBOURS
+    row_a, row_b, row_c = [], [], []
+    for i, n in enumerate(names):
+        row_a += [(n, False)] + ([(hs[i % len(hs)], False)] if i % 3 == 2 else [])
+        row_c += [(n, False), (n, True), (hs[(i + 1) % len(hs)], i % 2 == 1)]
+    for i, n in enumerate(names[::-1]):
+        row_b += [(n, True)] + ([(hs[i % len(hs)], True)] if i % 3 == 2 else [])
+    rows = [with_taps(row_a), with_taps(row_b), with_taps(row_c)]
+    return compose("sdc_library_abut", rows, cells, out)
