@@ -51,6 +51,41 @@ def hints(width, shapes):
     return h
 
 
+def fix_min_area(shapes, width):
+    """li1 islands below the minimum area (li.6) grow along their long side where spacing allows."""
+    import klayout.db as kdb
+    from .shapes import too_close
+    r = rules()
+    li = [s for s in shapes if s.layer == "locali"]
+    added = []
+    for net in sorted({s.net for s in li if s.net}):
+        reg = kdb.Region()
+        for s in li:
+            if s.net == net:
+                reg.insert(kdb.Box(s.x0, s.y0, s.x1, s.y1))
+        for poly in reg.merged().each():
+            if poly.area() >= r.li_min_area:
+                continue
+            b = poly.bbox()
+            others = [o for o in li + added if o.net != net]
+            need = -(-(r.li_min_area - poly.area()) // max(1, min(b.width(), b.height())))
+            need += (5 - need % 5) % 5
+            grown = None
+            for dx0, dy0, dx1, dy1 in ((0, 0, 0, need), (0, need, 0, 0), (0, need // 2 + 5, 0, need // 2 + 5),
+                                       (need, 0, 0, 0), (0, 0, need, 0)):
+                if b.height() >= b.width() and dx0 + dx1:
+                    continue  # grow upright islands upright first
+                cand = Shape("locali", b.left - dx0, b.bottom - dy0, b.right + dx1, b.top + dy1, net)
+                if cand.y0 >= r.li_space and cand.y1 <= r.row_h - r.li_space and cand.x0 >= r.edge_li \
+                        and cand.x1 <= width - r.edge_li and not any(too_close(cand, o, r.li_space) for o in others):
+                    grown = cand
+                    break
+            if grown is None:
+                raise RuntimeError(f"li1 island of {net} at {b} is below the minimum area and cannot grow")
+            added.append(grown)
+    return added
+
+
 def generate(cell) -> Layout:
     st = Stick(cell)
     dev_shapes, terms = st.build()
@@ -58,6 +93,7 @@ def generate(cell) -> Layout:
     signal_pins = [*cell.inputs, cell.clock, cell.output]
     routed, pin_nodes = route_cell(st.width, base, terms, signal_pins)
     shapes = base + routed
+    shapes += fix_min_area(shapes, st.width)
     pins = {}
     for p in signal_pins:
         nodes = pin_nodes.get(p)
