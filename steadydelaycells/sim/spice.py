@@ -45,7 +45,9 @@ INCLUDES = (
 )
 
 # ngspice start-up settings of the kit (libs.tech/ngspice/spinit); read from the run folder.
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+# num_threads=1: ngspice's OpenMP device loop spins on its barriers; two processes sharing two
+# cores ran >10x slower (measured), so every ngspice here is single-threaded and we run cells side by side.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
 def corner(name: str) -> Corner:
