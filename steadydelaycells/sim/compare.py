@@ -1,0 +1,708 @@
+"""Each CD cell beside its nearest hs cell, extracted the same way and run in the same bench.
+
+`python -m steadydelaycells.sim.compare [CELL ...]` writes reports/compare.md (fixed order and
+number format) for the cells whose build passed (build/cells/<cell>/results.json all ok; for the
+cd family also the bench step with its cdbench.json). `--out PATH` writes elsewhere.
+
+Both netlists are Magic extractions with parasitic C and no R: ours is the build's
+build/cells/<cell>/ext/<cell>.pex.spice; the hs cell is extracted here, at run time, from
+$FLOW_HOME/platforms/sky130hs/gds/sky130_fd_sc_hs.gds into build/compare/hs/ with the very
+same Magic commands (checks/magic.EXTRACT_TCL after a read-only `gds read`). No kit cell is
+copied into the repository.
+
+One ngspice process per CD cell holds the cell and its neighbour(s) (cd_aoi22: a22o and a22oi)
+and `source`s one circuit per corner (tt 25 C 1.80 V, ss 100 C 1.60 V) that includes the
+FET-only model wrapper of sim/spice.py, so the models are loaded once per corner. Per corner:
+
+* **delay** (transient 1): every arc of the hs cell (each input with every side-input vector that
+  makes the output depend on it, input rising and falling), 50 %-50 %, input slew SLEW_PS 20-80 %,
+  LOAD_F on the output; tpd = the worst arc. The CD cell's D-Q and C-Q come from its cdbench.json
+  (same slew, load and thresholds). Timing-block cells (family tb) are measured here: CLK->CLKD,
+  worst of both edges, against the hs delay cell's A->X.
+* **energy and leakage** (transient 2): both cells get the same input sequence, every input vector
+  in binary order and then in reverse (the order of functional.vectors: each vector after two different
+  predecessors), one vector per CYCLE_PS, inputs changing T_INPUT_PS after the cycle starts; the
+  CD cell also gets CLK, high for the first half of each cycle and low for the second. A warm-up
+  cycle with the last vector comes first and is not counted. Each instance has its own VDD source:
+  energy per operation = VDD x integral of its current over the counted cycles / cycles. The
+  energy the ideal input (and clock) sources put into the pins is reported beside it, separately.
+  The hs cell's output is checked against its function at every cycle end (and the CD cell's at
+  the end of every phase), so a wrong pin mapping cannot pass unnoticed.
+* **leakage** (operating points, same circuit): the energy instances' sources are `alter`ed to each
+  static state in turn and an `op` solved; leakage = VDD x the cell's DC supply current, averaged
+  over the states with equal weight. hs: every input vector. CD: every input vector with CLK high
+  (pre-discharge) and with CLK low (evaluated); timing blocks and hs delay cells: CLK (A) high and
+  low. Every state's output is checked, and for a CD cell ny too (high where the function is 1:
+  the contention has ended; low elsewhere), so the DC solution is the evaluated state. (A transient's late-phase current is no leakage here: in pre-discharge the floating node
+  between M2 and P1 creeps down through P1 for microseconds and its junction to the n-well draws
+  ~30 nA from VPWR/VPB, 100x the DC value.)
+
+Inputs map by position when both cells have the same number of inputs (the same bit sequence);
+a timing-block cell's CLK drives the hs delay cell's A.
+"""
+import argparse
+import itertools
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from .. import BUILD, REPO, catalog, env
+from . import functional, spice
+
+SLEW_PS = 100.0              # input and clock transition, 20-80 %
+RAMP_PS = SLEW_PS / 0.6      # 0-100 % ramp of the PWL sources
+LOAD_F = 5e-15               # on every output
+CYCLE_PS = 4000.0            # one input vector per cycle; CLK high the first half, low the second
+T_INPUT_PS = 300.0           # inputs change this long after the cycle (and CLK's rise) starts
+T_CHECK_PS = 50.0            # outputs are checked this long before the end of each phase
+T_DELAY_EDGES = (300.0, 1500.0)  # delay bench: the input's rising and falling ramps start here
+T_DELAY_STOP = 2800.0
+CORNERS = ("tt", "ss")
+WORK = BUILD / "compare"
+REPORT = REPO / "reports" / "compare.md"
+EXPRESSIONS = ("cd_and2_1", "cd_and3_1", "cd_or2_1", "cd_or3_1", "cd_aoi22_1")  # the paper's five
+HIGH_FRAC, LOW_FRAC = 0.8, 0.2
+
+# Functions of the hs neighbours (hs data sheets), by name without prefix and drive: (output, expression).
+HS_FUNCTIONS = {
+    "buf": ("X", "A"),
+    "and2": ("X", "A & B"),
+    "and3": ("X", "A & B & C"),
+    "or2": ("X", "A | B"),
+    "or3": ("X", "A | B | C"),
+    "a21o": ("X", "(A1 & A2) | B1"),
+    "a22o": ("X", "(A1 & A2) | (B1 & B2)"),
+    "a22oi": ("Y", "~((A1 & A2) | (B1 & B2))"),
+    "a221o": ("X", "(A1 & A2) | (B1 & B2) | C1"),
+    "a2bb2o": ("X", "(~A1_N & ~A2_N) | (B1 & B2)"),
+    "dlygate4sd1": ("X", "A"),
+    "dlygate4sd2": ("X", "A"),
+    "dlygate4sd3": ("X", "A"),
+}
+HS_PREFIX = "sky130_fd_sc_hs__"
+# Extra neighbours beyond Cell.neighbour (issue 4: cd_aoi22 against a22o and a22oi).
+EXTRA = {"cd_aoi22": ("a22oi",)}
+
+
+class CompareError(RuntimeError):
+    pass
+
+
+# --------------------------------------------------------------------------- hs cells
+def hs_function(hs_name: str):
+    """(output, inputs in expression order, expression) of an hs cell."""
+    base = hs_name[len(HS_PREFIX):] if hs_name.startswith(HS_PREFIX) else hs_name
+    base = base.rsplit("_", 1)[0]
+    if base not in HS_FUNCTIONS:
+        raise CompareError(f"no function known for hs cell {hs_name}; add it to compare.HS_FUNCTIONS")
+    out, expr = HS_FUNCTIONS[base]
+    ins = []
+    for tok in re.findall(r"[A-Za-z_][A-Za-z0-9_]*", expr):
+        if tok not in ins:
+            ins.append(tok)
+    return out, tuple(sorted(ins)), expr
+
+
+def evaluate(expr: str, vec: dict) -> int:
+    return int(eval(expr.replace("!", "~"), {"__builtins__": {}}, dict(vec))) & 1
+
+
+def neighbours(cell) -> list:
+    """hs cells compared with `cell`: Cell.neighbour and the EXTRA ones of its function, same drive."""
+    if not cell.neighbour:
+        raise CompareError(f"{cell.name} names no neighbour")
+    out = [cell.neighbour]
+    fam, drive = cell.name.rsplit("_", 1)
+    for base in EXTRA.get(fam, ()):
+        out.append(f"{HS_PREFIX}{base}_{drive}")
+    return out
+
+
+EXTRACT_HS_TCL = "gds readonly true\ngds read {gds}\n"
+
+
+def extract_hs(name: str, workdir: Path = None) -> Path:
+    """The hs cell extracted from the platform GDS with our cells' Magic commands (C, no R)."""
+    from ..checks import magic
+    workdir = Path(workdir) if workdir else WORK / "hs" / name
+    pex = workdir / f"{name}.pex.spice"
+    gds = env.hs_gds()
+    if pex.exists() and pex.stat().st_mtime >= gds.stat().st_mtime and f".subckt {name}" in pex.read_text():
+        return pex
+    workdir.mkdir(parents=True, exist_ok=True)
+    # magic.EXTRACT_TCL is what the build runs on our .mag; here the cell comes from the GDS.
+    script = EXTRACT_HS_TCL.format(gds=gds) + magic.EXTRACT_TCL.format(mag=name, name=name)
+    magic.run(script, workdir, f"{name}.extract")
+    if not pex.exists() or f".subckt {name}" not in pex.read_text():
+        raise CompareError(f"extraction of {name} wrote no subckt; see {workdir}")
+    return pex
+
+
+# --------------------------------------------------------------------------- static data
+def lef_size(path: Path, macro: str):
+    """(width, height) in um of MACRO in a LEF file."""
+    text = Path(path).read_text()
+    m = re.search(rf"^\s*MACRO\s+{re.escape(macro)}\s*$(.*?)^\s*END\s+{re.escape(macro)}\s*$", text, re.M | re.S)
+    if not m:
+        raise CompareError(f"{path} has no MACRO {macro}")
+    s = re.search(r"\bSIZE\s+([\d.]+)\s+BY\s+([\d.]+)", m.group(1))
+    if not s:
+        raise CompareError(f"MACRO {macro} in {path} has no SIZE")
+    return float(s.group(1)), float(s.group(2))
+
+
+def devices(netlist_text: str, subckt: str) -> dict:
+    """Transistor count and total W (um) of a subckt (after normalisation, W in microns)."""
+    from .cdbench import Subckt
+    sub = Subckt.read(netlist_text, subckt)
+    fets = sub.fets()
+    w = sum(float(f[7]["w"]) * float(f[7].get("mult", f[7].get("m", 1))) for f in fets)
+    nf = sum(1 for f in fets if "nfet" in f[6])
+    return {"transistors": len(fets), "nfet": nf, "pfet": len(fets) - nf, "total_w_um": round(w, 4)}
+
+
+# --------------------------------------------------------------------------- build state
+def build_status(cell) -> tuple:
+    """(usable, reason): the cell's build passed and the files the comparison needs exist."""
+    rj = cell.build / "results.json"
+    if not rj.exists():
+        return False, "not built"
+    try:
+        res = json.loads(rj.read_text())
+    except ValueError:
+        return False, "results.json unreadable"
+    bad = [s for s, r in res.items() if not r.get("ok")]
+    if bad:
+        return False, "failed steps: " + ", ".join(bad)
+    need = ["layout", "lvs", "sim"] + (["bench"] if cell.family == "cd" else [])
+    missing = [s for s in need if s not in res]
+    if missing:
+        return False, "build lacks steps: " + ", ".join(missing)
+    if not (cell.build / "ext" / f"{cell.name}.pex.spice").exists():
+        return False, "no extracted netlist"
+    if cell.family == "cd" and not (cell.build / "cdbench" / "cdbench.json").exists():
+        return False, "no cdbench.json"
+    if not cell.lef.exists():
+        return False, "no LEF"
+    return True, ""
+
+
+# --------------------------------------------------------------------------- deck
+def _pwl(level0, edges, vdd) -> str:
+    pts, lev = [(0.0, level0 * vdd)], level0
+    for t, new in edges:
+        if new == lev:
+            continue
+        pts += [(t, lev * vdd), (t + RAMP_PS, new * vdd)]
+        lev = new
+    return "PWL(" + " ".join(f"{t:.3f}p {v:g}" for t, v in pts) + ")"
+
+
+class Dut:
+    """One cell in the bench: subckt name, pin list, inputs, output, clock (or None), function."""
+
+    def __init__(self, key, subckt, pins, inputs, output, clock, expr, family):
+        self.key, self.subckt, self.pins = key, subckt, pins
+        self.inputs, self.output, self.clock, self.expr, self.family = inputs, output, clock, expr, family
+        self.probes = []   # internal nets brought out as extra ports (CD cells: nx, ny, tb1, clkd)
+
+    def nodes(self, prefix, supply, pin_nodes):
+        out = []
+        for p in self.pins:
+            k = p.upper()
+            if k in functional.SUBSTRATE or k in ("VGND", "VNB"):
+                out.append("0")
+            elif k in ("VPWR", "VPB"):
+                out.append(supply)
+            elif k in pin_nodes:
+                out.append(pin_nodes[k])
+            else:
+                raise CompareError(f"{self.subckt}: pin {p} is not driven in the bench")
+        return out + [f"{prefix}_{r}" for r in self.probes]
+
+
+def sequence(n_inputs: int):
+    """Input vectors (tuples of bits) in the energy sequence: binary order, then the reverse."""
+    combos = list(itertools.product((0, 1), repeat=n_inputs))
+    return combos + combos[::-1]
+
+
+def energy_schedule(n_inputs: int):
+    """(vectors, counted cycles, {input index: edges}, clock edges, stop) of the energy bench.
+    Cycle 0 is the warm-up (last vector); cycles 1..N carry the sequence."""
+    vecs = sequence(n_inputs)
+    allv = [vecs[-1]] + vecs
+    edges = {i: [] for i in range(n_inputs)}
+    clk = []
+    for k, v in enumerate(allv):
+        t0 = k * CYCLE_PS
+        if k > 0:
+            clk.append((t0, 1))
+            for i in range(n_inputs):
+                if v[i] != allv[k - 1][i]:
+                    edges[i].append((t0 + T_INPUT_PS, v[i]))
+        clk.append((t0 + CYCLE_PS / 2, 0))
+    return vecs, allv, edges, clk, len(allv) * CYCLE_PS
+
+
+class Bench:
+    def __init__(self, cell, duts, vdd):
+        self.cell, self.duts, self.vdd = cell, duts, vdd
+        self.lines, self.meas_d, self.meas_e, self.lets = [], [], [], []
+        self.arcs = {}   # dut key -> [arc names]
+
+    def add(self, line):
+        self.lines.append(line)
+
+
+def build_bench(cell, cd: Dut, hs: list, c: spice.Corner) -> Bench:
+    vdd = c.vdd
+    h = f"{vdd / 2:g}"
+    b = Bench(cell, [cd, *hs], vdd)
+    b.add(f"Vdd vdd 0 {vdd:g}")
+
+    # --- delay: hs arcs; tb cells' CLK->CLKD ---------------------------------------------
+    delay_duts = list(hs) + ([cd] if cd.family == "tb" else [])
+    for dut in delay_duts:
+        ins = list(dut.inputs) if dut.clock is None else [dut.clock]
+        expr = dut.expr
+        b.arcs[dut.key] = []
+        for p in ins:
+            others = [q for q in ins if q != p]
+            for side in itertools.product((0, 1), repeat=len(others)):
+                sv = dict(zip(others, side))
+                if dut.clock is None and evaluate(expr, {**sv, p: 0}) == evaluate(expr, {**sv, p: 1}):
+                    continue
+                arc = f"{p}" + ("" if not others else "_" + "".join(f"{q}{sv[q]}" for q in others))
+                pre = f"d_{dut.key}_{arc}".lower()
+                pin_nodes = {}
+                for q in ins:
+                    node = f"{pre}_{q.lower()}"
+                    lvl = sv.get(q, 0)
+                    e = [(T_DELAY_EDGES[0], 1), (T_DELAY_EDGES[1], 0)] if q == p else []
+                    b.add(f"V{node} {node} 0 {_pwl(lvl, e, vdd)}")
+                    pin_nodes[q.upper()] = node
+                onode = f"{pre}_out"
+                pin_nodes[dut.output.upper()] = onode
+                b.add(f"X{pre} {' '.join(dut.nodes(pre, 'vdd', pin_nodes))} {dut.subckt}")
+                b.add(f"C{pre} {onode} 0 {LOAD_F:g}")
+                inn = pin_nodes[p.upper()]
+                for edge, t in (("rise", T_DELAY_EDGES[0]), ("fall", T_DELAY_EDGES[1])):
+                    td = f"td={t - 100:g}p"
+                    b.meas_d.append((f"{dut.key}:{arc}:{edge}",
+                                     f"trig v({inn}) val={h} {edge}=1 {td} targ v({onode}) val={h} cross=1 {td}"))
+                b.arcs[dut.key].append(arc)
+
+    # --- energy and leakage ----------------------------------------------------------------
+    n = len(cd.inputs) if cd.family == "cd" else 1
+    for dut in hs:
+        if len(dut.inputs) != n:
+            raise CompareError(f"{cell.name} has {n} inputs, {dut.subckt} {len(dut.inputs)}: no common sequence")
+    vecs, allv, edges, clk_edges, stop = energy_schedule(n)
+    b.energy = {"vectors": vecs, "stop": stop, "cycles": len(vecs)}
+    t_from, t_to = CYCLE_PS, stop
+    for dut in (cd, *hs):
+        pre = f"e_{dut.key}".lower()
+        sup = f"{pre}_vdd"
+        b.add(f"V{sup} {sup} 0 {vdd:g}")
+        pin_nodes, srcs = {}, []
+        if cd.family == "tb":
+            drive = {(dut.clock or dut.inputs[0]): (1, clk_edges)}
+        else:
+            drive = {q: (allv[0][i], edges[i]) for i, q in enumerate(dut.inputs)}
+            if dut.clock:
+                drive[dut.clock] = (1, clk_edges)
+        for q, (lvl, e) in drive.items():
+            node = f"{pre}_{q.lower()}"
+            b.add(f"V{node} {node} 0 {_pwl(lvl, e, vdd)}")
+            pin_nodes[q.upper()] = node
+            srcs.append(node)
+        onode = f"{pre}_out"
+        pin_nodes[dut.output.upper()] = onode
+        b.add(f"X{pre} {' '.join(dut.nodes(pre, sup, pin_nodes))} {dut.subckt}")
+        b.add(f"C{pre} {onode} 0 {LOAD_F:g}")
+        b.meas_e.append((f"{dut.key}:supply_integ", f"integ i(V{sup}) from={t_from:g}p to={t_to:g}p"))
+        pin_expr = " + ".join(f"v({s}) * i(V{s})" for s in srcs)
+        b.lets.append((f"pin_{pre}", f"-({pin_expr})"))
+        b.meas_e.append((f"{dut.key}:pin_integ", f"integ pin_{pre} from={t_from:g}p to={t_to:g}p"))
+        for k in range(1, len(allv)):
+            t0 = k * CYCLE_PS
+            ends = [("high", t0 + CYCLE_PS / 2), ("low", t0 + CYCLE_PS)] if dut.clock or cd.family == "tb" \
+                else [("cycle", t0 + CYCLE_PS)]
+            for phase, te in ends:
+                b.meas_e.append((f"{dut.key}:out:{k}:{phase}", f"find v({onode}) at={te - T_CHECK_PS:g}p"))
+
+    # --- leakage: the energy instances, sources set to each static state, one operating point each
+    b.leak = []     # [(state, {source: level}, {dut key: (supply, output node, want, ny want)})]
+    for bits in itertools.product((0, 1), repeat=n):
+        for ck in ((1, 0) if cd.family == "cd" else (None,)):
+            state = "".join(map(str, bits)) + ("" if ck is None else f"_clk{ck}")
+            levels, checks = {}, {}
+            for dut in (cd, *hs):
+                pre = f"e_{dut.key}".lower()
+                if cd.family == "tb":
+                    vec = {(dut.clock or dut.inputs[0]): bits[0]}
+                else:
+                    vec = dict(zip(dut.inputs, bits))
+                    if dut.clock:
+                        vec[dut.clock] = ck
+                levels.update({f"{pre}_{q.lower()}": v for q, v in vec.items()})
+                ny = None
+                if dut.family == "cd":
+                    f = evaluate(dut.expr, {q: vec[q] for q in dut.inputs})
+                    want = 1 if ck else f
+                    ny = 0 if ck else f      # evaluated with f = 1: ny high has ended the contention
+                elif dut.family == "tb":
+                    want = vec[dut.clock]
+                else:
+                    want = evaluate(dut.expr, vec)
+                checks[dut.key] = (f"{pre}_vdd", f"{pre}_out", want, f"{pre}_ny" if dut.family == "cd" else None, ny)
+            b.leak.append((state, levels, checks))
+    return b
+
+
+def circuit_text(cell, c, b: Bench) -> str:
+    return "\n".join([f"* {cell.name} vs hs neighbours, corner {c.label}", f'.include "models_{c.name}.spice"',
+                      '.include "duts.spice"', f".temp {c.temp:g}", *b.lines, ".end"]) + "\n"
+
+
+def control_text(cell, benches: dict) -> str:
+    lines = [f"* {cell.name} vs hs neighbours: one ngspice process, one circuit per corner", ".control",
+             "set noaskquit"]
+    i = 0
+    for cname, b in benches.items():
+        lines += [f"source ckt_{cname}.cir", f"tran 1p {T_DELAY_STOP:g}p 0 1p"]
+        for key, text in b.meas_d:
+            lines += [f"meas tran m{i} {text}", f'echo "@M {cname} {key} $&m{i}"', f"unlet m{i}"]
+            i += 1
+        lines += ["destroy", f"tran 1p {b.energy['stop']:g}p 0 2p"]
+        for name, expr in b.lets:
+            lines.append(f"let {name} = {expr}")
+        for key, text in b.meas_e:
+            lines += [f"meas tran m{i} {text}", f'echo "@M {cname} {key} $&m{i}"', f"unlet m{i}"]
+            i += 1
+        lines.append("destroy all")
+        for state, levels, checks in b.leak:
+            for src, lvl in levels.items():
+                lines.append(f"alter @V{src}[pwl] = [ 0 {lvl * b.vdd:g} 1e-9 {lvl * b.vdd:g} ]")
+            lines.append("op")
+            for key, (sup, onode, _, ny_node, _) in checks.items():
+                probes = [("leak", f"i(V{sup})"), ("lout", f"v({onode})")] + \
+                    ([("lny", f"v({ny_node})")] if ny_node else [])
+                for tag, vec in probes:
+                    lines += [f"let m{i} = {vec}", f'echo "@M {cname} {key}:{tag}:{state} $&m{i}"']
+                    i += 1
+            lines.append("destroy")
+        lines.append("destroy all")
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# --------------------------------------------------------------------------- one cell
+def _dut_from(path, subckt, key, inputs, output, clock, expr, family):
+    text, subckts = functional.normalise_netlist(Path(path).read_text())
+    if subckt.lower() not in subckts:
+        raise CompareError(f"{path} has no .subckt {subckt}")
+    return text, Dut(key, subckt, subckts[subckt.lower()], inputs, output, clock, expr, family)
+
+
+def run_cell(name: str, workdir: Path = None, corners=CORNERS) -> dict:
+    """Compare one built cell with its neighbour(s); returns a JSON-able dict (also written to workdir)."""
+    cell = catalog.get(name)
+    workdir = Path(workdir) if workdir else WORK / name
+    workdir.mkdir(parents=True, exist_ok=True)
+    pex = cell.build / "ext" / f"{cell.name}.pex.spice"
+    # snapshots first: the build may rewrite ext/ and cdbench/ while this runs
+    bench = json.loads((cell.build / "cdbench" / "cdbench.json").read_text()) if cell.family == "cd" else {}
+    cd_text_raw = pex.read_text()
+    (workdir / f"{cell.name}.pex.spice").write_text(cd_text_raw)   # a snapshot: the build may rewrite ext/
+    cd_text, cd = _dut_from(workdir / f"{cell.name}.pex.spice", cell.name, "cd", tuple(cell.inputs),
+                            cell.output, cell.clock, cell.function, cell.family)
+    if cell.family == "cd":   # bring nx and ny out: the leakage states are checked on ny
+        from .cdbench import probe_subckt
+        sub, probes = probe_subckt(workdir / f"{cell.name}.pex.spice", cell)
+        cd.subckt, cd.probes = f"{cell.name}_b", probes
+        cd_text = sub.text(name=cd.subckt, extra_pins=probes)
+    texts, hs = [cd_text], []
+    for j, hname in enumerate(neighbours(cell)):
+        out, ins, expr = hs_function(hname)
+        hp = extract_hs(hname)
+        t, d = _dut_from(hp, hname, f"hs{j}", ins, out, None, expr, "hs")
+        texts.append(t)
+        hs.append(d)
+    (workdir / "duts.spice").write_text("".join(texts))
+    spice.write_spiceinit(workdir)
+    benches = {}
+    for cname in corners:
+        c = spice.corner(cname)
+        spice.write_wrapper(cname, workdir)
+        benches[cname] = build_bench(cell, cd, hs, c)
+        (workdir / f"ckt_{cname}.cir").write_text(circuit_text(cell, c, benches[cname]))
+    deck = workdir / "compare.spice"
+    deck.write_text(control_text(cell, benches))
+    t0 = time.monotonic()
+    p = subprocess.run([env.tool("ngspice"), "-b", deck.name], capture_output=True, text=True, cwd=workdir)
+    runtime = time.monotonic() - t0
+    (workdir / "compare.log").write_text(p.stdout + p.stderr)
+    got = {cn: {} for cn in corners}
+    for line in p.stdout.splitlines():
+        if line.startswith("@M "):
+            parts = line.split()
+            if len(parts) >= 4 and parts[1] in got:
+                try:
+                    got[parts[1]][parts[2]] = float(parts[3])
+                except ValueError:
+                    got[parts[1]][parts[2]] = None
+    if p.returncode or not all(got.values()):
+        tail = "\n".join((p.stdout + p.stderr).splitlines()[-30:])
+        raise CompareError(f"ngspice failed (exit {p.returncode}) in {workdir}:\n{tail}")
+
+    res = {"cell": cell.name, "family": cell.family, "runtime_s": round(runtime, 2), "corners": {},
+           "hs": [d.subckt for d in hs]}
+    w, hgt = lef_size(cell.lef, cell.name)
+    res["area"] = {"cd": round(w * hgt, 4), "cd_size": [w, hgt]}
+    res["devices"] = {"cd": devices(cd_text, cd.subckt)}
+    for d, t in zip(hs, texts[1:]):
+        hw, hh = lef_size(env.hs_lef(), d.subckt)
+        res["area"][d.subckt] = round(hw * hh, 4)
+        res["area"][d.subckt + ":size"] = [hw, hh]
+        res["devices"][d.subckt] = devices(t, d.subckt)
+    for cn in corners:
+        c = spice.corner(cn)
+        m, b = got[cn], benches[cn]
+        r = {"vdd": c.vdd, "temp": c.temp, "label": c.label}
+        if cell.family == "cd":
+            r["cd_dq_ps"], r["cd_cq_ps"] = bench[cn]["dq_ps"], bench[cn]["cq_ps"]
+        for d in [*hs] + ([cd] if cell.family == "tb" else []):
+            arcs = {}
+            for arc in b.arcs[d.key]:
+                for edge in ("rise", "fall"):
+                    v = m.get(f"{d.key}:{arc}:{edge}")
+                    arcs[f"{arc}:{edge}"] = None if v is None else round(v * 1e12, 3)
+            if not arcs or None in arcs.values():
+                raise CompareError(f"{cell.name} {cn}: missing delay of {d.subckt}: {arcs}")
+            worst = max(arcs, key=lambda k: (arcs[k], k))
+            r[d.key] = {"arcs": arcs, "tpd_ps": arcs[worst], "worst_arc": worst}
+        n = b.energy["cycles"]
+        for d in (cd, *hs):
+            sup = m.get(f"{d.key}:supply_integ")
+            pin = m.get(f"{d.key}:pin_integ")
+            e = r.setdefault(d.key, {})
+            e["energy_fJ"] = None if sup is None else round(-sup * c.vdd / n * 1e15, 4)
+            e["pin_energy_fJ"] = None if pin is None else round(pin / n * 1e15, 4)
+            bad = []
+
+            def logic(v):
+                return None if v is None else 1 if v > HIGH_FRAC * c.vdd else 0 if v < LOW_FRAC * c.vdd else None
+            for k in range(1, n + 1):
+                vec = b.energy["vectors"][k - 1]
+                for phase in ("high", "low", "cycle"):
+                    key = f"{d.key}:out:{k}:{phase}"
+                    if key not in m:
+                        continue
+                    vout = m[key]
+                    if phase == "high" and cell.family == "cd" and d is cd:
+                        want = 1
+                    elif cell.family == "tb":
+                        want = 1 if phase == "high" else 0
+                    else:
+                        want = evaluate(d.expr, dict(zip(d.inputs, vec)))
+                    if logic(vout) != want:
+                        bad.append(f"energy bench cycle {k} {phase} vector {''.join(map(str, vec))}: {vout}")
+            leaks = {}
+            for state, _, checks in b.leak:
+                _, _, want, ny_node, ny_want = checks[d.key]
+                i_dc, vout = m.get(f"{d.key}:leak:{state}"), m.get(f"{d.key}:lout:{state}")
+                if i_dc is None or logic(vout) != want:
+                    bad.append(f"static state {state}: output {vout}, want {want}")
+                    continue
+                if ny_node and logic(m.get(f"{d.key}:lny:{state}")) != ny_want:
+                    bad.append(f"static state {state}: ny {m.get(f'{d.key}:lny:{state}')}, want {ny_want}")
+                    continue
+                leaks[state] = -i_dc * c.vdd
+            if bad:
+                raise CompareError(f"{cell.name} {cn}: {d.subckt} output wrong: {bad[:4]}")
+            e["leak_by_state_nW"] = {k: round(v * 1e9, 4) for k, v in leaks.items()}
+            e["leak_nW"] = round(sum(leaks.values()) / len(leaks) * 1e9, 4)
+            # CD cells: CLK high / low (evaluated); timing blocks: CLK high / low
+            tags = (("_clk1", "high"), ("_clk0", "low")) if cell.family == "cd" else (("1", "high"), ("0", "low"))
+            for tag, phase in (tags if d is cd else ()):
+                v = [x for k, x in leaks.items() if k.endswith(tag)]
+                if v:
+                    e[f"leak_{phase}_nW"] = round(sum(v) / len(v) * 1e9, 4)
+        res["corners"][cn] = r
+    (workdir / "compare.json").write_text(json.dumps(res, indent=1, sort_keys=True) + "\n")
+    return res
+
+
+# --------------------------------------------------------------------------- report
+def _f(x, fmt):
+    return "n/a" if x is None or (isinstance(x, float) and not math.isfinite(x)) else format(x, fmt)
+
+
+def _ratio(a, b):
+    return None if a is None or b in (None, 0) else a / b
+
+
+def short(hs_name: str) -> str:
+    return hs_name[len(HS_PREFIX):] if hs_name.startswith(HS_PREFIX) else hs_name
+
+
+def report(results: dict, skipped: dict, corners=CORNERS) -> str:
+    """The markdown report; results in catalogue order, fixed number formats, no run times."""
+    cd_rows = [r for r in results.values() if r["family"] == "cd"]
+    tb_rows = [r for r in results.values() if r["family"] == "tb"]
+    L = ["# CD cells beside their nearest hs cells", "",
+         "Generated by `python -m steadydelaycells.sim.compare` (steadydelaycells/sim/compare.py); do not edit.",
+         "Both cells of a row are Magic extractions with parasitic C and no R (`extract do local; extract all;",
+         "ext2spice lvs; ext2spice cthresh 0`): ours from the build's layout, the hs cell from the sky130hs platform",
+         "GDS at run time. Each CD cell and its neighbour(s) run in one ngspice process, models loaded once per corner:",
+         f"tt = {spice.CORNERS['tt'].label}, ss = {spice.CORNERS['ss'].label}. Input slew {SLEW_PS:g} ps (20-80 %), "
+         f"load {LOAD_F * 1e15:g} fF, delays 50 %-50 %.", ""]
+    if results:
+        L += ["## Area and devices", "",
+              "Area from the LEF SIZE (ours: cells/<function>/<cell>.lef; hs: the platform's merged LEF). Transistors",
+              "and total W counted in the extracted netlists (each finger a device).", "",
+              "| cell | hs cell | area um2 | hs area um2 | area ratio | transistors | hs transistors | W um | hs W um |",
+              "|---|---|---:|---:|---:|---:|---:|---:|---:|"]
+        for r in cd_rows + tb_rows:
+            for h in r["hs"]:
+                a, ha = r["area"]["cd"], r["area"][h]
+                d, hd = r["devices"]["cd"], r["devices"][h]
+                L.append(f"| {r['cell']} | {short(h)} | {a:.3f} | {ha:.3f} | {_f(_ratio(a, ha), '.2f')} | "
+                         f"{d['transistors']} | {hd['transistors']} | {d['total_w_um']:.2f} | {hd['total_w_um']:.2f} |")
+    if cd_rows:
+        L += ["", "## Delay", "",
+              "CD: D-Q and C-Q from the cell's CD bench (build/cells/<cell>/cdbench/cdbench.json, worst over inputs).",
+              "hs: tpd = worst arc (every input with every sensitising side vector, input rising and falling),",
+              "measured here; arc `B_A1:fall` = B falling with A at 1.", "",
+              "| cell | hs cell | corner | D-Q ps | C-Q ps | hs tpd ps | hs worst arc | D-Q / tpd | C-Q / tpd |",
+              "|---|---|---|---:|---:|---:|---|---:|---:|"]
+        for r in cd_rows:
+            for j, h in enumerate(r["hs"]):
+                for cn in corners:
+                    c = r["corners"][cn]
+                    hv = c[f"hs{j}"]
+                    L.append(f"| {r['cell']} | {short(h)} | {cn} | {_f(c['cd_dq_ps'], '.1f')} | {_f(c['cd_cq_ps'], '.1f')} | "
+                             f"{hv['tpd_ps']:.1f} | {hv['worst_arc']} | {_f(_ratio(c['cd_dq_ps'], hv['tpd_ps']), '.2f')} | "
+                             f"{_f(_ratio(c['cd_cq_ps'], hv['tpd_ps']), '.2f')} |")
+    if tb_rows:
+        L += ["", "## Timing blocks against the hs delay cells", "",
+              "CLK->CLKD of our cell and A->X of the hs delay cell, both measured here, worst of both edges.", "",
+              "| cell | hs cell | corner | CLK->CLKD ps | hs A->X ps | ratio |", "|---|---|---|---:|---:|---:|"]
+        for r in tb_rows:
+            for j, h in enumerate(r["hs"]):
+                for cn in corners:
+                    c = r["corners"][cn]
+                    a, hv = c["cd"]["tpd_ps"], c[f"hs{j}"]["tpd_ps"]
+                    L.append(f"| {r['cell']} | {short(h)} | {cn} | {a:.1f} | {hv:.1f} | {_f(_ratio(a, hv), '.2f')} |")
+    if results:
+        L += ["", "## Energy per operation and leakage", "",
+              f"Same input sequence for both cells: every input vector in binary order and then in reverse, one per "
+              f"{CYCLE_PS / 1000:g} ns", f"cycle (inputs change {T_INPUT_PS:g} ps into it); the CD cell also gets "
+              f"CLK, {CYCLE_PS / 2000:g} ns high then {CYCLE_PS / 2000:g} ns low (timing blocks: CLK,",
+              "and the hs delay cell the same waveform on A). Energy = VDD x integral of the cell's own supply current",
+              "over the cycles / cycles; the energy the ideal sources put into the input (and clock) pins is listed",
+              "apart (pin fJ). Leakage = VDD x the DC supply current (operating point), averaged over every static",
+              "state: hs cells every input vector; CD cells every input vector with CLK low after the evaluation and with",
+              "CLK high (pre-discharge), the two averages listed as low/high; timing blocks and hs delay cells CLK/A",
+              "high and low.", "",
+              "| cell | hs cell | corner | energy fJ | hs energy fJ | ratio | pin fJ | hs pin fJ | leakage nW (low/high) | hs leakage nW | ratio |",
+              "|---|---|---|---:|---:|---:|---:|---:|---|---:|---:|"]
+        for r in cd_rows + tb_rows:
+            for j, h in enumerate(r["hs"]):
+                for cn in corners:
+                    c = r["corners"][cn]
+                    e, he = c["cd"], c[f"hs{j}"]
+                    L.append(f"| {r['cell']} | {short(h)} | {cn} | {e['energy_fJ']:.2f} | {he['energy_fJ']:.2f} | "
+                             f"{_f(_ratio(e['energy_fJ'], he['energy_fJ']), '.2f')} | {e['pin_energy_fJ']:.2f} | "
+                             f"{he['pin_energy_fJ']:.2f} | {e['leak_nW']:.3f} ({e['leak_low_nW']:.3f}/{e['leak_high_nW']:.3f}) | "
+                             f"{he['leak_nW']:.3f} | {_f(_ratio(e['leak_nW'], he['leak_nW']), '.2f')} |")
+    exprs = [results[n] for n in ("cd_buf_1", *EXPRESSIONS) if n in results]
+    L += ["", "## Does the CD delay depend on the logic expression?", "",
+          "The paper claims the CD delay barely depends on the expression. D-Q (and C-Q) of the five expressions at",
+          "_1 and of cd_buf_1, from their CD benches; spread = max / min over the five expressions (and over all six).", ""]
+    have = [r for r in exprs if r["cell"] in EXPRESSIONS]
+    if exprs:
+        L += ["| corner | " + " | ".join(r["cell"] for r in exprs) + " | spread (5) | spread (6) |",
+              "|---|" + "---:|" * (len(exprs) + 2)]
+        for q, label in (("cd_dq_ps", "D-Q"), ("cd_cq_ps", "C-Q")):
+            for cn in corners:
+                vals = [r["corners"][cn][q] for r in exprs]
+                five = [r["corners"][cn][q] for r in have]
+                s5 = _f(max(five) / min(five), ".2f") if len(have) == len(EXPRESSIONS) else \
+                    f"({len(have)} of {len(EXPRESSIONS)})"
+                s6 = _f(max(vals) / min(vals), ".2f") if len(exprs) == len(EXPRESSIONS) + 1 else \
+                    f"({len(exprs)} of {len(EXPRESSIONS) + 1})"
+                L.append(f"| {label} {cn} | " + " | ".join(_f(v, ".1f") for v in vals) + f" | {s5} | {s6} |")
+        missing = [n for n in ("cd_buf_1", *EXPRESSIONS) if n not in results]
+        if missing:
+            L += ["", "Not yet in this table (no passing build): " + ", ".join(missing) + "."]
+    else:
+        L.append("No cell of the five expressions has a passing build yet.")
+    if skipped:
+        L += ["", "## Cells not compared", "", "| cell | reason |", "|---|---|"]
+        for n, why in skipped.items():
+            L.append(f"| {n} | {why} |")
+    return "\n".join(L) + "\n"
+
+
+# --------------------------------------------------------------------------- main
+def _one(args):
+    name, work = args
+    return name, run_cell(name, Path(work) / name)
+
+
+def run(names=(), jobs=None, out: Path = REPORT, quiet=False, work: Path = WORK) -> dict:
+    """Compare the named cells (default: every cd/tb cell of the catalogue) that have a passing build;
+    write the report to `out`. Returns {"results": {...}, "skipped": {...}}."""
+    cells = [c for c in catalog.select(list(names)) if c.family in ("cd", "tb")]
+    usable, skipped = [], {}
+    for c in cells:
+        ok, why = build_status(c)
+        if ok:
+            usable.append(c.name)
+        else:
+            skipped[c.name] = why
+    # hs extractions first, one per cell, so parallel workers do not race on the same folder
+    for h in sorted({h for c in cells if c.name in usable for h in neighbours(c)}):
+        extract_hs(h)
+    results = {}
+    jobs = jobs or os.cpu_count() or 1
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(usable) or 1))) as ex:
+        for name, res in ex.map(_one, [(n, str(work)) for n in usable]):
+            results[name] = res
+            if not quiet:
+                print(f"{name:12s} compared with {' '.join(short(h) for h in res['hs'])} in {res['runtime_s']:.1f} s",
+                      flush=True)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    text = report(results, skipped)
+    tmp = out.with_suffix(out.suffix + ".tmp")
+    tmp.write_text(text)
+    os.replace(tmp, out)
+    return {"results": results, "skipped": skipped, "report": out}
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="steadydelaycells.sim.compare")
+    ap.add_argument("cells", nargs="*")
+    ap.add_argument("--out", default=str(REPORT))
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    a = ap.parse_args(argv)
+    t = time.time()
+    r = run(a.cells, a.jobs, Path(a.out))
+    for n, why in r["skipped"].items():
+        print(f"{n:12s} skipped: {why}")
+    print(f"wrote {r['report']} ({len(r['results'])} cells, {time.time() - t:.0f} s)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
