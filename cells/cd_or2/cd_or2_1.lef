@@ -1,0 +1,152 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO cd_or2_1
+  CLASS CORE ;
+  ORIGIN 0.000000 0.000000 ;
+  SIZE 6.720000 BY 3.330000 ;
+  SYMMETRY X Y ;
+  SITE unit ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 3.515000 1.130000 3.685000 1.460000 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 3.915000 1.210000 4.245000 1.380000 ;
+    END
+  END B
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.035000 1.580000 3.285000 1.750000 ;
+    END
+  END CLK
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000000 -0.245000 6.720000 0.245000 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000000 0.000000 0.250000 0.250000 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000000 3.080000 0.250000 3.330000 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000000 3.085000 6.720000 3.575000 ;
+    END
+  END VPWR
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.075000 0.470000 2.315000 0.640000 ;
+        RECT 2.315000 0.355000 2.485000 1.025000 ;
+        RECT 2.315000 1.950000 2.485000 2.925000 ;
+    END
+  END X
+  OBS
+    LAYER li1 ;
+      RECT 0.155000 0.840000 0.325000 2.490000 ;
+      RECT 0.155000 2.490000 0.395000 2.860000 ;
+      RECT 0.325000 0.745000 0.395000 1.025000 ;
+      RECT 0.395000 0.415000 0.565000 1.010000 ;
+      RECT 0.395000 2.560000 0.565000 2.890000 ;
+      RECT 0.555000 1.210000 1.285000 1.380000 ;
+      RECT 0.635000 1.380000 0.875000 1.395000 ;
+      RECT 0.635000 1.395000 0.805000 1.935000 ;
+      RECT 0.635000 1.935000 0.875000 1.950000 ;
+      RECT 0.635000 1.950000 1.525000 2.120000 ;
+      RECT 1.285000 1.195000 1.355000 1.380000 ;
+      RECT 1.285000 2.120000 1.525000 2.135000 ;
+      RECT 1.355000 0.415000 1.525000 1.380000 ;
+      RECT 1.355000 2.135000 1.525000 2.890000 ;
+      RECT 2.475000 1.210000 2.965000 1.380000 ;
+      RECT 2.965000 1.195000 3.035000 1.380000 ;
+      RECT 3.035000 1.025000 3.205000 1.380000 ;
+      RECT 3.275000 0.415000 3.445000 0.825000 ;
+      RECT 3.515000 1.685000 3.685000 1.765000 ;
+      RECT 3.515000 1.765000 4.885000 1.935000 ;
+      RECT 3.515000 1.935000 3.685000 2.015000 ;
+      RECT 3.755000 2.265000 3.925000 2.935000 ;
+      RECT 4.235000 0.355000 4.405000 1.025000 ;
+      RECT 4.885000 1.750000 5.125000 1.935000 ;
+      RECT 4.955000 1.025000 5.125000 1.750000 ;
+      RECT 5.125000 1.750000 5.195000 1.950000 ;
+      RECT 5.195000 1.765000 5.365000 2.955000 ;
+      RECT 5.355000 1.210000 5.685000 1.380000 ;
+      RECT 5.675000 0.415000 5.845000 1.010000 ;
+      RECT 5.675000 1.580000 6.165000 1.750000 ;
+      RECT 5.675000 1.750000 5.845000 2.860000 ;
+    LAYER mcon ;
+      RECT 0.395000 2.690000 0.565000 2.860000 ;
+      RECT 2.315000 0.840000 2.485000 1.010000 ;
+      RECT 2.315000 1.950000 2.485000 2.120000 ;
+      RECT 3.035000 1.025000 3.205000 1.195000 ;
+      RECT 3.275000 0.655000 3.445000 0.825000 ;
+      RECT 3.755000 2.320000 3.925000 2.490000 ;
+      RECT 4.235000 0.840000 4.405000 1.010000 ;
+      RECT 4.955000 1.025000 5.125000 1.195000 ;
+      RECT 5.435000 1.210000 5.605000 1.380000 ;
+      RECT 5.675000 0.840000 5.845000 1.010000 ;
+      RECT 5.675000 2.690000 5.845000 2.860000 ;
+    LAYER met1 ;
+      RECT 0.335000 2.660000 0.625000 2.690000 ;
+      RECT 0.335000 2.690000 5.615000 2.860000 ;
+      RECT 0.335000 2.860000 0.625000 2.890000 ;
+      RECT 2.255000 0.810000 2.545000 1.040000 ;
+      RECT 2.255000 1.920000 2.545000 2.150000 ;
+      RECT 2.315000 1.040000 2.485000 1.920000 ;
+      RECT 2.975000 0.995000 4.175000 1.010000 ;
+      RECT 2.975000 1.010000 3.265000 1.225000 ;
+      RECT 3.035000 0.840000 4.175000 0.995000 ;
+      RECT 3.215000 0.625000 3.505000 0.840000 ;
+      RECT 3.685000 1.010000 3.995000 1.025000 ;
+      RECT 3.695000 2.290000 3.985000 2.520000 ;
+      RECT 3.755000 1.025000 3.925000 1.565000 ;
+      RECT 3.755000 1.565000 3.995000 1.580000 ;
+      RECT 3.755000 1.580000 3.925000 2.290000 ;
+      RECT 3.925000 1.580000 3.995000 1.765000 ;
+      RECT 3.995000 1.580000 5.365000 1.750000 ;
+      RECT 4.175000 0.810000 4.465000 0.995000 ;
+      RECT 4.175000 0.995000 4.465000 1.040000 ;
+      RECT 4.895000 0.995000 5.615000 1.010000 ;
+      RECT 4.895000 1.010000 5.185000 1.225000 ;
+      RECT 4.955000 0.840000 5.615000 0.995000 ;
+      RECT 5.365000 1.565000 5.605000 1.750000 ;
+      RECT 5.375000 1.180000 5.665000 1.410000 ;
+      RECT 5.435000 1.410000 5.605000 1.565000 ;
+      RECT 5.615000 0.810000 5.905000 0.995000 ;
+      RECT 5.615000 0.995000 5.905000 1.040000 ;
+      RECT 5.615000 2.660000 5.905000 2.890000 ;
+  END
+END cd_or2_1
+END LIBRARY
