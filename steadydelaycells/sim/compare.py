@@ -10,32 +10,36 @@ $FLOW_HOME/platforms/sky130hs/gds/sky130_fd_sc_hs.gds into build/compare/hs/ wit
 same Magic commands (checks/magic.EXTRACT_TCL after a read-only `gds read`). No kit cell is
 copied into the repository.
 
-One ngspice process per CD cell holds the cell and its neighbour(s) (cd_aoi22: a22o and a22oi)
-and `source`s one circuit per corner (tt 25 C 1.80 V, ss 100 C 1.60 V) that includes the
-FET-only model wrapper of sim/spice.py, so the models are loaded once per corner. Per corner:
+One ngspice process per CD cell holds the cell and its neighbour(s) (cd_aoi22: a22o and a22oi),
+one instance each with its own VDD and input sources, and `source`s one circuit per corner (tt 25 C
+1.80 V, ss 100 C 1.60 V) that includes the FET-only model wrapper of sim/spice.py, so the models
+are loaded once per corner. Per corner one transient (max step T_MAX_STEP_PS) in two sections, then
+one operating point per static state:
 
-* **delay** (transient 1): every arc of the hs cell (each input with every side-input vector that
-  makes the output depend on it, input rising and falling), 50 %-50 %, input slew SLEW_PS 20-80 %,
-  LOAD_F on the output; tpd = the worst arc. The CD cell's D-Q and C-Q come from its cdbench.json
-  (same slew, load and thresholds). Timing-block cells (family tb) are measured here: CLK->CLKD,
-  worst of both edges, against the hs delay cell's A->X.
-* **energy and leakage** (transient 2): both cells get the same input sequence, every input vector
-  in binary order and then in reverse (the order of functional.vectors: each vector after two different
-  predecessors), one vector per CYCLE_PS, inputs changing T_INPUT_PS after the cycle starts; the
-  CD cell also gets CLK, high for the first half of each cycle and low for the second. A warm-up
-  cycle with the last vector comes first and is not counted. Each instance has its own VDD source:
-  energy per operation = VDD x integral of its current over the counted cycles / cycles. The
-  energy the ideal input (and clock) sources put into the pins is reported beside it, separately.
-  The hs cell's output is checked against its function at every cycle end (and the CD cell's at
-  the end of every phase), so a wrong pin mapping cannot pass unnoticed.
-* **leakage** (operating points, same circuit): the energy instances' sources are `alter`ed to each
-  static state in turn and an `op` solved; leakage = VDD x the cell's DC supply current, averaged
-  over the states with equal weight. hs: every input vector. CD: every input vector with CLK high
-  (pre-discharge) and with CLK low (evaluated); timing blocks and hs delay cells: CLK (A) high and
-  low. Every state's output is checked, and for a CD cell ny too (high where the function is 1:
-  the contention has ended; low elsewhere), so the DC solution is the evaluated state. (A transient's late-phase current is no leakage here: in pre-discharge the floating node
-  between M2 and P1 creeps down through P1 for microseconds and its junction to the n-well draws
-  ~30 nA from VPWR/VPB, 100x the DC value.)
+* **delay section**: every arc of the hs cell (each input with every side-input vector that makes
+  the output depend on it, input rising and falling) in its own ARC_PS slot, 50 %-50 %, input slew
+  SLEW_PS 20-80 %, LOAD_F on the output; tpd = the worst arc. The CD cell's D-Q and C-Q come from
+  its cdbench.json (same slew, load and thresholds). Timing-block cells (family tb) are measured
+  here: CLK->CLKD, worst of both edges, against the hs delay cell's A->X. (Static extra instances
+  per arc made the long transient 5-10x slower; hence one instance per cell, arcs in time.)
+* **energy section**: both cells get the same input sequence, every input vector in binary order and
+  then in reverse (the order of functional.vectors: each vector after two different predecessors),
+  one vector per CYCLE_PS, inputs changing T_INPUT_PS after the cycle starts; the CD cell also gets
+  CLK, high for the first half of each cycle and low for the second. A warm-up cycle with the last
+  vector comes first and is not counted. Energy per operation = VDD x integral of the cell's own
+  supply current over the counted cycles / cycles. The energy the ideal input (and clock) sources
+  put into the pins is reported beside it, separately. The hs cell's output is checked against its
+  function at every cycle end (the CD cell's at the end of every phase), so a wrong pin mapping
+  cannot pass unnoticed.
+* **leakage** (operating points, same circuit): the sources are `alter`ed to each static state in
+  turn and an `op` solved; leakage = VDD x the cell's DC supply current, averaged over the states
+  with equal weight. hs: every input vector. CD: every input vector with CLK high (pre-discharge)
+  and with CLK low (evaluated); timing blocks and hs delay cells: CLK (A) high and low. Every
+  state's output is checked, and for a CD cell ny too (high where the function is 1: the contention
+  has ended; low elsewhere), so the DC solution is the evaluated state. (A transient's late-phase
+  current is no leakage here: in pre-discharge the floating node between M2 and P1 creeps down
+  through P1 for microseconds and its junction to the n-well draws ~30 nA from VPWR/VPB, 100x the
+  DC value.)
 
 Inputs map by position when both cells have the same number of inputs (the same bit sequence);
 a timing-block cell's CLK drives the hs delay cell's A.
@@ -61,8 +65,9 @@ LOAD_F = 5e-15               # on every output
 CYCLE_PS = 4000.0            # one input vector per cycle; CLK high the first half, low the second
 T_INPUT_PS = 300.0           # inputs change this long after the cycle (and CLK's rise) starts
 T_CHECK_PS = 50.0            # outputs are checked this long before the end of each phase
-T_DELAY_EDGES = (300.0, 1500.0)  # delay bench: the input's rising and falling ramps start here
-T_DELAY_STOP = 2800.0
+ARC_PS = 4000.0              # delay section: one slot per arc; side inputs change at its start,
+ARC_EDGES = (1000.0, 2500.0)  # the switching input's rising and falling ramps start this far into it
+T_MAX_STEP_PS = 2.0
 CORNERS = ("tt", "ss")
 WORK = BUILD / "compare"
 REPORT = REPO / "reports" / "compare.md"
@@ -233,28 +238,42 @@ def sequence(n_inputs: int):
     return combos + combos[::-1]
 
 
-def energy_schedule(n_inputs: int):
-    """(vectors, counted cycles, {input index: edges}, clock edges, stop) of the energy bench.
-    Cycle 0 is the warm-up (last vector); cycles 1..N carry the sequence."""
+def arcs_of(dut) -> list:
+    """Delay arcs [(name, switching input, {side input: level})]: every input with every side vector
+    that makes the output depend on it (a timing block: its CLK)."""
+    ins = list(dut.inputs) if dut.clock is None else [dut.clock]
+    out = []
+    for p in ins:
+        others = [q for q in ins if q != p]
+        for side in itertools.product((0, 1), repeat=len(others)):
+            sv = dict(zip(others, side))
+            if dut.clock is None and evaluate(dut.expr, {**sv, p: 0}) == evaluate(dut.expr, {**sv, p: 1}):
+                continue
+            out.append((p + ("" if not others else "_" + "".join(f"{q}{sv[q]}" for q in others)), p, sv))
+    return out
+
+
+def energy_schedule(n_inputs: int, t_start: float):
+    """(vectors, all vectors, {input index: edges}, clock edges, stop) of the energy section, which
+    starts at t_start. Cycle 0 is the warm-up (last vector); cycles 1..N carry the sequence."""
     vecs = sequence(n_inputs)
     allv = [vecs[-1]] + vecs
     edges = {i: [] for i in range(n_inputs)}
     clk = []
     for k, v in enumerate(allv):
-        t0 = k * CYCLE_PS
-        if k > 0:
-            clk.append((t0, 1))
-            for i in range(n_inputs):
-                if v[i] != allv[k - 1][i]:
-                    edges[i].append((t0 + T_INPUT_PS, v[i]))
+        t0 = t_start + k * CYCLE_PS
+        clk.append((t0, 1))
+        for i in range(n_inputs):
+            if k == 0 or v[i] != allv[k - 1][i]:
+                edges[i].append((t0 + T_INPUT_PS, v[i]))
         clk.append((t0 + CYCLE_PS / 2, 0))
-    return vecs, allv, edges, clk, len(allv) * CYCLE_PS
+    return vecs, allv, edges, clk, t_start + len(allv) * CYCLE_PS
 
 
 class Bench:
     def __init__(self, cell, duts, vdd):
         self.cell, self.duts, self.vdd = cell, duts, vdd
-        self.lines, self.meas_d, self.meas_e, self.lets = [], [], [], []
+        self.lines, self.meas, self.lets = [], [], []
         self.arcs = {}   # dut key -> [arc names]
 
     def add(self, line):
@@ -262,81 +281,74 @@ class Bench:
 
 
 def build_bench(cell, cd: Dut, hs: list, c: spice.Corner) -> Bench:
+    """One instance per cell, each with its own VDD and input sources; one transient: the delay
+    section (one ARC_PS slot per arc of the hs cells, and of a timing block), then the energy section."""
     vdd = c.vdd
     h = f"{vdd / 2:g}"
     b = Bench(cell, [cd, *hs], vdd)
-    b.add(f"Vdd vdd 0 {vdd:g}")
-
-    # --- delay: hs arcs; tb cells' CLK->CLKD ---------------------------------------------
-    delay_duts = list(hs) + ([cd] if cd.family == "tb" else [])
-    for dut in delay_duts:
-        ins = list(dut.inputs) if dut.clock is None else [dut.clock]
-        expr = dut.expr
-        b.arcs[dut.key] = []
-        for p in ins:
-            others = [q for q in ins if q != p]
-            for side in itertools.product((0, 1), repeat=len(others)):
-                sv = dict(zip(others, side))
-                if dut.clock is None and evaluate(expr, {**sv, p: 0}) == evaluate(expr, {**sv, p: 1}):
-                    continue
-                arc = f"{p}" + ("" if not others else "_" + "".join(f"{q}{sv[q]}" for q in others))
-                pre = f"d_{dut.key}_{arc}".lower()
-                pin_nodes = {}
-                for q in ins:
-                    node = f"{pre}_{q.lower()}"
-                    lvl = sv.get(q, 0)
-                    e = [(T_DELAY_EDGES[0], 1), (T_DELAY_EDGES[1], 0)] if q == p else []
-                    b.add(f"V{node} {node} 0 {_pwl(lvl, e, vdd)}")
-                    pin_nodes[q.upper()] = node
-                onode = f"{pre}_out"
-                pin_nodes[dut.output.upper()] = onode
-                b.add(f"X{pre} {' '.join(dut.nodes(pre, 'vdd', pin_nodes))} {dut.subckt}")
-                b.add(f"C{pre} {onode} 0 {LOAD_F:g}")
-                inn = pin_nodes[p.upper()]
-                for edge, t in (("rise", T_DELAY_EDGES[0]), ("fall", T_DELAY_EDGES[1])):
-                    td = f"td={t - 100:g}p"
-                    b.meas_d.append((f"{dut.key}:{arc}:{edge}",
-                                     f"trig v({inn}) val={h} {edge}=1 {td} targ v({onode}) val={h} cross=1 {td}"))
-                b.arcs[dut.key].append(arc)
-
-    # --- energy and leakage ----------------------------------------------------------------
     n = len(cd.inputs) if cd.family == "cd" else 1
     for dut in hs:
         if len(dut.inputs) != n:
             raise CompareError(f"{cell.name} has {n} inputs, {dut.subckt} {len(dut.inputs)}: no common sequence")
-    vecs, allv, edges, clk_edges, stop = energy_schedule(n)
-    b.energy = {"vectors": vecs, "stop": stop, "cycles": len(vecs)}
-    t_from, t_to = CYCLE_PS, stop
+    timed = [d for d in (cd, *hs) if d is not cd or cd.family == "tb"]
+    arcs = {d.key: arcs_of(d) for d in timed}
+    t_e = max(len(a) for a in arcs.values()) * ARC_PS
+    vecs, allv, edges, clk_edges, stop = energy_schedule(n, t_e)
+    b.energy = {"vectors": vecs, "stop": stop, "cycles": len(vecs), "start": t_e}
+
     for dut in (cd, *hs):
         pre = f"e_{dut.key}".lower()
         sup = f"{pre}_vdd"
+        # the pins driven in the energy section: inputs by position, a CD cell's CLK; timing blocks: CLK / A
+        if cd.family == "tb":
+            drive = {(dut.clock or dut.inputs[0]): clk_edges}
+        else:
+            drive = {q: edges[i] for i, q in enumerate(dut.inputs)}
+            if dut.clock:
+                drive[dut.clock] = clk_edges
+        # the delay section: arc j occupies [j ARC_PS, (j + 1) ARC_PS): side inputs set at its start,
+        # the switching input rises at ARC_EDGES[0] and falls at ARC_EDGES[1] into the slot
+        pre_edges = {q: [] for q in drive}
+        start = {q: 1 if q == dut.clock else allv[0][list(dut.inputs).index(q)] if q in dut.inputs else 0
+                 for q in drive}
+        b.arcs[dut.key] = []
+        for j, (arc, p, sv) in enumerate(arcs.get(dut.key, [])):
+            t0 = j * ARC_PS
+            for q in drive:
+                lvl = sv.get(q, 0)
+                if j == 0:
+                    start[q] = lvl
+                else:
+                    pre_edges[q].append((t0, lvl))
+            pre_edges[p] += [(t0 + ARC_EDGES[0], 1), (t0 + ARC_EDGES[1], 0)]
+            b.arcs[dut.key].append(arc)
         b.add(f"V{sup} {sup} 0 {vdd:g}")
         pin_nodes, srcs = {}, []
-        if cd.family == "tb":
-            drive = {(dut.clock or dut.inputs[0]): (1, clk_edges)}
-        else:
-            drive = {q: (allv[0][i], edges[i]) for i, q in enumerate(dut.inputs)}
-            if dut.clock:
-                drive[dut.clock] = (1, clk_edges)
-        for q, (lvl, e) in drive.items():
+        for q, e in drive.items():
             node = f"{pre}_{q.lower()}"
-            b.add(f"V{node} {node} 0 {_pwl(lvl, e, vdd)}")
+            b.add(f"V{node} {node} 0 {_pwl(start[q], pre_edges[q] + e, vdd)}")
             pin_nodes[q.upper()] = node
             srcs.append(node)
         onode = f"{pre}_out"
         pin_nodes[dut.output.upper()] = onode
         b.add(f"X{pre} {' '.join(dut.nodes(pre, sup, pin_nodes))} {dut.subckt}")
         b.add(f"C{pre} {onode} 0 {LOAD_F:g}")
-        b.meas_e.append((f"{dut.key}:supply_integ", f"integ i(V{sup}) from={t_from:g}p to={t_to:g}p"))
-        pin_expr = " + ".join(f"v({s}) * i(V{s})" for s in srcs)
-        b.lets.append((f"pin_{pre}", f"-({pin_expr})"))
-        b.meas_e.append((f"{dut.key}:pin_integ", f"integ pin_{pre} from={t_from:g}p to={t_to:g}p"))
+        for j, (arc, p, sv) in enumerate(arcs.get(dut.key, [])):
+            inn = pin_nodes[p.upper()]
+            for edge, t in (("rise", ARC_EDGES[0]), ("fall", ARC_EDGES[1])):
+                td = f"td={j * ARC_PS + t - 100:g}p"
+                b.meas.append((f"{dut.key}:{arc}:{edge}",
+                               f"trig v({inn}) val={h} {edge}=1 {td} targ v({onode}) val={h} cross=1 {td}"))
+        t_from = t_e + CYCLE_PS
+        b.meas.append((f"{dut.key}:supply_integ", f"integ i(V{sup}) from={t_from:g}p to={stop:g}p"))
+        b.lets.append((f"pin_{pre}", "-(" + " + ".join(f"v({s}) * i(V{s})" for s in srcs) + ")"))
+        b.meas.append((f"{dut.key}:pin_integ", f"integ pin_{pre} from={t_from:g}p to={stop:g}p"))
         for k in range(1, len(allv)):
-            t0 = k * CYCLE_PS
+            t0 = t_e + k * CYCLE_PS
             ends = [("high", t0 + CYCLE_PS / 2), ("low", t0 + CYCLE_PS)] if dut.clock or cd.family == "tb" \
                 else [("cycle", t0 + CYCLE_PS)]
             for phase, te in ends:
-                b.meas_e.append((f"{dut.key}:out:{k}:{phase}", f"find v({onode}) at={te - T_CHECK_PS:g}p"))
+                b.meas.append((f"{dut.key}:out:{k}:{phase}", f"find v({onode}) at={te - T_CHECK_PS:g}p"))
 
     # --- leakage: the energy instances, sources set to each static state, one operating point each
     b.leak = []     # [(state, {source: level}, {dut key: (supply, output node, want, ny want)})]
@@ -377,14 +389,10 @@ def control_text(cell, benches: dict) -> str:
              "set noaskquit"]
     i = 0
     for cname, b in benches.items():
-        lines += [f"source ckt_{cname}.cir", f"tran 1p {T_DELAY_STOP:g}p 0 1p"]
-        for key, text in b.meas_d:
-            lines += [f"meas tran m{i} {text}", f'echo "@M {cname} {key} $&m{i}"', f"unlet m{i}"]
-            i += 1
-        lines += ["destroy", f"tran 1p {b.energy['stop']:g}p 0 2p"]
+        lines += [f"source ckt_{cname}.cir", f"tran 1p {b.energy['stop']:g}p 0 {T_MAX_STEP_PS:g}p"]
         for name, expr in b.lets:
             lines.append(f"let {name} = {expr}")
-        for key, text in b.meas_e:
+        for key, text in b.meas:
             lines += [f"meas tran m{i} {text}", f'echo "@M {cname} {key} $&m{i}"', f"unlet m{i}"]
             i += 1
         lines.append("destroy all")
