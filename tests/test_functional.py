@@ -112,7 +112,8 @@ def test_normalise_netlist_units():
     pat = r"^X\S+ .* w=(\S+) l=(\S+)"
     sizes = [(float(w), float(l)) for w, l in re.findall(pat, text, re.M)]
     ref = [(float(w), float(l)) for w, l in re.findall(pat, cell.cdl.read_text(), re.M)]
-    assert len(sizes) == len(ref) == 15
+    from steadydelaycells.layout.stick import read_cdl
+    assert len(sizes) == len(ref) == len(read_cdl(cell.cdl)[1]) > 0
     assert sizes == [pytest.approx(r) for r in ref]
     assert re.search(r"ad=0\.18\d* ", text)   # 0.64 um * 0.29 um in um^2
 

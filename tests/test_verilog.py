@@ -18,9 +18,12 @@ def test_deterministic_and_current(name):
     assert text == write_verilog(cell)
     assert cell.verilog.read_text() == text, f"{cell.verilog} is stale: run python -m steadydelaycells.views.verilog"
     assert f"module {cell.name} (" in text
-    assert f"assign X = CLK ? 1'b1 : ({cell.function});" in text
+    if cell.family == "tb":  # timing block: CLKD follows CLK
+        assert f"assign {cell.output} = CLK;" in text
+    else:
+        assert f"assign X = CLK ? 1'b1 : ({cell.function});" in text
     for p in (*cell.inputs, "CLK"):
-        assert f"({p} => X) = (0, 0);" in text
+        assert f"({p} => {cell.output}) = (0, 0);" in text
 
 
 @pytest.mark.skipif(not shutil.which("iverilog"), reason="iverilog not on PATH")
