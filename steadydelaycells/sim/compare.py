@@ -644,10 +644,10 @@ def report(results: dict, skipped: dict, corners=CORNERS) -> str:
             for cn in corners:
                 vals = [r["corners"][cn][q] for r in exprs]
                 five = [r["corners"][cn][q] for r in have]
-                s5 = _f(max(five) / min(five), ".2f") if len(have) == len(EXPRESSIONS) else \
-                    f"({len(have)} of {len(EXPRESSIONS)})"
-                s6 = _f(max(vals) / min(vals), ".2f") if len(exprs) == len(EXPRESSIONS) + 1 else \
-                    f"({len(exprs)} of {len(EXPRESSIONS) + 1})"
+                s5 = "n/a" if len(five) < 2 else _f(max(five) / min(five), ".2f") + (
+                    "" if len(have) == len(EXPRESSIONS) else f" ({len(have)} of {len(EXPRESSIONS)})")
+                s6 = "n/a" if len(vals) < 2 else _f(max(vals) / min(vals), ".2f") + (
+                    "" if len(exprs) == len(EXPRESSIONS) + 1 else f" ({len(exprs)} of {len(EXPRESSIONS) + 1})")
                 L.append(f"| {label} {cn} | " + " | ".join(_f(v, ".1f") for v in vals) + f" | {s5} | {s6} |")
         missing = [n for n in ("cd_buf_1", *EXPRESSIONS) if n not in results]
         if missing:
