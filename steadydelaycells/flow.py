@@ -203,6 +203,10 @@ def main(argv=None):
     res = run(a.cells, steps, a.jobs)
     lib = library_drc(a.cells)
     print(f"{'library':12s} {'abut':7s} {'ok  ' if lib['ok'] else 'FAIL'}          {lib['summary']}", flush=True)
+    if a.action == "build" and not a.cells:  # the neighbour comparison of every cell that passed
+        from .sim import compare
+        cmp = compare.run((), a.jobs, quiet=True)
+        print(f"{'library':12s} {'compare':7s} ok            {len(cmp['results'])} cells -> reports/compare.md", flush=True)
     print()
     print(table(res, steps))
     bad = sum(not r["ok"] for cr in res.values() for r in cr.values()) + (not lib["ok"])
