@@ -22,10 +22,20 @@ one-line message that names it.
 - `make clean`: removes `build/`.
 
 ## Cells
-| cell | function (CLK low) | CLK high | width | transistors |
-|---|---|---|---|---|
-| cd_buf_1 | X = A | X = 1 | 13 sites | 14 |
-| cd_and2_1 | X = A & B | X = 1 | 13 sites | 15 |
+CD cells: X = 1 while CLK is high (nx pre-discharged), X = function while CLK is low (evaluation).
+Inputs must not rise during evaluation; they may fall (D-Q mode) until the window closes.
+
+| cell | function (CLK low) | window | width (sites) | transistors | total W (um) |
+|---|---|---|---|---|---|
+| cd_buf_1 / _2 | X = A | short | 13 / 15 | 14 / 16 | 7.78 / 9.24 |
+| cd_and2_1 / _2 | X = A & B | long | 17 / 18 | 19 / 21 | 10.36 / 11.82 |
+| cd_and3_1 / _2 | X = A & B & C | long | 17 / 18 | 20 / 22 | 11.00 / 12.46 |
+| cd_or2_1 / _2 | X = A \| B | short | 14 / 16 | 15 / 17 | 8.42 / 9.88 |
+| cd_or3_1 / _2 | X = A \| B \| C | short | 13 / 15 | 16 / 18 | 9.06 / 10.52 |
+| cd_tbs_1 | CLKD = CLK delayed (two stages) | - | 4 | 4 | 1.94 |
+| cd_tbl_1 | CLKD = CLK delayed (four stages) | - | 8 | 8 | 3.88 |
+
+`reports/compare.md` compares each cell, extracted, with its nearest hs cell in the same bench.
 
 Each cell lives in `cells/<function>/`: the hand-written schematic (`.cdl`, never derived from layout),
 the placement script (`.py`: the stick plan, data only), the LEF and Verilog (generated, committed).
@@ -53,6 +63,11 @@ Layout (`.mag`, `.gds`), extraction, reports of the checks and waveforms are reb
 - ngspice on the extracted netlist with parasitic C at tt (25 C, 1.8 V) and ss (100 C, 1.6 V), every input
   vector over several clock cycles, compared with the Verilog model run in Icarus.
 - OpenROAD: the LEF placed between hs cells with taps, `detailed_placement` and `check_placement`.
+- CD benches on the extracted netlist at tt and ss (`sim/cdbench.py`): C-Q and D-Q delay, the contention
+  glitch on nx and X against a bound derived from the extracted Vt of nfet_01v8_lvt, and the window: the
+  timing block's window must be at least 1.3 x the narrowest window that still evaluates correctly.
+- The library array: every cell beside every other (and hs cells, taps, both orientations), DRC 0.
+- Timing-block cells get a CLK->CLKD transient test against the delay range their data states.
 
 ## Packages
 Python packages are pinned in `pyproject.toml`. laygo2 0.6.9 declares no dependencies; numpy, PyYAML and
