@@ -38,6 +38,9 @@ class Session:
                                      stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1,
                                      env=penv)
         self.n = 0
+        # ngspice's own OpenMP thread count (spinit default 2) overrides OMP_NUM_THREADS: set it before
+        # any circuit is sourced (measured: 2 threads per process, both busy, without this line)
+        self.cmd(f"set num_threads={int(threads)}")
 
     def cmd(self, text: str, check=True) -> str:
         """Send one or more command lines; return ngspice's output up to a sentinel echo."""

@@ -109,6 +109,7 @@ class CellModel:
     power: list = field(default_factory=list)
     leakage: list = field(default_factory=list)   # [(when, nW)]
     footprint: str | None = None
+    comments: list = field(default_factory=list)  # lines of a /* */ block at the top of the cell
 
     @property
     def cell_leakage(self) -> float:
@@ -244,6 +245,13 @@ def library_text(lib_name: str, corner: Corner, cells, thresholds=None) -> str:
 def _cell_lines(c: CellModel) -> list:
     I = "    "
     L = [f"{I}cell ({_q(c.name)}) {{"]
+    if c.comments:
+        L.append(f"{I*2}/*")
+        for line in c.comments:
+            if "*/" in line or "/*" in line:
+                raise ValueError(f"comment line of {c.name} holds a comment delimiter: {line!r}")
+            L.append(f"{I*2} * {line}".rstrip())
+        L.append(f"{I*2} */")
     for when, v in sorted(c.leakage, key=lambda x: x[0]):
         L += [f"{I*2}leakage_power () {{", f"{I*3}value : {num(v)};", f"{I*3}when : {_q(when)};", f"{I*2}}}"]
     L.append(f"{I*2}area : {num(c.area)};")
@@ -309,6 +317,76 @@ def write(path, lib_name: str, corner: Corner, cells, thresholds=None) -> Path:
     if not path.exists() or path.read_text() != text:
         path.write_text(text)
     return path
+
+
+def write_text(path, text: str) -> Path:
+    """Write text to path (only if it changed) and return the path."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    if not path.exists() or path.read_text() != text:
+        path.write_text(text)
+    return path
+
+
+def _split(text: str) -> tuple:
+    """(header lines with a None where the templates go, {template name: block}, {cell name: block})
+    of a library this writer produced."""
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith("library (") or lines[-1] != "}":
+        raise ValueError("not a library written by steadydelaycells.views.liberty")
+    head, templates, cells = [], {}, {}
+    i, n = 1, len(lines) - 1
+    while i < n:
+        ln = lines[i]
+        for kind, store in (("lu_table_template (", templates), ("power_lut_template (", templates),
+                            ("cell (", cells)):
+            if ln.startswith("    " + kind):
+                j = lines.index("    }", i)
+                name = ln.split("(", 1)[1].split(")", 1)[0].strip('"')
+                store[name] = "\n".join(lines[i:j + 1])
+                if store is templates and None not in head:
+                    head.append(None)
+                i = j + 1
+                break
+        else:
+            if ln or not cells:
+                if not cells:
+                    head.append(ln)
+            i += 1
+    while head and head[-1] == "":
+        head.pop()
+    return head, templates, cells
+
+
+def merge_texts(lib_name: str, texts) -> str:
+    """One library from per-cell libraries of the same corner: the header of the first (it must be
+    the same in all), the union of the templates, every cell sorted by name."""
+    head0, templates, cells = None, {}, {}
+    for t in texts:
+        head, tpl, cl = _split(t)
+        if head0 is None:
+            head0 = head
+        elif head != head0:
+            raise ValueError("libraries to merge differ in their header (corner, units or thresholds)")
+        for k, v in tpl.items():
+            if templates.setdefault(k, v) != v:
+                raise ValueError(f"template {k} differs between the libraries")
+        for k, v in cl.items():
+            if k in cells:
+                raise ValueError(f"cell {k} is in more than one library")
+            cells[k] = v
+    if head0 is None:
+        raise ValueError("nothing to merge")
+    L = [f"library ({_q(lib_name)}) {{"]
+    for ln in head0:
+        if ln is None:
+            L += [templates[k] for k in sorted(templates)]
+        else:
+            L.append(ln)
+    for k in sorted(cells):
+        L += ["", cells[k]]
+    L.append("}")
+    return "\n".join(L) + "\n"
 
 
 def cell_file_name(cell_name: str, corner_label: str) -> str:
