@@ -69,8 +69,28 @@ quit -noprompt
 """
 
 
+def canonical_netlist(text: str) -> str:
+    """ext2spice writes the coupling capacitors in hash order, different from run to run; sort them
+    (each card's two nets in order, then by nets) and number them again, so that the same layout gives
+    the same netlist byte for byte (Liberty digests and ngspice's results depend on it)."""
+    caps, out, at = [], [], None
+    for line in text.splitlines():
+        f = line.split()
+        if len(f) == 4 and re.fullmatch(r"C\d+", f[0]):
+            at = len(out) if at is None else at
+            a, b = sorted(f[1:3])
+            caps.append((a, b, f[3]))
+        else:
+            out.append(line)
+    if caps:
+        caps.sort()
+        out[at:at] = [f"C{i} {a} {b} {v}" for i, (a, b, v) in enumerate(caps)]
+    return "\n".join(out) + "\n"
+
+
 def extract(mag: Path, workdir: Path):
-    """Magic extraction from the .mag into workdir: (lvs netlist, netlist with parasitic C)."""
+    """Magic extraction from the .mag into workdir: (lvs netlist, netlist with parasitic C), both in
+    canonical order."""
     workdir = Path(workdir)
     name = Path(mag).stem
     run(EXTRACT_TCL.format(mag=Path(mag).resolve().with_suffix(""), name=name), workdir, f"{name}.extract")
@@ -78,4 +98,5 @@ def extract(mag: Path, workdir: Path):
     for p in (lvs, pex):
         if not p.exists():
             raise MagicError(f"extraction wrote no {p.name}; see {workdir}")
+        p.write_text(canonical_netlist(p.read_text()))
     return lvs, pex
