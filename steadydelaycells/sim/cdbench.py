@@ -385,24 +385,34 @@ class Sweep:
 
 
 class Deck:
-    """Instances, sources, first-transient measurements and bisections of one corner."""
+    """Instances, sources, first-transient measurements and bisections of one corner.
+
+    Two circuits: "main" (the DUT benches of the full transient and the Vt probes) and "sweep"
+    (the bisected instances). Each bisection step simulates only the sweep circuit, so the many
+    glitch and delay instances are not re-run eight times."""
 
     def __init__(self, vdd):
         self.vdd = vdd
-        self.sources = {}      # waveform key -> node
-        self.lines = []
-        self.meas = []         # (key, text after 'meas tran NAME')
+        self.part = "main"
+        self.sources = {"main": {}, "sweep": {}}   # waveform key -> node, per circuit
+        self.parts = {"main": [], "sweep": []}     # element lines per circuit
+        self.meas = {"main": [], "sweep": []}      # (key, text after 'meas tran NAME')
         self.sweeps = []
+
+    @property
+    def lines(self):
+        return self.parts[self.part]
 
     def source(self, level0, edges, ramp=RAMP_PS):
         """Node of a shared PWL source: initial level 0/1, edges [(t_start_ps, level)]."""
         key = (level0, tuple(edges), ramp)
-        if key not in self.sources:
-            node = f"s{len(self.sources)}"
+        known = self.sources[self.part]
+        if key not in known:
+            node = f"s{len(known)}"
             pwl = " ".join(f"{t:.3f}p {v:g}" for t, v in _pwl(level0, edges, self.vdd, ramp))
             self.lines.append(f"V{node} {node} 0 PWL({pwl})")
-            self.sources[key] = node
-        return self.sources[key]
+            known[key] = node
+        return known[key]
 
     def sweep_source(self, name, level0, edges, ramp, x):
         pts = _pwl(level0, edges, self.vdd, ramp)
@@ -431,7 +441,7 @@ class Deck:
         return {**{p.upper(): n for p, n in zip(sub.pins, nodes)}, **{r: f"{name}_{r}" for r in probes}}
 
     def m(self, key, text):
-        self.meas.append((key, text))
+        self.meas[self.part].append((key, text))
 
 
 def build_corner(cell: Cell, dut: Subckt, probes, lb: Subckt, c: spice.Corner, wl_n, wl_p) -> Deck:
@@ -493,7 +503,9 @@ def build_corner(cell: Cell, dut: Subckt, probes, lb: Subckt, c: spice.Corner, w
             d.m(f"{k}:window", f"trig v({clk}) val={h} fall=1 {td} targ v({n['clkd']}) val={h} fall=1 {td}")
             correct(k, n)
 
-    # --- bisections, cycle 1 ---------------------------------------------------------
+    # --- bisections, cycle 1, in the sweep circuit ---------------------------------
+    d.part = "sweep"
+    clk = d.clock()
     td1 = f"td={T_FALL1 - 100:g}p"
     for v, p in ev["dq"]:                   # latest D-Q arrival on the DUT
         k = f"late_{_vname(v)}_{p.lower()}"
@@ -524,20 +536,21 @@ def build_corner(cell: Cell, dut: Subckt, probes, lb: Subckt, c: spice.Corner, w
             d.sweeps[-1].xnode = n[out]
             d.m(f"{k}:fall", f"trig {trig} val={h} fall=1 {td1} targ v({n[out]}) val={h} fall=1 {td1}")
 
-    # --- Vt probes (DC sweeps of |Vgs| at |Vds| = VDD) -------------------------------
+    # --- Vt probes (DC sweeps of |Vgs| at |Vds| = VDD), in the main circuit -----------
+    d.part = "main"
     (wn, ln), (wp, lp) = wl_n, wl_p
-    d.lines += [f"Vvtdn vtdn 0 {c.vdd:g}", f"Vvtgn vtgn 0 {VT_SWEEP[0]:g}",
-                f"Xvtn vtdn vtgn 0 0 sky130_fd_pr__nfet_01v8_lvt w={wn:g} l={ln:g}",
-                f"Vvtdp vtdp vdd {-c.vdd:g}", f"Vvtgp vtgp vdd {-VT_SWEEP[0]:g}",
-                f"Xvtp vtdp vtgp vdd vdd sky130_fd_pr__pfet_01v8 w={wp:g} l={lp:g}"]
+    d.lines.extend([f"Vvtdn vtdn 0 {c.vdd:g}", f"Vvtgn vtgn 0 {VT_SWEEP[0]:g}",
+                    f"Xvtn vtdn vtgn 0 0 sky130_fd_pr__nfet_01v8_lvt w={wn:g} l={ln:g}",
+                    f"Vvtdp vtdp vdd {-c.vdd:g}", f"Vvtgp vtgp vdd {-VT_SWEEP[0]:g}",
+                    f"Xvtp vtdp vtgp vdd vdd sky130_fd_pr__pfet_01v8 w={wp:g} l={lp:g}"])
     d.vt_currents = (VT_I0 * wn / ln, VT_I0 * wp / lp)
     return d
 
 
-def circuit_text(cell, c: spice.Corner, deck: Deck) -> str:
-    return "\n".join([f"* {cell.name} CD benches, corner {c.label}",
+def circuit_text(cell, c: spice.Corner, deck: Deck, part="main") -> str:
+    return "\n".join([f"* {cell.name} CD benches ({part}), corner {c.label}",
                       f'.include "models_{c.name}.spice"', '.include "dut.spice"',
-                      f".temp {c.temp:g}", f"Vdd vdd 0 {c.vdd:g}", *deck.lines, ".end"]) + "\n"
+                      f".temp {c.temp:g}", f"Vdd vdd 0 {c.vdd:g}", *deck.parts[part], ".end"]) + "\n"
 
 
 def _alter(sw: Sweep, deck: Deck, var: str) -> list:
@@ -570,16 +583,18 @@ def control_text(cell, corners, decks) -> str:
                   f"meas dc vtn when idn={i_n:.6e}", f'echo "@M {cname} vt_n $&vtn"', "destroy",
                   f"dc Vvtgp {-lo:g} {-hi:g} {-st:g}", "let idp = abs(i(Vvtdp))",
                   f"meas dc vtp when idp={i_p:.6e}", f'echo "@M {cname} vt_p $&vtp"', "destroy"]
-        # full transient with the sweeps at their start values
+        # full transient of the DUT benches (two cycles)
         lines.append(f"tran {T_STEP_PS:g}p {T_STOP:g}p 0 {T_MAX_PS:g}p")
-        for i, (key, text) in enumerate(dk.meas):
-            lines += [f"meas tran m{i} {text}", f'echo "@M {cname} {key} $&m{i}"', f"unlet m{i}"]
-        refs = []
+        lines += _meas_lines(dk.meas["main"], cname, "m")
+        lines += ["destroy", "setplot const"]
+        # the sweep circuit: cycle 1 with the sweeps at their start values, then the bisection
+        lines += [f"source ckt_{cname}_sweep.cir",
+                  f"tran {T_STEP_PS:g}p {T_RISE1:g}p 0 {T_MAX_PS:g}p"]
+        lines += _meas_lines(dk.meas["sweep"], cname, "w")
         for j, sw in enumerate(dk.sweeps):
             lines += [f"meas tran r{j} {sw.ref_meas}", f'set ref_{sw.key} = "$&r{j}"',
                       f'echo "@M {cname} {sw.key}:ref $&r{j}"']
             lines += _ok_lines(sw, vdd, cname, f"{sw.key}:start_ok", None)
-            refs.append(sw)
         lines += ["destroy", "setplot const"]
         for sw in dk.sweeps:
             lines += [f"let lo_{sw.key} = {sw.lo:g}", f"let hi_{sw.key} = {sw.hi:g}",
@@ -606,6 +621,13 @@ def control_text(cell, corners, decks) -> str:
         lines.append("destroy all")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def _meas_lines(meas, cname, prefix) -> list:
+    out = []
+    for i, (key, text) in enumerate(meas):
+        out += [f"meas tran {prefix}{i} {text}", f'echo "@M {cname} {key} $&{prefix}{i}"', f"unlet {prefix}{i}"]
+    return out
 
 
 def _ok_lines(sw: Sweep, vdd, cname, echo_key, set_var) -> list:
@@ -761,7 +783,8 @@ def run(cell: Cell, dut=None, workdir=None, corners=("tt", "ss")) -> dict:
         c = spice.corner(cname)
         spice.write_wrapper(cname, workdir)
         decks[cname] = build_corner(cell, dsub, probes, lb, c, wl_n, wl_p)
-        (workdir / f"ckt_{cname}.cir").write_text(circuit_text(cell, c, decks[cname]))
+        (workdir / f"ckt_{cname}.cir").write_text(circuit_text(cell, c, decks[cname], "main"))
+        (workdir / f"ckt_{cname}_sweep.cir").write_text(circuit_text(cell, c, decks[cname], "sweep"))
     deck = workdir / "cdbench.spice"
     deck.write_text(control_text(cell, corners, decks))
     t0 = time.monotonic()
