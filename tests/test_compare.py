@@ -8,7 +8,7 @@ import shutil
 import pytest
 
 from steadydelaycells import BUILD, env
-from steadydelaycells.catalog import get
+from steadydelaycells.catalog import all_cells, get
 from steadydelaycells.sim import compare
 
 pytestmark = pytest.mark.skipif(not all(shutil.which(t) for t in ("ngspice", "magic")),
@@ -117,3 +117,78 @@ def test_hs_extraction_same_commands(comparison):
     assert magic.EXTRACT_TCL.format(mag=hs, name=hs) in script
     assert "extresist" not in script and "extract no all" not in script
     assert str(folder.resolve()).startswith(str(BUILD.resolve()))
+
+
+# ---------------------------------------------------------------- neighbours of every cell (no simulation)
+CD_TB = [c for c in all_cells().values() if c.family in ("cd", "tb")]
+
+
+@pytest.mark.parametrize("cell", CD_TB, ids=lambda c: c.name)
+def test_neighbours_exist_same_drive(cell):
+    """Every CD/TB cell has neighbours, each a real cell of the platform's LEF (or a netlist of them),
+    at the cell's drive; cd_aoi22 against a22o and a22oi, cd_g4 against the a21o chain that computes G3:0."""
+    hs = compare.neighbours(cell)
+    assert hs
+    drive = cell.name.rsplit("_", 1)[1]
+    for h in compare.hs_cells(cell):
+        w, hgt = compare.lef_size(env.hs_lef(), h)      # raises when the platform has no such cell
+        assert hgt == pytest.approx(3.33) and w > 0
+    if cell.family == "cd":
+        assert hs[0].endswith("_" + drive)
+    fam = cell.name.rsplit("_", 1)[0]
+    if fam == "cd_aoi22":
+        assert [compare.short(h) for h in hs] == [f"a22o_{drive}", f"a22oi_{drive}"]
+    if fam == "cd_ao21":
+        assert [compare.short(h) for h in hs] == [f"a21o_{drive}"]
+    if fam == "cd_g4":
+        assert compare.is_composite(hs[0]) and compare.short(hs[0]) == f"a21o_1+a21o_{drive}"
+    if cell.family == "tb":
+        assert all(compare.hs_function(h)[2] == "A" for h in hs)     # non-inverting delay cells
+
+
+@pytest.mark.parametrize("name", ["cd_g4_1", "cd_g4_2"])
+def test_composite_computes_g30(name, tmp_path):
+    """The a21o chain, as one subckt with our pin names, computes G3 | P3 G2 | P3 P2 G10 (DC, every vector)."""
+    import itertools
+    import subprocess
+    from steadydelaycells.sim import functional, spice
+    cell = get(name)
+    comp = compare.neighbours(cell)[0]
+    text, subs = functional.normalise_netlist(compare.composite_text(cell, comp))
+    assert subs[comp.lower()] == [*cell.inputs, "VGND", "VNB", "VPB", "VPWR", cell.output]
+    spice.write_wrapper("tt", tmp_path)
+    spice.write_spiceinit(tmp_path)
+    (tmp_path / "d.spice").write_text(text)
+    vecs = list(itertools.product((0, 1), repeat=len(cell.inputs)))
+    lines = ["* g30", '.include "models_tt.spice"', '.include "d.spice"', "Vdd vdd 0 1.8"]
+    for k, v in enumerate(vecs):
+        lines += [f"V{k}{p} n{k}{p} 0 {1.8 * b:g}" for p, b in zip(cell.inputs, v)]
+        lines.append(f"X{k} {' '.join(f'n{k}{p}' for p in cell.inputs)} 0 0 vdd vdd o{k} {comp}")
+    lines += [".control", "op"] + [f'echo "@ {k} $&v(o{k})"' for k in range(len(vecs))] + ["quit", ".endc", ".end"]
+    (tmp_path / "t.cir").write_text("\n".join(lines) + "\n")
+    out = subprocess.run(["ngspice", "-b", "t.cir"], cwd=tmp_path, capture_output=True, text=True).stdout
+    got = {int(k): float(v) for k, v in (ln.split()[1:] for ln in out.splitlines() if ln.startswith("@ "))}
+    assert len(got) == len(vecs)
+    for k, v in enumerate(vecs):
+        want = compare.evaluate(cell.function, dict(zip(cell.inputs, v)))
+        assert (got[k] > 0.9 * 1.8) if want else (got[k] < 0.1 * 1.8), (v, got[k])
+
+
+def test_committed_report_has_every_cell():
+    """reports/compare.md (written by the full build) has a row for every CD and TB cell against each of
+    its neighbours, and the expression table holds all five of the paper's expressions."""
+    text = compare.REPORT.read_text()
+    missing = []
+    for cell in CD_TB:
+        for h in compare.neighbours(cell):
+            sections = ["## Area and devices", "## Energy per operation and leakage",
+                        "## Delay" if cell.family == "cd" else "## Timing blocks against the hs delay cells"]
+            for section in sections:
+                body = text.split(section, 1)[1].split("\n## ", 1)[0] if section in text else ""
+                if f"| {cell.name} | {compare.short(h)} |" not in body:
+                    missing.append(f"{cell.name}/{compare.short(h)} in {section}")
+    assert not missing, missing
+    body = text.split("## Does the CD delay depend on the logic expression?", 1)[1]
+    head = [ln for ln in body.splitlines() if ln.startswith("| corner |")][0]
+    assert all(f" {n} " in head for n in compare.EXPRESSIONS), head
+    assert "Not yet in this table" not in body

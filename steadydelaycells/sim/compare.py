@@ -43,6 +43,13 @@ one operating point per static state:
 
 Inputs map by position when both cells have the same number of inputs (the same bit sequence);
 a timing-block cell's CLK drives the hs delay cell's A.
+
+Neighbours: Cell.neighbour, plus EXTRA ones by function (cd_aoi22: a22oi beside a22o; timing blocks:
+clkbuf_1 beside the dlygate). Where no single hs cell computes the function (cd_g4: G3:0), the neighbour
+is a netlist of extracted hs cells (COMPOSITES: two a21o in a carry chain) with the CD cell's own input
+names; its area and devices are the sums of its parts'. The report also sets the D-Q of the paper's
+five expressions at _1 side by side with their hs neighbours' tpd (the paper's constant-delay claim).
+A cell whose comparison fails is listed under "Cells not compared" with the error; the others still run.
 """
 import argparse
 import itertools
@@ -72,6 +79,7 @@ CORNERS = ("tt", "ss")
 WORK = BUILD / "compare"
 REPORT = REPO / "reports" / "compare.md"
 EXPRESSIONS = ("cd_and2_1", "cd_and3_1", "cd_or2_1", "cd_or3_1", "cd_aoi22_1")  # the paper's five
+OTHER_EXPRESSIONS = ("cd_ao21_1", "cd_g4_1")
 HIGH_FRAC, LOW_FRAC = 0.8, 0.2
 
 # Functions of the hs neighbours (hs data sheets), by name without prefix and drive: (output, expression).
@@ -89,10 +97,25 @@ HS_FUNCTIONS = {
     "dlygate4sd1": ("X", "A"),
     "dlygate4sd2": ("X", "A"),
     "dlygate4sd3": ("X", "A"),
+    "clkbuf": ("X", "A"),
 }
 HS_PREFIX = "sky130_fd_sc_hs__"
-# Extra neighbours beyond Cell.neighbour (issue 4: cd_aoi22 against a22o and a22oi).
-EXTRA = {"cd_aoi22": ("a22oi",)}
+# Extra neighbours beyond Cell.neighbour (issue 4: cd_aoi22 against a22o and a22oi; the timing blocks also
+# against clkbuf_1, two inverters like our short TB, the plainest hs non-inverting delay).
+EXTRA = {"cd_aoi22": ("a22oi",), "cd_tbs": ("clkbuf",), "cd_tbl": ("clkbuf",)}
+EXTRA_DRIVE = {"cd_tbs": "1", "cd_tbl": "1"}     # drive of the EXTRA cells where not the cell's own
+
+# Functions no single hs cell computes: the neighbour is a netlist of hs cells (COMPOSITES), in place of
+# Cell.neighbour. cd_g4 computes G3:0 = G3 + P3 (G2 + P2 G10); no hs cell has that function (a221o,
+# a311o, a32o are other functions), so the hs neighbour is the carry chain of two a21o: g = a21o(P2, G10, G2)
+# (an a21o_1, internal) and X = a21o(P3, g, G3) at the cell's drive. Composite names start with
+# COMPOSITE_PREFIX; parts are (hs cell base, its drive or None = the CD cell's, {hs pin: net}).
+COMPOSITE_PREFIX = "hsnet__"
+COMPOSITES = {
+    "cd_g4": ("a21o_a21o", [("a21o", "1", {"A1": "P2", "A2": "G10", "B1": "G2", "X": "g"}),
+                            ("a21o", None, {"A1": "P3", "A2": "g", "B1": "G3", "X": "X"})]),
+}
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 
 
 class CompareError(RuntimeError):
@@ -119,13 +142,77 @@ def evaluate(expr: str, vec: dict) -> int:
 
 
 def neighbours(cell) -> list:
-    """hs cells compared with `cell`: Cell.neighbour and the EXTRA ones of its function, same drive."""
-    if not cell.neighbour:
-        raise CompareError(f"{cell.name} names no neighbour")
-    out = [cell.neighbour]
+    """hs cells compared with `cell`: Cell.neighbour (or the COMPOSITES netlist of its function) and the
+    EXTRA ones of its function, same drive."""
     fam, drive = cell.name.rsplit("_", 1)
+    if fam in COMPOSITES:
+        out = [f"{COMPOSITE_PREFIX}{COMPOSITES[fam][0]}_{drive}"]
+    elif not cell.neighbour:
+        raise CompareError(f"{cell.name} names no neighbour")
+    else:
+        out = [cell.neighbour]
     for base in EXTRA.get(fam, ()):
-        out.append(f"{HS_PREFIX}{base}_{drive}")
+        out.append(f"{HS_PREFIX}{base}_{EXTRA_DRIVE.get(fam, drive)}")
+    return out
+
+
+def is_composite(name: str) -> bool:
+    return name.startswith(COMPOSITE_PREFIX)
+
+
+def composite_parts(cell, name: str) -> list:
+    """[(hs cell name, {hs pin: net})] of a composite neighbour of `cell`."""
+    fam, drive = cell.name.rsplit("_", 1)
+    label, parts = COMPOSITES[fam]
+    if name != f"{COMPOSITE_PREFIX}{label}_{drive}":
+        raise CompareError(f"{name} is not the composite neighbour of {cell.name}")
+    return [(f"{HS_PREFIX}{base}_{d or drive}", pins) for base, d, pins in parts]
+
+
+def hs_cells(cell) -> list:
+    """Every hs cell the comparison of `cell` extracts (the parts of composites)."""
+    out = []
+    for h in neighbours(cell):
+        for name in ([p for p, _ in composite_parts(cell, h)] if is_composite(h) else [h]):
+            if name not in out:
+                out.append(name)
+    return out
+
+
+def composite_text(cell, name: str) -> str:
+    """The composite as one subckt (pins: the CD cell's inputs, supplies, output) plus its parts' subckts."""
+    texts, seen, body = [], set(), []
+    for j, (part, pins) in enumerate(composite_parts(cell, name)):
+        t, subckts = functional.normalise_netlist(extract_hs(part).read_text())
+        if part not in seen:
+            texts.append(t)
+            seen.add(part)
+        nodes = []
+        for p in subckts[part.lower()]:
+            k = p.upper()
+            nodes.append("VGND" if k in functional.SUBSTRATE else p if k in SUPPLIES else pins[k])
+        body.append(f"X{j} {' '.join(nodes)} {part}")
+    pins = [*cell.inputs, *SUPPLIES, cell.output]
+    return "".join(texts) + "\n".join([f".subckt {name} {' '.join(pins)}", *body, f".ends {name}"]) + "\n"
+
+
+def hs_area(cell, name: str) -> tuple:
+    """(width, height) um of an hs neighbour from the platform LEF; a composite: its parts side by side."""
+    if not is_composite(name):
+        return lef_size(env.hs_lef(), name)
+    sizes = [lef_size(env.hs_lef(), p) for p, _ in composite_parts(cell, name)]
+    return round(sum(w for w, _ in sizes), 4), sizes[0][1]
+
+
+def hs_devices(cell, name: str, text: str) -> dict:
+    if not is_composite(name):
+        return devices(text, name)
+    out = {"transistors": 0, "nfet": 0, "pfet": 0, "total_w_um": 0.0}
+    for part, _ in composite_parts(cell, name):
+        d = devices(text, part)
+        for k in out:
+            out[k] += d[k]
+    out["total_w_um"] = round(out["total_w_um"], 4)
     return out
 
 
@@ -439,8 +526,13 @@ def run_cell(name: str, workdir: Path = None, corners=CORNERS) -> dict:
         cd_text = sub.text(name=cd.subckt, extra_pins=probes)
     texts, hs = [cd_text], []
     for j, hname in enumerate(neighbours(cell)):
-        out, ins, expr = hs_function(hname)
-        hp = extract_hs(hname)
+        if is_composite(hname):   # same input names and order as the CD cell, same function
+            hp = workdir / f"{hname}.spice"
+            hp.write_text(composite_text(cell, hname))
+            out, ins, expr = cell.output, tuple(cell.inputs), cell.function
+        else:
+            out, ins, expr = hs_function(hname)
+            hp = extract_hs(hname)
         t, d = _dut_from(hp, hname, f"hs{j}", ins, out, None, expr, "hs")
         texts.append(t)
         hs.append(d)
@@ -477,10 +569,10 @@ def run_cell(name: str, workdir: Path = None, corners=CORNERS) -> dict:
     res["area"] = {"cd": round(w * hgt, 4), "cd_size": [w, hgt]}
     res["devices"] = {"cd": devices(cd_text, cd.subckt)}
     for d, t in zip(hs, texts[1:]):
-        hw, hh = lef_size(env.hs_lef(), d.subckt)
+        hw, hh = hs_area(cell, d.subckt)
         res["area"][d.subckt] = round(hw * hh, 4)
         res["area"][d.subckt + ":size"] = [hw, hh]
-        res["devices"][d.subckt] = devices(t, d.subckt)
+        res["devices"][d.subckt] = hs_devices(cell, d.subckt, t)
     for cn in corners:
         c = spice.corner(cn)
         m, b = got[cn], benches[cn]
@@ -559,6 +651,11 @@ def _ratio(a, b):
 
 
 def short(hs_name: str) -> str:
+    """a21o_1 for sky130_fd_sc_hs__a21o_1; a composite: its parts, a21o_1+a21o_2."""
+    if is_composite(hs_name):
+        base, drive = hs_name[len(COMPOSITE_PREFIX):].rsplit("_", 1)
+        fam = [f for f, (label, _) in COMPOSITES.items() if label == base][0]
+        return "+".join(f"{b}_{d or drive}" for b, d, _ in COMPOSITES[fam][1])
     return hs_name[len(HS_PREFIX):] if hs_name.startswith(HS_PREFIX) else hs_name
 
 
@@ -573,6 +670,16 @@ def report(results: dict, skipped: dict, corners=CORNERS) -> str:
          "GDS at run time. Each CD cell and its neighbour(s) run in one ngspice process, models loaded once per corner:",
          f"tt = {spice.CORNERS['tt'].label}, ss = {spice.CORNERS['ss'].label}. Input slew {SLEW_PS:g} ps (20-80 %), "
          f"load {LOAD_F * 1e15:g} fF, delays 50 %-50 %.", ""]
+    comps = sorted({h for r in results.values() for h in r["hs"] if is_composite(h)})
+    if comps:
+        L += ["Where no single hs cell computes the function, the neighbour is a netlist of hs cells (each extracted as",
+              "above, area = the sum of the parts' LEF areas, devices summed), written `part+part`:"]
+        for fam, (label, parts) in COMPOSITES.items():
+            if any(h.startswith(f"{COMPOSITE_PREFIX}{label}_") for h in comps):
+                L.append(f"{fam}: " + "; ".join(
+                    f"{b}_{d or '<drive>'}({', '.join(f'{k}={v}' for k, v in pins.items())})" for b, d, pins in parts)
+                    + ". No hs cell computes G3:0 = G3 + P3 G2 + P3 P2 G10 in one stage.")
+        L.append("")
     if results:
         L += ["## Area and devices", "",
               "Area from the LEF SIZE (ours: cells/<function>/<cell>.lef; hs: the platform's merged LEF). Transistors",
@@ -638,6 +745,8 @@ def report(results: dict, skipped: dict, corners=CORNERS) -> str:
           "_1 and of cd_buf_1, from their CD benches; spread = max / min over the five expressions (and over all six).", ""]
     have = [r for r in exprs if r["cell"] in EXPRESSIONS]
     if exprs:
+        L += ["The rows `hs tpd` give, for contrast, the worst-arc delay of each cell's hs neighbour (the first one:",
+              ", ".join(f"{r['cell']}: {short(r['hs'][0])}" for r in exprs) + ") in the same bench.", ""]
         L += ["| corner | " + " | ".join(r["cell"] for r in exprs) + " | spread (5) | spread (6) |",
               "|---|" + "---:|" * (len(exprs) + 2)]
         for q, label in (("cd_dq_ps", "D-Q"), ("cd_cq_ps", "C-Q")):
@@ -649,6 +758,19 @@ def report(results: dict, skipped: dict, corners=CORNERS) -> str:
                 s6 = "n/a" if len(vals) < 2 else _f(max(vals) / min(vals), ".2f") + (
                     "" if len(exprs) == len(EXPRESSIONS) + 1 else f" ({len(exprs)} of {len(EXPRESSIONS) + 1})")
                 L.append(f"| {label} {cn} | " + " | ".join(_f(v, ".1f") for v in vals) + f" | {s5} | {s6} |")
+        for cn in corners:
+            vals = [r["corners"][cn]["hs0"]["tpd_ps"] for r in exprs]
+            five = [r["corners"][cn]["hs0"]["tpd_ps"] for r in have]
+            s5 = "n/a" if len(five) < 2 else _f(max(five) / min(five), ".2f")
+            s6 = "n/a" if len(vals) < 2 else _f(max(vals) / min(vals), ".2f")
+            L.append(f"| hs tpd {cn} | " + " | ".join(_f(v, ".1f") for v in vals) + f" | {s5} | {s6} |")
+        more = [results[n] for n in OTHER_EXPRESSIONS if n in results]
+        if more:
+            L += ["", "The carry cells at _1 (not among the paper's five), same benches:", "",
+                  "| corner | " + " | ".join(r["cell"] for r in more) + " |", "|---|" + "---:|" * len(more)]
+            for q, label in (("cd_dq_ps", "D-Q"), ("cd_cq_ps", "C-Q")):
+                for cn in corners:
+                    L.append(f"| {label} {cn} | " + " | ".join(_f(r["corners"][cn][q], ".1f") for r in more) + " |")
         missing = [n for n in ("cd_buf_1", *EXPRESSIONS) if n not in results]
         if missing:
             L += ["", "Not yet in this table (no passing build): " + ", ".join(missing) + "."]
@@ -663,8 +785,12 @@ def report(results: dict, skipped: dict, corners=CORNERS) -> str:
 
 # --------------------------------------------------------------------------- main
 def _one(args):
+    """(name, result or None, error line): a failing comparison is reported, the others still run."""
     name, work = args
-    return name, run_cell(name, Path(work) / name)
+    try:
+        return name, run_cell(name, Path(work) / name), ""
+    except (CompareError, ValueError, OSError) as e:
+        return name, None, f"{type(e).__name__}: {e}".splitlines()[0]
 
 
 def run(names=(), jobs=None, out: Path = REPORT, quiet=False, work: Path = WORK) -> dict:
@@ -679,16 +805,23 @@ def run(names=(), jobs=None, out: Path = REPORT, quiet=False, work: Path = WORK)
         else:
             skipped[c.name] = why
     # hs extractions first, one per cell, so parallel workers do not race on the same folder
-    for h in sorted({h for c in cells if c.name in usable for h in neighbours(c)}):
+    for h in sorted({h for c in cells if c.name in usable for h in hs_cells(c)}):
         extract_hs(h)
     results = {}
     jobs = jobs or os.cpu_count() or 1
     with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(usable) or 1))) as ex:
-        for name, res in ex.map(_one, [(n, str(work)) for n in usable]):
+        for name, res, err in ex.map(_one, [(n, str(work)) for n in usable]):
+            if res is None:
+                skipped[name] = "comparison failed: " + err
+                if not quiet:
+                    print(f"{name:12s} comparison FAILED: {err}", flush=True)
+                continue
             results[name] = res
             if not quiet:
                 print(f"{name:12s} compared with {' '.join(short(h) for h in res['hs'])} in {res['runtime_s']:.1f} s",
                       flush=True)
+    order = [c.name for c in cells]
+    skipped = {n: skipped[n] for n in order if n in skipped}
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     text = report(results, skipped)

@@ -1,0 +1,568 @@
+"""One-page markdown datasheet per cell, generated from measured results: cells/<function>/<cell>.md.
+
+`python -m steadydelaycells.views.datasheet [CELL ...]` (default: every cell whose family has a writer
+and whose build results exist). Every number comes from a file a tool wrote; none is typed here:
+
+* build/cells/<cell>/results.json  the build's steps: layout (sites, devices), drc, lvs, sim (functional;
+                                   timing blocks: CLK->CLKD), bench (CD benches, sim/cdbench.py);
+* cells/<function>/<cell>.lef      the SIZE (area);
+* cells/<function>/<cell>.cdl      the hand schematic (transistor count and W, our recount of Table II);
+* cells/<function>/<cell>__<corner>.lib  the committed Liberty where present (pin C, leakage, energy);
+* build/compare/<cell>/compare.json      sim/compare.py (the nearest hs cell, same bench);
+* build/drive/<base>/drive.json          sim/drive.py (_2 against _1 at 4x the _1 input load).
+
+The only constants typed here are the CD paper's own Table II (quoted as the paper's, for the recount)
+and prose. Output is deterministic: fixed order and number formats, no run times, repo-relative paths.
+A section whose source is absent says so. Writers are chosen by Cell.family (WRITERS): a family is added
+by adding its writer.
+"""
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from .. import BUILD, REPO, catalog
+from ..char import libread
+from ..sim import cdbench, spice
+
+CORNERS = ("tt", "ss")
+LIB_CORNERS = ("tt", "ss", "ff")
+COMPARE = BUILD / "compare"
+DRIVE = BUILD / "drive"
+
+# The CD paper (Chuang, Li, Sachdev, "Design of 32Bit Carry-lookahead Adder using Constant Delay
+# Logic", ../shared/references/000_*.txt), Table II: (static W um, CD W um, static count, CD count).
+PAPER_TABLE_II = {
+    "and2": ("AND2", 11.0, 14.96, 6, 17),
+    "and3": ("AND3", 18.0, 19.96, 8, 18),
+    "or2": ("OR2", 13.0, 12.96, 6, 17),
+    "or3": ("OR3", 24.0, 13.96, 6, 18),
+    "aoi22": ("AOI22", 27.0, 18.96, 10, 19),
+}
+
+# What a function computes, where the expression alone does not say enough (prose, by function).
+NOTES = {
+    "cd_aoi22": ("This is the CD paper's expression Y = AB + CD (the paper calls it AOI22). Our output is "
+                 "**not inverted**: during evaluation X = (A1 & A2) | (B1 & B2), an AND-OR (AO22), the "
+                 "function of the hs a22o; the hs a22oi computes its complement."),
+    "cd_ao21": ("The carry term G1:0 = G1 + P1 G0 (and G2:0 = G2 + P2 G1:0): A1 = P, A2 = G of the lower "
+                "group, B1 = G of this bit."),
+    "cd_g4": ("The group generate G3:0 = G3 + P3 (G2 + P2 (G1 + P1 G0)), expanded into three parallel "
+              "pull-down branches G3 | P3 G2 | P3 P2 G10 (stacks of 1, 2 and 3 nMOS: none deeper than three), "
+              "where G10 = G1:0 comes from a cd_ao21 (G1 + P1 G0). The fan-in-4 term P3 P2 P1 G0 is left "
+              "out of this cell on purpose: it would need a stack of four."),
+}
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+# --------------------------------------------------------------------------- formatting
+def f(x, fmt=".1f", scale=1.0):
+    return "n/a" if x is None else format(x * scale, fmt)
+
+
+def rel(path: Path) -> str:
+    try:
+        return str(Path(path).resolve().relative_to(REPO.resolve()))
+    except ValueError:
+        return Path(path).name
+
+
+def _numeric(x) -> bool:
+    try:
+        float(str(x).replace("**", ""))
+        return True
+    except ValueError:
+        return str(x) in ("n/a", "-")
+
+
+def table(head, rows) -> list:
+    """A markdown table; columns whose every cell is a number are right-aligned."""
+    align = ["---:" if rows and all(_numeric(r[i]) for r in rows) else "---" for i in range(len(head))]
+    return ["| " + " | ".join(head) + " |", "|" + "|".join(align) + "|"] + \
+           ["| " + " | ".join(str(c) for c in r) + " |" for r in rows]
+
+
+# --------------------------------------------------------------------------- sources
+def results(cell) -> dict | None:
+    p = cell.build / "results.json"
+    return json.loads(p.read_text()) if p.exists() else None
+
+
+def _json(path: Path):
+    return json.loads(path.read_text()) if path.exists() else None
+
+
+def compare_result(cell):
+    return _json(COMPARE / cell.name / "compare.json")
+
+
+def drive_result(cell):
+    base, drive = cell.name.rsplit("_", 1)
+    return _json(DRIVE / base / "drive.json")
+
+
+def lef_size(cell):
+    from ..sim.compare import lef_size as size
+    return size(cell.lef, cell.name) if cell.lef.exists() else None
+
+
+def lib_file(cell, corner: str) -> Path:
+    return cell.folder / f"{cell.name}__{spice.corner(corner).label}.lib"
+
+
+def liberty(cell, corner: str):
+    p = lib_file(cell, corner)
+    return libread.cell(cell.name, p) if p.exists() else None
+
+
+def _mid(tbl):
+    """The middle entry of a Liberty table (the Liberty's mid slew and load), with its indices."""
+    i1, i2, rows = libread.table(tbl)
+    a = len(i1) // 2
+    if not i2:
+        return rows[0][a], i1[a], None
+    b = len(i2) // 2
+    return rows[a][b], i1[a], i2[b]
+
+
+def lib_numbers(cell, corner: str) -> dict | None:
+    """Pin C, leakage and energy per operation from the committed Liberty (None if absent).
+
+    Energy per evaluation at the Liberty's mid slew and load, from its internal power (which excludes
+    the load's C V^2): output switching (f = 0: X falls on CLK's fall, rises on CLK's rise; timing
+    blocks: CLKD follows CLK) = internal rise + fall of the output pin related to CLK + C_load VDD^2;
+    output static (f = 1, contention: X stays high) = the CLK pin's hidden rise + fall power."""
+    g = liberty(cell, corner)
+    if g is None:
+        return None
+    vdd = spice.corner(corner).vdd
+    units = {"pJ": 1e3}   # internal power tables are pJ (hs convention); we print fJ
+    r = {"file": rel(lib_file(cell, corner)), "leak_nW": float(g.attrs["cell_leakage_power"]),
+         "leak_states": {lp.attrs.get("when", ""): float(lp.attrs["value"]) for lp in g.find("leakage_power")},
+         "pins_fF": {}}
+    from ..char.cd import lib_digest, netlist_digest
+    try:
+        r["current"] = lib_digest(lib_file(cell, corner)) == netlist_digest(cell)
+    except Exception:
+        r["current"] = None
+    for pin in g.find("pin"):
+        if pin.attrs.get("direction") == "input":
+            r["pins_fF"][pin.args[0]] = float(pin.attrs["capacitance"]) * 1e3
+    out = [p for p in g.find("pin") if p.args[0] == cell.output][0]
+    clk = [p for p in g.find("pin") if p.args[0] == cell.clock]
+    sw = [ip for ip in out.find("internal_power") if ip.attrs.get("related_pin") == cell.clock]
+    if sw and sw[0].find("rise_power") and sw[0].find("fall_power"):
+        rise, s, load = _mid(sw[0].find("rise_power")[0])
+        fall, _, _ = _mid(sw[0].find("fall_power")[0])
+        r["mid_slew_ns"], r["mid_load_pF"] = s, load
+        r["e_switch_fJ"] = (rise + fall) * units["pJ"] + load * 1e-12 * vdd * vdd * 1e15
+    if cell.family == "cd" and clk and clk[0].find("internal_power"):
+        ip = clk[0].find("internal_power")[0]
+        rise, s, _ = _mid(ip.find("rise_power")[0])
+        fall, _, _ = _mid(ip.find("fall_power")[0])
+        r["e_static_fJ"] = (rise + fall) * units["pJ"]
+    return r
+
+
+def recount(cell) -> dict:
+    """Transistors and W of the hand CDL by block (our recount of the paper's Table II)."""
+    sub = cdbench.Subckt.read(cell.cdl.read_text(), cell.name)
+    fets = sub.fets()
+    pins = {p.upper(): p for p in sub.pins}
+    out = pins[cell.output.upper()]
+    try:
+        chain = set(cdbench.tb_chain(sub, cell)) if cell.family == "cd" else set()
+    except ValueError:
+        chain = set()
+    blocks = {}
+    for fet in fets:
+        if cell.family == "tb":
+            b = "timing block"
+        elif fet[2] in chain or fet[4] in chain:
+            b = "timing block"
+        elif out in (fet[2], fet[4]):
+            b = "output inverter"
+        else:
+            b = "logic block"
+        w = float(fet[7]["w"]) * float(fet[7].get("m", fet[7].get("mult", 1)))
+        d = blocks.setdefault(b, {"n": 0, "p": 0, "w": 0.0})
+        d["n" if "nfet" in fet[6] else "p"] += 1
+        d["w"] += w
+    return {"blocks": blocks, "count": sum(d["n"] + d["p"] for d in blocks.values()),
+            "w": sum(d["w"] for d in blocks.values()), "stages": len(chain)}
+
+
+# --------------------------------------------------------------------------- common sections
+def header(cell, res, what) -> list:
+    return [f"# {cell.name}: {what}", "",
+            f"Generated by `python -m steadydelaycells.views.datasheet {cell.name}` "
+            "(steadydelaycells/views/datasheet.py) from the build's measured results; do not edit. "
+            "Sources: " + ", ".join(f"`{s}`" for s in sources(cell)) + ".", ""]
+
+
+def sources(cell) -> list:
+    s = [rel(cell.build / "results.json"), rel(cell.lef), rel(cell.cdl)]
+    s += [rel(lib_file(cell, c)) for c in LIB_CORNERS if lib_file(cell, c).exists()]
+    if compare_result(cell):
+        s.append(rel(COMPARE / cell.name / "compare.json"))
+    if cell.family == "cd" and drive_result(cell):
+        s.append(rel(DRIVE / cell.name.rsplit("_", 1)[0] / "drive.json"))
+    return s
+
+
+def checks(res) -> list:
+    rows = []
+    for step in ("layout", "drc", "lvs", "sim", "bench", "place"):
+        if step in res:
+            rows.append((step, "pass" if res[step].get("ok") else "**FAIL**", res[step].get("summary", "")))
+        else:
+            rows.append((step, "not run", ""))
+    return ["## Build checks", ""] + table(("step", "result", "summary"), rows)
+
+
+def area_section(cell, res) -> list:
+    size = lef_size(cell)
+    lay = res.get("layout", {})
+    L = ["## Area and devices", ""]
+    if size:
+        w, h = size
+        L.append(f"Area {w * h:.3f} um2: {w:.2f} x {h:.2f} um from the LEF SIZE, {round(w / 0.48)} sites of the hs row "
+                 f"(0.48 x 3.33).")
+    else:
+        L.append("Area: no LEF yet.")
+    rc = recount(cell)
+    L += ["", "Transistors and total width, our recount of the CD paper's Table II for this cell (hand CDL, L = 0.15 um"
+          " everywhere; nMOS nfet_01v8_lvt, pMOS pfet_01v8):", ""]
+    rows = [(b, d["n"] + d["p"], d["n"], d["p"], f"{d['w']:.2f}") for b, d in sorted(rc["blocks"].items())]
+    rows.append(("**total**", rc["count"], sum(d["n"] for d in rc["blocks"].values()),
+                 sum(d["p"] for d in rc["blocks"].values()), f"{rc['w']:.2f}"))
+    L += table(("block", "transistors", "nMOS", "pMOS", "W um"), rows)
+    if lay.get("ok"):
+        L += ["", f"Layout: {lay['transistors']} transistors (each finger a device), total W {lay['total_w_um']:.2f} um."]
+    key = cell.name.split("_")[1] if cell.name.count("_") >= 2 else ""
+    if cell.family == "cd" and key in PAPER_TABLE_II:
+        name, ws, wc, ns, nc = PAPER_TABLE_II[key]
+        L += ["", f"The paper's Table II for {name} (65 nm): CD {nc} transistors, {wc:g} um; static {ns}, {ws:g} um. "
+              f"Ours: {rc['count']} transistors, {rc['w']:.2f} um (reported, not a pass criterion)."]
+    return L
+
+
+def power_rows(cell) -> list:
+    rows = []
+    for c in LIB_CORNERS:
+        n = lib_numbers(cell, c)
+        if n is None:
+            continue
+        rows.append((spice.corner(c).label, f"{n['leak_nW']:.3f}", f(n.get("e_switch_fJ"), ".2f"),
+                     f(n.get("e_static_fJ"), ".2f") if cell.family == "cd" else "-",
+                     "yes" if n["current"] else "no" if n["current"] is False else "n/a"))
+    return rows
+
+
+# --------------------------------------------------------------------------- the CD family
+def function_cd(cell) -> list:
+    vecs = cdbench.events(cell)
+    n1, n = len(vecs["glitch"]), len(vecs["all"])
+    rc = recount(cell)
+    window = "long" if rc["stages"] > 2 else "short"
+    L = ["## Function", "",
+         f"- CLK high (pre-discharge): nx is pulled low, **X = 1** whatever the inputs.",
+         f"- CLK low (evaluation): **X = {cell.function}** ({n1} of the {n} input vectors give 1).",
+         f"- Verilog: `assign X = CLK ? 1'b1 : ({cell.function});` ({rel(cell.verilog)}).",
+         "- Inputs must be settled, or may only fall, while CLK is low: a rising input during the evaluation is a"
+         " setup violation (the Liberty's setup_falling constraint). A falling input during the window is the D-Q mode.",
+         f"- Timing block: {window} window, {rc['stages']} inverters from CLK to clkd "
+         f"({'stacked' if window == 'long' else 'parallel'} pull-down).", ""]
+    base = cell.name.rsplit("_", 1)[0]
+    if base in NOTES:
+        L += [NOTES[base], ""]
+    libs = {c: lib_numbers(cell, c) for c in CORNERS}
+    rows = []
+    for p in cell.pins:
+        kind = "input" if p in cell.inputs or p == cell.clock else "output" if p == cell.output else "supply"
+        role = {"VGND": "ground", "VNB": "p-substrate (ground)", "VPB": "n-well (VPWR)", "VPWR": "power",
+                cell.clock: "clock: high pre-discharges, low evaluates", cell.output: "CD output"}.get(
+            p, "logic input (nMOS pull-down gate)")
+        caps = [f(libs[c]["pins_fF"].get(p), ".2f") if libs[c] and kind == "input" else "-" for c in CORNERS]
+        rows.append((p, kind, role, *caps))
+    L += ["## Pins", ""] + table(("pin", "direction", "role", "C tt fF", "C ss fF"), rows)
+    if not any(libs.values()):
+        L += ["", "Pin capacitances: no Liberty committed for this cell yet."]
+    return L
+
+
+def timing_cd(cell, res) -> list:
+    b = res.get("bench", {})
+    L = ["## Delay (CD bench on the extracted layout with C)", ""]
+    if not all(c in b for c in CORNERS):
+        return L + ["No CD bench result in the build."]
+    t = b["tt"]
+    L.append(f"CLK and data slew {t['slew_ps']:g} ps (20-80 %), load {t['load_fF']:g} fF on X, 50 % thresholds; "
+             f"worst over vectors. D-Q: CLK falls first with f = 1, one input falls {t['dq_arrival_ps']:g} ps after "
+             "CLK (50 % to 50 %), X falls; delay input 50 % to X 50 %. C-Q: inputs settled with f = 0 before CLK "
+             "falls; CLK 50 % to X 50 %. CLK rise: X back to 1 (pre-discharge).")
+    L.append("")
+    rows = []
+    for c in CORNERS:
+        r = b[c]
+        cqw = max(r["cq_by_vector"], key=lambda k: (r["cq_by_vector"][k] or 0, k))
+        dqw = max(r["dq_by_event"], key=lambda k: (r["dq_by_event"][k] or 0, k))
+        rows.append((r["corner"], f(r["dq_ps"]), dqw, f(r["cq_ps"]), cqw, f(r["cq_rise_ps"]), f(r["x_fall_slew_ps"]),
+                     f(r["dq_latest_ps"])))
+    L += table(("corner", "D-Q ps", "worst event (vector:input)", "C-Q ps", "worst vector", "CLK rise -> X ps",
+                "X fall slew ps", "latest D-Q arrival ps"), rows)
+    L += ["", "Vectors list the inputs in pin order (" + ", ".join(cell.inputs) + ")."]
+    return L
+
+
+def glitch_cd(cell, res) -> list:
+    b = res.get("bench", {})
+    L = ["## Contention glitch and its bound", ""]
+    if not all(c in b for c in CORNERS):
+        return L + ["No CD bench result in the build."]
+    doc = [line for line in cdbench.GLITCH_BOUND_DOC.strip().splitlines()]
+    L += doc + ["", f"Vt extraction: {b['tt']['vt_method']}.", ""]
+    rows = []
+    for c in CORNERS:
+        r = b[c]
+        g = r["glitch_by_vector"]
+        worst = max(g, key=lambda k: (g[k]["nx_V"] or 0, k))
+        rows.append((r["corner"], f(r["vt_n_V"], ".3f"), f(r["vt_p_abs_V"], ".3f"), f(r["glitch_nx_V"], ".0f", 1e3),
+                     f(r["bound_nx_V"], ".0f", 1e3), f(r["glitch_x_V"], ".1f", 1e3), f(r["bound_x_V"], ".0f", 1e3),
+                     worst, "yes" if r["glitch_nx_ok"] and r["glitch_x_ok"] and r["glitch_logic_ok"] else "**NO**"))
+    L += table(("corner", "Vt_n V", "abs Vt_p V", "nx peak mV", "bound Vt_n mV", "X dip mV", "bound Vt_n/2 mV",
+                "worst (previous->vector)", "within bound"), rows)
+    return L
+
+
+def window_cd(cell, res) -> list:
+    b = res.get("bench", {})
+    L = ["## Evaluation window", ""]
+    if not all(c in b for c in CORNERS):
+        return L + ["No CD bench result in the build."]
+    L += [f"Minimum: the hand CDL's logic block with clkd replaced by an ideal edge ({b['tt']['clkd_sweep_slew_ps']:g} ps"
+          " 20-80 %), its delay after CLK bisected: the narrowest window that still evaluates every C-Q vector and every"
+          " D-Q event correctly (nx > 0.8 VDD, X < 0.2 VDD). Full speed: the narrowest with C-Q within 5 % of the"
+          " widest window's. Shipped: CLK fall 50 % to clkd fall 50 % of the extracted layout's own timing block."
+          f" Required margin shipped / minimum >= {cdbench.MIN_MARGIN:g}.", ""]
+    rows = []
+    for c in CORNERS:
+        r = b[c]
+        rows.append((r["corner"], f(r["min_window_ps"]), f(r["full_speed_window_ps"]), f(r["window_ps"]),
+                     f(r["margin"], ".2f"), "yes" if r["margin_ok"] else "**NO**"))
+    L += table(("corner", "minimum ps", "full speed ps", "shipped ps", "margin", f">= {cdbench.MIN_MARGIN:g}"), rows)
+    L += ["", f"Bisection resolution {b['tt']['resolution_ps']['window']:g} ps."]
+    return L
+
+
+def power_cd(cell, res) -> list:
+    L = ["## Leakage and energy per evaluation", ""]
+    rows = power_rows(cell)
+    if rows:
+        n = lib_numbers(cell, next(c for c in LIB_CORNERS if lib_file(cell, c).exists()))
+        L += [f"From the committed Liberty (cell_leakage_power: the mean over its states; energy at the mid slew "
+              f"{n.get('mid_slew_ns', 0) * 1e3:g} ps and load {n.get('mid_load_pF', 0) * 1e3:g} fF). Energy of an"
+              " evaluation that switches X (f = 0: X falls when CLK falls, rises again when CLK rises) = the internal"
+              " rise + fall energy of X related to CLK + C_load VDD^2; of one that does not (f = 1, contention) = the"
+              " CLK pin's rise + fall energy. \"current\": the Liberty was made from the present extraction.", ""]
+        L += table(("corner", "leakage nW", "E switching fJ", "E contention fJ", "current"), rows)
+    else:
+        L += ["No Liberty committed for this cell yet."]
+    return L + [""] + compare_energy(cell)
+
+
+def compare_energy(cell) -> list:
+    r = compare_result(cell)
+    if not r:
+        return ["Energy per operation in the neighbour bench: not compared yet."]
+    rows = []
+    for c in CORNERS:
+        e = r["corners"][c]["cd"]
+        rows.append((r["corners"][c]["label"], f(e["energy_fJ"], ".2f"), f(e["leak_nW"], ".3f"),
+                     f(e.get("leak_low_nW"), ".3f"), f(e.get("leak_high_nW"), ".3f")))
+    return ["Neighbour bench (sim/compare.py): energy per operation = one pre-discharge and one evaluation, averaged"
+            " over every input vector in binary order and back, 5 fF load; leakage by DC operating points, every"
+            " vector with CLK low (evaluated) and high.", ""] + \
+        table(("corner", "energy per operation fJ", "leakage nW", "CLK low nW", "CLK high nW"), rows)
+
+
+def hs_section(cell) -> list:
+    r = compare_result(cell)
+    L = ["## Against the nearest hs cell", ""]
+    if not r:
+        return L + ["Not compared yet (run `python -m steadydelaycells.sim.compare " + cell.name + "`)."]
+    L.append("Both extracted with the same Magic commands (C, no R), same bench and corner (sim/compare.py, "
+             "reports/compare.md). hs tpd = its worst arc.")
+    L.append("")
+    rows = []
+    for j, h in enumerate(r["hs"]):
+        hn = h.replace("sky130_fd_sc_hs__", "")
+        ha = r["area"][h]
+        for c in CORNERS:
+            cc = r["corners"][c]
+            hv = cc[f"hs{j}"]
+            mine = (cc.get("cd_dq_ps"), cc.get("cd_cq_ps")) if cell.family == "cd" else (cc["cd"].get("tpd_ps"), None)
+            rows.append((hn, c, f"{r['area']['cd'] / ha:.2f}", f(mine[0]), f(hv.get("tpd_ps")),
+                         f(None if mine[0] is None else mine[0] / hv["tpd_ps"], ".2f"),
+                         f(None if mine[1] is None else mine[1] / hv["tpd_ps"], ".2f"),
+                         f(cc["cd"]["energy_fJ"] / hv["energy_fJ"], ".2f"),
+                         f(cc["cd"]["leak_nW"] / hv["leak_nW"], ".2f"),
+                         f"{r['devices']['cd']['transistors']}/{r['devices'][h]['transistors']}"))
+    head = ("hs cell", "corner", "area ratio", "D-Q ps" if cell.family == "cd" else "CLK->CLKD ps", "hs tpd ps",
+            "D-Q / tpd" if cell.family == "cd" else "CLK->CLKD / tpd", "C-Q / tpd", "energy ratio", "leakage ratio",
+            "transistors ours/hs")
+    return L + table(head, rows)
+
+
+def drive_section(cell) -> list:
+    d = drive_result(cell)
+    base = cell.name.rsplit("_", 1)[0]
+    L = ["## Drive: _1 and _2 at 4x the _1 input load", ""]
+    if not d:
+        return L + ["Not measured yet (`python -m steadydelaycells.sim.drive " + base + "`)."]
+    c1, c2 = d["cells"]
+    L.append(f"sim/drive.py: both cells loaded with {d['load_factor']} x C_in of {c1} (its largest input pin, "
+             "measured at the corner), the CD bench's C-Q and D-Q; the _2 must be faster in both.")
+    L.append("")
+    rows = []
+    for c in CORNERS:
+        r = d["corners"][c]
+        rows.append((r["label"], f(r["cin_fF"], ".2f"), f(r["load_fF"], ".2f"), f(r[c1]["cq_ps"]), f(r[c2]["cq_ps"]),
+                     f(r[c1]["dq_ps"]), f(r[c2]["dq_ps"]), "yes" if r["ok"] else "**NO**"))
+    return L + table(("corner", "C_in fF", "load fF", f"C-Q {c1}", f"C-Q {c2}", f"D-Q {c1}", f"D-Q {c2}",
+                      "_2 faster"), rows)
+
+
+KINDS = {"buf": "buffer", "g4": "group generate G3:0"}
+
+
+def symbol(cell, note) -> list:
+    """A text symbol: inputs on the left, the output on the right, the clock below."""
+    ins = list(cell.inputs) if cell.family != "tb" else [cell.clock]
+    inner = max(len(cell.name), len(note)) + 2
+    w = max(len(p) for p in ins) if ins else 1
+    rows = max(len(ins), 3)
+    L = ["```", " " * (w + 4) + "+" + "-" * inner + "+"]
+    labels = [cell.name, note] + [""] * rows
+    mid = rows // 2
+    for i in range(rows):
+        left = f"{ins[i]:>{w}} -->" if i < len(ins) else " " * (w + 4)
+        right = f"--> {cell.output}" if i == mid else ""
+        L.append(f"{left}|{labels[i]:^{inner}}|{right}")
+    if cell.family == "tb":
+        L.append(" " * (w + 4) + "+" + "-" * inner + "+")
+    else:
+        half = inner // 2
+        L += [" " * (w + 4) + "+" + "-" * half + "^" + "-" * (inner - half - 1) + "+",
+              " " * (w + 5 + half - len(cell.clock) // 2) + cell.clock]
+    return L + ["```", ""]
+
+
+def sheet_cd(cell) -> str:
+    res = results(cell)
+    base, drive = cell.name.rsplit("_", 1)
+    kind = base.split("_", 1)[1]
+    L = header(cell, res, f"constant-delay {KINDS.get(kind, kind.upper())}, drive {drive}")
+    L += symbol(cell, "CD") + function_cd(cell) + [""] + area_section(cell, res) + [""] + timing_cd(cell, res) + [""]
+    L += glitch_cd(cell, res) + [""] + window_cd(cell, res) + [""] + power_cd(cell, res) + [""]
+    L += hs_section(cell) + [""]
+    base = cell.name.rsplit("_", 1)[0]
+    if any(b == base for b, _, _ in _pairs()):
+        L += drive_section(cell) + [""]
+    L += checks(res)
+    return "\n".join(L) + "\n"
+
+
+def _pairs():
+    from ..sim.drive import pairs
+    return pairs()
+
+
+# --------------------------------------------------------------------------- the timing-block family
+def sheet_tb(cell) -> str:
+    res = results(cell)
+    rc = recount(cell)
+    L = header(cell, res, f"timing block, CLK -> {cell.output} delay")
+    L += symbol(cell, "delay") + ["## Function", "",
+          f"- {cell.output} = {cell.clock} delayed (not inverted) by a chain of {rc['count'] // 2} inverters: the same "
+          "timing block the CD cells embed. In a CD cell the window is open from CLK's fall until clkd's fall.",
+          f"- Verilog: `{cell.output}` follows `{cell.clock}` ({rel(cell.verilog)}).", ""]
+    libs = {c: lib_numbers(cell, c) for c in CORNERS}
+    rows = []
+    for p in cell.pins:
+        kind = "input" if p == cell.clock else "output" if p == cell.output else "supply"
+        role = {"VGND": "ground", "VNB": "p-substrate (ground)", "VPB": "n-well (VPWR)", "VPWR": "power",
+                cell.clock: "clock in", cell.output: "delayed clock"}[p]
+        caps = [f(libs[c]["pins_fF"].get(p), ".2f") if libs[c] and kind == "input" else "-" for c in CORNERS]
+        rows.append((p, kind, role, *caps))
+    L += ["## Pins", ""] + table(("pin", "direction", "role", "C tt fF", "C ss fF"), rows) + [""]
+    L += area_section(cell, res) + [""]
+    L += ["## CLK -> " + cell.output + " delay", ""]
+    sim = res.get("sim", {})
+    if all(c in sim for c in CORNERS):
+        from ..sim import tbdelay
+        L += [f"Stated range and the transient test on the extracted layout (sim/tbdelay.py: CLK slew {tbdelay.SLEW_PS} ps"
+              f" 0-100 %, {tbdelay.C_LOAD * 1e15:g} fF load, 50 % to 50 %); the test passes when both edges lie in the "
+              "range and the output swings rail to rail.", ""]
+        rows = []
+        for c in CORNERS:
+            s = sim[c]
+            rows.append((spice.corner(c).label, f"{s['range_ps'][0]}-{s['range_ps'][1]}", f(s["rise_ps"]),
+                         f(s["fall_ps"]), "yes" if s["pass"] else "**NO**"))
+        L += table(("corner", "stated range ps", "rise ps", "fall ps", "in range"), rows)
+    else:
+        L.append("No transient test result in the build.")
+    L += ["", "## Leakage and energy", ""]
+    rows = power_rows(cell)
+    if rows:
+        L += ["From the committed Liberty: energy of one CLK cycle (CLKD rises and falls) at the mid slew and load ="
+              " internal rise + fall energy + C_load VDD^2.", ""]
+        L += table(("corner", "leakage nW", "E per cycle fJ", "current"), [r[:3] + r[4:] for r in rows])
+    else:
+        L.append("No Liberty committed for this cell yet.")
+    L += [""] + compare_energy(cell) + [""] + hs_section(cell) + [""] + checks(res)
+    return "\n".join(L) + "\n"
+
+
+WRITERS = {"cd": sheet_cd, "tb": sheet_tb}
+
+
+def path(cell) -> Path:
+    return cell.folder / f"{cell.name}.md"
+
+
+def text(cell) -> str:
+    if cell.family not in WRITERS:
+        raise DatasheetError(f"{cell.name}: no datasheet writer for family '{cell.family}'")
+    if results(cell) is None:
+        raise DatasheetError(f"{cell.name}: no build results ({rel(cell.build / 'results.json')})")
+    return WRITERS[cell.family](cell)
+
+
+def write(cell) -> Path:
+    p = path(cell)
+    p.write_text(text(cell))
+    return p
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="steadydelaycells.views.datasheet")
+    ap.add_argument("cells", nargs="*")
+    a = ap.parse_args(argv)
+    named = bool(a.cells)
+    rc = 0
+    for cell in catalog.select(a.cells):
+        if cell.family not in WRITERS or results(cell) is None:
+            why = "no writer for its family" if cell.family not in WRITERS else "no build results"
+            print(f"{cell.name:12s} skipped: {why}")
+            rc |= int(named)
+            continue
+        print(f"{cell.name:12s} -> {rel(write(cell))}")
+    return rc
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,116 @@
+"""Datasheets (issue 3 item 5): every committed cells/<function>/<cell>.md is the one generated from the
+current build results, and holds the required sections. A cell is skipped only when a build result its
+datasheet is made from is absent (no build/cells/<cell>/results.json, or a build/ file its committed
+Sources line names)."""
+import dataclasses
+import re
+
+import pytest
+
+from steadydelaycells import REPO, catalog
+from steadydelaycells.views import datasheet
+
+CELLS = [c.name for c in catalog.all_cells().values() if c.family in datasheet.WRITERS]
+
+SECTIONS = {
+    "cd": ["## Function", "## Pins", "## Area and devices", "## Delay (CD bench", "## Contention glitch and its bound",
+           "## Evaluation window", "## Leakage and energy per evaluation", "## Against the nearest hs cell",
+           "## Build checks"],
+    "tb": ["## Function", "## Pins", "## Area and devices", "## CLK -> CLKD delay", "## Leakage and energy",
+           "## Against the nearest hs cell", "## Build checks"],
+}
+
+
+def _missing_sources(cell, committed: str) -> list:
+    m = re.search(r"Sources: (.*?)\.\n", committed)
+    names = re.findall(r"`([^`]+)`", m.group(1)) if m else []
+    return [n for n in names if n.startswith("build/") and not (REPO / n).exists()]
+
+
+def _usable(name):
+    cell = catalog.get(name)
+    if datasheet.results(cell) is None:
+        pytest.skip(f"{name}: no build results")
+    return cell
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_committed_equals_regenerated(name):
+    cell = _usable(name)
+    path = datasheet.path(cell)
+    assert path.exists(), f"{path} missing: run python -m steadydelaycells.views.datasheet {name}"
+    committed = path.read_text()
+    gone = _missing_sources(cell, committed)
+    if gone:
+        pytest.skip(f"{name}: build results absent: {' '.join(gone)}")
+    assert datasheet.text(cell) == committed, \
+        f"{path} is stale: run python -m steadydelaycells.views.datasheet {name} and commit it"
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_required_sections(name):
+    cell = _usable(name)
+    text = datasheet.text(cell)
+    pos = [text.find(s) for s in SECTIONS[cell.family]]
+    assert -1 not in pos, [s for s, p in zip(SECTIONS[cell.family], pos) if p < 0]
+    assert pos == sorted(pos)
+    assert "do not edit" in text and "/work/" not in text and "/opt/" not in text   # no machine paths
+    if cell.family == "cd":
+        # both clock phases stated, and the glitch bound with its one formula for every cell
+        assert "**X = 1** whatever the inputs" in text and f"**X = {cell.function}**" in text
+        assert "bound_nx = Vt_n, bound_X = Vt_n / 2" in text
+    else:
+        assert f"{cell.output} = {cell.clock} delayed" in text
+
+
+def test_aoi22_states_its_exact_function():
+    text = datasheet.text(_usable("cd_aoi22_1"))
+    assert "X = (A1 & A2) | (B1 & B2)" in text and "**not inverted**" in text
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_numbers_come_from_the_build(name):
+    """The delay and check rows are the build's numbers: change a result and the datasheet follows."""
+    cell = _usable(name)
+    res = datasheet.results(cell)
+    text = datasheet.text(cell)
+    if cell.family == "cd":
+        if "bench" not in res or "tt" not in res["bench"]:
+            pytest.skip(f"{name}: no bench result")
+        tt = res["bench"]["tt"]
+        row = [line for line in text.splitlines() if line.startswith(f"| {tt['corner']} | {tt['dq_ps']:.1f} |")]
+        assert row, "D-Q tt row not found"
+        assert f"| {tt['margin']:.2f} |" in text
+        fake = {**res, "bench": {**res["bench"], "tt": {**tt, "dq_ps": tt["dq_ps"] + 1000.0}}}
+    else:
+        sim = res["sim"]["tt"]
+        assert f"| {sim['rise_ps']:.1f} | {sim['fall_ps']:.1f} |" in text
+        fake = {**res, "sim": {**res["sim"], "tt": {**sim, "rise_ps": sim["rise_ps"] + 1000.0}}}
+    orig = datasheet.results
+    try:
+        datasheet.results = lambda c: fake if c.name == name else orig(c)
+        changed = datasheet.text(cell)
+    finally:
+        datasheet.results = orig
+    assert changed != text
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_recount_matches_layout(name):
+    """Our Table II recount (hand CDL) has the transistors and W the layout step placed."""
+    cell = _usable(name)
+    lay = datasheet.results(cell).get("layout", {})
+    if not lay.get("ok"):
+        pytest.skip(f"{name}: no layout")
+    rc = datasheet.recount(cell)
+    assert rc["count"] == lay["transistors"]
+    assert rc["w"] == pytest.approx(lay["total_w_um"], abs=0.01)
+
+
+def test_family_dispatch():
+    """Families without a writer are refused by name; the writer is chosen by Cell.family."""
+    base = catalog.get(CELLS[0])
+    other = dataclasses.replace(base, family="zz")
+    with pytest.raises(datasheet.DatasheetError, match="family 'zz'"):
+        datasheet.text(other)
+    assert set(datasheet.WRITERS) >= {"cd", "tb"}

@@ -1,0 +1,66 @@
+"""The _2 cells really drive more (issue 4): at 4x the _1's input load, the _2's worst C-Q and worst D-Q
+beat the _1's at tt and ss, on the extracted netlists, every evaluation correct (sim/drive.py, one
+ngspice process per pair). Cells not yet built are built first."""
+import os
+import shutil
+
+import pytest
+
+from steadydelaycells import BUILD
+from steadydelaycells.sim import drive
+
+pytestmark = pytest.mark.skipif(not all(shutil.which(t) for t in ("ngspice", "magic")),
+                                reason="ngspice/magic not on PATH")
+
+PAIRS = [b for b, _, _ in drive.pairs()]
+WORK = BUILD / "tests" / "drive"
+
+
+@pytest.fixture(scope="module")
+def measured():
+    from steadydelaycells import flow
+    todo = [c.name for _, c1, c2 in drive.pairs() for c in (c1, c2) if not drive.built(c)[0]]
+    if todo:
+        flow.preflight()
+        flow.run(todo, flow.BUILD_STEPS, jobs=min(3, os.cpu_count() or 1), quiet=True)
+    return drive.run(PAIRS, jobs=3, work=WORK, quiet=True)
+
+
+def test_pairs_known():
+    assert {"cd_buf", "cd_and2", "cd_and3", "cd_or2", "cd_or3", "cd_aoi22", "cd_ao21", "cd_g4"} <= set(PAIRS)
+
+
+def test_every_pair_measured(measured):
+    results, skipped = measured
+    assert skipped == {} and sorted(results) == sorted(PAIRS)
+
+
+@pytest.mark.parametrize("corner", drive.CORNERS)
+@pytest.mark.parametrize("base", PAIRS)
+def test_load_is_four_inputs(measured, base, corner):
+    r = measured[0][base]["corners"][corner]
+    assert 0.3 < r["cin_fF"] < 20            # a few gate capacitances, not a failed integral
+    assert r["load_fF"] == pytest.approx(drive.LOAD_FACTOR * r["cin_fF"], rel=1e-3)
+    assert r["cin_fF"] == max(r["cin_by_pin_fF"].values())
+
+
+@pytest.mark.parametrize("corner", drive.CORNERS)
+@pytest.mark.parametrize("base", PAIRS)
+def test_drive_2_beats_1(measured, base, corner):
+    res = measured[0][base]
+    c1, c2 = res["cells"]
+    r = res["corners"][corner]
+    for c in (c1, c2):
+        assert r[c]["evaluations_ok"], (c, r[c]["wrong"])
+        for k in ("cq", "dq"):
+            assert 10 < r[c][f"{k}_ps"] < 2000, (c, k, r[c][f"{k}_ps"])
+    assert r[c2]["cq_ps"] < r[c1]["cq_ps"], f"{c2} C-Q {r[c2]['cq_ps']} ps vs {c1} {r[c1]['cq_ps']} ps"
+    assert r[c2]["dq_ps"] < r[c1]["dq_ps"], f"{c2} D-Q {r[c2]['dq_ps']} ps vs {c1} {r[c1]['dq_ps']} ps"
+
+
+@pytest.mark.parametrize("base", PAIRS)
+def test_ss_slower(measured, base):
+    """Physical sanity across corners: both cells are slower at ss (100 C, 1.60 V)."""
+    cs = measured[0][base]["corners"]
+    for c in measured[0][base]["cells"]:
+        assert cs["ss"][c]["cq_ps"] > cs["tt"][c]["cq_ps"] and cs["ss"][c]["dq_ps"] > cs["tt"][c]["dq_ps"]
