@@ -207,6 +207,15 @@ def main(argv=None):
         from .sim import compare
         cmp = compare.run((), a.jobs, quiet=True)
         print(f"{'library':12s} {'compare':7s} ok            {len(cmp['results'])} cells -> reports/compare.md", flush=True)
+        from .sim import drive  # _2 against _1 at 4x the _1 input load, every built pair
+        dres, _ = drive.run((), a.jobs, quiet=True)
+        print(f"{'library':12s} {'drive':7s} {'ok  ' if all(r['ok'] for r in dres.values()) else 'FAIL'}"
+              f"          {sum(r['ok'] for r in dres.values())}/{len(dres)} pairs: _2 faster", flush=True)
+    if a.action == "build":  # datasheets last: they quote every result above
+        from .views import datasheet
+        sheets = [datasheet.write(c) for c in catalog.select(a.cells)
+                  if c.family in datasheet.WRITERS and datasheet.results(c) is not None]
+        print(f"{'library':12s} {'sheets':7s} ok            {len(sheets)} datasheets", flush=True)
     print()
     print(table(res, steps))
     bad = sum(not r["ok"] for cr in res.values() for r in cr.values()) + (not lib["ok"])
