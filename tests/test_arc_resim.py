@@ -6,7 +6,7 @@ import shutil
 
 import pytest
 
-from steadydelaycells import BUILD, catalog, flow
+from steadydelaycells import BUILD, catalog
 from steadydelaycells.checks import arc_resim
 
 pytestmark = pytest.mark.skipif(not all(shutil.which(t) for t in ("ngspice", "magic")),
@@ -17,16 +17,23 @@ LABEL = "tt_025C_1v80"
 CELLS = sorted(c.name for c in catalog.all_cells().values() if (c.folder / f"{c.name}__{LABEL}.lib").exists())
 
 
-def built(name):
+def need(request, path):
+    """path, built by the suite's one library build (conftest `built`) when it is missing."""
+    if not path.exists():
+        request.getfixturevalue("built")
+    assert path.exists(), f"{path} is missing after the library build"
+    return path
+
+
+def extracted(request, name):
     cell = catalog.get(name)
-    if not (cell.build / "ext" / f"{name}.pex.spice").exists():
-        flow.run([name], flow.BUILD_STEPS, jobs=1, quiet=True)
+    need(request, cell.build / "ext" / f"{name}.pex.spice")
     return cell
 
 
 @pytest.mark.parametrize("name", CELLS)
-def test_arc_within_tolerance_of_liberty(name):
-    cell = built(name)
+def test_arc_within_tolerance_of_liberty(request, name):
+    cell = extracted(request, name)
     r = arc_resim.check(cell, workdir=BUILD / "tests" / "arc_resim" / name)
     assert r.simulated_ns > 0 and r.liberty_ns > 0
     assert r.ok, r.message + ("" if r.digest_match else " (the Liberty names another extracted netlist)")
@@ -67,8 +74,8 @@ def halve_table(text, cell):
 
 
 @pytest.mark.parametrize("name", [n for n in ("cd_buf_1", "cd_tbs_1") if n in CELLS])
-def test_halved_delay_is_caught(name):
-    cell = built(name)
+def test_halved_delay_is_caught(request, name):
+    cell = extracted(request, name)
     src = cell.folder / f"{name}__{LABEL}.lib"
     WORK.mkdir(parents=True, exist_ok=True)
     damaged = WORK / f"{name}__{LABEL}.halved.lib"

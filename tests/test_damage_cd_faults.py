@@ -10,7 +10,7 @@ import shutil
 
 import pytest
 
-from steadydelaycells import BUILD, catalog, flow
+from steadydelaycells import BUILD, catalog
 from steadydelaycells.sim import functional
 
 pytestmark = pytest.mark.skipif(not all(shutil.which(t) for t in ("ngspice", "iverilog", "magic", "netgen")),
@@ -21,11 +21,12 @@ CELL = "cd_ao21_1"
 CORNERS = ("tt", "ss")
 
 
-def pex_of(cell):
-    p = cell.build / "ext" / f"{cell.name}.pex.spice"
-    if not p.exists():
-        flow.run([cell.name], flow.BUILD_STEPS, jobs=1, quiet=True)
-    return p
+def need(request, path):
+    """path, built by the suite's one library build (conftest `built`) when it is missing."""
+    if not path.exists():
+        request.getfixturevalue("built")
+    assert path.exists(), f"{path} is missing after the library build"
+    return path
 
 
 def swap_nets(text: str, a: str, b: str) -> str:
@@ -40,9 +41,9 @@ def swap_nets(text: str, a: str, b: str) -> str:
     return "\n".join(out) + "\n"
 
 
-def test_g_and_p_swapped_fails_against_verilog():
+def test_g_and_p_swapped_fails_against_verilog(request):
     cell = catalog.get(CELL)
-    pex = pex_of(cell)
+    pex = need(request, cell.build / "ext" / f"{cell.name}.pex.spice")
     WORK.mkdir(parents=True, exist_ok=True)
     swapped = WORK / f"{CELL}_A1_B1_swapped.pex.spice"
     text = pex.read_text()

@@ -17,7 +17,7 @@ from pathlib import Path
 
 import pytest
 
-from steadydelaycells import BUILD, catalog, flow
+from steadydelaycells import BUILD, catalog
 from steadydelaycells.checks import magic, netgen_lvs
 
 pytestmark = pytest.mark.skipif(not all(shutil.which(t) for t in ("magic", "netgen")),
@@ -114,13 +114,18 @@ def _devices(net):
     return any(l in ("polycont", "ndiffc", "pdiffc") for l, _ in net["rects"])
 
 
+def need(request, path):
+    """path, built by the suite's one library build (conftest `built`) when it is missing."""
+    if not path.exists():
+        request.getfixturevalue("built")
+    assert path.exists(), f"{path} is missing after the library build"
+    return path
+
+
 @pytest.fixture(scope="module")
-def original():
+def original(request):
     cell = catalog.get(CELL)
-    mag = cell.build / "layout" / f"{CELL}.mag"
-    if not mag.exists():
-        flow.step_layout(cell, {})
-    return cell, mag
+    return cell, need(request, cell.build / "layout" / f"{CELL}.mag")
 
 
 def lvs(cell, mag: Mag, case):

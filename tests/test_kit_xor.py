@@ -4,23 +4,25 @@ only the rails), a kit cell with one poly shape moved still on diff and li1. The
 import klayout.db as kdb
 import pytest
 
-from steadydelaycells import BUILD, catalog, env, flow
+from steadydelaycells import BUILD, catalog, env
 from steadydelaycells.checks import kit_xor
 
 WORK = BUILD / "damage" / "kit_xor"
 KIT_CELL = "sky130_fd_sc_hs__a21o_2"
 
 
-def gds_of(cell):
-    p = cell.build / "layout" / f"{cell.name}.gds"
-    if not p.exists():
-        flow.step_layout(cell, {})
-    return p
+def need(request, path):
+    """path, built by the suite's one library build (conftest `built`) when it is missing."""
+    if not path.exists():
+        request.getfixturevalue("built")
+    assert path.exists(), f"{path} is missing after the library build"
+    return path
 
 
 @pytest.fixture(scope="module")
-def ours():
-    return kit_xor.run({c.name: gds_of(c) for c in catalog.all_cells().values()})
+def ours(request):
+    cells = catalog.all_cells().values()
+    return kit_xor.run({c.name: need(request, c.build / "layout" / f"{c.name}.gds") for c in cells})
 
 
 def test_no_cell_equals_a_kit_cell(ours):

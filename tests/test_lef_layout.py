@@ -4,25 +4,30 @@ import re
 
 import pytest
 
-from steadydelaycells import BUILD, catalog, flow
+from steadydelaycells import BUILD, catalog
 from steadydelaycells.checks import lef_layout
 
 WORK = BUILD / "damage" / "lef_layout"
 CELLS = [c.name for c in catalog.all_cells().values() if c.lef.exists()]
 
 
-def layout_of(cell):
-    """The cell's generated layout; the layout step alone is run when it is missing."""
-    d = cell.build / "layout"
-    if not ((d / f"{cell.name}.gds").exists() and (d / f"{cell.name}.mag").exists()):
-        flow.step_layout(cell, {})
-    return d
+def need(request, path):
+    """path, built by the suite's one library build (conftest `built`) when it is missing."""
+    if not path.exists():
+        request.getfixturevalue("built")
+    assert path.exists(), f"{path} is missing after the library build"
+    return path
+
+
+def layout_of(request, cell):
+    for ext in ("gds", "mag"):
+        need(request, cell.build / "layout" / f"{cell.name}.{ext}")
 
 
 @pytest.mark.parametrize("name", CELLS)
-def test_committed_lef_matches_layout(name):
+def test_committed_lef_matches_layout(request, name):
     cell = catalog.get(name)
-    layout_of(cell)
+    layout_of(request, cell)
     res = lef_layout.check_cell(cell)
     assert res.ok, res.problems
     # every signal and rail pin rectangle was looked at (VPB/VNB are the corner squares)
@@ -47,9 +52,9 @@ def _shift_first_rect(text, pin, dx_um):
     return text[:m.start()] + new + text[m.end():], (x0 + dx_um, y0, x1 + dx_um, y1)
 
 
-def test_pin_moved_off_its_shape_is_caught():
+def test_pin_moved_off_its_shape_is_caught(request):
     cell = catalog.get("cd_ao21_1")
-    layout_of(cell)
+    layout_of(request, cell)
     moved = {}
 
     def edit(text):
@@ -63,9 +68,9 @@ def test_pin_moved_off_its_shape_is_caught():
     assert res.problems[0].startswith(f"PIN A1: RECT {want} on li1 is not on the layout's li1 of net A1"), res.problems
 
 
-def test_wrong_size_and_missing_obs_are_caught():
+def test_wrong_size_and_missing_obs_are_caught(request):
     cell = catalog.get("cd_ao21_1")
-    layout_of(cell)
+    layout_of(request, cell)
     w, h = lef_layout.read_lef(cell.lef, cell.name).size
     size = _damaged(cell, lambda t: t.replace(f"SIZE {w / 1000:.6f} BY", f"SIZE {(w + 480) / 1000:.6f} BY"), "size")
     res = lef_layout.check_cell(cell, size)

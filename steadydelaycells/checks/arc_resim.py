@@ -59,7 +59,9 @@ def arc_of(cell) -> tuple:
     """(output pin, related pin, timing_type, table) of the arc checked for the cell."""
     if cell.family == "tb":
         return cell.output, cell.clock, None, "cell_rise"
-    return cell.output, cell.clock, "falling_edge", "cell_fall"
+    if cell.family == "cd":
+        return cell.output, cell.clock, "falling_edge", "cell_fall"
+    raise ValueError(f"{cell.name}: no arc re-simulation for family {cell.family!r} yet (cd and tb only)")
 
 
 def liberty_point(cell, lib_path) -> tuple:
@@ -118,6 +120,7 @@ def check(cell, lib_path=None, workdir=None, corner=CORNER) -> ArcResult:
         raise FileNotFoundError(f"{lib_path}: no Liberty for {cell.name} at {label}")
     workdir = Path(workdir) if workdir else cell.build / "arc_resim"
     workdir.mkdir(parents=True, exist_ok=True)
+    arc_of(cell)   # an unsupported family fails here, before any simulation
     slew, load, value = liberty_point(cell, lib_path)
     th = libread.thresholds(lib_path)
     sim = (simulate_tb if cell.family == "tb" else simulate_cd)(cell, slew, load, workdir, th, corner)
