@@ -6,7 +6,7 @@ STAMP := $(VENV)/.installed
 JOBS ?= $(shell nproc)
 CELL ?=
 
-.PHONY: all library check test clean venv
+.PHONY: all library check test clean venv block
 
 all: library
 
@@ -25,6 +25,10 @@ library: $(STAMP)
 # Checks only, for one cell (make check CELL=cd_and2_1) or all.
 check: $(STAMP)
 	$(PY) -m steadydelaycells.flow check --jobs $(JOBS) $(CELL)
+
+# The block (issue 6): CD adders and every cell, routed on sky130hs and checked, beside a static baseline.
+block: $(STAMP)
+	$(PY) -m steadydelaycells.block --jobs 2
 
 test: $(STAMP)
 	$(PY) -m pytest tests

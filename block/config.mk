@@ -1,0 +1,36 @@
+# ORFS design config of the block (sdc_block, CD adders) and of its static baseline (sdc_block_static).
+# Run by steadydelaycells.block (make block), which sets in the environment:
+#   SDC_REPO      the repository,  SDC_BLOCK_BUILD  build/block (WORK_HOME is $(SDC_BLOCK_BUILD)/<variant>)
+#   SDC_VARIANT   cd | static
+#   SDC_LEFS, SDC_GDS, SDC_DONT_USE   our cells' LEFs, GDS (built into build/cells/) and names
+export PLATFORM    = sky130hs
+export DESIGN_NICKNAME = sdc_block_$(SDC_VARIANT)
+
+ifeq ($(SDC_VARIANT),static)
+export DESIGN_NAME   = sdc_block_static
+export VERILOG_FILES = $(SDC_REPO)/block/sdc_block_static.v
+else
+export DESIGN_NAME   = sdc_block
+# the carry cells' wrapper (cd_wrap_cells.v or cd_wrap_split.v) and sdc_every.v are picked by
+# steadydelaycells.block.design from the cells that have Liberty
+export VERILOG_FILES = $(SDC_REPO)/block/sdc_block.v $(SDC_REPO)/block/sdc_adders.v \
+                       $(SDC_BLOCK_BUILD)/src/cd_wrap.v $(SDC_BLOCK_BUILD)/src/sdc_every.v
+export ADDITIONAL_LEFS = $(SDC_LEFS)
+export ADDITIONAL_LIBS = $(SDC_BLOCK_BUILD)/liberty/steadydelaycells_tt_025C_1v80.lib
+export ADDITIONAL_GDS  = $(SDC_GDS)
+# our cells only where the Verilog instantiates them: never synthesis', the resizer's or CTS' choice
+export DONT_USE_CELLS += $(SDC_DONT_USE)
+endif
+
+export SDC_FILE = $(SDC_REPO)/block/constraint.sdc
+
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.60
+export TNS_END_PERCENT = 100
+ifneq ($(SDC_VARIANT),static)
+export PRE_FLOORPLAN_TCL = $(SDC_REPO)/block/dont_touch.tcl
+endif
+# the kit's dlygate4sd3_1 shows licon.11 in Magic drc(full): keep hold repair off it
+export DONT_USE_CELLS += sky130_fd_sc_hs__dlygate4sd3_1
+# runtime: no repair_timing after global routing (15 minutes of it on the baseline at a 1.5 ns target)
+export SKIP_INCREMENTAL_REPAIR = 1

@@ -1,0 +1,73 @@
+"""The block (issue 6): pin access of the cells, behaviour of the CD adders against the static
+baseline, and the whole flow with its checks (make block)."""
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from steadydelaycells import catalog, env
+from steadydelaycells.block import design, pinaccess, signoff, simulate
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+WORK = ROOT / "build" / "tests" / "block"
+
+
+def test_pin_access_of_hs_cells_used_in_blocks():
+    for name in ("sky130_fd_sc_hs__and2_1", "sky130_fd_sc_hs__xor2_1", "sky130_fd_sc_hs__dfxtp_1",
+                 "sky130_fd_sc_hs__fa_2", "sky130_fd_sc_hs__a21oi_1"):
+        assert pinaccess.blocked_pins(env.hs_lef(), name) == [], name
+
+
+def test_pin_access_finds_met1_over_a_pin():
+    assert pinaccess.blocked_pins(CASES / "pin_covered.lef") == ["A"]
+
+
+def _plan(wrap):
+    extras = [n for n in ("cd_buf_1", "cd_tbl_1", "cd_and3_1") if n in catalog.all_cells()]
+    return design.Plan(wrap=wrap, adders=[*design.WRAPS[wrap], design.PHASE_CELL], extras=extras)
+
+
+@pytest.mark.parametrize("wrap", ["cells", "split"])
+def test_cd_adders_behave_as_the_static_baseline(wrap):
+    p = _plan(wrap)
+    d = WORK / wrap
+    d.mkdir(parents=True, exist_ok=True)
+    every = d / "sdc_every.v"
+    every.write_text(design.every_verilog(p.extras))
+    r = simulate.run(p, {"wrap": design.BLOCK_SRC / f"cd_wrap_{wrap}.v", "every": every}, d)
+    assert r["checked"] > 300 and r["errors"] == 0, r["mismatches"]
+
+
+def test_behaviour_check_catches_a_wrong_carry():
+    p = _plan("cells")
+    d = WORK / "damaged"
+    d.mkdir(parents=True, exist_ok=True)
+    wrap = d / "cd_wrap.v"  # the carry's generate and propagate swapped: wrong for g=0, p=1
+    wrap.write_text((design.BLOCK_SRC / "cd_wrap_cells.v").read_text().replace(
+        ".A1(A1), .A2(A2), .B1(B1)", ".A1(B1), .A2(A2), .B1(A1)"))
+    every = d / "sdc_every.v"
+    every.write_text(design.every_verilog(p.extras))
+    r = simulate.run(p, {"wrap": wrap, "every": every}, d)
+    assert r["errors"] > 0
+
+
+def test_escaped_names_renamed_for_netgen():
+    text = "  cd_ao21_1 \\u_cla.grp[0].u_c1.u  (.A1(\\u_cla.p[3] ), .X(n1));\n"
+    out = signoff.rename_escaped(text)
+    assert "\\" not in out and "u_cla_grp_0__u_c1_u" in out and "u_cla_p_3_" in out
+
+
+@pytest.mark.xfail(strict=True, reason="the CD cells' input pins lie under their own met1 (no router access, "
+                   "DRT-0073): the block does not route yet; see reports/block.md")
+def test_make_block_routes_and_checks_clean():
+    from steadydelaycells.block.__main__ import main
+    rc = main(["--jobs", "2"])
+    res = json.loads((design.OUT / "results.json").read_text())
+    assert res["pin_access"]["ok"]
+    assert res["cd_router_drc"]["violations"] == 0
+    assert res["cd_magic_drc"]["count"] == 0 and res["cd_klayout_drc"]["count"] == 0
+    assert res["cd_lvs"]["match"]
+    assert res["cd_sta"]["eval_ns"] > 0 and res["static_sta"]["path_ns"] > 0
+    assert rc == 0
