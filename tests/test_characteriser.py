@@ -46,11 +46,11 @@ def test_arcs_and_function_match_kit(validation, cell):
 
 
 # Known failure, reported on issue 3 and kept visible (strict: it must be looked at once it passes).
-# The bound is unchanged. Measured: hs inv_1 extracted, rise transition into 0.238 pF is 1.738 ns with the
-# kit's own full `.lib ... tt` models against 1.450 ns in the kit's tt Liberty (20 %), and inv_1 and and2_1,
-# whose output stages are the same devices, differ by 10 % from each other in the kit's Liberty; no
-# simulation with the installed models can meet 5 %/15 % on both.
-@pytest.mark.xfail(strict=True, reason="kit tt Liberty and the installed sky130 models disagree (issue 3)")
+# The bound is unchanged. With the kit's LOD parameters (characterise.LOD_PARAMS) inv_1 is at median 3.2 %,
+# and2_1 at 5.3 %; the worst entries are cell_rise of and2_1 at slews >= 0.67 ns and small loads (~40 ps of a
+# 2.5 ns ramp) and inv_1 cell_fall at load 0 where the kit's delay crosses zero (0.0031 ns). The kit itself
+# gives inv_1 and and2_1, whose output stages are the same devices, 10 % different drive (reports/characteriser.md).
+@pytest.mark.xfail(strict=True, reason="kit tt Liberty vs our characterisation: and2_1 median 5.3 %, worst at near-zero entries (issue 3)")
 @pytest.mark.parametrize("cell", hsval.CELLS)
 def test_timing_tables_within_bounds(validation, cell):
     cmp = validation[cell]["cmp"]
@@ -131,6 +131,23 @@ def test_written_tables_read_back(validation, cell):
             ref = a.tables[tab.kind]
             assert np.allclose(rows, ref.values, rtol=0, atol=0.6 * 10 ** -lib.DECIMALS)
             assert np.allclose(i1, ref.index_1) and np.allclose(i2, ref.index_2)
+
+
+def test_lod_parameters_added_to_fets_only():
+    text = ("X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15\n"
+            "X1 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.74 l=0.15 sa=0.5 sb=0.5\n"
+            "C0 Y VGND 0.1f\n")
+    lines = ch.with_lod(text).splitlines()
+    assert lines[0].endswith("l=0.15 sa=0.265 sb=0.265 sd=0.28")
+    assert lines[1].endswith("sa=0.5 sb=0.5")          # given values are kept
+    assert lines[2] == "C0 Y VGND 0.1f"
+
+
+@pytest.mark.parametrize("cell", hsval.CELLS)
+def test_simulated_netlist_carries_lod(validation, cell):
+    dut = (WORK / cell / "char" / "dut.spice").read_text()
+    fets = [l for l in dut.splitlines() if l.startswith("X") and "sky130_fd_pr__" in l]
+    assert fets and all("sa=0.265 sb=0.265 sd=0.28" in l for l in fets)
 
 
 def test_function_from_truth_table():
