@@ -21,6 +21,11 @@ class Cell:
     pad_rows: dict = field(default_factory=dict)  # optional gate-pad row overrides {slot: (n_row, p_row)}
     # timing-block cells (family "tb"): CLK in, CLKD out; the datasheet's CLK->CLKD delay range per corner (ps)
     delay_range_ps: dict = field(default_factory=dict)
+    # cells with several outputs (family "dr", dual-rail domino): the output pins in CDL order, and for each
+    # the Verilog expression over the input pins that makes it rise during evaluation (its pull-down);
+    # `output` stays the first of them, `function` the logic function of the true rail
+    outputs: tuple = ()
+    functions: tuple = ()
 
     @property
     def folder(self) -> Path:
@@ -43,9 +48,14 @@ class Cell:
         return BUILD / "cells" / self.name
 
     @property
+    def outs(self) -> tuple:
+        """Every output pin (one for the cd and tb families)."""
+        return tuple(self.outputs) or (self.output,)
+
+    @property
     def pins(self) -> tuple:
-        """Pin order of the hand CDL subckt (inputs, CLK, power, output), as in hs."""
-        return (*self.inputs, self.clock, "VGND", "VNB", "VPB", "VPWR", self.output)
+        """Pin order of the hand CDL subckt (inputs, CLK, power, outputs), as in hs."""
+        return (*self.inputs, self.clock, "VGND", "VNB", "VPB", "VPWR", *self.outs)
 
 
 def _load(path: Path) -> Cell:

@@ -93,6 +93,8 @@ def step_sim(cell, ctx):
         data = tbdelay.run(cell, pex, _fresh(cell.build / "sim"))
         ok = all(v["pass"] for v in data.values())
         return ok, " ".join(f"{c} {v['rise_ps']}/{v['fall_ps']} ps in {v['range_ps']}" for c, v in data.items()), data
+    if cell.family == "dr":  # dual-rail domino: functional vs Icarus, encoding, monotonicity, hold (sim/domino.py)
+        return _step_sim_dr(cell, pex)
     res = functional.run(cell, pex, cell.name, _fresh(cell.build / "sim"), corners=("tt", "ss"))
     data = {c: {"pass": v["pass"], "vectors": len(v["vectors"]), "x_high_min": v["x_high_min"],
                 "x_low_max": v["x_low_max"],
@@ -101,11 +103,30 @@ def step_sim(cell, ctx):
     return ok, " ".join(f"{c} {'ok' if v['pass'] else 'FAIL'} ({v['vectors']} samples)" for c, v in data.items()), data
 
 
+def _step_sim_dr(cell, pex):
+    from .sim import domino
+    res = domino.run(cell, pex, workdir=_fresh(cell.build / "sim"), corners=("tt", "ss"))
+    data = {c: {"pass": v["pass"], "vectors": v["samples"], "mismatches": [str(x) for x in v["mismatches"]],
+                "encoding_ok": v["encoding_ok"], "monotonic_ok": v["monotonic_ok"], "mono_bound_V": v["mono_bound_V"],
+                "low_rail_peak_V": v["low_rail_peak_V"], "high_rail_fall_back_V": v["high_rail_fall_back_V"],
+                "encoding_bad": [str(x) for x in v["encoding_bad"]], "monotonic_bad": [str(x) for x in v["monotonic_bad"]]}
+            for c, v in res.items() if c in ("tt", "ss")}
+    data["hold"] = res["hold"]
+    ok = all(v["pass"] and v["encoding_ok"] and v["monotonic_ok"] for c, v in data.items() if c != "hold") \
+        and res["hold"]["pass"]
+    s = " ".join(f"{c} {'ok' if data[c]['pass'] else 'FAIL'} ({data[c]['vectors']} samples, low-rail peak "
+                 f"{data[c]['low_rail_peak_V'] * 1000:.0f} mV)" for c in ("tt", "ss"))
+    h = res["hold"]
+    return ok, s + f", hold {h['hold_us']:g} us {'ok' if h['pass'] else 'FAIL'} (worst low rail {h['worst_low_end_V'] * 1000:.1f} mV)", data
+
+
 BENCH_OK = ("cq_ok", "dq_ok", "glitch_logic_ok", "glitch_nx_ok", "glitch_x_ok", "margin_ok")
 
 
 def step_bench(cell, ctx):
     """CD benches on the extracted layout: C-Q, D-Q, glitch against its Vt bound, window margin."""
+    if cell.family == "dr":
+        return True, "dual-rail domino: its benches run in the sim step", {"skipped": True}
     if cell.family != "cd":
         return True, "no logic block (tb cell)", {"skipped": True}
     from .sim import cdbench

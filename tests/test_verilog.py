@@ -20,6 +20,9 @@ def test_deterministic_and_current(name):
     assert f"module {cell.name} (" in text
     if cell.family == "tb":  # timing block: CLKD follows CLK
         assert f"assign {cell.output} = CLK;" in text
+    elif cell.family == "dr":  # dual-rail domino: each rail rises on its expression while CLK is high
+        for o, e in zip(cell.outs, cell.functions):
+            assert f"else if ({e}) {o.lower()}_q = 1'b1;" in text
     else:
         assert f"assign X = CLK ? 1'b1 : ({cell.function});" in text
     for p in (*cell.inputs, "CLK"):

@@ -90,7 +90,7 @@ def generate(cell) -> Layout:
     st = Stick(cell)
     dev_shapes, terms = st.build()
     base = frame(st.width) + dev_shapes
-    signal_pins = [*cell.inputs, cell.clock, cell.output]
+    signal_pins = [*cell.inputs, cell.clock, *cell.outs]
     routed, pin_nodes = route_cell(st.width, base, terms, signal_pins)
     shapes = base + routed
     shapes += fix_min_area(shapes, st.width)
@@ -107,5 +107,6 @@ def generate(cell) -> Layout:
         n = sorted(nodes, key=lambda n: (covered(n), abs(n[2] * 185 - 1480), n[1]))[0]
         pins[p] = box("locali", grid.node_x(n[1]), grid.node_y(n[2]), 170, 170, p)
     dirs = {p: "input" for p in (*cell.inputs, cell.clock)}
-    dirs[cell.output] = "output"
+    for o in cell.outs:
+        dirs[o] = "output"
     return Layout(cell.name, st.width, shapes, pins, dirs, hints(st.width, shapes), st.devices)

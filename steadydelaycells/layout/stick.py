@@ -165,6 +165,8 @@ class Stick:
                     c0 = lo + (hi - lo - span) // 2
                     # keep contacts on the 5 nm grid
                     c0 -= c0 % 5
+                    if net not in POWER.values():
+                        c0 = self._reach_node(c0, lo, hi - span, span)
                     for m in range(n):
                         yc = c0 + m * (r.licon + r.licon_space)
                         shapes.append(Shape(dc, xc - r.licon // 2, yc, xc + r.licon // 2, yc + r.licon, net))
@@ -186,6 +188,25 @@ class Stick:
                 shapes.append(Shape(fet, xg - r.poly_w // 2, y0, xg + r.poly_w // 2, y1, d.gate))
         self._check_pad_clearance(shapes, pad_pc)
         return shapes + pads, terms
+
+    def _reach_node(self, c0, c_min, c_max, span):
+        """Contacts at c0 unless their li1 strip then holds no routing node square (the router could not
+        reach the terminal: a strip cut short by a gate pad beside it); then the nearest position in
+        [c_min, c_max] whose strip holds one. Strips that already hold a node keep c0 unchanged."""
+        r = self.r
+        half, pitch = r.li_w // 2, r.li_y_pitch // 2
+
+        def holds(c):
+            y0, y1 = c - r.li_licon_enc2 + half, c + span + r.li_licon_enc2 - half
+            return (y1 // pitch) * pitch >= y0
+
+        if holds(c0):
+            return c0
+        for d in range(5, c_max - c_min + 5, 5):
+            for c in (c0 - d, c0 + d):
+                if c_min <= c <= c_max and holds(c):
+                    return c
+        return c0
 
     def _check_pad_clearance(self, shapes, pcs):
         """Poly contacts keep 0.19 from ndiff and 0.235 from pdiff (licon.14, licon.9 + psdm.5a)."""
