@@ -29,6 +29,9 @@ export PLACE_DENSITY = 0.60
 export TNS_END_PERCENT = 100
 ifneq ($(SDC_VARIANT),static)
 export PRE_FLOORPLAN_TCL = $(SDC_REPO)/block/dont_touch.tcl
+export PRE_CTS_TCL = $(SDC_REPO)/block/dont_touch_off.tcl
+# the phases are skew on purpose: no delay buffers to balance the CD cells' clock pins with the registers'
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -delay_buffer_derate 0 -no_insertion_delay
 endif
 # the kit's dlygate4sd3_1 shows licon.11 in Magic drc(full): keep hold repair off it
 export DONT_USE_CELLS += sky130_fd_sc_hs__dlygate4sd3_1
