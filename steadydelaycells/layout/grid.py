@@ -33,8 +33,10 @@ def grids():
     }
 
 
+@lru_cache(maxsize=None)
 def at(name: str, index: int) -> int:
-    """Physical coordinate (nm) of grid line `index` of grid `name`."""
+    """Physical coordinate (nm) of grid line `index` of grid `name` (memoised: the router asks millions
+    of times and laygo2's lookup is slow)."""
     return int(grids()[name][index][0] if hasattr(grids()[name][index], "__len__") else grids()[name][index])
 
 

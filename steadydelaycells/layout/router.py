@@ -55,7 +55,7 @@ class Router:
                 return False
         if shape.layer == "metal1" and (shape.x0 < 0 or shape.x1 > self.width):
             return False
-        for o in self.by_layer[shape.layer]:
+        for o in self._near(shape, space):
             if shape.layer == "mcon":
                 if too_close(shape, o, space):  # cuts keep their spacing whatever the net
                     return False
@@ -63,12 +63,31 @@ class Router:
                 return False
         return True
 
+    # x buckets of the shapes on each layer: the spacing test only looks at shapes that can be near
+    BIN = 1000
+
+    def _index(self, s):
+        self.by_layer[s.layer].append(s)
+        bins = self.bins[s.layer]
+        for b in range(s.x0 // self.BIN, s.x1 // self.BIN + 1):
+            bins.setdefault(b, []).append(s)
+
+    def _near(self, shape, space):
+        bins = self.bins[shape.layer]
+        seen = set()
+        for b in range((shape.x0 - space) // self.BIN, (shape.x1 + space) // self.BIN + 1):
+            for o in bins.get(b, ()):
+                if id(o) not in seen:
+                    seen.add(id(o))
+                    yield o
+
     # ---- search
     def route(self, order):
         self.by_layer = {"locali": [], "metal1": [], "mcon": []}
+        self.bins = {k: {} for k in self.by_layer}
         for s in self.base:
             if s.layer in self.by_layer:
-                self.by_layer[s.layer].append(s)
+                self._index(s)
         self.added = []
         self.pin_nodes = {}
         for net in order:
@@ -78,7 +97,7 @@ class Router:
 
     def _add(self, shapes):
         for s in shapes:
-            self.by_layer[s.layer].append(s)
+            self._index(s)
             self.added.append(s)
 
     def _nodes_in(self, shape):
