@@ -99,12 +99,7 @@ def generate(cell) -> Layout:
         nodes = pin_nodes.get(p)
         if not nodes:
             raise RuntimeError(f"{cell.name}: pin {p} reaches no li1 track crossing")
-        # prefer a pin position with no met1 of the cell above it (keeps router access open)
-        def covered(n):
-            sq = box("metal1", grid.node_x(n[1]), grid.node_y(n[2]), 170, 170)
-            return any(s.layer == "metal1" and not (s.x1 <= sq.x0 or s.x0 >= sq.x1 or s.y1 <= sq.y0 or s.y0 >= sq.y1)
-                       for s in shapes)
-        n = sorted(nodes, key=lambda n: (covered(n), abs(n[2] * 185 - 1480), n[1]))[0]
+        n = nodes[0]   # the position the router kept free of met1 (router._reserve_access)
         pins[p] = box("locali", grid.node_x(n[1]), grid.node_y(n[2]), 170, 170, p)
     dirs = {p: "input" for p in (*cell.inputs, cell.clock)}
     for o in cell.outs:

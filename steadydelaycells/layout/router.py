@@ -90,8 +90,11 @@ class Router:
                 self._index(s)
         self.added = []
         self.pin_nodes = {}
+        self.pin_trees = {}
         for net in order:
             self._route_net(net)
+        for net, (cands, tree) in self.pin_trees.items():   # late mode: find room once all nets are down
+            self.pin_nodes[net] = [self._reserve_access(net, cands, tree)]
         self.fill_notches()
         return self.added
 
@@ -144,7 +147,46 @@ class Router:
             pending = [g for g in pending if not (g & tree)]
         if net in self.pins:
             cands = [n for n in tree if n[0] == LI and grid.is_pin_node(n[1], n[2])]
-            self.pin_nodes[net] = cands
+            if self.reserve_early:
+                self.pin_nodes[net] = [self._reserve_access(net, cands, tree)]
+            else:
+                self.pin_trees[net] = (cands, tree)
+
+    def _access_pad(self, net, n):
+        pad = next(v for v in self.via_shapes(n[1], n[2], net) if v.layer == "metal1")
+        return Shape(pad.layer, pad.x0, pad.y0, pad.x1, pad.y1, f"__access_{net}")
+
+    def _reserve_access(self, net, cands, tree):
+        """Keep one pin position reachable from outside: the met1 pad that a block router lands on it
+        (mcon plus enclosure) is reserved, and no later met1 of any net (its own included: the LEF shows
+        the cell's met1 as OBS) comes within spacing of it. Raises RouteError when every candidate is
+        already covered, so that route_cell tries the net earlier."""
+        def rank(n):
+            return (abs(n[2] * 185 - 1480), n[1], n[2])
+        def free(n):
+            keep = self._access_pad(net, n)
+            return keep if self._free(keep, keep.net) else None
+
+        for n in sorted(cands, key=rank):
+            keep = free(n)
+            if keep:
+                return self._keep(n, keep)
+        # every position on the net is under met1: run a stub from the net to a pin position that is not
+        targets = {(LI, i, k): 0 for i in range(1, self.nx) for k in range(3, self.ny - 2)
+                   if grid.is_pin_node(i, k) and (LI, i, k) not in tree and free((LI, i, k))}
+        path = self._dijkstra(tree, targets, net) if targets else None
+        if path is not None:
+            self._commit(path, net)
+            keep = free(path[-1])
+            if keep:
+                return self._keep(path[-1], keep)
+        raise RouteError(f"net {net}: no pin position left free of met1")
+
+    def _keep(self, n, keep):
+        bins = self.bins["metal1"]
+        for b in range(keep.x0 // self.BIN, keep.x1 // self.BIN + 1):
+            bins.setdefault(b, []).append(keep)
+        return n
 
     def _neighbours(self, node):
         layer, i, k = node
@@ -241,6 +283,9 @@ def route_cell(width, shapes, terminals, pins, tries=200, seed=1):
     last = None
     for attempt in range(tries):
         router = Router(width, shapes, terminals, pins)
+        # first half of the tries: each pin's access kept free as soon as its net is routed; then: found
+        # (or reached by a stub) after every net is routed
+        router.reserve_early = attempt < tries // 2
         try:
             added = router.route(order)
             return added, router.pin_nodes
