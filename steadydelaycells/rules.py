@@ -82,6 +82,10 @@ class Rules:
     l_min: int = nm(0.15)
     w_min_model: int = nm(0.42)     # the models reject less at L=0.15
     w_min_stdc: int = nm(0.36)      # areaid.standardc minimum
+    # Length-of-diffusion (BSIM4 stress) instance parameters (um) that Magic does not extract; without
+    # them the models leave stress off. The kit's own cell netlists give every FET these values, and its
+    # Liberty is characterised with them (reports/characteriser.md); every netlist we simulate carries them.
+    fet_lod: tuple = (("sa", "0.265"), ("sb", "0.265"), ("sd", "0.28"))
     # --- the generator's device bands (inside the rules above)
     ndiff_y0: int = nm(0.37)        # nfet diffusion bottom (lvtn grown 0.18 stays 0.19 inside, as hs)
     pdiff_y1: int = nm(3.0)         # pfet diffusion top

@@ -46,7 +46,7 @@ def test_arcs_and_function_match_kit(validation, cell):
 
 
 # Known failure, reported on issue 3 and kept visible (strict: it must be looked at once it passes).
-# The bound is unchanged. With the kit's LOD parameters (characterise.LOD_PARAMS) inv_1 is at median 3.2 %,
+# The bound is unchanged. With the kit's LOD parameters (rules.fet_lod) inv_1 is at median 3.2 %,
 # and2_1 at 5.3 %; the worst entries are cell_rise of and2_1 at slews >= 0.67 ns and small loads (~40 ps of a
 # 2.5 ns ramp) and inv_1 cell_fall at load 0 where the kit's delay crosses zero (0.0031 ns). The kit itself
 # gives inv_1 and and2_1, whose output stages are the same devices, 10 % different drive (reports/characteriser.md).

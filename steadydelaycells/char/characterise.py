@@ -39,13 +39,11 @@ from ..sim import functional, spice
 from ..views import liberty as lib
 from . import libread
 from .session import Session, NgspiceError, read_raw
+# Length-of-diffusion parameters (rules.fet_lod): added to every FET that has none; the extraction does
+# the same for our cells, so hs cells and ours are simulated alike.
+from ..checks.magic import with_lod  # noqa: E402
 
 SUPPLY_NETS = {"VPWR": "sup", "VPB": "sup", "VGND": "0", "VNB": "0"}
-# Length-of-diffusion (BSIM4 stress) instance parameters, um. Magic does not extract them, and the
-# models leave stress off without them; the kit's source netlists (sky130_fd_sc_* CDL) give every FET
-# sa=0.265 sb=0.265 sd=0.28 (contacted diffusion at minimum rules), and the kit's Liberty is characterised
-# with them: on hs inv_1 they make the pfet ~20 % stronger and the nfet ~7 % weaker (see reports/characteriser.md).
-LOD_PARAMS = {"sa": "0.265", "sb": "0.265", "sd": "0.28"}
 
 DEFAULT_SLEWS = (0.01, 0.026, 0.0585, 0.1317, 0.2963, 0.6667, 1.5)          # ns
 DEFAULT_LOADS = (0.0005, 0.0017, 0.0047, 0.0116, 0.0265, 0.0595, 0.1350)    # pF
@@ -131,20 +129,6 @@ def infer_directions(text: str, subckt: str, pins: list) -> tuple:
     return inputs, outputs
 
 
-def with_lod(text: str, params=None) -> str:
-    """Normalised netlist text with LOD_PARAMS added to every FET instance that sets none of them."""
-    params = LOD_PARAMS if params is None else params
-    out = []
-    for line in text.splitlines():
-        toks = line.split()
-        if toks and toks[0][0].lower() == "x":
-            pos = [t for t in toks[1:] if "=" not in t]
-            keys = {t.split("=", 1)[0].lower() for t in toks if "=" in t}
-            model = pos[-1].lower() if pos else ""
-            if model.startswith(functional.DEVICE_PREFIX) and "fet" in model and not keys & set(params):
-                line = line + " " + " ".join(f"{k}={v}" for k, v in params.items())
-        out.append(line)
-    return "\n".join(out) + "\n"
 
 
 # --------------------------------------------------------------------------- logic

@@ -2,7 +2,7 @@
 
 Each cell is extracted from the platform GDS with Magic at build time (`ext2spice cthresh 0`,
 no extresist) into build/; the characteriser adds the kit's LOD parameters (sa/sb/sd, see
-characterise.LOD_PARAMS) that Magic does not extract; the cell is characterised with the kit's own slew and load indices (per arc and
+rules.fet_lod) that Magic does not extract; the cell is characterised with the kit's own slew and load indices (per arc and
 per table, read from the kit's tt Liberty), and every cell_rise, cell_fall, rise_transition and
 fall_transition entry is compared with the kit's: error = |ours - kit| / |kit|.
 Acceptance (issue 3): median <= 5 % and worst <= 15 % per cell over all those entries.

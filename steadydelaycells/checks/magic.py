@@ -88,9 +88,27 @@ def canonical_netlist(text: str) -> str:
     return "\n".join(out) + "\n"
 
 
+def with_lod(text: str, params=None) -> str:
+    """Netlist text with the rule table's length-of-diffusion parameters (rules.fet_lod) added to every
+    sky130 FET instance that sets none of them."""
+    from ..rules import rules
+    params = dict(rules().fet_lod) if params is None else params
+    out = []
+    for line in text.splitlines():
+        toks = line.split()
+        if toks and toks[0][0].lower() == "x":
+            pos = [t for t in toks[1:] if "=" not in t]
+            keys = {t.split("=", 1)[0].lower() for t in toks if "=" in t}
+            model = pos[-1].lower() if pos else ""
+            if model.startswith("sky130_fd_pr__") and "fet" in model and not keys & set(params):
+                line = line + " " + " ".join(f"{k}={v}" for k, v in params.items())
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
 def extract(mag: Path, workdir: Path):
     """Magic extraction from the .mag into workdir: (lvs netlist, netlist with parasitic C), both in
-    canonical order."""
+    canonical order; the netlist with C also carries the length-of-diffusion parameters (with_lod)."""
     workdir = Path(workdir)
     name = Path(mag).stem
     run(EXTRACT_TCL.format(mag=Path(mag).resolve().with_suffix(""), name=name), workdir, f"{name}.extract")
@@ -99,4 +117,5 @@ def extract(mag: Path, workdir: Path):
         if not p.exists():
             raise MagicError(f"extraction wrote no {p.name}; see {workdir}")
         p.write_text(canonical_netlist(p.read_text()))
+    pex.write_text(with_lod(pex.read_text()))
     return lvs, pex
