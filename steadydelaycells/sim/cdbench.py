@@ -48,6 +48,7 @@ Glitch bound (the same formula for every cell; quoted by the datasheet)
 GLITCH_BOUND_DOC below is the derivation; `glitch_bounds()` evaluates it.
 """
 import itertools
+import re
 import subprocess
 import time
 from pathlib import Path
@@ -83,7 +84,7 @@ T_INPUTS = T_RISE1 + RAMP_PS + 150.0  # inputs take the cycle-2 vector (CLK high
 T_C50 = (T_FALL1 + RAMP_PS / 2, T_FALL2 + RAMP_PS / 2)   # CLK 50 % of the falls
 T_SAMPLE = (T_RISE1 - 30.0, T_RISE2 - 30.0)              # end of each evaluation
 T_STEP_PS = 1.0
-T_MAX_PS = 2.0
+T_MAX_PS = 10.0
 
 # Vt extraction: constant current I = VT_I0 * W/L at |Vds| = VDD, DC sweep of |Vgs|.
 VT_I0 = 100e-9
@@ -583,12 +584,15 @@ def control_text(cell, corners, decks) -> str:
                   f"meas dc vtn when idn={i_n:.6e}", f'echo "@M {cname} vt_n $&vtn"', "destroy",
                   f"dc Vvtgp {-lo:g} {-hi:g} {-st:g}", "let idp = abs(i(Vvtdp))",
                   f"meas dc vtp when idp={i_p:.6e}", f'echo "@M {cname} vt_p $&vtp"', "destroy"]
-        # full transient of the DUT benches (two cycles)
+        # full transient of the DUT benches (two cycles); only the measured nodes are kept
+        lines.append(_save_line(text for _, text in dk.meas["main"]))
         lines.append(f"tran {T_STEP_PS:g}p {T_STOP:g}p 0 {T_MAX_PS:g}p")
         lines += _meas_lines(dk.meas["main"], cname, "m")
         lines += ["destroy", "setplot const"]
         # the sweep circuit: cycle 1 with the sweeps at their start values, then the bisection
         lines += [f"source ckt_{cname}_sweep.cir",
+                  _save_line([t for _, t in dk.meas["sweep"]] + [sw.ref_meas for sw in dk.sweeps]
+                             + [f"v({sw.nodes['nx']}) v({sw.xnode})" for sw in dk.sweeps]),
                   f"tran {T_STEP_PS:g}p {T_RISE1:g}p 0 {T_MAX_PS:g}p"]
         lines += _meas_lines(dk.meas["sweep"], cname, "w")
         for j, sw in enumerate(dk.sweeps):
@@ -621,6 +625,13 @@ def control_text(cell, corners, decks) -> str:
         lines.append("destroy all")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def _save_line(texts) -> str:
+    """`save` of the nodes that measurements read: ngspice keeps every node otherwise, gigabytes for
+    the larger cells' benches."""
+    nodes = sorted({n for t in texts for n in re.findall(r"\bv\(([^)]+)\)", t)})
+    return "save " + " ".join(nodes)
 
 
 def _meas_lines(meas, cname, prefix) -> list:
