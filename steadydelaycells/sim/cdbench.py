@@ -19,8 +19,8 @@ transients (first cycle only) that bisect all the sweeps below at once.
 * **D-Q** (CLK falls first with f = 1; then one input falls so that f goes 1 -> 0, X falls):
   input fall 50 % to X fall 50 %, the input's 50 % point DQ_ARRIVAL_PS (half a slew)
   after CLK's 50 %. Every such (vector, input) event; the worst is reported.
-* **Glitch** (contention, f = 1 for the whole evaluation): every f = 1 vector after every
-  predecessor vector (the cycle before), peak of nx and dip of X over the evaluation.
+* **Glitch** (contention, f = 1 for the whole evaluation): every f = 1 vector after its predecessors
+  (the cycle before; every vector up to three inputs, see predecessors()), peak of nx and dip of X over the evaluation.
 * **Latest D-Q arrival** of the DUT (information for the Liberty constraint): the D-Q
   events with the input's 50 % point bisected after CLK's 50 %; the latest arrival that
   still evaluates correctly with a D-Q delay within LATE_PUSHOUT of the one at
@@ -345,6 +345,27 @@ def events(cell: Cell) -> dict:
     return {"all": vecs, "cq": cq, "glitch": ones, "dq": dq}
 
 
+ALL_PREDECESSORS_UP_TO = 3   # inputs; above it the glitch benches use the reduced predecessor set
+
+
+def predecessors(cell: Cell, v: dict) -> list:
+    """Vectors of the cycle before a contention (f = 1) vector v in the glitch benches.
+
+    Up to ALL_PREDECESSORS_UP_TO inputs: every vector. Above (cd_aoi22: 4 inputs, 112 benches; cd_g4:
+    5 inputs, 672), the set {v, its complement, all 0, all 1}. Why that suffices: v is applied while
+    CLK is high, so nx is held low and every stack node joined to nx or VGND by a conducting device
+    is reset during the pre-discharge; a node isolated by off devices keeps the previous cycle's charge
+    but stays isolated through a contention evaluation (the inputs do not move), so the predecessor
+    only matters through such nodes, and the reduced set holds the extremes of their charge. Measured
+    on the three-input cells with every predecessor (tt and ss): the worst nx glitch and X dip over the
+    reduced set equal the worst over all predecessors to 0.1 mV (cd_and3_1, cd_or3_1, cd_ao21_1)."""
+    vecs = [dict(zip(cell.inputs, b)) for b in itertools.product((0, 1), repeat=len(cell.inputs))]
+    if len(cell.inputs) <= ALL_PREDECESSORS_UP_TO:
+        return vecs
+    keep = {_vname(v), _vname({k: 1 - x for k, x in v.items()}), "0" * len(v), "1" * len(v)}
+    return [u for u in vecs if _vname(u) in keep]
+
+
 def _vname(v: dict) -> str:
     return "".join(str(v[k]) for k in v)
 
@@ -493,8 +514,8 @@ def build_corner(cell: Cell, dut: Subckt, probes, lb: Subckt, c: spice.Corner, w
         d.m(f"{k}:fall", f"trig v({src[p.upper()]}) val={h} fall=1 {td} targ v({n[out]}) val={h} fall=1 {td}")
         correct(k, n)
 
-    for v in ev["glitch"]:                  # contention: f = 1 after every predecessor
-        for pre in ev["all"]:
+    for v in ev["glitch"]:                  # contention: f = 1 after its predecessors (predecessors())
+        for pre in predecessors(cell, v):
             k = f"gl_{_vname(pre)}_{_vname(v)}"
             src = {q.upper(): d.source(pre[q], [(T_INPUTS, v[q])]) for q in ins}
             n = d.instance(k, dut, probes, {cell.clock.upper(): clk, **src})
@@ -693,7 +714,7 @@ def analyse(cell, c: spice.Corner, m: dict, deck: Deck, wl_n, wl_p) -> dict:
 
     gl = {}
     for v in ev["glitch"]:
-        for pre in ev["all"]:
+        for pre in predecessors(cell, v):
             k = f"gl_{_vname(pre)}_{_vname(v)}"
             nx, xm = m.get(f"{k}:nx_max"), m.get(f"{k}:x_min")
             x_end, nx_end = m.get(f"{k}:x_end"), m.get(f"{k}:nx_end")
@@ -717,7 +738,7 @@ def analyse(cell, c: spice.Corner, m: dict, deck: Deck, wl_n, wl_p) -> dict:
     r["bound_x_below_vt_p"] = b["x"] is not None and r["vt_p_abs_V"] is not None and b["x"] < r["vt_p_abs_V"]
 
     wins = [ps(m.get(f"cq_{k}:window")) for k in cq] + \
-           [ps(m.get(f"gl_{_vname(pre)}_{_vname(v)}:window")) for v in ev["glitch"] for pre in ev["all"]]
+           [ps(m.get(f"gl_{_vname(pre)}_{_vname(v)}:window")) for v in ev["glitch"] for pre in predecessors(cell, v)]
     r["window_ps"] = None if None in wins else min(wins)
     r["clkd_slew_ps"] = worst({k: ps(m.get(f"cq_{k}:clkd_slew")) for k in cq})
 
