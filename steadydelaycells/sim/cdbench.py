@@ -409,16 +409,17 @@ class Sweep:
 class Deck:
     """Instances, sources, first-transient measurements and bisections of one corner.
 
-    Two circuits: "main" (the DUT benches of the full transient and the Vt probes) and "sweep"
-    (the bisected instances). Each bisection step simulates only the sweep circuit, so the many
-    glitch and delay instances are not re-run eight times."""
+    Three circuits: "vt" (the two Vt probe devices of the DC sweeps), "main" (the DUT benches of
+    the full transient) and "sweep" (the bisected instances). Each analysis simulates only what it
+    measures: a DC sweep of the whole bench took minutes, and each bisection step re-ran every
+    glitch and delay instance."""
 
     def __init__(self, vdd):
         self.vdd = vdd
         self.part = "main"
-        self.sources = {"main": {}, "sweep": {}}   # waveform key -> node, per circuit
-        self.parts = {"main": [], "sweep": []}     # element lines per circuit
-        self.meas = {"main": [], "sweep": []}      # (key, text after 'meas tran NAME')
+        self.sources = {"main": {}, "sweep": {}, "vt": {}}   # waveform key -> node, per circuit
+        self.parts = {"main": [], "sweep": [], "vt": []}     # element lines per circuit
+        self.meas = {"main": [], "sweep": [], "vt": []}      # (key, text after 'meas tran NAME')
         self.sweeps = []
 
     @property
@@ -558,8 +559,8 @@ def build_corner(cell: Cell, dut: Subckt, probes, lb: Subckt, c: spice.Corner, w
             d.sweeps[-1].xnode = n[out]
             d.m(f"{k}:fall", f"trig {trig} val={h} fall=1 {td1} targ v({n[out]}) val={h} fall=1 {td1}")
 
-    # --- Vt probes (DC sweeps of |Vgs| at |Vds| = VDD), in the main circuit -----------
-    d.part = "main"
+    # --- Vt probes (DC sweeps of |Vgs| at |Vds| = VDD), in a circuit of their own ------
+    d.part = "vt"
     (wn, ln), (wp, lp) = wl_n, wl_p
     d.lines.extend([f"Vvtdn vtdn 0 {c.vdd:g}", f"Vvtgn vtgn 0 {VT_SWEEP[0]:g}",
                     f"Xvtn vtdn vtgn 0 0 sky130_fd_pr__nfet_01v8_lvt w={wn:g} l={ln:g}",
@@ -597,7 +598,7 @@ def control_text(cell, corners, decks) -> str:
     for cname in corners:
         dk = decks[cname]
         vdd = dk.vdd
-        lines += [f"source ckt_{cname}.cir", f'echo "@M {cname} loaded 1"']
+        lines += [f"source ckt_{cname}_vt.cir", f'echo "@M {cname} loaded 1"']
         # Vt
         i_n, i_p = dk.vt_currents
         lo, hi, st = VT_SWEEP
@@ -606,6 +607,7 @@ def control_text(cell, corners, decks) -> str:
                   f"dc Vvtgp {-lo:g} {-hi:g} {-st:g}", "let idp = abs(i(Vvtdp))",
                   f"meas dc vtp when idp={i_p:.6e}", f'echo "@M {cname} vt_p $&vtp"', "destroy"]
         # full transient of the DUT benches (two cycles); only the measured nodes are kept
+        lines.append(f"source ckt_{cname}.cir")
         lines.append(_save_line(text for _, text in dk.meas["main"]))
         lines.append(f"tran {T_STEP_PS:g}p {T_STOP:g}p 0 {T_MAX_PS:g}p")
         lines += _meas_lines(dk.meas["main"], cname, "m")
@@ -817,6 +819,7 @@ def run(cell: Cell, dut=None, workdir=None, corners=("tt", "ss")) -> dict:
         decks[cname] = build_corner(cell, dsub, probes, lb, c, wl_n, wl_p)
         (workdir / f"ckt_{cname}.cir").write_text(circuit_text(cell, c, decks[cname], "main"))
         (workdir / f"ckt_{cname}_sweep.cir").write_text(circuit_text(cell, c, decks[cname], "sweep"))
+        (workdir / f"ckt_{cname}_vt.cir").write_text(circuit_text(cell, c, decks[cname], "vt"))
     deck = workdir / "cdbench.spice"
     deck.write_text(control_text(cell, corners, decks))
     t0 = time.monotonic()
