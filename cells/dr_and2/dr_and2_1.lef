@@ -45,9 +45,10 @@ MACRO dr_and2_1
     PORT
       LAYER li1 ;
         RECT 1.035000 1.580000 1.365000 1.750000 ;
-        RECT 1.115000 1.210000 1.285000 1.580000 ;
         RECT 3.435000 1.210000 3.765000 1.380000 ;
+        RECT 3.515000 1.380000 3.685000 1.750000 ;
         RECT 4.875000 1.210000 5.205000 1.380000 ;
+        RECT 4.955000 1.380000 5.125000 1.750000 ;
     END
   END CLK
   PIN VGND
@@ -119,76 +120,85 @@ MACRO dr_and2_1
   END Y_T
   OBS
     LAYER li1 ;
-      RECT 0.555000 1.210000 0.885000 1.380000 ;
-      RECT 0.635000 1.380000 0.805000 1.750000 ;
+      RECT 0.555000 1.210000 1.045000 1.380000 ;
+      RECT 1.045000 1.195000 1.115000 1.380000 ;
+      RECT 1.115000 1.025000 1.285000 1.380000 ;
       RECT 1.355000 2.625000 1.525000 2.955000 ;
       RECT 2.075000 1.685000 2.245000 1.765000 ;
-      RECT 2.075000 1.765000 2.245000 2.015000 ;
-      RECT 2.245000 1.765000 2.725000 1.935000 ;
+      RECT 2.075000 1.765000 2.965000 1.935000 ;
+      RECT 2.075000 1.935000 2.245000 2.015000 ;
       RECT 2.315000 0.495000 2.485000 0.825000 ;
       RECT 2.485000 0.655000 2.725000 0.840000 ;
-      RECT 2.485000 1.750000 2.725000 1.765000 ;
+      RECT 2.485000 1.750000 2.795000 1.765000 ;
       RECT 2.555000 0.840000 2.725000 1.750000 ;
-      RECT 3.995000 1.685000 4.165000 2.015000 ;
+      RECT 2.725000 1.935000 2.965000 1.950000 ;
+      RECT 2.795000 1.950000 2.965000 2.860000 ;
+      RECT 3.275000 1.950000 3.445000 2.860000 ;
+      RECT 3.445000 1.950000 3.515000 2.135000 ;
+      RECT 3.515000 1.950000 3.995000 2.120000 ;
+      RECT 3.995000 1.685000 4.165000 2.120000 ;
       RECT 4.235000 0.495000 4.405000 0.825000 ;
       RECT 4.715000 2.625000 4.885000 2.955000 ;
       RECT 5.355000 1.580000 5.685000 1.750000 ;
     LAYER mcon ;
-      RECT 0.635000 1.580000 0.805000 1.750000 ;
-      RECT 1.115000 1.210000 1.285000 1.380000 ;
+      RECT 1.115000 1.025000 1.285000 1.195000 ;
+      RECT 1.115000 1.580000 1.285000 1.750000 ;
       RECT 1.355000 2.690000 1.525000 2.860000 ;
       RECT 1.595000 2.135000 1.765000 2.305000 ;
-      RECT 2.075000 1.765000 2.245000 1.935000 ;
+      RECT 2.315000 0.655000 2.485000 0.825000 ;
       RECT 2.315000 2.320000 2.485000 2.490000 ;
-      RECT 3.515000 1.210000 3.685000 1.380000 ;
+      RECT 2.795000 2.690000 2.965000 2.860000 ;
+      RECT 3.275000 2.690000 3.445000 2.860000 ;
+      RECT 3.515000 1.580000 3.685000 1.750000 ;
       RECT 3.755000 2.320000 3.925000 2.490000 ;
-      RECT 3.995000 1.765000 4.165000 1.935000 ;
       RECT 4.235000 0.655000 4.405000 0.825000 ;
       RECT 4.475000 2.135000 4.645000 2.305000 ;
       RECT 4.715000 2.690000 4.885000 2.860000 ;
-      RECT 4.955000 1.210000 5.125000 1.380000 ;
+      RECT 4.955000 1.580000 5.125000 1.750000 ;
       RECT 5.435000 1.580000 5.605000 1.750000 ;
     LAYER met1 ;
-      RECT 0.575000 1.550000 0.865000 1.750000 ;
-      RECT 0.575000 1.750000 0.865000 1.780000 ;
-      RECT 0.865000 1.580000 2.015000 1.750000 ;
-      RECT 1.045000 1.750000 1.355000 1.765000 ;
-      RECT 1.055000 1.180000 1.345000 1.210000 ;
-      RECT 1.055000 1.210000 4.895000 1.380000 ;
-      RECT 1.055000 1.380000 1.345000 1.410000 ;
-      RECT 1.115000 1.765000 1.285000 2.660000 ;
-      RECT 1.115000 2.660000 1.585000 2.860000 ;
+      RECT 1.055000 0.995000 1.115000 1.225000 ;
+      RECT 1.055000 1.550000 1.345000 1.580000 ;
+      RECT 1.055000 1.580000 4.895000 1.750000 ;
+      RECT 1.055000 1.750000 1.345000 1.780000 ;
+      RECT 1.115000 0.840000 1.345000 1.225000 ;
+      RECT 1.295000 2.660000 1.585000 2.690000 ;
+      RECT 1.295000 2.690000 2.735000 2.860000 ;
       RECT 1.295000 2.860000 1.585000 2.890000 ;
+      RECT 1.345000 0.840000 2.255000 1.010000 ;
       RECT 1.535000 2.105000 1.825000 2.320000 ;
       RECT 1.535000 2.320000 2.255000 2.335000 ;
       RECT 1.595000 2.335000 2.255000 2.490000 ;
-      RECT 2.015000 1.580000 2.245000 1.735000 ;
-      RECT 2.015000 1.735000 2.305000 1.965000 ;
+      RECT 2.255000 0.625000 2.485000 1.010000 ;
       RECT 2.255000 2.290000 2.545000 2.335000 ;
       RECT 2.255000 2.335000 2.545000 2.520000 ;
-      RECT 3.455000 1.180000 3.745000 1.210000 ;
-      RECT 3.455000 1.380000 3.745000 1.410000 ;
+      RECT 2.485000 0.625000 2.545000 0.855000 ;
+      RECT 2.735000 2.660000 3.025000 2.890000 ;
+      RECT 3.215000 2.660000 3.505000 2.690000 ;
+      RECT 3.215000 2.690000 5.365000 2.860000 ;
+      RECT 3.215000 2.860000 3.505000 2.890000 ;
+      RECT 3.455000 1.550000 3.745000 1.580000 ;
+      RECT 3.455000 1.750000 3.745000 1.780000 ;
       RECT 3.695000 2.290000 3.985000 2.320000 ;
       RECT 3.695000 2.320000 3.985000 2.520000 ;
-      RECT 3.935000 1.735000 5.375000 1.750000 ;
-      RECT 3.935000 1.750000 4.225000 1.965000 ;
       RECT 3.985000 2.320000 4.415000 2.490000 ;
-      RECT 3.995000 1.580000 5.365000 1.735000 ;
-      RECT 4.175000 0.625000 4.465000 0.855000 ;
-      RECT 4.235000 0.855000 4.465000 1.010000 ;
+      RECT 4.175000 0.625000 4.465000 0.840000 ;
+      RECT 4.175000 0.840000 5.125000 0.855000 ;
+      RECT 4.235000 0.855000 4.885000 1.010000 ;
       RECT 4.415000 2.105000 4.705000 2.335000 ;
       RECT 4.415000 2.335000 4.645000 2.490000 ;
-      RECT 4.465000 0.840000 5.365000 1.010000 ;
-      RECT 4.655000 2.660000 5.125000 2.860000 ;
+      RECT 4.655000 2.660000 4.945000 2.690000 ;
       RECT 4.655000 2.860000 4.945000 2.890000 ;
-      RECT 4.885000 1.750000 5.195000 1.765000 ;
-      RECT 4.895000 1.180000 5.185000 1.410000 ;
-      RECT 4.955000 1.765000 5.125000 2.660000 ;
-      RECT 5.365000 0.840000 5.605000 1.025000 ;
-      RECT 5.365000 1.565000 5.665000 1.735000 ;
-      RECT 5.375000 1.550000 5.665000 1.565000 ;
-      RECT 5.375000 1.735000 5.665000 1.780000 ;
-      RECT 5.435000 1.025000 5.605000 1.550000 ;
+      RECT 4.885000 0.855000 4.955000 1.025000 ;
+      RECT 4.895000 1.550000 5.185000 1.780000 ;
+      RECT 4.955000 0.855000 5.125000 1.195000 ;
+      RECT 4.955000 1.195000 5.195000 1.380000 ;
+      RECT 5.195000 1.210000 5.605000 1.380000 ;
+      RECT 5.365000 1.380000 5.605000 1.395000 ;
+      RECT 5.365000 2.675000 5.435000 2.860000 ;
+      RECT 5.375000 1.550000 5.665000 1.780000 ;
+      RECT 5.435000 1.395000 5.605000 1.550000 ;
+      RECT 5.435000 1.780000 5.605000 2.860000 ;
   END
 END dr_and2_1
 END LIBRARY

@@ -4,7 +4,7 @@ Footed dual-rail domino AND-OR 21 (family "dr"), Y = (A1 & A2) | B1 (pins as hs 
 datasheet's): CLK low = precharge (Y_T = Y_F = 0, the spacer); CLK high = evaluation: inputs go from
 the spacer to a valid code, exactly one output rail rises and holds until CLK falls. Each rail:
 precharge pMOS, keeper pMOS (gate on the output), output inverter; every pull-down stack on its own clocked nMOS foot. Clock 1 MHz or
-faster (evaluated states hold 10 us at ss 100 C, off inputs up to 0.1 VDD). Plan tokens: see
+faster (evaluated states hold 10 us at ss 100 C, off inputs up to 0.15 VDD). Plan tokens: see
 cells/cd_buf/cd_buf_1.py.
 """
 from steadydelaycells.catalog import Cell

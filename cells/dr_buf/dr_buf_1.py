@@ -5,16 +5,16 @@ dynamic nodes high, Y_T = Y_F = 0, the spacer); CLK high = evaluation: inputs go
 valid code (exactly one of A_T/A_F rises, never falls before CLK falls), exactly one output rail rises.
 Each rail: precharge pMOS, keeper pMOS (gate on the output) and output inverter. Clock 1 MHz or faster:
 the keeper holds an evaluated state for 10 us (10 periods at 1 MHz) at ss 100 C with off inputs at up
-to 0.1 VDD (the low level the cells accept). Plan tokens: see cells/cd_buf/cd_buf_1.py.
+to 0.15 VDD (the low level the cells accept). Plan tokens: see cells/cd_buf/cd_buf_1.py.
 """
 from steadydelaycells.catalog import Cell
 
 CELL = Cell(
     name="dr_buf_1", family="dr", inputs=("A_T", "A_F"), function="A", output="Y_T",
     outputs=("Y_T", "Y_F"), functions=("A_T", "A_F"), neighbour="sky130_fd_sc_hs__buf_1",
-    #        out inverters       gap     T PDN, feet, F PDN / keepers and precharge (0.42, own strip)
-    plan_n="Y_T dt VGND df Y_F   . . .   dt A_T fa CLK VGND CLK fb A_F df",
-    plan_p="Y_T dt VPWR df Y_F   . . .   dt Y_T VPWR CLK df Y_F VPWR CLK dt",
+    #        out inverters       gap     F PDN, feet, T PDN / precharge and keepers (0.42, own strip)
+    plan_n="Y_T dt VGND df Y_F   . . .   df A_F fb CLK VGND CLK fa A_T dt",
+    plan_p="Y_T dt VPWR df Y_F   . . .   df Y_F VPWR CLK dt Y_T VPWR CLK df",
 )
 
 if __name__ == "__main__":

@@ -24,11 +24,12 @@ Waveforms go to raw files in the work folder and are read here:
 * **Hold leakage** (ss, 100 C, 1.60 V): the slowest clock the datasheet states is F_MIN_HZ (1 MHz);
   an evaluated state must hold for HOLD_PERIODS (10) periods of it: 10 us with CLK high. One instance
   per valid input code and one with the spacer: the rails that stay low sit on a dynamic node left high
-  with its pull-down off, and the off input rails sit at V_IL_FRAC x VDD (0.16 V, the highest low level
-  the cells accept, e.g. noise on a quiet domino rail) rather than at 0 V. Pass = at the end the rails
-  that must be low are < 0.2 VDD and the ones that must be high > 0.8 VDD. (With every off input at
-  exactly 0 V an unkept dynamic node settles near VDD: the off precharge pMOS balances the nMOS
-  leakage; the V_IL level is what the keeper is for.)
+  with its pull-down off, and the off input rails sit at V_IL_FRAC x VDD (0.24 V, the highest low level
+  the cells accept, e.g. noise on a quiet domino rail; the cells' own low rails stay below MONO_BOUND x
+  VDD) rather than at 0 V. Pass = at the end the rails that must be low are < 0.2 VDD and the ones that
+  must be high > 0.8 VDD. (With the off inputs at 0 V, or at 0.1 VDD on the extracted netlist, an
+  unkept dynamic node holds: the off precharge pMOS and the p-junctions on the node balance the nMOS
+  leakage. The V_IL level is what the keeper is for.)
 """
 import itertools
 import subprocess
@@ -57,7 +58,7 @@ MONO_BOUND = 0.1       # x VDD, see the module doc
 F_MIN_HZ = 1e6         # slowest clock the datasheet states
 HOLD_PERIODS = 10
 HOLD_PS = HOLD_PERIODS / F_MIN_HZ * 1e12
-V_IL_FRAC = 0.1        # highest low level of an off input rail the datasheet accepts
+V_IL_FRAC = 0.15       # highest low level of an off input rail the datasheet accepts
 T_HOLD_CLK_PS = 1000   # hold bench: CLK rises here (precharge before), inputs valid 200 ps later
 HOLD_CORNER = "ss"     # ss, 100 C, 1.60 V (spice.CORNERS)
 
