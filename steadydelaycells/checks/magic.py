@@ -116,6 +116,15 @@ def extract(mag: Path, workdir: Path):
     for p in (lvs, pex):
         if not p.exists():
             raise MagicError(f"extraction wrote no {p.name}; see {workdir}")
-        p.write_text(canonical_netlist(p.read_text()))
-    pex.write_text(with_lod(pex.read_text()))
+    finish(lvs, pex)
     return lvs, pex
+
+
+def finish(lvs: Path = None, pex: Path = None):
+    """The post-processing of every extraction (ours and the hs neighbours'): canonical order, and the
+    LOD parameters on the netlist with C. Idempotent."""
+    for p in (lvs, pex):
+        if p is not None:
+            p.write_text(canonical_netlist(p.read_text()))
+    if pex is not None:
+        pex.write_text(with_lod(pex.read_text()))

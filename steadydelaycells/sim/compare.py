@@ -226,6 +226,7 @@ def extract_hs(name: str, workdir: Path = None) -> Path:
     pex = workdir / f"{name}.pex.spice"
     gds = env.hs_gds()
     if pex.exists() and pex.stat().st_mtime >= gds.stat().st_mtime and f".subckt {name}" in pex.read_text():
+        magic.finish(pex=pex)
         return pex
     workdir.mkdir(parents=True, exist_ok=True)
     # magic.EXTRACT_TCL is what the build runs on our .mag; here the cell comes from the GDS.
@@ -233,6 +234,7 @@ def extract_hs(name: str, workdir: Path = None) -> Path:
     magic.run(script, workdir, f"{name}.extract")
     if not pex.exists() or f".subckt {name}" not in pex.read_text():
         raise CompareError(f"extraction of {name} wrote no subckt; see {workdir}")
+    magic.finish(pex=pex)
     return pex
 
 
