@@ -415,7 +415,7 @@ CHAIN_CD_RISE_PS = 150     # the CD clocks rise (pre-discharge) this long before
 CHAIN_STEP_PS = 200        # maximum transient step of the chained bench (edges set the steps)
 # CD clock falls after DCLK starts rising (ps), per corner: CLK1 (cd_ao21) and CLK2 (cd_g4). The datasheet's
 # clocking; the bench checks that every CD input falls after its stage's CLK (D-Q mode).
-CHAIN_CLK_FALL_PS = {"tt": (120, 240), "ss": (165, 365)}
+CHAIN_CLK_FALL_PS = {"tt": (120, 220), "ss": (165, 335)}
 HS_CHAIN = {"inv": "sky130_fd_sc_hs__inv_1", "and2": "sky130_fd_sc_hs__and2_1",
             "xor2": "sky130_fd_sc_hs__xor2_1", "a21o": "sky130_fd_sc_hs__a21o_1"}
 
@@ -428,8 +428,8 @@ CHAIN_PERIOD_PS (2.0 ns at tt, 2.6 ns at ss); the dual-rail inputs rise CHAIN_T_
 rising (as from a preceding domino stage) and return to the spacer after DCLK falls. A CD input must be 1
 while the CD cell pre-discharges and may only fall during its evaluation, so each CD input is the
 complement rail through an hs inv_1: ~Y_F is 1 in precharge and falls exactly when the value is 0.
-CLK1 (cd_ao21) and CLK2 (cd_g4) start falling CHAIN_CLK_FALL_PS after DCLK (tt 120 / 240 ps, ss 165 /
-365 ps) and both rise CHAIN_CD_RISE_PS before DCLK falls, so no CD input rises while its cell evaluates.
+CLK1 (cd_ao21) and CLK2 (cd_g4) start falling CHAIN_CLK_FALL_PS after DCLK (tt 120 / 220 ps, ss 165 /
+335 ps) and both rise CHAIN_CD_RISE_PS before DCLK falls, so no CD input rises while its cell evaluates.
 D-Q mode: the inputs on the carry path fall after their stage's CLK (50 %), checked on every vector:
 cd_ao21's three inputs (from the domino stage) after CLK1, cd_g4's G1:0 (from cd_ao21) after CLK2;
 cd_g4's own P/G inputs come straight from the domino stage and settle before CLK2 (pre-evaluation).
