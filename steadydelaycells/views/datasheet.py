@@ -217,7 +217,8 @@ def checks(res) -> list:
     rows = []
     for step in ("layout", "drc", "lvs", "sim", "bench", "place"):
         if step in res:
-            rows.append((step, "pass" if res[step].get("ok") else "**FAIL**", res[step].get("summary", "")))
+            summary = res[step].get("summary", "").replace(str(REPO) + "/", "").replace("|", "/")  # no machine paths
+            rows.append((step, "pass" if res[step].get("ok") else "**FAIL**", summary))
         else:
             rows.append((step, "not run", ""))
     return ["## Build checks", ""] + table(("step", "result", "summary"), rows)
@@ -399,7 +400,7 @@ def hs_section(cell) -> list:
     L.append("")
     rows = []
     for j, h in enumerate(r["hs"]):
-        hn = h.replace("sky130_fd_sc_hs__", "")
+        hn = compare_short(h)
         ha = r["area"][h]
         for c in CORNERS:
             cc = r["corners"][c]
@@ -474,6 +475,11 @@ def sheet_cd(cell) -> str:
         L += drive_section(cell) + [""]
     L += checks(res)
     return "\n".join(L) + "\n"
+
+
+def compare_short(h):
+    from ..sim.compare import short
+    return short(h)
 
 
 def _pairs():
