@@ -112,10 +112,13 @@ MACRO cd_and2_1
       RECT 5.435000 1.685000 5.605000 1.765000 ;
       RECT 5.435000 1.765000 6.565000 1.935000 ;
       RECT 5.435000 1.935000 5.605000 2.015000 ;
-      RECT 5.675000 2.265000 5.845000 2.935000 ;
+      RECT 5.675000 2.265000 6.085000 2.490000 ;
+      RECT 5.675000 2.490000 5.845000 2.935000 ;
+      RECT 5.915000 2.135000 6.085000 2.265000 ;
       RECT 6.565000 1.765000 6.805000 1.950000 ;
-      RECT 6.635000 1.210000 7.125000 1.380000 ;
+      RECT 6.635000 1.025000 6.805000 1.380000 ;
       RECT 6.635000 1.950000 6.805000 2.955000 ;
+      RECT 6.805000 1.210000 7.125000 1.380000 ;
       RECT 6.805000 1.750000 6.875000 1.950000 ;
       RECT 6.875000 1.580000 7.045000 1.935000 ;
       RECT 7.115000 0.415000 7.285000 1.010000 ;
@@ -132,8 +135,8 @@ MACRO cd_and2_1
       RECT 4.955000 1.025000 5.125000 1.195000 ;
       RECT 4.955000 1.580000 5.125000 1.750000 ;
       RECT 5.195000 0.655000 5.365000 0.825000 ;
-      RECT 5.675000 2.320000 5.845000 2.490000 ;
-      RECT 6.635000 1.210000 6.805000 1.380000 ;
+      RECT 5.915000 2.135000 6.085000 2.305000 ;
+      RECT 6.635000 1.025000 6.805000 1.195000 ;
       RECT 6.875000 1.580000 7.045000 1.750000 ;
       RECT 7.115000 0.840000 7.285000 1.010000 ;
       RECT 7.115000 2.690000 7.285000 2.860000 ;
@@ -152,21 +155,23 @@ MACRO cd_and2_1
       RECT 2.255000 2.690000 7.055000 2.860000 ;
       RECT 2.255000 2.860000 2.545000 2.890000 ;
       RECT 2.495000 1.920000 2.785000 2.150000 ;
-      RECT 4.895000 0.995000 5.135000 1.210000 ;
-      RECT 4.895000 1.210000 6.575000 1.225000 ;
+      RECT 4.895000 0.995000 6.565000 1.010000 ;
+      RECT 4.895000 1.010000 5.185000 1.225000 ;
       RECT 4.895000 1.550000 5.185000 1.780000 ;
-      RECT 4.955000 0.840000 5.135000 0.995000 ;
-      RECT 4.955000 1.225000 6.575000 1.380000 ;
-      RECT 5.135000 0.625000 5.425000 0.855000 ;
-      RECT 5.135000 0.855000 5.185000 1.195000 ;
-      RECT 5.135000 1.195000 5.195000 1.210000 ;
-      RECT 5.185000 0.855000 5.195000 1.025000 ;
-      RECT 5.195000 0.855000 5.365000 1.010000 ;
-      RECT 5.605000 1.380000 5.915000 1.395000 ;
-      RECT 5.615000 2.290000 5.905000 2.520000 ;
-      RECT 5.675000 1.395000 5.845000 2.290000 ;
-      RECT 6.575000 1.180000 6.865000 1.225000 ;
-      RECT 6.575000 1.225000 6.865000 1.410000 ;
+      RECT 4.955000 0.840000 6.805000 0.995000 ;
+      RECT 5.135000 0.625000 5.425000 0.840000 ;
+      RECT 5.855000 2.105000 6.145000 2.335000 ;
+      RECT 5.915000 1.580000 6.155000 1.765000 ;
+      RECT 5.915000 1.765000 6.085000 2.105000 ;
+      RECT 6.155000 1.580000 6.325000 1.750000 ;
+      RECT 6.325000 1.565000 6.395000 1.750000 ;
+      RECT 6.395000 1.210000 6.865000 1.225000 ;
+      RECT 6.395000 1.225000 6.805000 1.380000 ;
+      RECT 6.395000 1.380000 6.635000 1.395000 ;
+      RECT 6.395000 1.395000 6.565000 1.750000 ;
+      RECT 6.565000 0.995000 6.865000 1.025000 ;
+      RECT 6.565000 1.195000 6.865000 1.210000 ;
+      RECT 6.575000 1.025000 6.865000 1.195000 ;
       RECT 6.815000 1.550000 7.285000 1.750000 ;
       RECT 6.815000 1.750000 7.105000 1.780000 ;
       RECT 7.055000 0.810000 7.345000 1.040000 ;

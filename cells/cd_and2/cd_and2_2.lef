@@ -69,7 +69,9 @@ MACRO cd_and2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.995000 1.580000 4.165000 1.935000 ;
+        RECT 3.995000 1.580000 4.235000 1.765000 ;
+        RECT 3.995000 1.765000 4.165000 1.935000 ;
+        RECT 4.235000 1.580000 4.645000 1.750000 ;
         RECT 4.715000 0.355000 4.885000 1.025000 ;
         RECT 4.715000 2.255000 4.885000 2.925000 ;
     END
@@ -142,9 +144,13 @@ MACRO cd_and2_2
       RECT 7.595000 0.840000 7.765000 1.010000 ;
       RECT 7.595000 2.690000 7.765000 2.860000 ;
     LAYER met1 ;
-      RECT 0.635000 0.470000 4.655000 0.640000 ;
-      RECT 0.635000 0.640000 0.875000 0.655000 ;
-      RECT 0.635000 0.655000 0.805000 2.305000 ;
+      RECT 0.155000 0.470000 4.655000 0.640000 ;
+      RECT 0.155000 0.640000 0.395000 0.655000 ;
+      RECT 0.155000 0.655000 0.325000 1.565000 ;
+      RECT 0.155000 1.565000 0.395000 1.580000 ;
+      RECT 0.155000 1.580000 0.565000 1.750000 ;
+      RECT 0.565000 1.580000 0.805000 1.765000 ;
+      RECT 0.635000 1.765000 0.805000 2.305000 ;
       RECT 0.635000 2.305000 0.875000 2.320000 ;
       RECT 0.635000 2.320000 4.655000 2.490000 ;
       RECT 1.115000 0.840000 1.585000 1.040000 ;
@@ -169,20 +175,16 @@ MACRO cd_and2_2
       RECT 5.375000 1.735000 5.665000 1.950000 ;
       RECT 5.375000 1.950000 6.805000 1.965000 ;
       RECT 5.435000 1.965000 6.875000 2.120000 ;
-      RECT 5.615000 0.625000 5.845000 0.855000 ;
-      RECT 5.675000 0.855000 5.845000 1.010000 ;
-      RECT 5.845000 0.625000 5.905000 1.025000 ;
-      RECT 5.905000 0.840000 6.085000 1.025000 ;
-      RECT 5.915000 1.025000 6.085000 1.365000 ;
-      RECT 5.915000 1.365000 6.805000 1.380000 ;
-      RECT 6.085000 1.195000 6.155000 1.365000 ;
+      RECT 5.615000 0.625000 5.905000 0.855000 ;
+      RECT 5.675000 0.855000 5.905000 1.010000 ;
+      RECT 5.905000 0.840000 6.805000 1.010000 ;
       RECT 6.085000 2.120000 6.395000 2.135000 ;
       RECT 6.095000 2.290000 6.385000 2.520000 ;
-      RECT 6.155000 1.210000 7.045000 1.365000 ;
       RECT 6.155000 2.135000 6.325000 2.290000 ;
-      RECT 6.805000 1.365000 7.105000 1.395000 ;
+      RECT 6.805000 0.840000 6.875000 1.025000 ;
       RECT 6.805000 1.935000 6.875000 1.965000 ;
-      RECT 6.815000 1.395000 7.105000 1.595000 ;
+      RECT 6.815000 1.365000 7.105000 1.595000 ;
+      RECT 6.875000 0.840000 7.045000 1.365000 ;
       RECT 6.875000 1.595000 7.045000 2.120000 ;
       RECT 7.295000 1.550000 7.765000 1.750000 ;
       RECT 7.295000 1.750000 7.585000 1.780000 ;

@@ -20,7 +20,7 @@ MACRO cd_or2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.915000 1.210000 4.245000 1.380000 ;
+        RECT 3.915000 1.210000 4.645000 1.380000 ;
     END
   END B
   PIN CLK
@@ -96,7 +96,9 @@ MACRO cd_or2_1
       RECT 3.515000 1.685000 3.685000 1.765000 ;
       RECT 3.515000 1.765000 4.885000 1.935000 ;
       RECT 3.515000 1.935000 3.685000 2.015000 ;
-      RECT 3.755000 2.265000 3.925000 2.935000 ;
+      RECT 3.755000 2.265000 4.165000 2.490000 ;
+      RECT 3.755000 2.490000 3.925000 2.935000 ;
+      RECT 3.995000 2.135000 4.165000 2.265000 ;
       RECT 4.235000 0.355000 4.405000 1.025000 ;
       RECT 4.885000 1.750000 5.125000 1.935000 ;
       RECT 4.955000 1.025000 5.125000 1.750000 ;
@@ -112,7 +114,7 @@ MACRO cd_or2_1
       RECT 2.315000 1.950000 2.485000 2.120000 ;
       RECT 3.035000 1.025000 3.205000 1.195000 ;
       RECT 3.275000 0.655000 3.445000 0.825000 ;
-      RECT 3.755000 2.320000 3.925000 2.490000 ;
+      RECT 3.995000 2.135000 4.165000 2.305000 ;
       RECT 4.235000 0.840000 4.405000 1.010000 ;
       RECT 4.955000 1.025000 5.125000 1.195000 ;
       RECT 5.435000 1.210000 5.605000 1.380000 ;
@@ -125,19 +127,19 @@ MACRO cd_or2_1
       RECT 2.255000 0.810000 2.545000 1.040000 ;
       RECT 2.255000 1.920000 2.545000 2.150000 ;
       RECT 2.315000 1.040000 2.485000 1.920000 ;
-      RECT 2.975000 0.995000 4.175000 1.010000 ;
+      RECT 2.975000 0.995000 4.465000 1.010000 ;
       RECT 2.975000 1.010000 3.265000 1.225000 ;
       RECT 3.035000 0.840000 4.175000 0.995000 ;
       RECT 3.215000 0.625000 3.505000 0.840000 ;
-      RECT 3.685000 1.010000 3.995000 1.025000 ;
-      RECT 3.695000 2.290000 3.985000 2.520000 ;
-      RECT 3.755000 1.025000 3.925000 1.565000 ;
-      RECT 3.755000 1.565000 3.995000 1.580000 ;
-      RECT 3.755000 1.580000 3.925000 2.290000 ;
-      RECT 3.925000 1.580000 3.995000 1.765000 ;
-      RECT 3.995000 1.580000 5.365000 1.750000 ;
+      RECT 3.925000 1.010000 4.465000 1.025000 ;
+      RECT 3.935000 2.105000 4.225000 2.335000 ;
+      RECT 3.995000 1.025000 4.465000 1.040000 ;
+      RECT 3.995000 1.040000 4.165000 1.565000 ;
+      RECT 3.995000 1.565000 4.235000 1.580000 ;
+      RECT 3.995000 1.580000 4.235000 1.765000 ;
+      RECT 3.995000 1.765000 4.165000 2.105000 ;
       RECT 4.175000 0.810000 4.465000 0.995000 ;
-      RECT 4.175000 0.995000 4.465000 1.040000 ;
+      RECT 4.235000 1.580000 5.365000 1.750000 ;
       RECT 4.895000 0.995000 5.615000 1.010000 ;
       RECT 4.895000 1.010000 5.185000 1.225000 ;
       RECT 4.955000 0.840000 5.615000 0.995000 ;

@@ -20,7 +20,7 @@ MACRO cd_or2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.875000 1.210000 5.205000 1.380000 ;
+        RECT 4.875000 1.210000 5.605000 1.380000 ;
     END
   END B
   PIN CLK
@@ -102,7 +102,9 @@ MACRO cd_or2_2
       RECT 4.475000 1.685000 4.645000 1.765000 ;
       RECT 4.475000 1.765000 5.845000 1.935000 ;
       RECT 4.475000 1.935000 4.645000 2.015000 ;
-      RECT 4.715000 2.265000 4.885000 2.935000 ;
+      RECT 4.715000 2.265000 5.125000 2.490000 ;
+      RECT 4.715000 2.490000 4.885000 2.935000 ;
+      RECT 4.955000 2.135000 5.125000 2.265000 ;
       RECT 5.195000 0.355000 5.365000 1.025000 ;
       RECT 5.845000 1.750000 6.085000 1.935000 ;
       RECT 5.915000 1.025000 6.085000 1.750000 ;
@@ -118,7 +120,7 @@ MACRO cd_or2_2
       RECT 2.795000 1.950000 2.965000 2.120000 ;
       RECT 3.995000 1.025000 4.165000 1.195000 ;
       RECT 4.235000 0.655000 4.405000 0.825000 ;
-      RECT 4.715000 2.320000 4.885000 2.490000 ;
+      RECT 4.955000 2.135000 5.125000 2.305000 ;
       RECT 5.195000 0.840000 5.365000 1.010000 ;
       RECT 5.915000 1.025000 6.085000 1.195000 ;
       RECT 6.395000 1.210000 6.565000 1.380000 ;
@@ -131,19 +133,19 @@ MACRO cd_or2_2
       RECT 2.735000 0.810000 3.025000 1.040000 ;
       RECT 2.735000 1.920000 3.025000 2.150000 ;
       RECT 2.795000 1.040000 2.965000 1.920000 ;
-      RECT 3.935000 0.995000 5.135000 1.010000 ;
+      RECT 3.935000 0.995000 5.425000 1.010000 ;
       RECT 3.935000 1.010000 4.225000 1.225000 ;
       RECT 3.995000 0.840000 5.135000 0.995000 ;
       RECT 4.175000 0.625000 4.465000 0.840000 ;
-      RECT 4.645000 1.010000 4.955000 1.025000 ;
-      RECT 4.655000 2.290000 4.945000 2.520000 ;
-      RECT 4.715000 1.025000 4.885000 1.565000 ;
-      RECT 4.715000 1.565000 4.955000 1.580000 ;
-      RECT 4.715000 1.580000 4.885000 2.290000 ;
-      RECT 4.885000 1.580000 4.955000 1.765000 ;
-      RECT 4.955000 1.580000 6.325000 1.750000 ;
+      RECT 4.885000 1.010000 5.425000 1.025000 ;
+      RECT 4.895000 2.105000 5.185000 2.335000 ;
+      RECT 4.955000 1.025000 5.425000 1.040000 ;
+      RECT 4.955000 1.040000 5.125000 1.565000 ;
+      RECT 4.955000 1.565000 5.195000 1.580000 ;
+      RECT 4.955000 1.580000 5.195000 1.765000 ;
+      RECT 4.955000 1.765000 5.125000 2.105000 ;
       RECT 5.135000 0.810000 5.425000 0.995000 ;
-      RECT 5.135000 0.995000 5.425000 1.040000 ;
+      RECT 5.195000 1.580000 6.325000 1.750000 ;
       RECT 5.855000 0.995000 6.575000 1.010000 ;
       RECT 5.855000 1.010000 6.145000 1.225000 ;
       RECT 5.915000 0.840000 6.575000 0.995000 ;

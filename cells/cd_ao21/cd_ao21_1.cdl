@@ -1,0 +1,36 @@
+* cd_ao21_1: constant-delay AND-OR 21, the CLA carry cell (Chuang, Li, Sachdev), hand-written schematic.
+* X = (A1 & A2) | B1 while CLK is low (evaluation), X = 1 while CLK is high (pre-discharge of nx).
+* Pins as sky130_fd_sc_hs__a21o. Carry use: G1:0 = G1 + P1 G0 with B1 = G1, A1 = P1, A2 = G0
+* (and G2:0 = G2 + P2 G1:0 with B1 = G2, A1 = P2, A2 = G1:0). A2 (the carry, usually the late
+* input) is the stack device next to nx, so its turning off isolates the stack node from nx.
+* Internal nodes: nx = the paper's X (dynamic node), ny = the paper's Y (self-reset),
+* tb1..tb3/clkd = timing block inverter chain (long window: the stacked pull-down),
+* na = series-stack node, xm/ym = pull-up stack nodes.
+.subckt cd_ao21_1 A1 A2 B1 CLK VGND VNB VPB VPWR X
+* timing block (long, as cd_tbl_1): CLK -> tb1 -> tb2 -> tb3 -> clkd; the window is open while
+* clkd is still high after CLK falls. The pull-down has series stacks, so the long window.
+XT1P tb1 CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
+XT1N tb1 CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XT2P tb2 tb1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
+XT2N tb2 tb1 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XT3P tb3 tb2 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
+XT3N tb3 tb2 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XT4P clkd tb3 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
+XT4N clkd tb3 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+* self-reset: ny = NOR(nx, clkd); ny high turns P1 off once the window closes with nx low
+XY1P ym clkd VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XY2P ny nx ym VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XY1N ny clkd VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XY2N ny nx VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+* logic block: clock pull-up M2, P1 (gate ny), pre-discharge MD, pull-down network
+XM2 xm CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.82 l=0.15
+XP1 nx ny xm VPB sky130_fd_pr__pfet_01v8 w=0.82 l=0.15
+XMD nx CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+* pull-down: nx -A2- na -A1- VGND || nx -B1- VGND (stack of two and a single device)
+XNA2 nx A2 na VNB sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15
+XNA1 na A1 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15
+XNB1 nx B1 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15
+* output inverter
+XOP X nx VPWR VPB sky130_fd_pr__pfet_01v8 w=0.82 l=0.15
+XON X nx VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15
+.ends cd_ao21_1

@@ -1,0 +1,18 @@
+"""laygo2 placement script of cd_ao21_1: the stick plan. Device sizes come from the hand CDL.
+
+Plan tokens: see cells/cd_buf/cd_buf_1.py.
+"""
+from steadydelaycells.catalog import Cell
+
+CELL = Cell(
+    name="cd_ao21_1", inputs=("A1", "A2", "B1"), function="(A1 & A2) | B1",
+    neighbour="sky130_fd_sc_hs__a21o_1",
+    # stacked pull-down: the long timing block (cd_tbl_1's plan)
+    #        TB long (four inverters)                       gap    LB: out inv, MD, PDN A2-A1, NOR, PDN B1; p: M2, P1 | NOR
+    plan_n="tb1 CLK VGND tb1 tb2 . . . clkd tb3 VGND tb2 tb3   . . .   X nx VGND CLK nx A2 na A1 VGND - VGND clkd ny nx VGND B1 nx",
+    plan_p="tb1 CLK VPWR tb1 tb2 . . . clkd tb3 VPWR tb2 tb3   . . .   X nx VPWR CLK xm ny nx . . . VPWR clkd ym nx ny . .",
+)
+
+if __name__ == "__main__":
+    from steadydelaycells.flow import main
+    main(["build", CELL.name])

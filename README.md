@@ -32,8 +32,25 @@ Inputs must not rise during evaluation; they may fall (D-Q mode) until the windo
 | cd_and3_1 / _2 | X = A & B & C | long | 17 / 18 | 20 / 22 | 11.00 / 12.46 |
 | cd_or2_1 / _2 | X = A \| B | short | 14 / 16 | 15 / 17 | 8.42 / 9.88 |
 | cd_or3_1 / _2 | X = A \| B \| C | short | 13 / 15 | 16 / 18 | 9.06 / 10.52 |
+| cd_aoi22_1 / _2 | X = (A1 & A2) \| (B1 & B2) (the paper's AB + CD; not inverted) | long | 19 / 20 | 21 / 23 | see datasheet |
+| cd_ao21_1 / _2 | X = (A1 & A2) \| B1 (carry G1:0 = G1 + P1 G0) | long | 18 / 19 | 20 / 22 | 11.00 / 12.46 |
+| cd_g4_1 / _2 | X = G3 \| P3 G2 \| P3 P2 G10 (G3:0 from G1:0) | long | 19 / 22 | 22 / 24 | 12.28 / 13.74 |
 | cd_tbs_1 | CLKD = CLK delayed (two stages) | - | 4 | 4 | 1.94 |
 | cd_tbl_1 | CLKD = CLK delayed (four stages) | - | 8 | 8 | 3.88 |
+
+Footed dual-rail domino cells (family `dr`): CLK low = precharge (both rails low, the spacer), CLK high =
+evaluation (exactly one rail of each output rises and holds until CLK falls); each rail has a precharge
+pMOS, a keeper and an output inverter, each pull-down stack its own clocked foot.
+
+| cell | function | width (sites) | transistors | total W (um) |
+|---|---|---|---|---|
+| dr_buf_1 | Y = A | 10 | 12 | 6.72 |
+| dr_and2_1 | Y = A & B | 13 | 17 | 8.68 |
+| dr_xor2_1 | Y = A ^ B (P of the adder) | see datasheet | 22 | 11.88 |
+| dr_ao21_1 | Y = (A1 & A2) \| B1 | 15 | 21 | 11.24 |
+
+Every cell has a generated datasheet `cells/<function>/<cell>.md` and Liberty files
+`cells/<function>/<cell>__<corner>.lib` (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95; the CD and TB cells).
 
 `reports/compare.md` compares each cell, extracted, with its nearest hs cell in the same bench.
 
@@ -48,7 +65,9 @@ Layout (`.mag`, `.gds`), extraction, reports of the checks and waveforms are reb
 - `layout/stick.py`: a stick plan (one token string per row, diffusion and gate slots 0.24 apart) becomes
   diffusion, gates, contacts and gate pads; transistor sizes are taken from the hand CDL, and the plan must
   realise exactly its transistors.
-- `layout/router.py`: a maze router on li1/met1 whose every step keeps the layer spacing.
+- `layout/router.py`: a maze router on li1/met1 whose every step keeps the layer spacing. Every signal
+  pin keeps one position whose met1 landing pad (mcon + enclosure, at met1 spacing) no met1 of the cell
+  covers, so that a block router can reach it (the LEF shows the cell's met1 as OBS).
 - `layout/cell.py`, `layout/magic_export.py`: the row frame (rails, nwell) and the export through laygo2's
   Magic Tcl route. Where laygo2 has no object we fall back to Magic Tcl: port class/use, the abutment box
   (`FIXED_BBOX`) and mask hints that make Magic draw nsdm/psdm/lvtn/npc/areaid.standardc as full-width
@@ -56,6 +75,11 @@ Layout (`.mag`, `.gds`), extraction, reports of the checks and waveforms are reb
 - `layout/arrays.py`: test layouts in gdstk: the cell between two hs tap cells, and an abutment array
   (the cell beside itself normal and mirrored, beside hs inv_1/and2_1/a22oi_1/dfxtp_1 and taps, in three
   rows R0/MX/R0 sharing both rails). hs cells are read from the platform GDS at build time, never copied.
+
+Extraction (`checks/magic.py`) writes the netlists in a canonical order (ext2spice's capacitor order
+changes from run to run) and gives every FET the kit's length-of-diffusion parameters
+(`rules.fet_lod`, sa = sb = 0.265, sd = 0.28 um, which Magic does not extract); our cells and the hs
+neighbours are extracted and simulated alike.
 
 ## Checks
 - Magic DRC, style drc(full), and the kit's KLayout deck (feol, beol, offgrid) on both test layouts: 0.
