@@ -781,7 +781,7 @@ def report(results: dict, skipped: dict, corners=CORNERS) -> str:
     if skipped:
         L += ["", "## Cells not compared", "", "| cell | reason |", "|---|---|"]
         for n, why in skipped.items():
-            L.append(f"| {n} | {why} |")
+            L.append(f"| {n} | {why.replace(str(REPO) + '/', '')} |")   # no machine paths
     return "\n".join(L) + "\n"
 
 
