@@ -23,9 +23,9 @@ B -->|    CD     |--> X
 
 | pin | direction | role | C tt fF | C ss fF |
 |---|---|---|---:|---:|
-| A | input | logic input (nMOS pull-down gate) | 1.09 | 1.05 |
-| B | input | logic input (nMOS pull-down gate) | 1.06 | 1.03 |
-| CLK | input | clock: high pre-discharges, low evaluates | 4.43 | 4.37 |
+| A | input | logic input (nMOS pull-down gate) | 1.07 | 1.04 |
+| B | input | logic input (nMOS pull-down gate) | 1.06 | 1.04 |
+| CLK | input | clock: high pre-discharges, low evaluates | 4.46 | 4.41 |
 | VGND | supply | ground | - | - |
 | VNB | supply | p-substrate (ground) | - | - |
 | VPB | supply | n-well (VPWR) | - | - |
@@ -115,9 +115,9 @@ From the committed Liberty (cell_leakage_power: the mean over its states; energy
 
 | corner | leakage nW | E switching fJ | E contention fJ | current |
 |---|---:|---:|---:|---|
-| tt_025C_1v80 | 0.533 | 118.19 | 84.88 | no |
-| ss_100C_1v60 | 3.860 | 94.98 | 71.38 | no |
-| ff_n40C_1v95 | 0.122 | 137.42 | 94.77 | no |
+| tt_025C_1v80 | 2.867 | 119.76 | 88.87 | yes |
+| ss_100C_1v60 | 16.090 | 96.11 | 75.19 | yes |
+| ff_n40C_1v95 | 0.530 | 139.79 | 99.26 | yes |
 
 Neighbour bench (sim/compare.py): energy per operation = one pre-discharge and one evaluation, averaged over every input vector in binary order and back, 5 fF load; leakage by DC operating points, every vector with CLK low (evaluated) and high.
 
