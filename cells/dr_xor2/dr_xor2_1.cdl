@@ -6,7 +6,7 @@
 * Pull-downs: dt -B_F- n1 -A_T- f1, dt -B_T- n2 -A_F- f2 (A_T&B_F | A_F&B_T);
 *             df -B_T- n3 -A_T- f3, df -B_F- n4 -A_F- f4 (A_T&B_T | A_F&B_F);
 * every stack on its own clocked foot (f1..f4 -CLK- VGND). No stack node is shared between stacks: each
-* internal node is one diffusion between two gates, so the cell needs no wiring inside its pull-downs.
+* internal node is one diffusion between two gates (f1 runs on under a pMOS gate and is strapped in li1).
 .subckt dr_xor2_1 A_T A_F B_T B_F CLK VGND VNB VPB VPWR Y_T Y_F
 XF1 f1 CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15
 XF2 f2 CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15
@@ -21,7 +21,7 @@ XF3B df B_T n3 VNB sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15
 XF4A n4 A_F f4 VNB sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15
 XF4B df B_F n4 VNB sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15
 * T rail: precharge, keeper (gate on the output), output inverter (pMOS as two 0.42 fingers: every pMOS
-* of the cell is 0.42 wide, so the p row is one diffusion strip without width steps)
+* of the cell is 0.42 wide, so no p diffusion strip has width steps)
 XPT dt CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XKT dt Y_T VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XOPT1 Y_T dt VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15

@@ -4,7 +4,7 @@ DIVIDERCHAR "/" ;
 MACRO dr_xor2_1
   CLASS CORE ;
   ORIGIN 0.000000 0.000000 ;
-  SIZE 7.680000 BY 3.330000 ;
+  SIZE 9.600000 BY 3.330000 ;
   SYMMETRY X Y ;
   SITE unit ;
   PIN A_F
@@ -12,11 +12,10 @@ MACRO dr_xor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.955000 1.580000 3.285000 1.750000 ;
-        RECT 3.035000 0.840000 3.205000 1.580000 ;
-        RECT 3.205000 0.825000 3.275000 1.025000 ;
-        RECT 3.275000 0.470000 3.445000 1.010000 ;
-        RECT 5.915000 0.470000 6.085000 1.460000 ;
+        RECT 3.915000 1.580000 4.245000 1.750000 ;
+        RECT 3.995000 1.210000 4.165000 1.580000 ;
+        RECT 6.795000 1.580000 7.125000 1.750000 ;
+        RECT 6.875000 0.840000 7.045000 1.580000 ;
     END
   END A_F
   PIN A_T
@@ -24,9 +23,10 @@ MACRO dr_xor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.595000 0.840000 1.765000 1.460000 ;
-        RECT 4.395000 1.210000 4.725000 1.380000 ;
-        RECT 4.475000 0.840000 4.645000 1.210000 ;
+        RECT 2.475000 1.210000 2.965000 1.380000 ;
+        RECT 2.795000 0.840000 2.965000 1.210000 ;
+        RECT 5.355000 1.210000 5.685000 1.380000 ;
+        RECT 5.435000 0.840000 5.605000 1.210000 ;
     END
   END A_T
   PIN B_F
@@ -34,8 +34,13 @@ MACRO dr_xor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.075000 1.130000 2.245000 1.460000 ;
-        RECT 5.435000 1.130000 5.605000 1.460000 ;
+        RECT 2.955000 1.580000 3.285000 1.750000 ;
+        RECT 3.035000 1.750000 3.205000 2.305000 ;
+        RECT 3.035000 2.305000 3.275000 2.320000 ;
+        RECT 3.035000 2.320000 6.325000 2.490000 ;
+        RECT 6.315000 1.210000 6.645000 1.380000 ;
+        RECT 6.325000 2.305000 6.395000 2.490000 ;
+        RECT 6.395000 1.380000 6.565000 2.490000 ;
     END
   END B_F
   PIN B_T
@@ -43,13 +48,13 @@ MACRO dr_xor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.475000 1.210000 2.805000 1.380000 ;
-        RECT 2.555000 1.380000 2.725000 1.935000 ;
-        RECT 2.555000 1.935000 2.795000 1.950000 ;
-        RECT 2.555000 1.950000 4.885000 2.120000 ;
-        RECT 4.875000 1.580000 5.205000 1.750000 ;
-        RECT 4.885000 1.935000 4.955000 2.120000 ;
-        RECT 4.955000 1.750000 5.125000 2.120000 ;
+        RECT 3.435000 1.210000 3.765000 1.380000 ;
+        RECT 3.515000 1.380000 3.685000 1.935000 ;
+        RECT 3.515000 1.935000 3.755000 1.950000 ;
+        RECT 3.515000 1.950000 5.845000 2.120000 ;
+        RECT 5.835000 1.580000 6.165000 1.750000 ;
+        RECT 5.845000 1.935000 5.915000 2.120000 ;
+        RECT 5.915000 1.750000 6.085000 2.120000 ;
     END
   END B_T
   PIN CLK
@@ -57,13 +62,14 @@ MACRO dr_xor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.035000 1.580000 1.365000 1.750000 ;
-        RECT 3.435000 1.210000 3.765000 1.380000 ;
-        RECT 3.515000 1.380000 3.685000 1.565000 ;
-        RECT 3.515000 1.565000 3.755000 1.580000 ;
-        RECT 3.515000 1.580000 4.245000 1.750000 ;
-        RECT 6.315000 1.210000 6.645000 1.380000 ;
-        RECT 6.395000 1.380000 6.565000 1.750000 ;
+        RECT 1.515000 1.210000 1.845000 1.380000 ;
+        RECT 1.595000 1.380000 1.765000 1.750000 ;
+        RECT 4.395000 1.210000 4.725000 1.380000 ;
+        RECT 4.475000 1.380000 4.645000 1.565000 ;
+        RECT 4.475000 1.565000 4.715000 1.580000 ;
+        RECT 4.475000 1.580000 5.205000 1.750000 ;
+        RECT 7.275000 1.210000 7.605000 1.380000 ;
+        RECT 7.355000 1.380000 7.525000 1.750000 ;
     END
   END CLK
   PIN VGND
@@ -71,7 +77,7 @@ MACRO dr_xor2_1
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.000000 -0.245000 7.680000 0.245000 ;
+        RECT 0.000000 -0.245000 9.600000 0.245000 ;
     END
   END VGND
   PIN VNB
@@ -95,7 +101,7 @@ MACRO dr_xor2_1
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT 0.000000 3.085000 7.680000 3.575000 ;
+        RECT 0.000000 3.085000 9.600000 3.575000 ;
     END
   END VPWR
   PIN Y_F
@@ -103,17 +109,10 @@ MACRO dr_xor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 5.195000 2.320000 5.365000 2.955000 ;
-        RECT 5.915000 1.685000 6.085000 1.950000 ;
-        RECT 5.915000 1.950000 7.045000 2.120000 ;
-        RECT 5.915000 2.120000 6.155000 2.135000 ;
-        RECT 5.915000 2.135000 6.085000 2.305000 ;
-        RECT 7.045000 1.950000 7.285000 2.135000 ;
-        RECT 7.115000 0.415000 7.285000 1.380000 ;
-        RECT 7.115000 2.135000 7.285000 2.955000 ;
-        RECT 7.285000 1.195000 7.355000 1.395000 ;
-        RECT 7.285000 1.935000 7.355000 2.135000 ;
-        RECT 7.355000 1.210000 7.525000 2.120000 ;
+        RECT 7.755000 1.580000 8.085000 1.750000 ;
+        RECT 8.555000 0.415000 8.725000 1.010000 ;
+        RECT 8.555000 2.320000 8.725000 2.955000 ;
+        RECT 8.725000 0.470000 8.965000 0.640000 ;
     END
   END Y_F
   PIN Y_T
@@ -121,126 +120,116 @@ MACRO dr_xor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.155000 0.840000 0.325000 1.935000 ;
-        RECT 0.155000 1.935000 0.395000 1.950000 ;
-        RECT 0.155000 1.950000 1.525000 2.120000 ;
+        RECT 0.155000 0.840000 0.325000 2.490000 ;
         RECT 0.325000 0.745000 0.395000 1.025000 ;
-        RECT 0.325000 2.120000 0.635000 2.135000 ;
+        RECT 0.325000 2.305000 0.395000 2.625000 ;
         RECT 0.395000 0.415000 0.565000 1.010000 ;
-        RECT 0.395000 2.135000 0.565000 2.955000 ;
-        RECT 1.525000 1.950000 1.595000 2.135000 ;
-        RECT 1.595000 1.685000 1.765000 2.305000 ;
-        RECT 2.315000 2.320000 2.485000 2.955000 ;
+        RECT 0.395000 2.320000 0.565000 2.955000 ;
+        RECT 1.035000 1.580000 1.365000 1.750000 ;
+        RECT 1.115000 1.210000 1.285000 1.580000 ;
+        RECT 2.315000 2.625000 2.485000 2.955000 ;
     END
   END Y_T
   OBS
     LAYER li1 ;
-      RECT 0.555000 1.210000 1.045000 1.380000 ;
-      RECT 0.635000 1.380000 0.875000 1.395000 ;
-      RECT 0.635000 1.395000 0.805000 1.750000 ;
-      RECT 1.045000 1.195000 1.115000 1.380000 ;
-      RECT 1.115000 1.025000 1.285000 1.380000 ;
-      RECT 1.355000 2.625000 1.525000 2.955000 ;
-      RECT 2.075000 1.685000 2.245000 2.120000 ;
-      RECT 2.315000 0.470000 2.485000 0.825000 ;
-      RECT 4.955000 0.655000 5.195000 0.840000 ;
-      RECT 4.955000 0.840000 5.125000 1.010000 ;
-      RECT 5.195000 0.495000 5.365000 0.825000 ;
-      RECT 5.435000 1.685000 5.605000 2.120000 ;
-      RECT 6.155000 2.625000 6.325000 2.955000 ;
-      RECT 6.795000 1.580000 7.125000 1.750000 ;
+      RECT 0.555000 1.210000 0.885000 1.380000 ;
+      RECT 0.635000 1.380000 0.805000 1.935000 ;
+      RECT 0.635000 1.935000 0.875000 1.950000 ;
+      RECT 0.635000 1.950000 2.005000 2.120000 ;
+      RECT 1.285000 2.120000 1.595000 2.135000 ;
+      RECT 1.355000 2.135000 1.525000 2.955000 ;
+      RECT 1.835000 0.355000 2.005000 0.840000 ;
+      RECT 1.835000 0.840000 2.315000 1.010000 ;
+      RECT 1.835000 1.010000 2.005000 1.025000 ;
+      RECT 1.995000 1.580000 2.325000 1.750000 ;
+      RECT 2.005000 1.935000 2.075000 2.120000 ;
+      RECT 2.075000 1.210000 2.245000 1.580000 ;
+      RECT 2.075000 1.750000 2.245000 2.120000 ;
+      RECT 2.315000 0.355000 2.485000 1.025000 ;
+      RECT 3.275000 0.355000 3.445000 1.025000 ;
+      RECT 6.155000 0.355000 6.325000 1.025000 ;
+      RECT 7.595000 1.950000 7.765000 2.955000 ;
+      RECT 7.765000 1.950000 7.835000 2.135000 ;
+      RECT 7.835000 1.950000 8.485000 2.120000 ;
+      RECT 8.075000 1.025000 8.245000 1.380000 ;
+      RECT 8.245000 1.195000 8.315000 1.380000 ;
+      RECT 8.245000 1.380000 8.555000 1.395000 ;
+      RECT 8.245000 1.935000 8.485000 1.950000 ;
+      RECT 8.315000 1.210000 8.725000 1.380000 ;
+      RECT 8.315000 1.395000 8.485000 1.935000 ;
+      RECT 8.715000 1.580000 9.045000 1.750000 ;
+      RECT 8.725000 1.210000 8.965000 1.395000 ;
+      RECT 8.795000 1.395000 8.965000 1.580000 ;
     LAYER mcon ;
-      RECT 0.635000 1.580000 0.805000 1.750000 ;
-      RECT 1.115000 1.025000 1.285000 1.195000 ;
-      RECT 1.115000 1.580000 1.285000 1.750000 ;
-      RECT 1.355000 2.690000 1.525000 2.860000 ;
-      RECT 1.595000 0.840000 1.765000 1.010000 ;
-      RECT 1.595000 2.135000 1.765000 2.305000 ;
+      RECT 0.395000 0.840000 0.565000 1.010000 ;
+      RECT 0.395000 2.690000 0.565000 2.860000 ;
+      RECT 1.115000 1.210000 1.285000 1.380000 ;
+      RECT 1.595000 1.580000 1.765000 1.750000 ;
       RECT 2.075000 1.210000 2.245000 1.380000 ;
-      RECT 2.075000 1.950000 2.245000 2.120000 ;
-      RECT 2.315000 0.470000 2.485000 0.640000 ;
-      RECT 2.315000 2.320000 2.485000 2.490000 ;
+      RECT 2.315000 2.690000 2.485000 2.860000 ;
+      RECT 2.795000 0.840000 2.965000 1.010000 ;
       RECT 3.275000 0.470000 3.445000 0.640000 ;
-      RECT 3.995000 1.580000 4.165000 1.750000 ;
-      RECT 4.475000 0.840000 4.645000 1.010000 ;
-      RECT 4.955000 0.840000 5.125000 1.010000 ;
-      RECT 5.195000 2.320000 5.365000 2.490000 ;
-      RECT 5.435000 1.210000 5.605000 1.380000 ;
-      RECT 5.435000 1.950000 5.605000 2.120000 ;
-      RECT 5.915000 0.470000 6.085000 0.640000 ;
-      RECT 5.915000 2.135000 6.085000 2.305000 ;
-      RECT 6.155000 2.690000 6.325000 2.860000 ;
-      RECT 6.395000 1.580000 6.565000 1.750000 ;
-      RECT 6.875000 1.580000 7.045000 1.750000 ;
+      RECT 3.995000 1.210000 4.165000 1.380000 ;
+      RECT 4.955000 1.580000 5.125000 1.750000 ;
+      RECT 5.435000 0.840000 5.605000 1.010000 ;
+      RECT 6.155000 0.470000 6.325000 0.640000 ;
+      RECT 6.875000 0.840000 7.045000 1.010000 ;
+      RECT 7.355000 1.580000 7.525000 1.750000 ;
+      RECT 7.835000 1.580000 8.005000 1.750000 ;
+      RECT 8.075000 1.025000 8.245000 1.195000 ;
+      RECT 8.555000 0.840000 8.725000 1.010000 ;
+      RECT 8.555000 2.320000 8.725000 2.490000 ;
     LAYER met1 ;
-      RECT 0.575000 1.550000 0.865000 1.780000 ;
-      RECT 0.635000 1.780000 0.805000 1.935000 ;
-      RECT 0.635000 1.935000 0.875000 2.120000 ;
-      RECT 0.875000 1.950000 1.045000 2.120000 ;
-      RECT 1.045000 1.950000 1.285000 2.135000 ;
-      RECT 1.055000 0.995000 1.345000 1.225000 ;
-      RECT 1.055000 1.550000 1.345000 1.580000 ;
-      RECT 1.055000 1.580000 6.335000 1.750000 ;
-      RECT 1.055000 1.750000 1.345000 1.780000 ;
-      RECT 1.115000 0.470000 2.255000 0.640000 ;
-      RECT 1.115000 0.640000 1.355000 0.655000 ;
-      RECT 1.115000 0.655000 1.285000 0.995000 ;
-      RECT 1.115000 2.135000 1.285000 2.660000 ;
-      RECT 1.115000 2.660000 1.585000 2.690000 ;
-      RECT 1.115000 2.690000 2.725000 2.860000 ;
-      RECT 1.295000 2.860000 1.585000 2.890000 ;
-      RECT 1.535000 0.810000 1.825000 0.840000 ;
-      RECT 1.535000 0.840000 4.415000 1.010000 ;
-      RECT 1.535000 1.010000 1.825000 1.040000 ;
-      RECT 1.535000 2.105000 1.825000 2.320000 ;
-      RECT 1.535000 2.320000 2.255000 2.335000 ;
-      RECT 1.595000 2.335000 2.255000 2.490000 ;
-      RECT 2.015000 1.180000 2.305000 1.210000 ;
-      RECT 2.015000 1.210000 5.375000 1.380000 ;
-      RECT 2.015000 1.380000 2.305000 1.410000 ;
-      RECT 2.015000 1.920000 2.305000 2.120000 ;
-      RECT 2.015000 2.120000 2.305000 2.150000 ;
-      RECT 2.255000 0.440000 2.545000 0.670000 ;
-      RECT 2.255000 2.290000 2.545000 2.335000 ;
-      RECT 2.255000 2.335000 2.545000 2.520000 ;
-      RECT 2.305000 1.950000 2.965000 2.120000 ;
-      RECT 2.725000 2.120000 2.965000 2.135000 ;
-      RECT 2.725000 2.675000 2.795000 2.860000 ;
-      RECT 2.795000 2.135000 2.965000 2.860000 ;
-      RECT 3.215000 0.440000 3.505000 0.470000 ;
-      RECT 3.215000 0.470000 5.855000 0.640000 ;
-      RECT 3.215000 0.640000 3.505000 0.670000 ;
-      RECT 3.935000 1.550000 4.225000 1.580000 ;
-      RECT 3.935000 1.750000 4.225000 1.780000 ;
-      RECT 4.415000 0.810000 4.705000 1.040000 ;
-      RECT 4.715000 1.950000 5.375000 2.120000 ;
-      RECT 4.715000 2.120000 4.955000 2.135000 ;
-      RECT 4.715000 2.135000 4.885000 2.675000 ;
-      RECT 4.715000 2.675000 4.955000 2.690000 ;
-      RECT 4.715000 2.690000 6.805000 2.860000 ;
-      RECT 4.895000 0.810000 5.185000 1.010000 ;
-      RECT 4.895000 1.010000 5.185000 1.040000 ;
-      RECT 5.135000 2.290000 5.425000 2.320000 ;
-      RECT 5.135000 2.320000 5.425000 2.520000 ;
-      RECT 5.185000 0.840000 5.845000 1.010000 ;
-      RECT 5.375000 1.180000 5.665000 1.410000 ;
-      RECT 5.375000 1.920000 5.665000 2.150000 ;
-      RECT 5.425000 2.320000 5.855000 2.490000 ;
-      RECT 5.845000 0.840000 6.085000 1.025000 ;
-      RECT 5.855000 0.440000 6.145000 0.670000 ;
-      RECT 5.855000 2.105000 6.145000 2.335000 ;
-      RECT 5.855000 2.335000 6.085000 2.490000 ;
-      RECT 5.915000 1.025000 6.085000 1.380000 ;
-      RECT 6.085000 1.195000 6.155000 1.380000 ;
-      RECT 6.095000 2.660000 6.385000 2.690000 ;
-      RECT 6.095000 2.860000 6.385000 2.890000 ;
-      RECT 6.155000 1.210000 6.805000 1.380000 ;
-      RECT 6.335000 1.550000 6.625000 1.780000 ;
-      RECT 6.805000 1.210000 7.045000 1.395000 ;
-      RECT 6.805000 2.675000 6.875000 2.860000 ;
-      RECT 6.815000 1.550000 7.105000 1.780000 ;
-      RECT 6.875000 1.395000 7.045000 1.550000 ;
-      RECT 6.875000 1.780000 7.045000 2.860000 ;
+      RECT 0.335000 0.810000 0.625000 1.040000 ;
+      RECT 0.335000 2.660000 0.625000 2.690000 ;
+      RECT 0.335000 2.690000 2.255000 2.860000 ;
+      RECT 0.335000 2.860000 0.625000 2.890000 ;
+      RECT 0.395000 1.040000 0.565000 1.195000 ;
+      RECT 0.395000 1.195000 0.635000 1.210000 ;
+      RECT 0.395000 1.210000 1.055000 1.380000 ;
+      RECT 1.055000 1.180000 1.345000 1.410000 ;
+      RECT 1.535000 1.550000 1.825000 1.580000 ;
+      RECT 1.535000 1.580000 7.295000 1.750000 ;
+      RECT 1.535000 1.750000 1.825000 1.780000 ;
+      RECT 2.015000 1.180000 2.305000 1.410000 ;
+      RECT 2.075000 0.840000 2.245000 1.180000 ;
+      RECT 2.245000 0.825000 2.315000 1.025000 ;
+      RECT 2.255000 2.660000 2.545000 2.890000 ;
+      RECT 2.315000 0.470000 3.215000 0.640000 ;
+      RECT 2.315000 0.640000 2.555000 0.655000 ;
+      RECT 2.315000 0.655000 2.485000 1.010000 ;
+      RECT 2.735000 0.810000 3.025000 0.840000 ;
+      RECT 2.735000 0.840000 5.375000 1.010000 ;
+      RECT 2.735000 1.010000 3.025000 1.040000 ;
+      RECT 3.215000 0.440000 3.505000 0.670000 ;
+      RECT 3.935000 1.180000 4.225000 1.210000 ;
+      RECT 3.935000 1.210000 4.225000 1.410000 ;
+      RECT 4.225000 1.210000 5.845000 1.380000 ;
+      RECT 4.895000 1.550000 5.185000 1.580000 ;
+      RECT 4.895000 1.750000 5.185000 1.780000 ;
+      RECT 5.375000 0.810000 5.665000 1.040000 ;
+      RECT 5.845000 1.195000 6.085000 1.380000 ;
+      RECT 5.915000 0.840000 6.815000 1.010000 ;
+      RECT 5.915000 1.010000 6.155000 1.025000 ;
+      RECT 5.915000 1.025000 6.085000 1.195000 ;
+      RECT 6.095000 0.440000 6.385000 0.640000 ;
+      RECT 6.095000 0.640000 6.385000 0.670000 ;
+      RECT 6.385000 0.470000 7.285000 0.640000 ;
+      RECT 6.815000 0.810000 7.105000 1.040000 ;
+      RECT 7.285000 0.470000 7.525000 0.655000 ;
+      RECT 7.295000 1.550000 7.585000 1.780000 ;
+      RECT 7.355000 0.655000 7.525000 0.825000 ;
+      RECT 7.355000 0.825000 7.595000 1.010000 ;
+      RECT 7.595000 0.840000 8.015000 1.010000 ;
+      RECT 7.775000 1.550000 8.065000 1.580000 ;
+      RECT 7.775000 1.580000 8.485000 1.750000 ;
+      RECT 7.775000 1.750000 8.065000 1.780000 ;
+      RECT 8.015000 0.840000 8.245000 0.995000 ;
+      RECT 8.015000 0.995000 8.305000 1.225000 ;
+      RECT 8.485000 1.565000 8.555000 1.765000 ;
+      RECT 8.495000 0.810000 8.785000 1.040000 ;
+      RECT 8.495000 2.290000 8.785000 2.520000 ;
+      RECT 8.555000 1.040000 8.725000 2.290000 ;
   END
 END dr_xor2_1
 END LIBRARY

@@ -13,9 +13,12 @@ CELL = Cell(
     name="dr_xor2_1", family="dr", inputs=("A_T", "A_F", "B_T", "B_F"), function="A ^ B", output="Y_T",
     outputs=("Y_T", "Y_F"), functions=("(A_T & B_F) | (A_F & B_T)", "(A_T & B_T) | (A_F & B_F)"),
     neighbour="sky130_fd_sc_hs__xor2_1",
-    #        T block: out inv, foot, A_T-B_F, B_T-A_F, foot | F block: foot, A_T-B_T, B_F-A_F, foot, out inv
-    plan_n="Y_T dt VGND CLK f1 A_T n1 B_F dt B_T n2 A_F f2 CLK VGND CLK f3 A_T n3 B_T df B_F n4 A_F f4 CLK VGND df Y_F",
-    plan_p="Y_T dt VPWR CLK dt Y_T VPWR dt Y_T . . . . . . . . . . . Y_F df VPWR Y_F df CLK VPWR df Y_F",
+    # T block: out inv, foot, A_T-B_F, B_T-A_F, foot | F block: foot, A_T-B_T, B_F-A_F, foot, out inv.
+    # The p devices sit beside, not above, the pull-down gates ('-' runs the diffusion on under a
+    # p-only gate): every pull-down gate pad is then free to take row 7 or 9 and reach met1 past
+    # the other inputs, which cross the whole cell, and past the met1 landing pad kept on each pin.
+    plan_n="Y_T dt VGND - VGND CLK f1 - f1 A_T n1 B_F dt B_T n2 A_F f2 CLK VGND CLK f3 A_T n3 B_T df B_F n4 A_F f4 CLK VGND - VGND df Y_F . .",
+    plan_p="Y_T dt VPWR Y_T dt CLK VPWR dt Y_T . . . . . . . . . . . . . . . . . . . VPWR CLK df Y_F VPWR df Y_F df VPWR",
 )
 
 if __name__ == "__main__":
