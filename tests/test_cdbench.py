@@ -84,9 +84,12 @@ def test_one_process_and_all_numbers(name, bench):
     res = bench(name)
     cell = get(name)
     deck = (WORK / name / "cdbench.spice").read_text()
-    assert deck.count("source ckt_") == len(CORNERS)
+    # per corner three circuits (Vt probes, DUT benches, bisected sweeps), each sourced once
+    assert deck.count("source ckt_") == 3 * len(CORNERS)
     for cn in CORNERS:
-        assert (WORK / name / f"ckt_{cn}.cir").read_text().count(".include \"models_") == 1
+        for part in ("", "_sweep", "_vt"):
+            assert deck.count(f"source ckt_{cn}{part}.cir") == 1
+            assert (WORK / name / f"ckt_{cn}{part}.cir").read_text().count(".include \"models_") == 1
     assert set(res) == set(CORNERS)
     ev = cdbench.events(cell)
     for cn, r in res.items():
