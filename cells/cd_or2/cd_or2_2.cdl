@@ -2,8 +2,10 @@
 * X = A | B while CLK is low (evaluation), X = 1 while CLK is high (pre-discharge of nx).
 * Internal nodes: nx = the paper's X (dynamic node), ny = the paper's Y (self-reset),
 * tb1/clkd = timing block inverter chain (short window: the parallel pull-down),
-* xm, ym = series-stack nodes.
-* Drive 2: the output inverter is doubled; everything else as the _1 cell.
+* xm, xm2, ym = series-stack nodes.
+* Drive 2: the output inverter, the nx pull-up (M2, P1) and MD are doubled (two fingers each, the
+* second P1 on its own stack node xm2; each MD shares its poly with an M2); the pull-down network, the timing
+* block and the self-reset NOR are as the _1 cell.
 .subckt cd_or2_2 A B CLK VGND VNB VPB VPWR X
 * timing block (short, as cd_tbs_1): CLK -> tb1 -> clkd; the window is open while clkd is still
 * high after CLK falls
@@ -16,10 +18,13 @@ XY1P ym clkd VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XY2P ny nx ym VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XY1N ny clkd VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XY2N ny nx VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-* logic block: clock pull-up M2, P1 (gate ny), pre-discharge MD, pull-down network
-XM2 xm CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.82 l=0.15
-XP1 nx ny xm VPB sky130_fd_pr__pfet_01v8 w=0.82 l=0.15
-XMD nx CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+* logic block: clock pull-up M2, P1 (gate ny), two fingers each, pre-discharge MD, pull-down network
+XM2A xm CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.82 l=0.15
+XM2B xm2 CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.82 l=0.15
+XP1A nx ny xm VPB sky130_fd_pr__pfet_01v8 w=0.82 l=0.15
+XP1B nx ny xm2 VPB sky130_fd_pr__pfet_01v8 w=0.82 l=0.15
+XMDA nx CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XMDB nx CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XNA nx A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15
 XNB nx B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15
 * output inverter, doubled for drive 2 (two fingers each side)

@@ -4,7 +4,7 @@ DIVIDERCHAR "/" ;
 MACRO cd_or3_2
   CLASS CORE ;
   ORIGIN 0.000000 0.000000 ;
-  SIZE 7.200000 BY 3.330000 ;
+  SIZE 7.680000 BY 3.330000 ;
   SYMMETRY X Y ;
   SITE unit ;
   PIN A
@@ -20,7 +20,7 @@ MACRO cd_or3_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.875000 1.210000 5.205000 1.380000 ;
+        RECT 4.955000 1.130000 5.125000 1.460000 ;
     END
   END B
   PIN C
@@ -28,7 +28,7 @@ MACRO cd_or3_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 5.355000 1.580000 5.685000 1.750000 ;
+        RECT 5.435000 1.130000 5.605000 1.460000 ;
     END
   END C
   PIN CLK
@@ -36,7 +36,9 @@ MACRO cd_or3_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.035000 1.580000 4.245000 1.750000 ;
+        RECT 0.555000 1.210000 2.245000 1.380000 ;
+        RECT 3.915000 1.210000 4.245000 1.380000 ;
+        RECT 5.435000 1.685000 5.605000 2.015000 ;
     END
   END CLK
   PIN VGND
@@ -44,7 +46,7 @@ MACRO cd_or3_2
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.000000 -0.245000 7.200000 0.245000 ;
+        RECT 0.000000 -0.245000 7.680000 0.245000 ;
     END
   END VGND
   PIN VNB
@@ -68,7 +70,7 @@ MACRO cd_or3_2
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT 0.000000 3.085000 7.200000 3.575000 ;
+        RECT 0.000000 3.085000 7.680000 3.575000 ;
     END
   END VPWR
   PIN X
@@ -76,105 +78,128 @@ MACRO cd_or3_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.795000 0.355000 2.965000 0.470000 ;
-        RECT 2.795000 0.470000 3.275000 0.640000 ;
-        RECT 2.795000 0.640000 2.965000 1.025000 ;
-        RECT 2.795000 1.950000 2.965000 2.490000 ;
-        RECT 2.795000 2.490000 3.035000 2.505000 ;
-        RECT 2.795000 2.505000 3.275000 2.675000 ;
-        RECT 2.795000 2.675000 2.965000 2.925000 ;
-        RECT 3.275000 0.355000 3.445000 1.025000 ;
-        RECT 3.275000 2.255000 3.445000 2.925000 ;
+        RECT 6.155000 0.355000 6.325000 0.470000 ;
+        RECT 6.155000 0.470000 6.635000 0.640000 ;
+        RECT 6.155000 0.640000 6.325000 1.025000 ;
+        RECT 6.155000 2.255000 6.325000 2.320000 ;
+        RECT 6.155000 2.320000 6.565000 2.490000 ;
+        RECT 6.155000 2.490000 6.325000 2.925000 ;
+        RECT 6.565000 2.305000 6.635000 2.490000 ;
+        RECT 6.635000 0.355000 6.805000 1.025000 ;
+        RECT 6.635000 1.580000 6.805000 2.925000 ;
     END
   END X
   OBS
     LAYER li1 ;
-      RECT 0.155000 0.840000 0.325000 2.490000 ;
-      RECT 0.155000 2.490000 0.395000 2.860000 ;
+      RECT 0.155000 0.840000 0.325000 1.750000 ;
       RECT 0.325000 0.745000 0.395000 1.025000 ;
+      RECT 0.325000 1.565000 0.395000 1.765000 ;
       RECT 0.395000 0.415000 0.565000 1.010000 ;
-      RECT 0.395000 2.560000 0.565000 2.890000 ;
-      RECT 0.555000 1.210000 1.285000 1.380000 ;
-      RECT 0.635000 1.380000 0.875000 1.395000 ;
-      RECT 0.635000 1.395000 0.805000 1.935000 ;
-      RECT 0.635000 1.935000 0.875000 1.950000 ;
-      RECT 0.635000 1.950000 1.525000 2.120000 ;
-      RECT 1.285000 1.195000 1.355000 1.380000 ;
-      RECT 1.285000 2.120000 1.525000 2.135000 ;
-      RECT 1.355000 0.415000 1.525000 1.380000 ;
-      RECT 1.355000 2.135000 1.525000 2.890000 ;
-      RECT 2.475000 1.210000 3.925000 1.380000 ;
-      RECT 3.925000 1.195000 3.995000 1.380000 ;
-      RECT 3.995000 1.025000 4.165000 1.380000 ;
-      RECT 4.235000 0.415000 4.405000 0.825000 ;
-      RECT 4.475000 1.685000 4.645000 2.015000 ;
-      RECT 4.645000 1.765000 5.125000 1.935000 ;
+      RECT 0.395000 1.580000 1.365000 1.750000 ;
+      RECT 0.395000 1.750000 0.635000 1.765000 ;
+      RECT 0.395000 1.765000 0.565000 2.890000 ;
+      RECT 1.355000 0.415000 1.525000 0.745000 ;
+      RECT 1.355000 2.505000 1.525000 2.890000 ;
+      RECT 1.595000 1.580000 1.765000 2.305000 ;
+      RECT 1.765000 2.120000 1.835000 2.320000 ;
+      RECT 1.835000 2.135000 2.005000 2.675000 ;
+      RECT 1.835000 2.675000 2.075000 2.690000 ;
+      RECT 1.835000 2.690000 2.315000 2.860000 ;
+      RECT 2.315000 2.625000 2.485000 2.955000 ;
+      RECT 2.475000 1.210000 2.805000 1.380000 ;
+      RECT 2.555000 1.380000 2.725000 2.120000 ;
+      RECT 2.725000 1.935000 2.795000 2.135000 ;
+      RECT 2.795000 0.415000 2.965000 1.010000 ;
+      RECT 2.795000 1.950000 2.965000 2.490000 ;
+      RECT 2.955000 1.580000 3.285000 1.750000 ;
+      RECT 4.235000 0.415000 4.405000 0.745000 ;
+      RECT 4.235000 1.765000 4.955000 1.935000 ;
+      RECT 4.235000 1.935000 4.645000 2.015000 ;
+      RECT 4.235000 2.015000 4.475000 2.135000 ;
+      RECT 4.235000 2.135000 4.405000 2.860000 ;
+      RECT 4.475000 1.685000 4.645000 1.765000 ;
       RECT 4.715000 2.265000 4.885000 2.935000 ;
-      RECT 5.195000 0.355000 5.365000 1.025000 ;
-      RECT 5.195000 2.135000 5.605000 2.305000 ;
-      RECT 5.195000 2.305000 5.435000 2.320000 ;
-      RECT 5.195000 2.320000 5.365000 2.860000 ;
-      RECT 5.365000 2.120000 5.675000 2.135000 ;
-      RECT 5.435000 1.950000 6.085000 2.120000 ;
-      RECT 5.835000 1.210000 6.165000 1.380000 ;
-      RECT 5.845000 1.935000 6.085000 1.950000 ;
+      RECT 4.955000 1.685000 5.125000 2.015000 ;
+      RECT 5.195000 0.495000 5.365000 0.825000 ;
+      RECT 5.835000 1.210000 6.085000 1.380000 ;
       RECT 5.915000 1.380000 6.085000 1.935000 ;
-      RECT 6.155000 0.415000 6.325000 1.010000 ;
-      RECT 6.315000 1.580000 6.645000 1.750000 ;
-      RECT 6.395000 1.210000 6.565000 1.580000 ;
-      RECT 6.565000 1.195000 6.635000 1.395000 ;
-      RECT 6.635000 1.025000 6.805000 1.380000 ;
-      RECT 6.635000 1.950000 6.805000 2.955000 ;
+      RECT 6.085000 1.210000 6.155000 1.395000 ;
+      RECT 6.155000 1.210000 7.125000 1.380000 ;
     LAYER mcon ;
-      RECT 0.395000 2.690000 0.565000 2.860000 ;
+      RECT 1.355000 0.470000 1.525000 0.640000 ;
+      RECT 1.355000 2.505000 1.525000 2.675000 ;
+      RECT 1.595000 1.580000 1.765000 1.750000 ;
+      RECT 2.075000 1.210000 2.245000 1.380000 ;
+      RECT 2.315000 2.690000 2.485000 2.860000 ;
       RECT 2.795000 0.840000 2.965000 1.010000 ;
-      RECT 2.795000 1.950000 2.965000 2.120000 ;
-      RECT 3.995000 1.025000 4.165000 1.195000 ;
-      RECT 4.235000 0.655000 4.405000 0.825000 ;
+      RECT 2.795000 2.320000 2.965000 2.490000 ;
+      RECT 3.035000 1.580000 3.205000 1.750000 ;
+      RECT 3.995000 1.210000 4.165000 1.380000 ;
+      RECT 4.235000 0.470000 4.405000 0.640000 ;
+      RECT 4.235000 2.690000 4.405000 2.860000 ;
       RECT 4.715000 2.320000 4.885000 2.490000 ;
-      RECT 4.955000 1.765000 5.125000 1.935000 ;
-      RECT 5.195000 0.470000 5.365000 0.640000 ;
-      RECT 5.195000 0.840000 5.365000 1.010000 ;
-      RECT 5.195000 2.690000 5.365000 2.860000 ;
-      RECT 6.155000 0.840000 6.325000 1.010000 ;
-      RECT 6.635000 1.025000 6.805000 1.195000 ;
-      RECT 6.635000 1.950000 6.805000 2.120000 ;
+      RECT 5.195000 0.655000 5.365000 0.825000 ;
+      RECT 5.435000 1.765000 5.605000 1.935000 ;
+      RECT 5.915000 1.210000 6.085000 1.380000 ;
+      RECT 5.915000 1.765000 6.085000 1.935000 ;
+      RECT 6.635000 0.840000 6.805000 1.010000 ;
+      RECT 6.635000 1.580000 6.805000 1.750000 ;
     LAYER met1 ;
-      RECT 0.335000 2.660000 0.625000 2.690000 ;
-      RECT 0.335000 2.690000 5.135000 2.860000 ;
-      RECT 0.335000 2.860000 0.625000 2.890000 ;
+      RECT 1.115000 0.470000 1.585000 0.670000 ;
+      RECT 1.115000 0.670000 1.285000 1.935000 ;
+      RECT 1.115000 1.935000 1.355000 1.950000 ;
+      RECT 1.115000 1.950000 2.005000 2.120000 ;
+      RECT 1.285000 2.120000 1.595000 2.135000 ;
+      RECT 1.295000 0.440000 1.585000 0.470000 ;
+      RECT 1.295000 2.475000 1.585000 2.705000 ;
+      RECT 1.355000 2.135000 1.525000 2.475000 ;
+      RECT 1.535000 1.550000 1.825000 1.780000 ;
+      RECT 1.595000 0.840000 2.735000 1.010000 ;
+      RECT 1.595000 1.010000 1.835000 1.025000 ;
+      RECT 1.595000 1.025000 1.765000 1.550000 ;
+      RECT 2.005000 1.935000 2.075000 2.120000 ;
+      RECT 2.015000 1.180000 2.305000 1.210000 ;
+      RECT 2.015000 1.210000 3.925000 1.380000 ;
+      RECT 2.015000 1.380000 2.305000 1.410000 ;
+      RECT 2.075000 1.580000 2.975000 1.750000 ;
+      RECT 2.075000 1.750000 2.315000 1.765000 ;
+      RECT 2.075000 1.765000 2.245000 2.120000 ;
+      RECT 2.255000 2.660000 2.545000 2.690000 ;
+      RECT 2.255000 2.690000 4.175000 2.860000 ;
+      RECT 2.255000 2.860000 2.545000 2.890000 ;
       RECT 2.735000 0.810000 3.025000 1.040000 ;
-      RECT 2.735000 1.920000 3.025000 2.150000 ;
-      RECT 2.795000 1.040000 2.965000 1.920000 ;
-      RECT 3.935000 0.995000 5.135000 1.010000 ;
-      RECT 3.935000 1.010000 4.235000 1.025000 ;
-      RECT 3.935000 1.025000 4.225000 1.225000 ;
-      RECT 3.995000 0.840000 5.135000 0.995000 ;
-      RECT 3.995000 1.225000 4.165000 1.565000 ;
-      RECT 3.995000 1.565000 4.235000 1.580000 ;
-      RECT 3.995000 1.580000 4.405000 1.750000 ;
-      RECT 4.175000 0.625000 4.465000 0.840000 ;
-      RECT 4.405000 1.580000 4.475000 1.765000 ;
-      RECT 4.475000 1.580000 4.645000 2.290000 ;
-      RECT 4.475000 2.290000 4.945000 2.490000 ;
+      RECT 2.735000 2.290000 3.025000 2.320000 ;
+      RECT 2.735000 2.320000 5.845000 2.490000 ;
+      RECT 2.735000 2.490000 3.025000 2.520000 ;
+      RECT 2.975000 1.550000 3.265000 1.780000 ;
+      RECT 3.925000 1.210000 3.935000 1.395000 ;
+      RECT 3.935000 1.180000 4.225000 1.410000 ;
+      RECT 3.995000 1.410000 4.165000 1.565000 ;
+      RECT 3.995000 1.565000 4.235000 1.750000 ;
+      RECT 4.175000 0.440000 4.465000 0.640000 ;
+      RECT 4.175000 0.640000 4.465000 0.670000 ;
+      RECT 4.175000 2.660000 4.465000 2.890000 ;
+      RECT 4.235000 1.580000 5.375000 1.750000 ;
+      RECT 4.465000 0.470000 5.365000 0.625000 ;
+      RECT 4.465000 0.625000 5.125000 0.640000 ;
+      RECT 4.655000 2.290000 4.945000 2.320000 ;
       RECT 4.655000 2.490000 4.945000 2.520000 ;
-      RECT 4.895000 1.735000 5.185000 1.950000 ;
-      RECT 4.895000 1.950000 6.575000 1.965000 ;
-      RECT 4.955000 1.965000 6.575000 2.120000 ;
-      RECT 5.135000 0.440000 5.425000 0.640000 ;
-      RECT 5.135000 0.640000 5.425000 0.670000 ;
-      RECT 5.135000 0.810000 5.425000 0.995000 ;
-      RECT 5.135000 0.995000 5.425000 1.040000 ;
-      RECT 5.135000 2.660000 5.425000 2.890000 ;
-      RECT 5.425000 0.470000 6.565000 0.640000 ;
-      RECT 6.085000 1.935000 6.395000 1.950000 ;
-      RECT 6.095000 0.810000 6.385000 1.040000 ;
-      RECT 6.155000 1.040000 6.325000 1.935000 ;
-      RECT 6.565000 0.470000 6.635000 0.655000 ;
-      RECT 6.575000 0.995000 6.865000 1.225000 ;
-      RECT 6.575000 1.920000 6.865000 1.965000 ;
-      RECT 6.575000 1.965000 6.865000 2.150000 ;
-      RECT 6.635000 0.470000 6.805000 0.995000 ;
+      RECT 5.125000 0.625000 5.425000 0.655000 ;
+      RECT 5.135000 0.655000 5.425000 0.825000 ;
+      RECT 5.135000 0.825000 5.435000 0.855000 ;
+      RECT 5.195000 0.855000 5.435000 1.010000 ;
+      RECT 5.375000 1.580000 5.605000 1.735000 ;
+      RECT 5.375000 1.735000 5.665000 1.965000 ;
+      RECT 5.435000 0.840000 5.845000 1.010000 ;
+      RECT 5.845000 0.840000 5.915000 1.025000 ;
+      RECT 5.845000 2.305000 5.915000 2.490000 ;
+      RECT 5.855000 1.180000 6.145000 1.410000 ;
+      RECT 5.855000 1.735000 6.145000 1.965000 ;
+      RECT 5.915000 0.840000 6.085000 1.180000 ;
+      RECT 5.915000 1.965000 6.085000 2.490000 ;
+      RECT 6.575000 0.810000 6.865000 1.040000 ;
+      RECT 6.575000 1.550000 6.865000 1.780000 ;
+      RECT 6.635000 1.040000 6.805000 1.550000 ;
   END
 END cd_or3_2
 END LIBRARY
