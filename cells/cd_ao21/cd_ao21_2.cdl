@@ -5,8 +5,12 @@
 * input) is the stack device next to nx, so its turning off isolates the stack node from nx.
 * Internal nodes: nx = the paper's X (dynamic node), ny = the paper's Y (self-reset),
 * tb1..tb3/clkd = timing block inverter chain (long window: the stacked pull-down),
-* na = series-stack node, xm/ym = pull-up stack nodes.
-* Drive 2: the output inverter is doubled; the rest as cd_ao21_1.
+* na = series-stack node, xm/xm2/ym = pull-up stack nodes.
+* Drive 2: the output inverter, the nx pull-up (M2, P1) and MD are doubled (two fingers each, the
+* second P1 on its own stack node xm2; each MD shares its poly with an M2). The M2/P1 fingers are
+* 0.64 wide: at 0.82 the pull-up wins so much of the contention with the stacked pull-down that the
+* nx glitch (ss) exceeds its bound. The pull-down network, the timing block and the self-reset NOR
+* are as the _1 cell.
 .subckt cd_ao21_2 A1 A2 B1 CLK VGND VNB VPB VPWR X
 * timing block (long, as cd_tbl_1): CLK -> tb1 -> tb2 -> tb3 -> clkd; the window is open while
 * clkd is still high after CLK falls. The pull-down has series stacks, so the long window.
@@ -23,10 +27,13 @@ XY1P ym clkd VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XY2P ny nx ym VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XY1N ny clkd VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XY2N ny nx VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-* logic block: clock pull-up M2, P1 (gate ny), pre-discharge MD, pull-down network
-XM2 xm CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.82 l=0.15
-XP1 nx ny xm VPB sky130_fd_pr__pfet_01v8 w=0.82 l=0.15
-XMD nx CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+* logic block: clock pull-up M2, P1 (gate ny), two fingers each, pre-discharge MD, pull-down network
+XM2A xm CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XM2B xm2 CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XP1A nx ny xm VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XP1B nx ny xm2 VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XMDA nx CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XMDB nx CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 * pull-down: nx -A2- na -A1- VGND || nx -B1- VGND (stack of two and a single device)
 XNA2 nx A2 na VNB sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15
 XNA1 na A1 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15

@@ -1,5 +1,5 @@
 """laygo2 placement script of cd_or2_2: the stick plan. Device sizes come from the hand CDL.
-Drive 2: output inverter and pull-up M2/P1 doubled (two fingers each); see the CDL.
+Drive 2: output inverter, pull-up M2/P1 and MD doubled (two fingers each); see the CDL.
 
 Plan tokens: see cells/cd_buf/cd_buf_1.py.
 """
