@@ -141,8 +141,8 @@ sim/drive.py: both cells loaded with 4 x C_in of cd_and2_1 (its largest input pi
 
 | corner | C_in fF | load fF | C-Q cd_and2_1 | C-Q cd_and2_2 | D-Q cd_and2_1 | D-Q cd_and2_2 | _2 faster |
 |---|---:|---:|---:|---:|---:|---:|---|
-| tt_025C_1v80 | 0.98 | 3.93 | 172.8 | 192.7 | 131.7 | 150.6 | **NO** |
-| ss_100C_1v60 | 0.96 | 3.82 | 240.4 | 270.0 | 195.0 | 224.2 | **NO** |
+| tt_025C_1v80 | 0.98 | 3.93 | 172.8 | 152.6 | 131.7 | 108.0 | yes |
+| ss_100C_1v60 | 0.96 | 3.82 | 240.4 | 214.9 | 195.0 | 166.9 | yes |
 
 ## Build checks
 

@@ -36,20 +36,20 @@ Pin capacitances: no Liberty committed for this cell yet.
 
 ## Area and devices
 
-Area 28.771 um2: 8.64 x 3.33 um from the LEF SIZE, 18 sites of the hs row (0.48 x 3.33).
+Area 35.165 um2: 10.56 x 3.33 um from the LEF SIZE, 22 sites of the hs row (0.48 x 3.33).
 
 Transistors and total width, our recount of the CD paper's Table II for this cell (hand CDL, L = 0.15 um everywhere; nMOS nfet_01v8_lvt, pMOS pfet_01v8):
 
 | block | transistors | nMOS | pMOS | W um |
 |---|---:|---:|---:|---:|
-| logic block | 9 | 5 | 4 | 5.02 |
+| logic block | 11 | 5 | 6 | 5.94 |
 | output inverter | 4 | 2 | 2 | 2.92 |
 | timing block | 8 | 4 | 4 | 3.88 |
-| **total** | 21 | 11 | 10 | 11.82 |
+| **total** | 23 | 11 | 12 | 12.74 |
 
-Layout: 21 transistors (each finger a device), total W 11.82 um.
+Layout: 23 transistors (each finger a device), total W 12.74 um.
 
-The paper's Table II for AND2 (65 nm): CD 17 transistors, 14.96 um; static 6, 11 um. Ours: 21 transistors, 11.82 um (reported, not a pass criterion).
+The paper's Table II for AND2 (65 nm): CD 17 transistors, 14.96 um; static 6, 11 um. Ours: 23 transistors, 12.74 um (reported, not a pass criterion).
 
 ## Delay (CD bench on the extracted layout with C)
 
@@ -57,8 +57,8 @@ CLK and data slew 100 ps (20-80 %), load 5 fF on X, 50 % thresholds; worst over 
 
 | corner | D-Q ps | worst event (vector:input) | C-Q ps | worst vector | CLK rise -> X ps | X fall slew ps | latest D-Q arrival ps |
 |---|---:|---|---:|---:|---:|---:|---:|
-| tt_025C_1v80 | 154.4 | 11:B | 196.6 | 10 | 133.1 | 46.9 | 216.8 |
-| ss_100C_1v60 | 230.2 | 11:B | 275.9 | 10 | 191.6 | 65.3 | 337.1 |
+| tt_025C_1v80 | 111.4 | 11:B | 156.1 | 10 | 140.4 | 34.9 | 278.3 |
+| ss_100C_1v60 | 172.3 | 11:B | 220.4 | 10 | 204.3 | 49.9 | n/a |
 
 Vectors list the inputs in pin order (A, B).
 
@@ -97,8 +97,8 @@ Vt extraction: constant current 100 nA x W/L at |Vds| = VDD (DC sweep, 2 mV step
 
 | corner | Vt_n V | abs Vt_p V | nx peak mV | bound Vt_n mV | X dip mV | bound Vt_n/2 mV | worst (previous->vector) | within bound |
 |---|---:|---:|---:|---:|---:|---:|---|---|
-| tt_025C_1v80 | 0.512 | 0.529 | 242 | 512 | 22.1 | 256 | 10->11 | yes |
-| ss_100C_1v60 | 0.531 | 0.470 | 283 | 531 | 18.1 | 266 | 10->11 | yes |
+| tt_025C_1v80 | 0.512 | 0.529 | 393 | 512 | 9.9 | 256 | 10->11 | yes |
+| ss_100C_1v60 | 0.531 | 0.470 | 464 | 531 | 10.6 | 266 | 01->11 | yes |
 
 ## Evaluation window
 
@@ -106,8 +106,8 @@ Minimum: the hand CDL's logic block with clkd replaced by an ideal edge (15 ps 2
 
 | corner | minimum ps | full speed ps | shipped ps | margin | >= 1.3 |
 |---|---:|---:|---:|---:|---|
-| tt_025C_1v80 | 52.3 | 65.6 | 175.8 | 3.36 | yes |
-| ss_100C_1v60 | 55.5 | 72.7 | 251.9 | 4.54 | yes |
+| tt_025C_1v80 | 35.2 | 49.2 | 180.0 | 5.12 | yes |
+| ss_100C_1v60 | 39.8 | 56.2 | 258.6 | 6.49 | yes |
 
 Bisection resolution 0.78125 ps.
 
@@ -119,8 +119,8 @@ Neighbour bench (sim/compare.py): energy per operation = one pre-discharge and o
 
 | corner | energy per operation fJ | leakage nW | CLK low nW | CLK high nW |
 |---|---:|---:|---:|---:|
-| tt_025C_1v80 | 106.61 | 3.592 | 4.747 | 2.437 |
-| ss_100C_1v60 | 86.27 | 19.504 | 24.242 | 14.765 |
+| tt_025C_1v80 | 114.90 | 3.738 | 4.798 | 2.678 |
+| ss_100C_1v60 | 94.33 | 20.861 | 24.850 | 16.871 |
 
 ## Against the nearest hs cell
 
@@ -128,8 +128,8 @@ Both extracted with the same Magic commands (C, no R), same bench and corner (si
 
 | hs cell | corner | area ratio | D-Q ps | hs tpd ps | D-Q / tpd | C-Q / tpd | energy ratio | leakage ratio | transistors ours/hs |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---|
-| and2_2 | tt | 3.60 | 154.4 | 108.9 | 1.42 | 1.80 | 14.72 | 0.60 | 21/8 |
-| and2_2 | ss | 3.60 | 230.2 | 139.5 | 1.65 | 1.98 | 14.94 | 0.74 | 21/8 |
+| and2_2 | tt | 4.40 | 111.4 | 108.9 | 1.02 | 1.43 | 15.86 | 0.63 | 23/8 |
+| and2_2 | ss | 4.40 | 172.3 | 139.5 | 1.24 | 1.58 | 16.34 | 0.79 | 23/8 |
 
 ## Drive: _1 and _2 at 4x the _1 input load
 
@@ -137,16 +137,16 @@ sim/drive.py: both cells loaded with 4 x C_in of cd_and2_1 (its largest input pi
 
 | corner | C_in fF | load fF | C-Q cd_and2_1 | C-Q cd_and2_2 | D-Q cd_and2_1 | D-Q cd_and2_2 | _2 faster |
 |---|---:|---:|---:|---:|---:|---:|---|
-| tt_025C_1v80 | 0.98 | 3.93 | 172.8 | 192.7 | 131.7 | 150.6 | **NO** |
-| ss_100C_1v60 | 0.96 | 3.82 | 240.4 | 270.0 | 195.0 | 224.2 | **NO** |
+| tt_025C_1v80 | 0.98 | 3.93 | 172.8 | 152.6 | 131.7 | 108.0 | yes |
+| ss_100C_1v60 | 0.96 | 3.82 | 240.4 | 214.9 | 195.0 | 166.9 | yes |
 
 ## Build checks
 
 | step | result | summary |
 |---|---|---|
-| layout | pass | 18 sites, 21 transistors |
+| layout | pass | 22 sites, 23 transistors |
 | drc | pass | tapsw: magic 0 klayout 0 abut: magic 0 klayout 0 |
 | lvs | pass | match |
 | sim | pass | tt ok (16 samples) ss ok (16 samples) |
-| bench | pass | tt C-Q 197 D-Q 154 ps, nx glitch 242/512 mV, margin 3.36/4.54 |
-| place | pass | 11 instances, 5 taps |
+| bench | pass | tt C-Q 156 D-Q 111 ps, nx glitch 393/512 mV, margin 5.12/6.49 |
+| place | pass | 12 instances, 6 taps |

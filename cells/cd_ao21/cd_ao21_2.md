@@ -39,18 +39,18 @@ Pin capacitances: no Liberty committed for this cell yet.
 
 ## Area and devices
 
-Area 30.370 um2: 9.12 x 3.33 um from the LEF SIZE, 19 sites of the hs row (0.48 x 3.33).
+Area 35.165 um2: 10.56 x 3.33 um from the LEF SIZE, 22 sites of the hs row (0.48 x 3.33).
 
 Transistors and total width, our recount of the CD paper's Table II for this cell (hand CDL, L = 0.15 um everywhere; nMOS nfet_01v8_lvt, pMOS pfet_01v8):
 
 | block | transistors | nMOS | pMOS | W um |
 |---|---:|---:|---:|---:|
-| logic block | 10 | 6 | 4 | 5.66 |
+| logic block | 13 | 7 | 6 | 7.00 |
 | output inverter | 4 | 2 | 2 | 2.92 |
 | timing block | 8 | 4 | 4 | 3.88 |
-| **total** | 22 | 12 | 10 | 12.46 |
+| **total** | 25 | 13 | 12 | 13.80 |
 
-Layout: 22 transistors (each finger a device), total W 12.46 um.
+Layout: 25 transistors (each finger a device), total W 13.80 um.
 
 ## Delay (CD bench on the extracted layout with C)
 
@@ -58,8 +58,8 @@ CLK and data slew 100 ps (20-80 %), load 5 fF on X, 50 % thresholds; worst over 
 
 | corner | D-Q ps | worst event (vector:input) | C-Q ps | worst vector | CLK rise -> X ps | X fall slew ps | latest D-Q arrival ps |
 |---|---:|---|---:|---:|---:|---:|---:|
-| tt_025C_1v80 | 172.8 | 011:B1 | 213.5 | 010 | 140.2 | 51.0 | 190.8 |
-| ss_100C_1v60 | 257.7 | 011:B1 | 302.0 | 010 | 202.8 | 71.0 | 293.4 |
+| tt_025C_1v80 | 119.9 | 011:B1 | 164.6 | 010 | 104.3 | 36.7 | 238.7 |
+| ss_100C_1v60 | 185.1 | 011:B1 | 233.7 | 010 | 149.2 | 52.1 | n/a |
 
 Vectors list the inputs in pin order (A1, A2, B1).
 
@@ -98,8 +98,8 @@ Vt extraction: constant current 100 nA x W/L at |Vds| = VDD (DC sweep, 2 mV step
 
 | corner | Vt_n V | abs Vt_p V | nx peak mV | bound Vt_n mV | X dip mV | bound Vt_n/2 mV | worst (previous->vector) | within bound |
 |---|---:|---:|---:|---:|---:|---:|---|---|
-| tt_025C_1v80 | 0.512 | 0.529 | 234 | 512 | 22.6 | 256 | 010->110 | yes |
-| ss_100C_1v60 | 0.531 | 0.470 | 272 | 531 | 18.8 | 266 | 100->110 | yes |
+| tt_025C_1v80 | 0.512 | 0.529 | 396 | 512 | 10.2 | 256 | 010->110 | yes |
+| ss_100C_1v60 | 0.531 | 0.470 | 466 | 531 | 10.9 | 266 | 010->110 | yes |
 
 ## Evaluation window
 
@@ -107,8 +107,8 @@ Minimum: the hand CDL's logic block with clkd replaced by an ideal edge (15 ps 2
 
 | corner | minimum ps | full speed ps | shipped ps | margin | >= 1.3 |
 |---|---:|---:|---:|---:|---|
-| tt_025C_1v80 | 54.7 | 68.8 | 175.6 | 3.21 | yes |
-| ss_100C_1v60 | 57.8 | 75.8 | 251.9 | 4.36 | yes |
+| tt_025C_1v80 | 38.3 | 52.3 | 169.5 | 4.43 | yes |
+| ss_100C_1v60 | 42.2 | 60.2 | 242.0 | 5.74 | yes |
 
 Bisection resolution 0.78125 ps.
 
@@ -120,8 +120,8 @@ Neighbour bench (sim/compare.py): energy per operation = one pre-discharge and o
 
 | corner | energy per operation fJ | leakage nW | CLK low nW | CLK high nW |
 |---|---:|---:|---:|---:|
-| tt_025C_1v80 | 100.01 | 3.204 | 3.971 | 2.437 |
-| ss_100C_1v60 | 82.23 | 17.632 | 20.498 | 14.765 |
+| tt_025C_1v80 | 111.70 | 3.388 | 4.099 | 2.678 |
+| ss_100C_1v60 | 93.14 | 19.447 | 22.021 | 16.873 |
 
 ## Against the nearest hs cell
 
@@ -129,8 +129,8 @@ Both extracted with the same Magic commands (C, no R), same bench and corner (si
 
 | hs cell | corner | area ratio | D-Q ps | hs tpd ps | D-Q / tpd | C-Q / tpd | energy ratio | leakage ratio | transistors ours/hs |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---|
-| a21o_2 | tt | 2.71 | 172.8 | 169.4 | 1.02 | 1.26 | 5.83 | 0.87 | 22/10 |
-| a21o_2 | ss | 2.71 | 257.7 | 232.1 | 1.11 | 1.30 | 6.02 | 1.03 | 22/10 |
+| a21o_2 | tt | 3.14 | 119.9 | 169.4 | 0.71 | 0.97 | 6.51 | 0.92 | 25/10 |
+| a21o_2 | ss | 3.14 | 185.1 | 232.1 | 0.80 | 1.01 | 6.82 | 1.14 | 25/10 |
 
 ## Drive: _1 and _2 at 4x the _1 input load
 
@@ -138,16 +138,16 @@ sim/drive.py: both cells loaded with 4 x C_in of cd_ao21_1 (its largest input pi
 
 | corner | C_in fF | load fF | C-Q cd_ao21_1 | C-Q cd_ao21_2 | D-Q cd_ao21_1 | D-Q cd_ao21_2 | _2 faster |
 |---|---:|---:|---:|---:|---:|---:|---|
-| tt_025C_1v80 | 0.99 | 3.95 | 188.6 | 209.6 | 149.7 | 169.0 | **NO** |
-| ss_100C_1v60 | 0.96 | 3.84 | 264.2 | 295.7 | 220.4 | 251.4 | **NO** |
+| tt_025C_1v80 | 0.99 | 3.95 | 188.6 | 161.0 | 149.7 | 116.3 | yes |
+| ss_100C_1v60 | 0.96 | 3.84 | 264.2 | 228.2 | 220.4 | 179.5 | yes |
 
 ## Build checks
 
 | step | result | summary |
 |---|---|---|
-| layout | pass | 19 sites, 22 transistors |
+| layout | pass | 22 sites, 25 transistors |
 | drc | pass | tapsw: magic 0 klayout 0 abut: magic 0 klayout 0 |
 | lvs | pass | match |
 | sim | pass | tt ok (32 samples) ss ok (32 samples) |
-| bench | pass | tt C-Q 214 D-Q 173 ps, nx glitch 234/512 mV, margin 3.21/4.36 |
-| place | pass | 11 instances, 5 taps |
+| bench | pass | tt C-Q 165 D-Q 120 ps, nx glitch 396/512 mV, margin 4.43/5.74 |
+| place | pass | 12 instances, 6 taps |

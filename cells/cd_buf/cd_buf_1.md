@@ -23,8 +23,8 @@ A -->| cd_buf_1 |
 
 | pin | direction | role | C tt fF | C ss fF |
 |---|---|---|---:|---:|
-| A | input | logic input (nMOS pull-down gate) | 1.07 | 1.05 |
-| CLK | input | clock: high pre-discharges, low evaluates | 4.18 | 4.12 |
+| A | input | logic input (nMOS pull-down gate) | 1.06 | 1.04 |
+| CLK | input | clock: high pre-discharges, low evaluates | 4.22 | 4.17 |
 | VGND | supply | ground | - | - |
 | VNB | supply | p-substrate (ground) | - | - |
 | VPB | supply | n-well (VPWR) | - | - |
@@ -112,9 +112,9 @@ From the committed Liberty (cell_leakage_power: the mean over its states; energy
 
 | corner | leakage nW | E switching fJ | E contention fJ | current |
 |---|---:|---:|---:|---|
-| tt_025C_1v80 | 0.415 | 90.24 | 52.41 | no |
-| ss_100C_1v60 | 2.892 | 72.30 | 43.86 | no |
-| ff_n40C_1v95 | 0.094 | 105.60 | 58.82 | no |
+| tt_025C_1v80 | 2.224 | 91.30 | 54.86 | yes |
+| ss_100C_1v60 | 12.166 | 73.00 | 46.13 | yes |
+| ff_n40C_1v95 | 0.420 | 107.42 | 61.74 | yes |
 
 Neighbour bench (sim/compare.py): energy per operation = one pre-discharge and one evaluation, averaged over every input vector in binary order and back, 5 fF load; leakage by DC operating points, every vector with CLK low (evaluated) and high.
 
@@ -138,8 +138,8 @@ sim/drive.py: both cells loaded with 4 x C_in of cd_buf_1 (its largest input pin
 
 | corner | C_in fF | load fF | C-Q cd_buf_1 | C-Q cd_buf_2 | D-Q cd_buf_1 | D-Q cd_buf_2 | _2 faster |
 |---|---:|---:|---:|---:|---:|---:|---|
-| tt_025C_1v80 | 0.97 | 3.88 | 156.7 | 173.7 | 116.5 | 131.8 | **NO** |
-| ss_100C_1v60 | 0.94 | 3.77 | 218.4 | 243.7 | 172.8 | 196.9 | **NO** |
+| tt_025C_1v80 | 0.97 | 3.88 | 156.7 | 128.2 | 116.5 | 84.1 | yes |
+| ss_100C_1v60 | 0.94 | 3.77 | 218.4 | 177.5 | 172.8 | 129.7 | yes |
 
 ## Build checks
 

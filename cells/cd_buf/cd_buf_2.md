@@ -35,18 +35,18 @@ Pin capacitances: no Liberty committed for this cell yet.
 
 ## Area and devices
 
-Area 23.976 um2: 7.20 x 3.33 um from the LEF SIZE, 15 sites of the hs row (0.48 x 3.33).
+Area 25.574 um2: 7.68 x 3.33 um from the LEF SIZE, 16 sites of the hs row (0.48 x 3.33).
 
 Transistors and total width, our recount of the CD paper's Table II for this cell (hand CDL, L = 0.15 um everywhere; nMOS nfet_01v8_lvt, pMOS pfet_01v8):
 
 | block | transistors | nMOS | pMOS | W um |
 |---|---:|---:|---:|---:|
-| logic block | 8 | 4 | 4 | 4.38 |
+| logic block | 10 | 4 | 6 | 6.02 |
 | output inverter | 4 | 2 | 2 | 2.92 |
 | timing block | 4 | 2 | 2 | 1.94 |
-| **total** | 16 | 8 | 8 | 9.24 |
+| **total** | 18 | 8 | 10 | 10.88 |
 
-Layout: 16 transistors (each finger a device), total W 9.24 um.
+Layout: 18 transistors (each finger a device), total W 10.88 um.
 
 ## Delay (CD bench on the extracted layout with C)
 
@@ -54,8 +54,8 @@ CLK and data slew 100 ps (20-80 %), load 5 fF on X, 50 % thresholds; worst over 
 
 | corner | D-Q ps | worst event (vector:input) | C-Q ps | worst vector | CLK rise -> X ps | X fall slew ps | latest D-Q arrival ps |
 |---|---:|---|---:|---:|---:|---:|---:|
-| tt_025C_1v80 | 135.8 | 1:A | 177.8 | 0 | 127.5 | 40.0 | 134.8 |
-| ss_100C_1v60 | 203.2 | 1:A | 250.0 | 0 | 184.7 | 57.0 | 204.5 |
+| tt_025C_1v80 | 87.3 | 1:A | 131.5 | 0 | 144.0 | 30.2 | 201.8 |
+| ss_100C_1v60 | 134.7 | 1:A | 182.6 | 0 | 212.6 | 43.9 | 302.9 |
 
 Vectors list the inputs in pin order (A).
 
@@ -94,8 +94,8 @@ Vt extraction: constant current 100 nA x W/L at |Vds| = VDD (DC sweep, 2 mV step
 
 | corner | Vt_n V | abs Vt_p V | nx peak mV | bound Vt_n mV | X dip mV | bound Vt_n/2 mV | worst (previous->vector) | within bound |
 |---|---:|---:|---:|---:|---:|---:|---|---|
-| tt_025C_1v80 | 0.512 | 0.529 | 126 | 512 | 4.5 | 256 | 1->1 | yes |
-| ss_100C_1v60 | 0.531 | 0.470 | 143 | 531 | 4.5 | 266 | 1->1 | yes |
+| tt_025C_1v80 | 0.512 | 0.529 | 266 | 512 | 6.8 | 256 | 1->1 | yes |
+| ss_100C_1v60 | 0.531 | 0.470 | 312 | 531 | 7.3 | 266 | 1->1 | yes |
 
 ## Evaluation window
 
@@ -103,8 +103,8 @@ Minimum: the hand CDL's logic block with clkd replaced by an ideal edge (15 ps 2
 
 | corner | minimum ps | full speed ps | shipped ps | margin | >= 1.3 |
 |---|---:|---:|---:|---:|---|
-| tt_025C_1v80 | 46.1 | 57.8 | 101.7 | 2.21 | yes |
-| ss_100C_1v60 | 46.1 | 62.5 | 136.9 | 2.97 | yes |
+| tt_025C_1v80 | 25.0 | 40.6 | 97.8 | 3.91 | yes |
+| ss_100C_1v60 | 28.1 | 46.9 | 131.2 | 4.66 | yes |
 
 Bisection resolution 0.78125 ps.
 
@@ -116,8 +116,8 @@ Neighbour bench (sim/compare.py): energy per operation = one pre-discharge and o
 
 | corner | energy per operation fJ | leakage nW | CLK low nW | CLK high nW |
 |---|---:|---:|---:|---:|
-| tt_025C_1v80 | 69.38 | 2.709 | 3.604 | 1.813 |
-| ss_100C_1v60 | 56.64 | 14.448 | 17.937 | 10.960 |
+| tt_025C_1v80 | 89.88 | 3.717 | 4.567 | 2.867 |
+| ss_100C_1v60 | 75.65 | 19.867 | 22.474 | 17.259 |
 
 ## Against the nearest hs cell
 
@@ -125,8 +125,8 @@ Both extracted with the same Magic commands (C, no R), same bench and corner (si
 
 | hs cell | corner | area ratio | D-Q ps | hs tpd ps | D-Q / tpd | C-Q / tpd | energy ratio | leakage ratio | transistors ours/hs |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---|
-| buf_2 | tt | 3.00 | 135.8 | 101.7 | 1.34 | 1.75 | 5.36 | 0.61 | 16/6 |
-| buf_2 | ss | 3.00 | 203.2 | 130.3 | 1.56 | 1.92 | 5.46 | 0.74 | 16/6 |
+| buf_2 | tt | 3.20 | 87.3 | 101.7 | 0.86 | 1.29 | 6.95 | 0.84 | 18/6 |
+| buf_2 | ss | 3.20 | 134.7 | 130.3 | 1.03 | 1.40 | 7.30 | 1.01 | 18/6 |
 
 ## Drive: _1 and _2 at 4x the _1 input load
 
@@ -134,16 +134,16 @@ sim/drive.py: both cells loaded with 4 x C_in of cd_buf_1 (its largest input pin
 
 | corner | C_in fF | load fF | C-Q cd_buf_1 | C-Q cd_buf_2 | D-Q cd_buf_1 | D-Q cd_buf_2 | _2 faster |
 |---|---:|---:|---:|---:|---:|---:|---|
-| tt_025C_1v80 | 0.97 | 3.88 | 156.7 | 173.7 | 116.5 | 131.8 | **NO** |
-| ss_100C_1v60 | 0.94 | 3.77 | 218.4 | 243.7 | 172.8 | 196.9 | **NO** |
+| tt_025C_1v80 | 0.97 | 3.88 | 156.7 | 128.2 | 116.5 | 84.1 | yes |
+| ss_100C_1v60 | 0.94 | 3.77 | 218.4 | 177.5 | 172.8 | 129.7 | yes |
 
 ## Build checks
 
 | step | result | summary |
 |---|---|---|
-| layout | pass | 15 sites, 16 transistors |
+| layout | pass | 16 sites, 18 transistors |
 | drc | pass | tapsw: magic 0 klayout 0 abut: magic 0 klayout 0 |
 | lvs | pass | match |
 | sim | pass | tt ok (8 samples) ss ok (8 samples) |
-| bench | pass | tt C-Q 178 D-Q 136 ps, nx glitch 126/512 mV, margin 2.21/2.97 |
+| bench | pass | tt C-Q 131 D-Q 87 ps, nx glitch 266/512 mV, margin 3.91/4.66 |
 | place | pass | 11 instances, 5 taps |

@@ -42,14 +42,14 @@ Transistors and total width, our recount of the CD paper's Table II for this cel
 
 | block | transistors | nMOS | pMOS | W um |
 |---|---:|---:|---:|---:|
-| logic block | 9 | 5 | 4 | 5.02 |
+| logic block | 12 | 6 | 6 | 7.08 |
 | output inverter | 4 | 2 | 2 | 2.92 |
 | timing block | 4 | 2 | 2 | 1.94 |
-| **total** | 17 | 9 | 8 | 9.88 |
+| **total** | 20 | 10 | 10 | 11.94 |
 
-Layout: 17 transistors (each finger a device), total W 9.88 um.
+Layout: 20 transistors (each finger a device), total W 11.94 um.
 
-The paper's Table II for OR2 (65 nm): CD 17 transistors, 12.96 um; static 6, 13 um. Ours: 17 transistors, 9.88 um (reported, not a pass criterion).
+The paper's Table II for OR2 (65 nm): CD 17 transistors, 12.96 um; static 6, 13 um. Ours: 20 transistors, 11.94 um (reported, not a pass criterion).
 
 ## Delay (CD bench on the extracted layout with C)
 
@@ -57,8 +57,8 @@ CLK and data slew 100 ps (20-80 %), load 5 fF on X, 50 % thresholds; worst over 
 
 | corner | D-Q ps | worst event (vector:input) | C-Q ps | worst vector | CLK rise -> X ps | X fall slew ps | latest D-Q arrival ps |
 |---|---:|---|---:|---:|---:|---:|---:|
-| tt_025C_1v80 | 145.5 | 01:B | 187.5 | 00 | 131.9 | 41.8 | 130.7 |
-| ss_100C_1v60 | 218.6 | 01:B | 265.2 | 00 | 192.1 | 59.8 | 200.4 |
+| tt_025C_1v80 | 90.9 | 01:B | 135.4 | 00 | 104.3 | 30.6 | 196.3 |
+| ss_100C_1v60 | 140.0 | 01:B | 188.9 | 00 | 149.4 | 44.7 | 296.1 |
 
 Vectors list the inputs in pin order (A, B).
 
@@ -97,8 +97,8 @@ Vt extraction: constant current 100 nA x W/L at |Vds| = VDD (DC sweep, 2 mV step
 
 | corner | Vt_n V | abs Vt_p V | nx peak mV | bound Vt_n mV | X dip mV | bound Vt_n/2 mV | worst (previous->vector) | within bound |
 |---|---:|---:|---:|---:|---:|---:|---|---|
-| tt_025C_1v80 | 0.512 | 0.529 | 122 | 512 | 4.2 | 256 | 11->01 | yes |
-| ss_100C_1v60 | 0.531 | 0.470 | 138 | 531 | 4.3 | 266 | 11->01 | yes |
+| tt_025C_1v80 | 0.512 | 0.529 | 257 | 512 | 6.3 | 256 | 00->10 | yes |
+| ss_100C_1v60 | 0.531 | 0.470 | 299 | 531 | 6.7 | 266 | 00->10 | yes |
 
 ## Evaluation window
 
@@ -106,8 +106,8 @@ Minimum: the hand CDL's logic block with clkd replaced by an ideal edge (15 ps 2
 
 | corner | minimum ps | full speed ps | shipped ps | margin | >= 1.3 |
 |---|---:|---:|---:|---:|---|
-| tt_025C_1v80 | 47.7 | 60.2 | 102.1 | 2.14 | yes |
-| ss_100C_1v60 | 48.4 | 64.8 | 137.6 | 2.84 | yes |
+| tt_025C_1v80 | 26.6 | 41.4 | 96.1 | 3.62 | yes |
+| ss_100C_1v60 | 29.7 | 48.4 | 128.7 | 4.33 | yes |
 
 Bisection resolution 0.78125 ps.
 
@@ -119,8 +119,8 @@ Neighbour bench (sim/compare.py): energy per operation = one pre-discharge and o
 
 | corner | energy per operation fJ | leakage nW | CLK low nW | CLK high nW |
 |---|---:|---:|---:|---:|
-| tt_025C_1v80 | 63.57 | 2.450 | 3.087 | 1.813 |
-| ss_100C_1v60 | 52.51 | 13.200 | 15.441 | 10.960 |
+| tt_025C_1v80 | 88.86 | 3.700 | 4.532 | 2.867 |
+| ss_100C_1v60 | 75.58 | 19.753 | 22.247 | 17.259 |
 
 ## Against the nearest hs cell
 
@@ -128,8 +128,8 @@ Both extracted with the same Magic commands (C, no R), same bench and corner (si
 
 | hs cell | corner | area ratio | D-Q ps | hs tpd ps | D-Q / tpd | C-Q / tpd | energy ratio | leakage ratio | transistors ours/hs |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---|
-| or2_2 | tt | 3.20 | 145.5 | 150.7 | 0.97 | 1.24 | 9.08 | 0.94 | 17/8 |
-| or2_2 | ss | 3.20 | 218.6 | 207.5 | 1.05 | 1.28 | 9.37 | 1.07 | 17/8 |
+| or2_2 | tt | 3.20 | 90.9 | 150.7 | 0.60 | 0.90 | 12.69 | 1.43 | 20/8 |
+| or2_2 | ss | 3.20 | 140.0 | 207.5 | 0.68 | 0.91 | 13.49 | 1.61 | 20/8 |
 
 ## Drive: _1 and _2 at 4x the _1 input load
 
@@ -137,16 +137,16 @@ sim/drive.py: both cells loaded with 4 x C_in of cd_or2_1 (its largest input pin
 
 | corner | C_in fF | load fF | C-Q cd_or2_1 | C-Q cd_or2_2 | D-Q cd_or2_1 | D-Q cd_or2_2 | _2 faster |
 |---|---:|---:|---:|---:|---:|---:|---|
-| tt_025C_1v80 | 1.04 | 4.18 | 168.4 | 184.4 | 128.0 | 142.5 | **NO** |
-| ss_100C_1v60 | 1.02 | 4.07 | 236.5 | 260.3 | 190.9 | 213.7 | **NO** |
+| tt_025C_1v80 | 1.04 | 4.18 | 168.4 | 133.1 | 128.0 | 88.5 | yes |
+| ss_100C_1v60 | 1.02 | 4.07 | 236.5 | 184.9 | 190.9 | 136.1 | yes |
 
 ## Build checks
 
 | step | result | summary |
 |---|---|---|
-| layout | pass | 16 sites, 17 transistors |
+| layout | pass | 16 sites, 20 transistors |
 | drc | pass | tapsw: magic 0 klayout 0 abut: magic 0 klayout 0 |
 | lvs | pass | match |
 | sim | pass | tt ok (16 samples) ss ok (16 samples) |
-| bench | pass | tt C-Q 188 D-Q 146 ps, nx glitch 122/512 mV, margin 2.14/2.84 |
+| bench | pass | tt C-Q 135 D-Q 91 ps, nx glitch 257/512 mV, margin 3.62/4.33 |
 | place | pass | 11 instances, 5 taps |

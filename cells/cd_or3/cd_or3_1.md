@@ -138,8 +138,8 @@ sim/drive.py: both cells loaded with 4 x C_in of cd_or3_1 (its largest input pin
 
 | corner | C_in fF | load fF | C-Q cd_or3_1 | C-Q cd_or3_2 | D-Q cd_or3_1 | D-Q cd_or3_2 | _2 faster |
 |---|---:|---:|---:|---:|---:|---:|---|
-| tt_025C_1v80 | 1.04 | 4.16 | 181.8 | 191.5 | 140.5 | 149.3 | **NO** |
-| ss_100C_1v60 | 1.01 | 4.05 | 256.1 | 270.8 | 209.7 | 223.7 | **NO** |
+| tt_025C_1v80 | 1.04 | 4.16 | 181.8 | 132.6 | 140.5 | 88.6 | yes |
+| ss_100C_1v60 | 1.01 | 4.05 | 256.1 | 184.0 | 209.7 | 136.4 | yes |
 
 ## Build checks
 

@@ -37,20 +37,20 @@ Pin capacitances: no Liberty committed for this cell yet.
 
 ## Area and devices
 
-Area 23.976 um2: 7.20 x 3.33 um from the LEF SIZE, 15 sites of the hs row (0.48 x 3.33).
+Area 25.574 um2: 7.68 x 3.33 um from the LEF SIZE, 16 sites of the hs row (0.48 x 3.33).
 
 Transistors and total width, our recount of the CD paper's Table II for this cell (hand CDL, L = 0.15 um everywhere; nMOS nfet_01v8_lvt, pMOS pfet_01v8):
 
 | block | transistors | nMOS | pMOS | W um |
 |---|---:|---:|---:|---:|
-| logic block | 10 | 6 | 4 | 5.66 |
+| logic block | 12 | 6 | 6 | 7.30 |
 | output inverter | 4 | 2 | 2 | 2.92 |
 | timing block | 4 | 2 | 2 | 1.94 |
-| **total** | 18 | 10 | 8 | 10.52 |
+| **total** | 20 | 10 | 10 | 12.16 |
 
-Layout: 18 transistors (each finger a device), total W 10.52 um.
+Layout: 20 transistors (each finger a device), total W 12.16 um.
 
-The paper's Table II for OR3 (65 nm): CD 18 transistors, 13.96 um; static 6, 24 um. Ours: 18 transistors, 10.52 um (reported, not a pass criterion).
+The paper's Table II for OR3 (65 nm): CD 18 transistors, 13.96 um; static 6, 24 um. Ours: 20 transistors, 12.16 um (reported, not a pass criterion).
 
 ## Delay (CD bench on the extracted layout with C)
 
@@ -58,8 +58,8 @@ CLK and data slew 100 ps (20-80 %), load 5 fF on X, 50 % thresholds; worst over 
 
 | corner | D-Q ps | worst event (vector:input) | C-Q ps | worst vector | CLK rise -> X ps | X fall slew ps | latest D-Q arrival ps |
 |---|---:|---|---:|---:|---:|---:|---:|
-| tt_025C_1v80 | 152.4 | 100:A | 194.7 | 000 | 135.4 | 43.4 | 126.6 |
-| ss_100C_1v60 | 228.9 | 100:A | 275.9 | 000 | 197.7 | 61.7 | 193.6 |
+| tt_025C_1v80 | 91.1 | 001:C | 135.0 | 000 | 147.1 | 30.6 | 194.9 |
+| ss_100C_1v60 | 140.5 | 001:C | 188.1 | 000 | 217.6 | 44.8 | 292.0 |
 
 Vectors list the inputs in pin order (A, B, C).
 
@@ -98,8 +98,8 @@ Vt extraction: constant current 100 nA x W/L at |Vds| = VDD (DC sweep, 2 mV step
 
 | corner | Vt_n V | abs Vt_p V | nx peak mV | bound Vt_n mV | X dip mV | bound Vt_n/2 mV | worst (previous->vector) | within bound |
 |---|---:|---:|---:|---:|---:|---:|---|---|
-| tt_025C_1v80 | 0.512 | 0.529 | 121 | 512 | 4.2 | 256 | 111->001 | yes |
-| ss_100C_1v60 | 0.531 | 0.470 | 137 | 531 | 4.3 | 266 | 111->001 | yes |
+| tt_025C_1v80 | 0.512 | 0.529 | 257 | 512 | 6.3 | 256 | 111->010 | yes |
+| ss_100C_1v60 | 0.531 | 0.470 | 299 | 531 | 6.8 | 266 | 111->010 | yes |
 
 ## Evaluation window
 
@@ -107,8 +107,8 @@ Minimum: the hand CDL's logic block with clkd replaced by an ideal edge (15 ps 2
 
 | corner | minimum ps | full speed ps | shipped ps | margin | >= 1.3 |
 |---|---:|---:|---:|---:|---|
-| tt_025C_1v80 | 49.2 | 61.7 | 101.9 | 2.07 | yes |
-| ss_100C_1v60 | 50.0 | 67.2 | 137.2 | 2.74 | yes |
+| tt_025C_1v80 | 26.6 | 41.4 | 96.1 | 3.62 | yes |
+| ss_100C_1v60 | 29.7 | 48.4 | 128.6 | 4.33 | yes |
 
 Bisection resolution 0.78125 ps.
 
@@ -120,8 +120,8 @@ Neighbour bench (sim/compare.py): energy per operation = one pre-discharge and o
 
 | corner | energy per operation fJ | leakage nW | CLK low nW | CLK high nW |
 |---|---:|---:|---:|---:|
-| tt_025C_1v80 | 59.88 | 2.321 | 2.828 | 1.813 |
-| ss_100C_1v60 | 49.79 | 12.575 | 14.191 | 10.960 |
+| tt_025C_1v80 | 88.15 | 3.690 | 4.513 | 2.867 |
+| ss_100C_1v60 | 75.21 | 19.694 | 22.129 | 17.259 |
 
 ## Against the nearest hs cell
 
@@ -129,8 +129,8 @@ Both extracted with the same Magic commands (C, no R), same bench and corner (si
 
 | hs cell | corner | area ratio | D-Q ps | hs tpd ps | D-Q / tpd | C-Q / tpd | energy ratio | leakage ratio | transistors ours/hs |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---|
-| or3_2 | tt | 2.14 | 152.4 | 216.3 | 0.70 | 0.90 | 15.14 | 1.56 | 18/10 |
-| or3_2 | ss | 2.14 | 228.9 | 308.1 | 0.74 | 0.90 | 15.72 | 1.64 | 18/10 |
+| or3_2 | tt | 2.29 | 91.1 | 216.3 | 0.42 | 0.62 | 22.29 | 2.48 | 20/10 |
+| or3_2 | ss | 2.29 | 140.5 | 308.1 | 0.46 | 0.61 | 23.74 | 2.57 | 20/10 |
 
 ## Drive: _1 and _2 at 4x the _1 input load
 
@@ -138,16 +138,16 @@ sim/drive.py: both cells loaded with 4 x C_in of cd_or3_1 (its largest input pin
 
 | corner | C_in fF | load fF | C-Q cd_or3_1 | C-Q cd_or3_2 | D-Q cd_or3_1 | D-Q cd_or3_2 | _2 faster |
 |---|---:|---:|---:|---:|---:|---:|---|
-| tt_025C_1v80 | 1.04 | 4.16 | 181.8 | 191.5 | 140.5 | 149.3 | **NO** |
-| ss_100C_1v60 | 1.01 | 4.05 | 256.1 | 270.8 | 209.7 | 223.7 | **NO** |
+| tt_025C_1v80 | 1.04 | 4.16 | 181.8 | 132.6 | 140.5 | 88.6 | yes |
+| ss_100C_1v60 | 1.01 | 4.05 | 256.1 | 184.0 | 209.7 | 136.4 | yes |
 
 ## Build checks
 
 | step | result | summary |
 |---|---|---|
-| layout | pass | 15 sites, 18 transistors |
+| layout | pass | 16 sites, 20 transistors |
 | drc | pass | tapsw: magic 0 klayout 0 abut: magic 0 klayout 0 |
 | lvs | pass | match |
 | sim | pass | tt ok (32 samples) ss ok (32 samples) |
-| bench | pass | tt C-Q 195 D-Q 152 ps, nx glitch 121/512 mV, margin 2.07/2.74 |
+| bench | pass | tt C-Q 135 D-Q 91 ps, nx glitch 257/512 mV, margin 3.62/4.33 |
 | place | pass | 11 instances, 5 taps |

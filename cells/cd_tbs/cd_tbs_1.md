@@ -19,7 +19,7 @@ CLK -->| cd_tbs_1 |
 
 | pin | direction | role | C tt fF | C ss fF |
 |---|---|---|---:|---:|
-| CLK | input | clock in | 1.82 | 1.79 |
+| CLK | input | clock in | 1.84 | 1.81 |
 | VGND | supply | ground | - | - |
 | VNB | supply | p-substrate (ground) | - | - |
 | VPB | supply | n-well (VPWR) | - | - |
@@ -54,9 +54,9 @@ From the committed Liberty: energy of one CLK cycle (CLKD rises and falls) at th
 
 | corner | leakage nW | E per cycle fJ | current |
 |---|---:|---:|---|
-| tt_025C_1v80 | 0.115 | 51.67 | no |
-| ss_100C_1v60 | 0.947 | 41.00 | no |
-| ff_n40C_1v95 | 0.026 | 61.07 | no |
+| tt_025C_1v80 | 0.624 | 52.01 | yes |
+| ss_100C_1v60 | 3.808 | 41.20 | yes |
+| ff_n40C_1v95 | 0.107 | 61.76 | yes |
 
 Neighbour bench (sim/compare.py): energy per operation = one pre-discharge and one evaluation, averaged over every input vector in binary order and back, 5 fF load; leakage by DC operating points, every vector with CLK low (evaluated) and high.
 
