@@ -27,13 +27,13 @@ Inputs must not rise during evaluation; they may fall (D-Q mode) until the windo
 
 | cell | function (CLK low) | window | width (sites) | transistors | total W (um) |
 |---|---|---|---|---|---|
-| cd_buf_1 / _2 | X = A | short | 13 / 15 | 14 / 16 | 7.78 / 9.24 |
-| cd_and2_1 / _2 | X = A & B | long | 17 / 18 | 19 / 21 | 10.36 / 11.82 |
+| cd_buf_1 / _2 | X = A | short | 13 / 16 | 14 / 18 | 7.78 / 10.88 |
+| cd_and2_1 / _2 | X = A & B | long | 17 / 22 | 19 / 23 | 10.36 / 12.74 |
 | cd_and3_1 / _2 | X = A & B & C | long | 17 / 18 | 20 / 22 | 11.00 / 12.46 |
-| cd_or2_1 / _2 | X = A \| B | short | 14 / 16 | 15 / 17 | 8.42 / 9.88 |
-| cd_or3_1 / _2 | X = A \| B \| C | short | 13 / 15 | 16 / 18 | 9.06 / 10.52 |
-| cd_aoi22_1 / _2 | X = (A1 & A2) \| (B1 & B2) (the paper's AB + CD; not inverted) | long | 19 / 20 | 21 / 23 | see datasheet |
-| cd_ao21_1 / _2 | X = (A1 & A2) \| B1 (carry G1:0 = G1 + P1 G0) | long | 18 / 19 | 20 / 22 | 11.00 / 12.46 |
+| cd_or2_1 / _2 | X = A \| B | short | 14 / 16 | 15 / 20 | 8.42 / 11.94 |
+| cd_or3_1 / _2 | X = A \| B \| C | short | 13 / 16 | 16 / 20 | 9.06 / 12.16 |
+| cd_aoi22_1 / _2 | X = (A1 & A2) \| (B1 & B2) (the paper's AB + CD; not inverted) | long | 19 / 23 | 21 / 25 | 11.64 / 14.02 |
+| cd_ao21_1 / _2 | X = (A1 & A2) \| B1 (carry G1:0 = G1 + P1 G0) | long | 18 / 22 | 20 / 25 | 11.00 / 13.80 |
 | cd_g4_1 / _2 | X = G3 \| P3 G2 \| P3 P2 G10 (G3:0 from G1:0) | long | 19 / 22 | 22 / 24 | 12.28 / 13.74 |
 | cd_tbs_1 | CLKD = CLK delayed (two stages) | - | 4 | 4 | 1.94 |
 | cd_tbl_1 | CLKD = CLK delayed (four stages) | - | 8 | 8 | 3.88 |
@@ -46,11 +46,17 @@ pMOS, a keeper and an output inverter, each pull-down stack its own clocked foot
 |---|---|---|---|---|
 | dr_buf_1 | Y = A | 10 | 12 | 6.72 |
 | dr_and2_1 | Y = A & B | 13 | 17 | 8.68 |
-| dr_xor2_1 | Y = A ^ B (P of the adder) | see datasheet | 22 | 11.88 |
+| dr_xor2_1 | Y = A ^ B (P of the adder) | 20 | 22 | 11.88 |
 | dr_ao21_1 | Y = (A1 & A2) \| B1 | 15 | 21 | 11.24 |
 
-Every cell has a generated datasheet `cells/<function>/<cell>.md` and Liberty files
-`cells/<function>/<cell>__<corner>.lib` (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95; the CD and TB cells).
+The `_2` cells double the output inverter and the nx pull-up (M2, P1; some also MD), so that they
+beat their `_1` at four times the `_1`'s input load (`sim/drive.py`); cd_and3_2 does not yet.
+
+The CD and TB cells have a generated datasheet `cells/<function>/<cell>.md`. Liberty files
+`cells/<function>/<cell>__<corner>.lib` (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95) exist so far for
+cd_buf_1, cd_and2_1, cd_and3_1, cd_and3_2, cd_tbs_1, cd_tbl_1 (all three corners) and cd_ao21_1,
+cd_g4_1 (tt, ss): `python -m steadydelaycells.char.cd CELL` makes them (minutes to an hour a cell).
+`make block` runs the block of issue 6 through OpenROAD-flow-scripts (not routed yet: see reports/block.md).
 
 `reports/compare.md` compares each cell, extracted, with its nearest hs cell in the same bench.
 
@@ -92,6 +98,15 @@ neighbours are extracted and simulated alike.
   timing block's window must be at least 1.3 x the narrowest window that still evaluates correctly.
 - The library array: every cell beside every other (and hs cells, taps, both orientations), DRC 0.
 - Timing-block cells get a CLK->CLKD transient test against the delay range their data states.
+- Domino cells (`sim/domino.py`): dual-rail encoding and monotonicity on every vector, 10 us hold at ss
+  100 C (a copy of dr_xor2_1 without keepers must fail it), and the chain dr_xor2/dr_and2 -> cd_ao21 ->
+  cd_g4 on extracted netlists beside a static hs path.
+- Damaged copies made in `build/` by the tests must be caught by the right check: a spacing cut
+  (Magic, KLayout), a removed contact, swapped pins and a cut inner node (netgen LVS), G/P swapped on
+  cd_ao21 (simulation against Verilog), a LEF pin moved (`checks/lef_layout.py`), a Liberty delay halved
+  (`checks/arc_resim.py`: one arc per cell re-simulated on the extracted netlist, 10 %), the TB cut to
+  one stage (window sweep). `checks/kit_xor.py`: no cell equals a kit hs cell of the same width.
+- pytest ends with a table of stage times (build steps summed over cells, wall time per test file).
 
 ## Packages
 Python packages are pinned in `pyproject.toml`. laygo2 0.6.9 declares no dependencies; numpy, PyYAML and
