@@ -7,7 +7,7 @@ import re
 
 import pytest
 
-from steadydelaycells import REPO, catalog
+from steadydelaycells import REPO, catalog, env
 from steadydelaycells.views import datasheet
 
 CELLS = [c.name for c in catalog.all_cells().values() if c.family in datasheet.WRITERS]
@@ -54,7 +54,9 @@ def test_required_sections(name):
     pos = [text.find(s) for s in SECTIONS[cell.family]]
     assert -1 not in pos, [s for s, p in zip(SECTIONS[cell.family], pos) if p < 0]
     assert pos == sorted(pos)
-    assert "do not edit" in text and "/work/" not in text and "/opt/" not in text   # no machine paths
+    assert "do not edit" in text
+    for machine in (str(REPO), str(env.pdk_root()), str(env.flow_home())):   # no machine paths
+        assert machine not in text, machine
     if cell.family == "cd":
         # both clock phases stated, and the glitch bound with its one formula for every cell
         assert "**X = 1** whatever the inputs" in text and f"**X = {cell.function}**" in text

@@ -14,7 +14,7 @@ import subprocess
 
 import pytest
 
-from steadydelaycells import BUILD, catalog, env
+from steadydelaycells import BUILD, REPO, catalog, env
 from steadydelaycells.char import cd, libread
 from steadydelaycells.sim import spice
 
@@ -58,7 +58,8 @@ def test_required_cells_have_liberty():
 def test_no_machine_path_in_liberty():
     for p in lib_files():
         text = p.read_text()
-        assert "/work/" not in text and "/tmp/" not in text and "/root/" not in text, p
+        for machine in (str(REPO), str(env.pdk_root()), str(env.flow_home()), "/tmp/", "/root/"):
+            assert machine not in text, (p, machine)
 
 
 @pytest.mark.parametrize("path", lib_files(), ids=lambda p: p.name)
