@@ -107,53 +107,9 @@ def schedule(cell: Cell) -> dict:
 
 
 # --------------------------------------------------------------------------- Icarus
-def testbench_verilog(cell: Cell, sch: dict) -> str:
-    outs = list(cell.outs)
-    timeline = []
-    for sig, evs in sch["events"].items():
-        for t, v in evs[1:]:
-            timeline.append((t, 0, f"{sig} = 1'b{v};"))
-    for i, (t, _, _) in enumerate(sch["samples"]):
-        timeline.append((t, 1, f'$display("@S {i} ' + " ".join("%b" for _ in outs) + f'", {", ".join(outs)});'))
-    timeline.sort()
-    ports = ", ".join(f".{p}({p})" for p in (*cell.inputs, cell.clock, *outs))
-    lines = ["`timescale 1ps / 1ps", "module tb;", f"    reg {', '.join((*cell.inputs, cell.clock))};",
-             f"    wire {', '.join(outs)};", f"    {cell.name} dut ({ports});", "    initial begin"]
-    for sig, evs in sch["events"].items():
-        lines.append(f"        {sig} = 1'b{evs[0][1]};")
-    now = 0
-    for t, _, stmt in timeline:
-        if t > now:
-            lines.append(f"        #{t - now};")
-            now = t
-        lines.append(f"        {stmt}")
-    lines += ["        $finish;", "    end", "endmodule", ""]
-    return "\n".join(lines)
-
-
 def expected(cell: Cell, sch: dict, workdir: Path) -> list:
-    """[(out values per output)] of the Verilog model at every sample."""
-    tb = workdir / "tb_domino.v"
-    tb.write_text(testbench_verilog(cell, sch))
-    vvp = workdir / "tb_domino.vvp"
-    r = subprocess.run([env.tool("iverilog"), "-g2012", "-o", str(vvp), str(cell.verilog), str(tb)],
-                       capture_output=True, text=True)
-    if r.returncode:
-        raise RuntimeError(f"iverilog failed on {cell.verilog}:\n{r.stdout}{r.stderr}")
-    r = subprocess.run([env.tool("vvp"), "-n", str(vvp)], capture_output=True, text=True, cwd=workdir)
-    if r.returncode:
-        raise RuntimeError(f"vvp failed:\n{r.stdout}{r.stderr}")
-    vals = {}
-    for line in r.stdout.splitlines():
-        if line.startswith("@S "):
-            t = line.split()
-            bits = t[2:]
-            if any(b not in ("0", "1") for b in bits):
-                raise RuntimeError(f"Verilog model of {cell.name} gives {bits} at sample {t[1]}")
-            vals[int(t[1])] = tuple(int(b) for b in bits)
-    if len(vals) != len(sch["samples"]):
-        raise RuntimeError(f"vvp printed {len(vals)} of {len(sch['samples'])} samples:\n{r.stdout}")
-    return [vals[i] for i in range(len(sch["samples"]))]
+    """[(out values per output)] of the Verilog model at every sample (functional's Icarus bench)."""
+    return functional.model_samples(cell, sch, workdir, outs=cell.outs, name="tb_domino")
 
 
 # --------------------------------------------------------------------------- circuits

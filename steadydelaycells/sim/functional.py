@@ -192,21 +192,20 @@ def schedule(cell: Cell) -> dict:
 
 
 # --------------------------------------------------------------------------- Icarus
-def testbench_verilog(cell: Cell, sch: dict) -> str:
+def testbench_verilog(cell: Cell, sch: dict, outs=None) -> str:
+    """Icarus testbench: the schedule's input/clock events, and one `@S i bits` line per sample with the
+    values of `outs` (default: the cell's output)."""
+    outs = list(outs or (cell.output,))
     timeline = []
     for sig, evs in sch["events"].items():
-        for t, v in evs:
-            if t > 0:
-                timeline.append((t, 0, f"{sig} = 1'b{v};"))
-    for i, (t, k, phase) in enumerate(sch["samples"]):
-        timeline.append((t, 1, f'$display("@S {i} %b", {cell.output});'))
+        for t, v in evs[1:]:
+            timeline.append((t, 0, f"{sig} = 1'b{v};"))
+    for i, (t, *_) in enumerate(sch["samples"]):
+        timeline.append((t, 1, f'$display("@S {i} ' + " ".join("%b" for _ in outs) + f'", {", ".join(outs)});'))
     timeline.sort()
-    ports = ", ".join(f".{p}({p})" for p in (*cell.inputs, cell.clock, cell.output))
-    lines = ["`timescale 1ps / 1ps", "module tb;",
-             f"    reg {', '.join((*cell.inputs, cell.clock))};",
-             f"    wire {cell.output};",
-             f"    {cell.name} dut ({ports});",
-             "    initial begin"]
+    ports = ", ".join(f".{p}({p})" for p in (*cell.inputs, cell.clock, *outs))
+    lines = ["`timescale 1ps / 1ps", "module tb;", f"    reg {', '.join((*cell.inputs, cell.clock))};",
+             f"    wire {', '.join(outs)};", f"    {cell.name} dut ({ports});", "    initial begin"]
     for sig, evs in sch["events"].items():
         lines.append(f"        {sig} = 1'b{evs[0][1]};")
     now = 0
@@ -219,11 +218,12 @@ def testbench_verilog(cell: Cell, sch: dict) -> str:
     return "\n".join(lines)
 
 
-def expected(cell: Cell, sch: dict, workdir: Path) -> list:
-    """Sampled X of the Verilog model (one int per sample)."""
-    tb = workdir / "tb_functional.v"
-    tb.write_text(testbench_verilog(cell, sch))
-    vvp = workdir / "tb_functional.vvp"
+def model_samples(cell: Cell, sch: dict, workdir: Path, outs=None, name="tb_functional") -> list:
+    """[(bit per output)] of the Verilog model in Icarus at every sample of the schedule."""
+    outs = list(outs or (cell.output,))
+    tb = workdir / f"{name}.v"
+    tb.write_text(testbench_verilog(cell, sch, outs))
+    vvp = workdir / f"{name}.vvp"
     r = subprocess.run([env.tool("iverilog"), "-g2012", "-o", str(vvp), str(cell.verilog), str(tb)],
                        capture_output=True, text=True)
     if r.returncode:
@@ -234,13 +234,19 @@ def expected(cell: Cell, sch: dict, workdir: Path) -> list:
     vals = {}
     for line in r.stdout.splitlines():
         if line.startswith("@S "):
-            _, i, b = line.split()
-            if b not in ("0", "1"):
-                raise RuntimeError(f"Verilog model of {cell.name} gives {cell.output}={b} at sample {i}")
-            vals[int(i)] = int(b)
+            t = line.split()
+            bits = t[2:]
+            if any(b not in ("0", "1") for b in bits):
+                raise RuntimeError(f"Verilog model of {cell.name} gives {'/'.join(outs)}={bits} at sample {t[1]}")
+            vals[int(t[1])] = tuple(int(b) for b in bits)
     if len(vals) != len(sch["samples"]):
         raise RuntimeError(f"vvp printed {len(vals)} of {len(sch['samples'])} samples:\n{r.stdout}")
     return [vals[i] for i in range(len(sch["samples"]))]
+
+
+def expected(cell: Cell, sch: dict, workdir: Path) -> list:
+    """Sampled X of the Verilog model (one int per sample)."""
+    return [v[0] for v in model_samples(cell, sch, workdir)]
 
 
 # --------------------------------------------------------------------------- ngspice
