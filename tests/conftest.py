@@ -30,6 +30,22 @@ def library_drc(built):
     return flow.library_drc([])
 
 
+@pytest.fixture(scope="session")
+def comparison(built):
+    """Every CD/TB cell beside its hs neighbour(s), into build/compare/ (where `make` puts it and the
+    datasheets read it); the report goes to build/tests/, the committed one is compared with it."""
+    from steadydelaycells import BUILD
+    from steadydelaycells.sim import compare
+    return compare.run((), out=BUILD / "tests" / "compare" / "compare.md", quiet=True)
+
+
+@pytest.fixture(scope="session")
+def drive_measured(built):
+    """Every _2 against its _1 at 4x the _1 input load, into build/drive/ (read by the datasheets)."""
+    from steadydelaycells.sim import drive
+    return drive.run((), jobs=3, quiet=True)
+
+
 def pytest_runtest_logreport(report):
     # setup time counts for the file whose test first asked for a fixture (the build lands there)
     _T["files"][report.nodeid.split("::")[0]] += report.duration

@@ -1,8 +1,9 @@
 """Neighbour comparison (issue 3 item 6, issue 4 "Compared with hs"): each CD cell and its nearest hs
 cell, both extracted with Magic, in the same bench. Checks that the numbers exist and are physically
-sane, not any target. Runs on cd_buf_1 and cd_and2_1 (built here when their build is missing)."""
+sane, not any target. The session's `comparison` (tests/conftest.py) runs every CD/TB cell into
+build/compare/; the detailed checks look at cd_buf_1 and cd_and2_1, the committed reports/compare.md
+must equal the report of this run."""
 import math
-import os
 import shutil
 
 import pytest
@@ -18,28 +19,19 @@ CELLS = ["cd_buf_1", "cd_and2_1"]
 WORK = BUILD / "tests" / "compare"
 
 
-@pytest.fixture(scope="module")
-def comparison():
-    from steadydelaycells import flow
-    todo = [n for n in CELLS if not compare.build_status(get(n))[0]]
-    if todo:
-        flow.preflight()
-        flow.run(todo, flow.BUILD_STEPS, jobs=os.cpu_count() or 1, quiet=True)
-    for n in CELLS:
-        ok, why = compare.build_status(get(n))
-        assert ok, f"{n}: {why}"
-    out = WORK / "compare.md"
-    r = compare.run(CELLS, out=out, quiet=True, work=WORK)
-    return r
-
-
 def _finite_pos(x):
     return x is not None and math.isfinite(x) and x > 0
 
 
 def test_every_cell_compared(comparison):
-    assert list(comparison["results"]) == CELLS
+    assert list(comparison["results"]) == [c.name for c in all_cells().values() if c.family in ("cd", "tb")]
     assert comparison["skipped"] == {}
+
+
+def test_committed_report_equals_run(comparison):
+    """reports/compare.md is the report of the current build (same cells, same numbers)."""
+    assert compare.REPORT.read_text() == comparison["report"].read_text(), \
+        "reports/compare.md is stale: run python -m steadydelaycells.sim.compare and commit it"
 
 
 @pytest.mark.parametrize("name", CELLS)
@@ -104,7 +96,9 @@ def test_report_deterministic(comparison):
     r = comparison
     assert compare.report(r["results"], r["skipped"]) == r["report"].read_text()
     again = compare.run(CELLS, out=WORK / "compare_again.md", quiet=True, work=WORK / "again")
-    assert again["report"].read_text() == r["report"].read_text()
+    drop = lambda res: {k: v for k, v in res.items() if k != "runtime_s"}
+    for name in CELLS:
+        assert drop(again["results"][name]) == drop(r["results"][name]), name
 
 
 def test_hs_extraction_same_commands(comparison):

@@ -1,7 +1,8 @@
 """Datasheets (issue 3 item 5): every committed cells/<function>/<cell>.md is the one generated from the
-current build results, and holds the required sections. A cell is skipped only when a build result its
-datasheet is made from is absent (no build/cells/<cell>/results.json, or a build/ file its committed
-Sources line names)."""
+current build results, and holds the required sections. A cell is skipped only when it has no build
+result (build/cells/<cell>/results.json); a build/ file that its committed Sources line names and the
+session did not make fails the test (the session makes build/compare/ and build/drive/ first, see
+tests/conftest.py)."""
 import dataclasses
 import re
 
@@ -19,6 +20,11 @@ SECTIONS = {
     "tb": ["## Function", "## Pins", "## Area and devices", "## CLK -> CLKD delay", "## Leakage and energy",
            "## Against the nearest hs cell", "## Build checks"],
 }
+
+
+@pytest.fixture(autouse=True, scope="module")
+def _measured(comparison, drive_measured):
+    """The neighbour comparison and the drive pairs of this build, where the datasheets read them."""
 
 
 def _missing_sources(cell, committed: str) -> list:
@@ -41,8 +47,7 @@ def test_committed_equals_regenerated(name):
     assert path.exists(), f"{path} missing: run python -m steadydelaycells.views.datasheet {name}"
     committed = path.read_text()
     gone = _missing_sources(cell, committed)
-    if gone:
-        pytest.skip(f"{name}: build results absent: {' '.join(gone)}")
+    assert not gone, f"{name}: the session made no {' '.join(gone)}"
     assert datasheet.text(cell) == committed, \
         f"{path} is stale: run python -m steadydelaycells.views.datasheet {name} and commit it"
 

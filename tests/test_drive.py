@@ -1,19 +1,16 @@
 """The _2 cells really drive more (issue 4): at 4x the _1's input load, the _2's worst C-Q and worst D-Q
 beat the _1's at tt and ss, on the extracted netlists, every evaluation correct (sim/drive.py, one
 ngspice process per pair). Cells not yet built are built first."""
-import os
 import shutil
 
 import pytest
 
-from steadydelaycells import BUILD
 from steadydelaycells.sim import drive
 
 pytestmark = pytest.mark.skipif(not all(shutil.which(t) for t in ("ngspice", "magic")),
                                 reason="ngspice/magic not on PATH")
 
 PAIRS = [b for b, _, _ in drive.pairs()]
-WORK = BUILD / "tests" / "drive"
 # Pairs whose _2 is measured slower than the _1 at 4x load (issue 4, still short): only the output
 # inverter is doubled, and its gate load slows nx more than the stronger output gains. Kept as strict
 # expected failures so that CI shows them and flags the day they pass.
@@ -27,13 +24,8 @@ def _marked(bases):
 
 
 @pytest.fixture(scope="module")
-def measured():
-    from steadydelaycells import flow
-    todo = [c.name for _, c1, c2 in drive.pairs() for c in (c1, c2) if not drive.built(c)[0]]
-    if todo:
-        flow.preflight()
-        flow.run(todo, flow.BUILD_STEPS, jobs=min(3, os.cpu_count() or 1), quiet=True)
-    return drive.run(PAIRS, jobs=3, work=WORK, quiet=True)
+def measured(drive_measured):
+    return drive_measured
 
 
 def test_pairs_known():
