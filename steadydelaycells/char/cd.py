@@ -776,7 +776,7 @@ def _tb_cell(cell, corners, workdir: Path, th) -> tuple:
 
 
 def characterise_cell(cell, corners=CORNERS, workdir=None, out_dir=None) -> dict:
-    """Characterise one CD or timing-block cell; write cells/<function>/<cell>__<corner>.lib.
+    """Characterise one CD, timing-block or dual-rail domino (char/dr.py) cell; write cells/<function>/<cell>__<corner>.lib.
 
     Returns {corner label: path}. Runs one ngspice process (all corners in it); writes
     scratch files only into workdir (default build/cells/<cell>/liberty) and a summary.json there.
@@ -793,6 +793,9 @@ def characterise_cell(cell, corners=CORNERS, workdir=None, out_dir=None) -> dict
         models, log = _tb_cell(cell, list(corners), workdir, th)
     elif cell.family == "cd":
         models, log = _cd_cell(cell, list(corners), workdir, th)
+    elif cell.family == "dr":      # dual-rail domino: its model is in char/dr.py
+        from . import dr
+        models, log = dr.characterise(cell, list(corners), workdir, th)
     else:
         raise CDCharError(f"{cell.name}: family {cell.family!r} has no Liberty model here")
     if netlist_digest(cell) != digest:

@@ -78,6 +78,7 @@ T_MAX_STEP_PS = 2.0
 CORNERS = ("tt", "ss")
 WORK = BUILD / "compare"
 REPORT = REPO / "reports" / "compare.md"
+FAMILIES = ("cd", "tb", "dr")      # the families compared
 EXPRESSIONS = ("cd_and2_1", "cd_and3_1", "cd_or2_1", "cd_or3_1", "cd_aoi22_1")  # the paper's five
 OTHER_EXPRESSIONS = ("cd_ao21_1", "cd_g4_1")
 HIGH_FRAC, LOW_FRAC = 0.8, 0.2
@@ -98,11 +99,13 @@ HS_FUNCTIONS = {
     "dlygate4sd2": ("X", "A"),
     "dlygate4sd3": ("X", "A"),
     "clkbuf": ("X", "A"),
+    "xor2": ("X", "A ^ B"),
+    "xnor2": ("Y", "~(A ^ B)"),
 }
 HS_PREFIX = "sky130_fd_sc_hs__"
 # Extra neighbours beyond Cell.neighbour (issue 4: cd_aoi22 against a22o and a22oi; the timing blocks also
 # against clkbuf_1, two inverters like our short TB, the plainest hs non-inverting delay).
-EXTRA = {"cd_aoi22": ("a22oi",), "cd_tbs": ("clkbuf",), "cd_tbl": ("clkbuf",)}
+EXTRA = {"cd_aoi22": ("a22oi",), "cd_tbs": ("clkbuf",), "cd_tbl": ("clkbuf",), "dr_xor2": ("xnor2",)}
 EXTRA_DRIVE = {"cd_tbs": "1", "cd_tbl": "1"}     # drive of the EXTRA cells where not the cell's own
 
 # Functions no single hs cell computes: the neighbour is a netlist of hs cells (COMPOSITES), in place of
@@ -501,6 +504,201 @@ def control_text(cell, benches: dict) -> str:
     return "\n".join(lines) + "\n"
 
 
+# --------------------------------------------------------------------------- dual-rail domino cells
+# A dr cell (family "dr") beside its hs neighbours in the same kind of bench. Its CLK is high in the first
+# half of each cycle (evaluation) and low in the second (precharge), its input rails take each vector's
+# valid code DR_T_DATA_PS... see build_bench_dr. Delays (50 %-50 %, same slew and load): CLK->rail (inputs
+# settled before CLK rises, every code; rise = evaluation, fall = precharge) and data->rail (CLK high first,
+# then the input rail rises DR_T_DATA_PS after CLK's edge starts; every rail and side code that makes an
+# output rail rise).
+DR_T_DATA_PS = 300.0         # delay section: a data rail rises this long after CLK starts rising
+DR_T_RTZ_PS = 100.0          # rails return to the spacer this long after CLK starts falling
+
+
+def dr_codes(cell) -> list:
+    """(code label, {rail: 0/1}) of every valid code, binary order over the logical inputs."""
+    from .domino import logic_inputs, rail
+    names = logic_inputs(cell)
+    out = []
+    for bits in itertools.product((0, 1), repeat=len(names)):
+        r = {p: 0 for p in cell.inputs}
+        for nm, v in zip(names, bits):
+            r[rail(nm, v)] = 1
+        out.append(("".join(map(str, bits)), r))
+    return out
+
+
+def dr_slots(cell) -> list:
+    """Delay slots of a dr cell: (name, rails held in the slot, data rail or None, output rail measured)."""
+    ex = dict(zip(cell.outs, cell.functions))
+    slots, data = [], []
+    for code, r in dr_codes(cell):
+        slots.append((f"CLK_{code}", r, None, [o for o in cell.outs if evaluate(ex[o], r)][0]))
+        for p in cell.inputs:
+            if not r[p]:
+                continue
+            side = {**r, p: 0}
+            for o in cell.outs:
+                if evaluate(ex[o], r) and not evaluate(ex[o], side):
+                    data.append((f"{p}_{code}", side, p, o))
+    return slots + sorted(data, key=lambda s: (s[2], s[0]))
+
+
+def build_bench_dr(cell, cd: Dut, hs: list, c: spice.Corner) -> Bench:
+    """build_bench for a dr cell: its own delay slots (CLK->rail, data->rail), the hs arcs in slots beside
+    them, then the energy section (same vectors for all; the dr rails return to the spacer each cycle)."""
+    from .domino import logic_inputs
+    vdd = c.vdd
+    h = f"{vdd / 2:g}"
+    b = Bench(cell, [cd, *hs], vdd)
+    n = len(logic_inputs(cell))
+    for dut in hs:
+        if len(dut.inputs) != n:
+            raise CompareError(f"{cell.name} has {n} logical inputs, {dut.subckt} {len(dut.inputs)}: no common sequence")
+    ex = dict(zip(cell.outs, cell.functions))
+    slots = dr_slots(cell)
+    arcs = {d.key: arcs_of(d) for d in hs}
+    t_e = max([len(slots)] + [len(a) for a in arcs.values()]) * ARC_PS
+    vecs, allv, edges, clk_edges, stop = energy_schedule(n, t_e)
+    b.energy = {"vectors": vecs, "stop": stop, "cycles": len(vecs), "start": t_e}
+    t_from = t_e + CYCLE_PS
+    codes = dict(dr_codes(cell))
+
+    # --- the dr cell
+    pre = f"e_{cd.key}".lower()
+    sup = f"{pre}_vdd"
+    ev = {cd.clock: []}
+    ev.update({p: [] for p in cd.inputs})
+    for j, (name, rails, pin, o) in enumerate(slots):
+        t0 = j * ARC_PS
+        ev[cd.clock] += [(t0 + ARC_EDGES[0], 1), (t0 + ARC_EDGES[1], 0)]
+        for p in cd.inputs:
+            ev[p].append((t0, rails[p]))
+            if p == pin:
+                ev[p].append((t0 + ARC_EDGES[0] + DR_T_DATA_PS, 1))
+            ev[p].append((t0 + ARC_EDGES[1] + DR_T_RTZ_PS, 0))
+    for k, v in enumerate(allv):
+        t0 = t_e + k * CYCLE_PS
+        r = codes["".join(map(str, v))]
+        for p in cd.inputs:
+            ev[p] += [(t0 + T_INPUT_PS, r[p]), (t0 + CYCLE_PS / 2 + DR_T_RTZ_PS, 0)]
+    ev[cd.clock] += clk_edges
+    b.add(f"V{sup} {sup} 0 {vdd:g}")
+    pin_nodes, srcs = {}, []
+    for q, e in ev.items():
+        node = f"{pre}_{q.lower()}"
+        b.add(f"V{node} {node} 0 {_pwl(0, e, vdd)}")
+        pin_nodes[q.upper()] = node
+        srcs.append(node)
+    onode = {o: f"{pre}_out" + ("" if i == 0 else f"{i}") for i, o in enumerate(cell.outs)}
+    pin_nodes.update({o.upper(): nd for o, nd in onode.items()})
+    b.add(f"X{pre} {' '.join(cd.nodes(pre, sup, pin_nodes))} {cd.subckt}")
+    for o in cell.outs:
+        b.add(f"C{pre}_{o.lower()} {onode[o]} 0 {LOAD_F:g}")
+    b.arcs[cd.key] = []
+    for j, (name, rails, pin, o) in enumerate(slots):
+        t0 = j * ARC_PS
+        if pin is None:
+            cn = pin_nodes[cd.clock.upper()]
+            for edge, t in (("rise", ARC_EDGES[0]), ("fall", ARC_EDGES[1])):
+                td = f"td={t0 + t - 100:g}p"
+                b.meas.append((f"{cd.key}:{name}:{edge}",
+                               f"trig v({cn}) val={h} {edge}=1 {td} targ v({onode[o]}) val={h} {edge}=1 {td}"))
+                b.arcs[cd.key].append(f"{name}:{edge}")
+        else:
+            td = f"td={t0 + ARC_EDGES[0] + DR_T_DATA_PS - 100:g}p"
+            b.meas.append((f"{cd.key}:{name}:rise",
+                           f"trig v({pin_nodes[pin.upper()]}) val={h} rise=1 {td} targ v({onode[o]}) val={h} rise=1 {td}"))
+            b.arcs[cd.key].append(f"{name}:rise")
+    b.meas.append((f"{cd.key}:supply_integ", f"integ i(V{sup}) from={t_from:g}p to={stop:g}p"))
+    b.lets.append((f"pin_{pre}", "-(" + " + ".join(f"v({s}) * i(V{s})" for s in srcs) + ")"))
+    b.meas.append((f"{cd.key}:pin_integ", f"integ pin_{pre} from={t_from:g}p to={stop:g}p"))
+    for k in range(1, len(allv)):
+        t0 = t_e + k * CYCLE_PS
+        for phase, te in (("high", t0 + CYCLE_PS / 2), ("low", t0 + CYCLE_PS)):
+            for o in cell.outs:
+                b.meas.append((f"{cd.key}:rail:{k}:{phase}:{o}", f"find v({onode[o]}) at={te - T_CHECK_PS:g}p"))
+
+    # --- the hs cells (as in build_bench)
+    for dut in hs:
+        pre = f"e_{dut.key}".lower()
+        sup = f"{pre}_vdd"
+        drive = {q: edges[i] for i, q in enumerate(dut.inputs)}
+        pre_edges = {q: [] for q in drive}
+        start = {q: allv[0][list(dut.inputs).index(q)] for q in drive}
+        b.arcs[dut.key] = []
+        for j, (arc, p, sv) in enumerate(arcs[dut.key]):
+            t0 = j * ARC_PS
+            for q in drive:
+                lvl = sv.get(q, 0)
+                if j == 0:
+                    start[q] = lvl
+                else:
+                    pre_edges[q].append((t0, lvl))
+            pre_edges[p] += [(t0 + ARC_EDGES[0], 1), (t0 + ARC_EDGES[1], 0)]
+            b.arcs[dut.key].append(arc)
+        b.add(f"V{sup} {sup} 0 {vdd:g}")
+        pn, srcs = {}, []
+        for q, e in drive.items():
+            node = f"{pre}_{q.lower()}"
+            b.add(f"V{node} {node} 0 {_pwl(start[q], pre_edges[q] + e, vdd)}")
+            pn[q.upper()] = node
+            srcs.append(node)
+        out = f"{pre}_out"
+        pn[dut.output.upper()] = out
+        b.add(f"X{pre} {' '.join(dut.nodes(pre, sup, pn))} {dut.subckt}")
+        b.add(f"C{pre} {out} 0 {LOAD_F:g}")
+        for j, (arc, p, sv) in enumerate(arcs[dut.key]):
+            for edge, t in (("rise", ARC_EDGES[0]), ("fall", ARC_EDGES[1])):
+                td = f"td={j * ARC_PS + t - 100:g}p"
+                b.meas.append((f"{dut.key}:{arc}:{edge}",
+                               f"trig v({pn[p.upper()]}) val={h} {edge}=1 {td} targ v({out}) val={h} cross=1 {td}"))
+        b.meas.append((f"{dut.key}:supply_integ", f"integ i(V{sup}) from={t_from:g}p to={stop:g}p"))
+        b.lets.append((f"pin_{pre}", "-(" + " + ".join(f"v({s}) * i(V{s})" for s in srcs) + ")"))
+        b.meas.append((f"{dut.key}:pin_integ", f"integ pin_{pre} from={t_from:g}p to={stop:g}p"))
+        for k in range(1, len(allv)):
+            te = t_e + (k + 1) * CYCLE_PS
+            b.meas.append((f"{dut.key}:out:{k}:cycle", f"find v({out}) at={te - T_CHECK_PS:g}p"))
+
+    # --- leakage: every code with CLK high (evaluated) and low (precharged); hs: every vector
+    b.leak = []
+    for bits in itertools.product((0, 1), repeat=n):
+        code = codes["".join(map(str, bits))]
+        for ck in (1, 0):
+            state = "".join(map(str, bits)) + f"_clk{ck}"
+            levels = {f"e_{cd.key}_{cd.clock.lower()}".lower(): ck}
+            levels.update({f"e_{cd.key}_{p.lower()}".lower(): v for p, v in code.items()})
+            t, f_ = cell.outs[0], cell.outs[1]
+            checks = {cd.key: (f"e_{cd.key}_vdd".lower(), onode[t], ck and evaluate(ex[t], code), onode[f_],
+                               ck and evaluate(ex[f_], code))}
+            for dut in hs:
+                pre = f"e_{dut.key}".lower()
+                vec = dict(zip(dut.inputs, bits))
+                levels.update({f"{pre}_{q.lower()}": v for q, v in vec.items()})
+                checks[dut.key] = (f"{pre}_vdd", f"{pre}_out", evaluate(dut.expr, vec), None, None)
+            b.leak.append((state, levels, checks))
+    return b
+
+
+def dr_delays(cell, m: dict, b: Bench) -> dict:
+    """The dr cell's measured delays (ps): every slot, the worst CLK->rail rise (evaluation), fall
+    (precharge) and data->rail rise, with the slot names."""
+    arcs = {}
+    for a in b.arcs["cd"]:
+        v = m.get(f"cd:{a}")
+        arcs[a] = None if v is None else round(v * 1e12, 3)
+    if not arcs or None in arcs.values():
+        raise CompareError(f"{cell.name}: missing delay of the dr cell: {arcs}")
+    out = {"arcs": arcs}
+    for key, sel in (("clk", lambda a: a.startswith(cell.clock + "_") and a.endswith(":rise")),
+                     ("pre", lambda a: a.startswith(cell.clock + "_") and a.endswith(":fall")),
+                     ("data", lambda a: not a.startswith(cell.clock + "_"))):
+        ks = [a for a in arcs if sel(a)]
+        w = max(ks, key=lambda a: (arcs[a], a))
+        out[f"{key}_ps"], out[f"{key}_worst"] = arcs[w], w
+    return out
+
+
 # --------------------------------------------------------------------------- one cell
 def _dut_from(path, subckt, key, inputs, output, clock, expr, family):
     text, subckts = functional.normalise_netlist(Path(path).read_text())
@@ -544,7 +742,7 @@ def run_cell(name: str, workdir: Path = None, corners=CORNERS) -> dict:
     for cname in corners:
         c = spice.corner(cname)
         spice.write_wrapper(cname, workdir)
-        benches[cname] = build_bench(cell, cd, hs, c)
+        benches[cname] = (build_bench_dr if cell.family == "dr" else build_bench)(cell, cd, hs, c)
         (workdir / f"ckt_{cname}.cir").write_text(circuit_text(cell, c, benches[cname]))
     deck = workdir / "compare.spice"
     deck.write_text(control_text(cell, benches))
@@ -581,6 +779,8 @@ def run_cell(name: str, workdir: Path = None, corners=CORNERS) -> dict:
         r = {"vdd": c.vdd, "temp": c.temp, "label": c.label}
         if cell.family == "cd":
             r["cd_dq_ps"], r["cd_cq_ps"] = bench[cn]["dq_ps"], bench[cn]["cq_ps"]
+        if cell.family == "dr":
+            r["dr"] = dr_delays(cell, m, b)
         for d in [*hs] + ([cd] if cell.family == "tb" else []):
             arcs = {}
             for arc in b.arcs[d.key]:
@@ -617,6 +817,12 @@ def run_cell(name: str, workdir: Path = None, corners=CORNERS) -> dict:
                         want = evaluate(d.expr, dict(zip(d.inputs, vec)))
                     if logic(vout) != want:
                         bad.append(f"energy bench cycle {k} {phase} vector {''.join(map(str, vec))}: {vout}")
+                for phase, o in itertools.product(("high", "low"), cell.outs if d is cd and cell.family == "dr" else ()):
+                    vout = m.get(f"{d.key}:rail:{k}:{phase}:{o}")
+                    code = dict(dr_codes(cell))["".join(map(str, vec))]
+                    want = int(phase == "high" and evaluate(dict(zip(cell.outs, cell.functions))[o], code))
+                    if logic(vout) != want:
+                        bad.append(f"energy bench cycle {k} {phase} {o} vector {''.join(map(str, vec))}: {vout}")
             leaks = {}
             for state, _, checks in b.leak:
                 _, _, want, ny_node, ny_want = checks[d.key]
@@ -633,7 +839,7 @@ def run_cell(name: str, workdir: Path = None, corners=CORNERS) -> dict:
             e["leak_by_state_nW"] = {k: round(v * 1e9, 4) for k, v in leaks.items()}
             e["leak_nW"] = round(sum(leaks.values()) / len(leaks) * 1e9, 4)
             # CD cells: CLK high / low (evaluated); timing blocks: CLK high / low
-            tags = (("_clk1", "high"), ("_clk0", "low")) if cell.family == "cd" else (("1", "high"), ("0", "low"))
+            tags = (("_clk1", "high"), ("_clk0", "low")) if cell.family in ("cd", "dr") else (("1", "high"), ("0", "low"))
             for tag, phase in (tags if d is cd else ()):
                 v = [x for k, x in leaks.items() if k.endswith(tag)]
                 if v:
@@ -665,6 +871,7 @@ def report(results: dict, skipped: dict, corners=CORNERS) -> str:
     """The markdown report; results in catalogue order, fixed number formats, no run times."""
     cd_rows = [r for r in results.values() if r["family"] == "cd"]
     tb_rows = [r for r in results.values() if r["family"] == "tb"]
+    dr_rows = [r for r in results.values() if r["family"] == "dr"]
     L = ["# CD cells beside their nearest hs cells", "",
          "Generated by `python -m steadydelaycells.sim.compare` (steadydelaycells/sim/compare.py); do not edit.",
          "Both cells of a row are Magic extractions with parasitic C and no R (`extract do local; extract all;",
@@ -688,7 +895,7 @@ def report(results: dict, skipped: dict, corners=CORNERS) -> str:
               "and total W counted in the extracted netlists (each finger a device).", "",
               "| cell | hs cell | area um2 | hs area um2 | area ratio | transistors | hs transistors | W um | hs W um |",
               "|---|---|---:|---:|---:|---:|---:|---:|---:|"]
-        for r in cd_rows + tb_rows:
+        for r in cd_rows + tb_rows + dr_rows:
             for h in r["hs"]:
                 a, ha = r["area"]["cd"], r["area"][h]
                 d, hd = r["devices"]["cd"], r["devices"][h]
@@ -719,6 +926,29 @@ def report(results: dict, skipped: dict, corners=CORNERS) -> str:
                     c = r["corners"][cn]
                     a, hv = c["cd"]["tpd_ps"], c[f"hs{j}"]["tpd_ps"]
                     L.append(f"| {r['cell']} | {short(h)} | {cn} | {a:.1f} | {hv:.1f} | {_f(_ratio(a, hv), '.2f')} |")
+    if dr_rows:
+        L += ["", "## Dual-rail domino cells against hs", "",
+              "Measured here, 50 %-50 %, worst over codes. CLK->rail: the inputs' valid code set before CLK rises, "
+              "CLK rise to", "the rising rail (evaluation); precharge: CLK fall to that rail's fall. data->rail: CLK "
+              f"high first, then an input rail rises", f"({DR_T_DATA_PS:g} ps after CLK's edge starts) and an output "
+              "rail rises; every rail and side code that makes an output rail rise.",
+              "hs tpd = worst arc of the hs cell (every input with every sensitising side vector, rising and falling).",
+              "In the energy bench below a dr cell gets CLK high (evaluation) in the first half of each cycle, its "
+              "input rails take", f"the vector's code {T_INPUT_PS:g} ps into the cycle and return to the spacer "
+              f"{DR_T_RTZ_PS:g} ps after CLK starts falling; its leakage low/high = CLK low",
+              "(precharged) / high (evaluated), each over every valid code.",
+              "",
+              "| cell | hs cell | corner | CLK->rail ps | precharge ps | data->rail ps | worst data arc | hs tpd ps | "
+              "hs worst arc | CLK->rail / tpd | data->rail / tpd |",
+              "|---|---|---|---:|---:|---:|---|---:|---|---:|---:|"]
+        for r in dr_rows:
+            for j, h in enumerate(r["hs"]):
+                for cn in corners:
+                    c = r["corners"][cn]
+                    d, hv = c["dr"], c[f"hs{j}"]
+                    L.append(f"| {r['cell']} | {short(h)} | {cn} | {d['clk_ps']:.1f} | {d['pre_ps']:.1f} | "
+                             f"{d['data_ps']:.1f} | {d['data_worst']} | {hv['tpd_ps']:.1f} | {hv['worst_arc']} | "
+                             f"{_f(_ratio(d['clk_ps'], hv['tpd_ps']), '.2f')} | {_f(_ratio(d['data_ps'], hv['tpd_ps']), '.2f')} |")
     if results:
         L += ["", "## Energy per operation and leakage", "",
               f"Same input sequence for both cells: every input vector in binary order and then in reverse, one per "
@@ -732,7 +962,7 @@ def report(results: dict, skipped: dict, corners=CORNERS) -> str:
               "high and low.", "",
               "| cell | hs cell | corner | energy fJ | hs energy fJ | ratio | pin fJ | hs pin fJ | leakage nW (low/high) | hs leakage nW | ratio |",
               "|---|---|---|---:|---:|---:|---:|---:|---|---:|---:|"]
-        for r in cd_rows + tb_rows:
+        for r in cd_rows + tb_rows + dr_rows:
             for j, h in enumerate(r["hs"]):
                 for cn in corners:
                     c = r["corners"][cn]
@@ -798,7 +1028,7 @@ def _one(args):
 def run(names=(), jobs=None, out: Path = REPORT, quiet=False, work: Path = WORK) -> dict:
     """Compare the named cells (default: every cd/tb cell of the catalogue) that have a passing build;
     write the report to `out`. Returns {"results": {...}, "skipped": {...}}."""
-    cells = [c for c in catalog.select(list(names)) if c.family in ("cd", "tb")]
+    cells = [c for c in catalog.select(list(names)) if c.family in FAMILIES]
     usable, skipped = [], {}
     for c in cells:
         ok, why = build_status(c)

@@ -181,6 +181,10 @@ def recount(cell) -> dict:
     for fet in fets:
         if cell.family == "tb":
             b = "timing block"
+        elif cell.family == "dr":     # dual-rail domino: per rail output inverter, precharge + keeper, pull-down + foot
+            outs = {pins[o.upper()] for o in cell.outs}
+            b = "output inverters" if outs & {fet[2], fet[4]} else \
+                "precharge + keepers" if "pfet" in fet[6] else "pull-downs + feet"
         elif fet[2] in chain or fet[4] in chain:
             b = "timing block"
         elif out in (fet[2], fet[4]):
@@ -235,8 +239,9 @@ def area_section(cell, res) -> list:
     else:
         L.append("Area: no LEF yet.")
     rc = recount(cell)
-    L += ["", "Transistors and total width, our recount of the CD paper's Table II for this cell (hand CDL, L = 0.15 um"
-          " everywhere; nMOS nfet_01v8_lvt, pMOS pfet_01v8):", ""]
+    what = "Transistors and total width by block" if cell.family == "dr" else \
+        "Transistors and total width, our recount of the CD paper's Table II for this cell"
+    L += ["", what + " (hand CDL, L = 0.15 um everywhere; nMOS nfet_01v8_lvt, pMOS pfet_01v8):", ""]
     rows = [(b, d["n"] + d["p"], d["n"], d["p"], f"{d['w']:.2f}") for b, d in sorted(rc["blocks"].items())]
     rows.append(("**total**", rc["count"], sum(d["n"] for d in rc["blocks"].values()),
                  sum(d["p"] for d in rc["blocks"].values()), f"{rc['w']:.2f}"))
@@ -533,7 +538,227 @@ def sheet_tb(cell) -> str:
     return "\n".join(L) + "\n"
 
 
-WRITERS = {"cd": sheet_cd, "tb": sheet_tb}
+# --------------------------------------------------------------------------- the dual-rail domino family
+def _lib_timing(cell, corner: str) -> dict | None:
+    """Mid-slew, mid-load numbers (ps) of the committed Liberty: CLK->rail rise/fall per rail, data->rail
+    per arc, the setup (rise_constraint at the mid CLK and pin slews) per input rail."""
+    g = liberty(cell, corner)
+    if g is None:
+        return None
+    out = {"clk_rise": {}, "clk_fall": {}, "data": {}, "setup": {}}
+    for pin in g.find("pin"):
+        name = pin.args[0]
+        for t in pin.find("timing"):
+            typ, rel_ = t.attrs.get("timing_type", "combinational"), t.attrs.get("related_pin")
+            for kind in ("cell_rise", "cell_fall", "rise_constraint"):
+                tb = t.find(kind)
+                if not tb:
+                    continue
+                v, s, load = _mid(tb[0])
+                if typ == "rising_edge":
+                    out["clk_rise"][name] = v * 1e3
+                    out["mid"] = (s, load)
+                elif typ == "falling_edge":
+                    out["clk_fall"][name] = v * 1e3
+                elif typ == "combinational":
+                    out["data"][f"{rel_}->{name}"] = v * 1e3
+                elif typ == "setup_falling":
+                    out["setup"][name] = v * 1e3
+    return out
+
+
+def function_dr(cell) -> list:
+    from ..sim import domino
+    names = domino.logic_inputs(cell)
+    ex = dict(zip(cell.outs, cell.functions))
+    L = ["## Function", "",
+         f"Dual-rail domino, footed: each logical input X comes as two rails X_T, X_F (X = 1: X_T high; X = 0: X_F "
+         f"high; both low: the spacer, no value yet). Logical inputs {', '.join(names)}; output Y on Y_T / Y_F.", "",
+         "- CLK low (precharge): both dynamic nodes high, **Y_T = Y_F = 0** (the spacer) whatever the inputs.",
+         f"- CLK high (evaluation): the input rails go from the spacer to a valid code (one rail of each input rises "
+         f"and stays up until CLK falls); exactly one output rail rises and holds (keeper) until CLK falls: "
+         f"**Y = {cell.function}**.",
+         "- Rails: " + "; ".join(f"`{o}` rises when `{e}`" for o, e in ex.items()) + ".",
+         "- Inputs may arrive before CLK rises (every pull-down has its clocked foot) or during the evaluation; "
+         "they return to the spacer after CLK falls. A rail rising too late is a setup violation (the Liberty's "
+         "setup_falling rise_constraint against CLK's fall).",
+         f"- Clocking: evaluated states hold {domino.HOLD_PERIODS} periods of the slowest clock, "
+         f"{domino.F_MIN_HZ / 1e6:g} MHz ({domino.HOLD_PS / 1e6:g} us with CLK high), at ss 100 C, with the off input "
+         f"rails up to {domino.V_IL_FRAC:g} VDD: clock at {domino.F_MIN_HZ / 1e6:g} MHz or faster.",
+         f"- Verilog: {rel(cell.verilog)} (each rail latches high during evaluation, both low while CLK is low).", ""]
+    libs = {c: lib_numbers(cell, c) for c in CORNERS}
+    rows = []
+    for p in cell.pins:
+        kind = "input" if p in cell.inputs or p == cell.clock else "output" if p in cell.outs else "supply"
+        role = {"VGND": "ground", "VNB": "p-substrate (ground)", "VPB": "n-well (VPWR)", "VPWR": "power",
+                cell.clock: "clock: low precharges, high evaluates"}.get(p)
+        if role is None:
+            base, r = p.rsplit("_", 1)
+            role = f"{'true' if r == 'T' else 'false'} rail of {base}" + (" (output)" if kind == "output" else
+                                                                         " (nMOS pull-down gate)")
+        caps = [f(libs[c]["pins_fF"].get(p), ".2f") if libs[c] and kind == "input" else "-" for c in CORNERS]
+        rows.append((p, kind, role, *caps))
+    L += ["## Pins", ""] + table(("pin", "direction", "role", "C tt fF", "C ss fF"), rows)
+    if not any(libs.values()):
+        L += ["", "Pin capacitances: no Liberty committed for this cell yet."]
+    return L
+
+
+def checks_dr(cell, res) -> list:
+    from ..sim import domino
+    sim = res.get("sim", {})
+    L = ["## Encoding, monotonicity and hold (extracted layout with C)", ""]
+    if not all(c in sim for c in CORNERS) or "hold" not in sim:
+        return L + ["No domino bench result in the build."]
+    L += [f"sim/domino.py on the build's extraction: every logical vector in binary order and back, one per clock "
+          f"cycle ({domino.T_PRE_PS} ps precharge, {domino.T_EVAL_PS} ps evaluation), the input rails rising "
+          f"{domino.STAGGER_PS} ps apart in both orders, {domino.C_LOAD * 1e15:g} fF on each rail; outputs compared "
+          "with the Verilog model in Icarus. Encoding: after each evaluation exactly one rail > 0.8 VDD and the other "
+          "< 0.2 VDD, after each precharge both < 0.2 VDD. Monotonicity: in each evaluation a rail that ends low "
+          f"peaks below {domino.MONO_BOUND:g} VDD and a rail that ends high never falls back more than "
+          f"{domino.MONO_BOUND:g} VDD (half the lvt Vt of a following pull-down).", ""]
+    rows = []
+    for c in CORNERS:
+        s = sim[c]
+        rows.append((spice.corner(c).label, s["vectors"], "yes" if s["pass"] else "**NO**",
+                     "yes" if s["encoding_ok"] else "**NO**", f(s["low_rail_peak_V"], ".1f", 1e3),
+                     f(s["high_rail_fall_back_V"], ".1f", 1e3), f(s["mono_bound_V"], ".0f", 1e3),
+                     "yes" if s["monotonic_ok"] else "**NO**"))
+    L += table(("corner", "samples", "equals Verilog", "encoding", "low-rail peak mV", "high-rail fall-back mV",
+                "bound mV", "monotonic"), rows)
+    h = sim["hold"]
+    L += ["", f"Hold at {h['corner']}: CLK high for {h['hold_us']:g} us ({domino.HOLD_PERIODS} periods of "
+          f"{h['f_min_MHz']:g} MHz), one instance per valid code and one with the spacer, the off input rails at "
+          f"{h['v_il_V']:.2f} V; pass = every rail still on the right side of 0.2 / 0.8 VDD at the end "
+          f"(the same test on a copy without keepers fails: tests/test_domino.py).", ""]
+    L += table(("worst low rail at end mV", "worst high rail at end V", "bound low / high V", "pass"),
+               [(f(h["worst_low_end_V"], ".3f", 1e3), f(h["worst_high_end_V"], ".3f"),
+                 f"{0.2 * spice.corner('ss').vdd:.2f} / {0.8 * spice.corner('ss').vdd:.2f}",
+                 "yes" if h["pass"] else "**NO**")])
+    return L
+
+
+def timing_dr(cell) -> list:
+    L = ["## Delay", ""]
+    libs = {c: _lib_timing(cell, c) for c in LIB_CORNERS}
+    if any(libs.values()):
+        mid = next(v["mid"] for v in libs.values() if v)
+        L += [f"From the committed Liberty at the mid CLK/pin slew {mid[0] * 1e3:g} ps and mid load {mid[1] * 1e3:g} fF "
+              "(char/dr.py): CLK->rail rise = evaluation with the inputs settled before CLK rises; CLK->rail fall = "
+              "precharge; data->rail = CLK high first, then the input rail rises (positive unate, rise only); "
+              "setup = the latest rise of an input rail before CLK falls that still gives a valid (0.8 VDD) rail "
+              "before CLK's fall.", ""]
+        rows = []
+        for c in LIB_CORNERS:
+            v = libs[c]
+            if not v:
+                continue
+            for o in cell.outs:
+                data = {k: x for k, x in v["data"].items() if k.endswith("->" + o)}
+                w = max(data, key=lambda k: (data[k], k)) if data else None
+                rows.append((spice.corner(c).label, o, f(v["clk_rise"].get(o)), f(v["clk_fall"].get(o)),
+                             f(data.get(w)) if w else "n/a", w.split("->")[0] if w else "-"))
+        L += table(("corner", "rail", "CLK->rail rise ps", "precharge fall ps", "worst data->rail ps", "from"), rows)
+        rows = [(spice.corner(c).label, *[f(libs[c]["setup"].get(p)) for p in cell.inputs])
+                for c in LIB_CORNERS if libs[c]]
+        L += ["", "Setup (rise_constraint) before CLK's fall, ps:", ""] + table(("corner", *cell.inputs), rows)
+    else:
+        L.append("No Liberty committed for this cell yet.")
+    r = compare_result(cell)
+    L.append("")
+    if r and "dr" in r["corners"][CORNERS[0]]:
+        from ..sim import compare as cmp
+        L += [f"Neighbour bench (sim/compare.py, {cmp.SLEW_PS:g} ps slew, {cmp.LOAD_F * 1e15:g} fF on each rail, worst "
+              "over codes):", ""]
+        rows = []
+        for c in CORNERS:
+            d = r["corners"][c]["dr"]
+            rows.append((r["corners"][c]["label"], f(d["clk_ps"]), d["clk_worst"].split(":")[0], f(d["pre_ps"]),
+                         f(d["data_ps"]), d["data_worst"].split(":")[0]))
+        L += table(("corner", "CLK->rail ps", "worst code", "precharge ps", "data->rail ps", "worst (rail_code)"), rows)
+    else:
+        L.append("Neighbour bench delays: not compared yet.")
+    return L
+
+
+def power_dr(cell) -> list:
+    L = ["## Leakage and energy per evaluation", ""]
+    rows = power_rows(cell)
+    if rows:
+        n = lib_numbers(cell, next(c for c in LIB_CORNERS if lib_file(cell, c).exists()))
+        L += [f"From the committed Liberty (cell_leakage_power: the mean over its states, CLK low and high, the spacer "
+              f"and every valid code; energy at the mid slew {n.get('mid_slew_ns', 0) * 1e3:g} ps and load "
+              f"{n.get('mid_load_pF', 0) * 1e3:g} fF). Energy of one evaluation and precharge (one rail rises and falls) "
+              f"= the internal rise + fall energy of {cell.output} related to CLK + C_load VDD^2. \"current\": the "
+              "Liberty was made from the present extraction.", ""]
+        L += table(("corner", "leakage nW", "E per cycle fJ", "current"), [r[:3] + r[4:] for r in rows])
+    else:
+        L += ["No Liberty committed for this cell yet."]
+    r = compare_result(cell)
+    L.append("")
+    if not r:
+        return L + ["Energy per operation in the neighbour bench: not compared yet."]
+    rows = []
+    for c in CORNERS:
+        e = r["corners"][c]["cd"]
+        rows.append((r["corners"][c]["label"], f(e["energy_fJ"], ".2f"), f(e["leak_nW"], ".3f"),
+                     f(e.get("leak_low_nW"), ".3f"), f(e.get("leak_high_nW"), ".3f")))
+    return L + ["Neighbour bench (sim/compare.py): energy per operation = one evaluation and one precharge, averaged"
+                " over every logical vector in binary order and back, 5 fF on each rail; leakage by DC operating points,"
+                " every valid code with CLK low (precharged) and high (evaluated).", ""] + \
+        table(("corner", "energy per operation fJ", "leakage nW", "CLK low nW", "CLK high nW"), rows)
+
+
+def hs_section_dr(cell) -> list:
+    r = compare_result(cell)
+    L = ["## Against the nearest hs cell", ""]
+    if not r:
+        return L + ["Not compared yet (run `python -m steadydelaycells.sim.compare " + cell.name + "`)."]
+    L += ["Both extracted with the same Magic commands (C, no R), same bench and corner (sim/compare.py, "
+          "reports/compare.md). hs tpd = its worst arc. The dr cell computes both polarities (Y_T and Y_F) at once.", ""]
+    rows = []
+    for j, h in enumerate(r["hs"]):
+        for c in CORNERS:
+            cc = r["corners"][c]
+            d, hv = cc["dr"], cc[f"hs{j}"]
+            rows.append((compare_short(h), c, f"{r['area']['cd'] / r['area'][h]:.2f}", f(d["clk_ps"]), f(d["data_ps"]),
+                         f(hv["tpd_ps"]), f(d["clk_ps"] / hv["tpd_ps"], ".2f"), f(d["data_ps"] / hv["tpd_ps"], ".2f"),
+                         f(cc["cd"]["energy_fJ"] / hv["energy_fJ"], ".2f"), f(cc["cd"]["leak_nW"] / hv["leak_nW"], ".2f"),
+                         f"{r['devices']['cd']['transistors']}/{r['devices'][h]['transistors']}"))
+    return L + table(("hs cell", "corner", "area ratio", "CLK->rail ps", "data->rail ps", "hs tpd ps", "CLK->rail / tpd",
+                      "data->rail / tpd", "energy ratio", "leakage ratio", "transistors ours/hs"), rows)
+
+
+def symbol_dr(cell) -> list:
+    ins = list(cell.inputs)
+    outs = list(cell.outs)
+    inner = len(cell.name) + 4
+    w = max(len(p) for p in ins)
+    L = ["```", " " * (w + 4) + "+" + "-" * inner + "+"]
+    rows = max(len(ins), len(outs) + 1)
+    first = 1 if len(ins) > len(outs) else 0       # the outputs' first row
+    labels = [cell.name, "domino"] + [""] * rows
+    for i in range(rows):
+        left = f"{ins[i]:>{w}} -->" if i < len(ins) else " " * (w + 4)
+        right = f"--> {outs[i - first]}" if 0 <= i - first < len(outs) else ""
+        L.append(f"{left}|{labels[i]:^{inner}}|{right}")
+    half = inner // 2
+    L += [" " * (w + 4) + "+" + "-" * half + "^" + "-" * (inner - half - 1) + "+",
+          " " * (w + 5 + half - len(cell.clock) // 2) + cell.clock]
+    return L + ["```", ""]
+
+
+def sheet_dr(cell) -> str:
+    res = results(cell)
+    base, drive = cell.name.rsplit("_", 1)
+    kind = base.split("_", 1)[1]
+    L = header(cell, res, f"dual-rail domino {KINDS.get(kind, kind.upper())}, drive {drive}")
+    L += symbol_dr(cell) + function_dr(cell) + [""] + area_section(cell, res) + [""] + timing_dr(cell) + [""]
+    L += checks_dr(cell, res) + [""] + power_dr(cell) + [""] + hs_section_dr(cell) + [""] + checks(res)
+    return "\n".join(L) + "\n"
+
+
+WRITERS = {"cd": sheet_cd, "tb": sheet_tb, "dr": sheet_dr}
 
 
 def path(cell) -> Path:
