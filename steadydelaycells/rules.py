@@ -37,6 +37,10 @@ class Rules:
     li_y_pitch: int
     m1_offset: int
     m1_pitch: int
+    # met1 of the platform's via1 (M1M2_PR, w x h): a block router that cannot leave a pin on met1
+    # stacks this via on the pin's mcon, so each pin keeps room for it (router access pad)
+    via1_m1_w: int
+    via1_m1_h: int
     # --- row conventions measured on hs cells (wells and implants line up with hs)
     nwell_y0: int = nm(1.66)
     nwell_y1: int = nm(3.52)
@@ -120,6 +124,15 @@ def _parse_rail(lef: str, macro="sky130_fd_sc_hs__inv_1"):
     return nm(y1 - y0), layer
 
 
+def _parse_via1_met1(tlef: str):
+    m = re.search(r"VIA\s+M1M2_PR\s+DEFAULT\b(.*?)END\s+M1M2_PR\b", tlef, re.S)
+    r = m and re.search(r"LAYER\s+met1\s*;\s*RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)", m.group(1))
+    if not r:
+        raise env.SetupError("no VIA M1M2_PR with met1 in the sky130hs tech LEF; check FLOW_HOME")
+    x0, y0, x1, y1 = (float(v) for v in r.groups())
+    return nm(x1 - x0), nm(y1 - y0)
+
+
 def _parse_tracks(tcl: str):
     out = {}
     for m in re.finditer(r"make_tracks\s+(\w+)\s+-x_offset\s+([\d.]+)\s+-x_pitch\s+([\d.]+)"
@@ -133,10 +146,12 @@ def _parse_tracks(tcl: str):
 @lru_cache(maxsize=1)
 def rules() -> Rules:
     plat = env.hs_platform()
-    site_w, row_h = _parse_site(_read(env.hs_tlef()))
+    tlef = _read(env.hs_tlef())
+    site_w, row_h = _parse_site(tlef)
+    via1_w, via1_h = _parse_via1_met1(tlef)
     rail_w, rail_layer = _parse_rail(_read(env.hs_lef()))
     tr = _parse_tracks(_read(plat / "make_tracks.tcl"))
     li, m1 = tr["li1"], tr["met1"]
     return Rules(site_w=site_w, row_h=row_h, rail_w=rail_w, rail_layer=rail_layer,
                  li_x_offset=li[0], li_x_pitch=li[1], li_y_offset=li[2], li_y_pitch=li[3],
-                 m1_offset=m1[0], m1_pitch=m1[1])
+                 m1_offset=m1[0], m1_pitch=m1[1], via1_m1_w=via1_w, via1_m1_h=via1_h)

@@ -24,6 +24,18 @@ def test_pin_access_finds_met1_over_a_pin():
     assert pinaccess.blocked_pins(CASES / "pin_covered.lef") == ["A"]
 
 
+def test_pin_access_needs_room_for_a_via1():
+    """Pin A's mcon pad fits inside a ring of the cell's met1 (0.14 clear on every side), but a via1
+    landing on it does not, either way round: the router could land on A and not leave it."""
+    assert pinaccess.blocked_pins(CASES / "pin_ringed.lef") == ["A"]
+
+
+@pytest.mark.parametrize("name", sorted(catalog.all_cells()))
+def test_pin_access_of_our_cells(name):
+    """Every signal pin of every cell of the library keeps room for a via1 on its mcon (committed LEF)."""
+    assert pinaccess.blocked_pins(catalog.get(name).lef) == []
+
+
 def _plan(wrap):
     extras = [n for n in ("cd_buf_1", "cd_tbl_1", "cd_and3_1") if n in catalog.all_cells()]
     return design.Plan(wrap=wrap, adders=[*design.WRAPS[wrap], design.PHASE_CELL], extras=extras)

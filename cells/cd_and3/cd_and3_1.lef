@@ -103,16 +103,17 @@ MACRO cd_and3_1
       RECT 2.245000 0.745000 2.315000 1.025000 ;
       RECT 2.315000 0.415000 2.485000 1.010000 ;
       RECT 2.315000 2.560000 2.485000 2.890000 ;
-      RECT 2.475000 1.210000 3.445000 1.380000 ;
+      RECT 2.475000 1.210000 2.965000 1.380000 ;
       RECT 2.555000 1.580000 2.725000 2.120000 ;
       RECT 2.725000 1.580000 2.795000 1.765000 ;
       RECT 2.795000 1.580000 3.285000 1.750000 ;
-      RECT 3.205000 1.195000 3.515000 1.210000 ;
-      RECT 3.275000 0.415000 3.445000 1.195000 ;
-      RECT 3.275000 1.950000 3.445000 2.890000 ;
-      RECT 3.445000 1.210000 3.515000 1.395000 ;
-      RECT 3.445000 1.935000 3.515000 2.135000 ;
-      RECT 3.515000 1.210000 3.685000 2.120000 ;
+      RECT 2.965000 1.195000 3.035000 1.380000 ;
+      RECT 3.035000 1.025000 3.205000 1.380000 ;
+      RECT 3.275000 0.415000 3.445000 0.745000 ;
+      RECT 3.275000 2.320000 3.445000 2.890000 ;
+      RECT 3.515000 1.025000 3.685000 2.120000 ;
+      RECT 3.685000 1.935000 3.755000 2.135000 ;
+      RECT 3.755000 1.950000 3.925000 2.490000 ;
       RECT 4.395000 1.210000 4.885000 1.380000 ;
       RECT 4.885000 1.195000 4.955000 1.380000 ;
       RECT 4.955000 1.025000 5.125000 1.380000 ;
@@ -120,34 +121,42 @@ MACRO cd_and3_1
       RECT 5.435000 1.685000 5.605000 2.015000 ;
       RECT 5.605000 1.765000 6.085000 1.935000 ;
       RECT 5.675000 2.265000 5.845000 2.935000 ;
-      RECT 6.635000 1.025000 6.805000 1.195000 ;
-      RECT 6.635000 1.195000 6.875000 1.380000 ;
-      RECT 6.635000 1.950000 6.805000 2.955000 ;
-      RECT 6.875000 1.210000 7.765000 1.380000 ;
+      RECT 6.635000 1.025000 6.805000 1.380000 ;
+      RECT 6.635000 2.135000 6.805000 2.955000 ;
+      RECT 6.805000 1.210000 7.125000 1.380000 ;
       RECT 7.115000 0.415000 7.285000 1.010000 ;
       RECT 7.115000 1.580000 7.605000 1.750000 ;
       RECT 7.115000 1.750000 7.285000 2.860000 ;
-      RECT 7.595000 1.950000 7.765000 2.305000 ;
-      RECT 7.765000 1.210000 7.835000 1.395000 ;
-      RECT 7.765000 1.935000 7.835000 2.135000 ;
-      RECT 7.835000 1.210000 8.005000 2.120000 ;
     LAYER mcon ;
       RECT 1.355000 0.840000 1.525000 1.010000 ;
       RECT 1.355000 1.950000 1.525000 2.120000 ;
       RECT 1.595000 1.580000 1.765000 1.750000 ;
       RECT 2.315000 2.690000 2.485000 2.860000 ;
       RECT 2.555000 1.950000 2.725000 2.120000 ;
+      RECT 3.035000 1.025000 3.205000 1.195000 ;
+      RECT 3.275000 0.470000 3.445000 0.640000 ;
+      RECT 3.275000 2.320000 3.445000 2.490000 ;
+      RECT 3.515000 1.025000 3.685000 1.195000 ;
+      RECT 3.755000 2.320000 3.925000 2.490000 ;
       RECT 4.955000 1.025000 5.125000 1.195000 ;
       RECT 4.955000 1.580000 5.125000 1.750000 ;
       RECT 5.195000 0.655000 5.365000 0.825000 ;
       RECT 5.675000 2.320000 5.845000 2.490000 ;
       RECT 5.915000 1.765000 6.085000 1.935000 ;
       RECT 6.635000 1.025000 6.805000 1.195000 ;
-      RECT 6.635000 1.950000 6.805000 2.120000 ;
+      RECT 6.635000 2.135000 6.805000 2.305000 ;
       RECT 7.115000 0.840000 7.285000 1.010000 ;
       RECT 7.115000 2.690000 7.285000 2.860000 ;
-      RECT 7.595000 2.135000 7.765000 2.305000 ;
     LAYER met1 ;
+      RECT 0.155000 0.470000 2.965000 0.640000 ;
+      RECT 0.155000 0.640000 0.395000 0.655000 ;
+      RECT 0.155000 0.655000 0.325000 1.565000 ;
+      RECT 0.155000 1.565000 0.395000 1.580000 ;
+      RECT 0.155000 1.580000 0.565000 1.750000 ;
+      RECT 0.565000 1.580000 0.805000 1.765000 ;
+      RECT 0.635000 1.765000 0.805000 2.305000 ;
+      RECT 0.635000 2.305000 0.875000 2.320000 ;
+      RECT 0.635000 2.320000 3.215000 2.490000 ;
       RECT 1.115000 1.210000 1.285000 1.920000 ;
       RECT 1.115000 1.920000 1.585000 1.950000 ;
       RECT 1.115000 1.950000 2.495000 2.120000 ;
@@ -162,26 +171,32 @@ MACRO cd_and3_1
       RECT 2.255000 2.690000 7.055000 2.860000 ;
       RECT 2.255000 2.860000 2.545000 2.890000 ;
       RECT 2.495000 1.920000 2.785000 2.150000 ;
-      RECT 4.895000 0.995000 6.865000 1.010000 ;
+      RECT 2.965000 0.470000 3.035000 0.655000 ;
+      RECT 2.975000 0.995000 3.265000 1.225000 ;
+      RECT 3.035000 0.470000 3.215000 0.670000 ;
+      RECT 3.035000 0.670000 3.205000 0.995000 ;
+      RECT 3.215000 0.440000 3.505000 0.670000 ;
+      RECT 3.215000 2.290000 3.505000 2.520000 ;
+      RECT 3.455000 0.995000 6.575000 1.010000 ;
+      RECT 3.455000 1.010000 3.745000 1.225000 ;
+      RECT 3.515000 0.840000 6.575000 0.995000 ;
+      RECT 3.695000 2.290000 3.985000 2.320000 ;
+      RECT 3.695000 2.320000 5.615000 2.490000 ;
+      RECT 3.695000 2.490000 3.985000 2.520000 ;
       RECT 4.895000 1.010000 5.185000 1.225000 ;
       RECT 4.895000 1.550000 5.185000 1.780000 ;
-      RECT 4.955000 0.840000 6.805000 0.995000 ;
       RECT 5.135000 0.625000 5.425000 0.840000 ;
-      RECT 5.615000 2.290000 5.905000 2.320000 ;
-      RECT 5.615000 2.320000 5.905000 2.520000 ;
+      RECT 5.615000 2.290000 5.905000 2.520000 ;
       RECT 5.855000 1.735000 6.145000 1.950000 ;
       RECT 5.855000 1.950000 7.045000 1.965000 ;
-      RECT 5.905000 2.320000 7.535000 2.490000 ;
       RECT 5.915000 1.965000 7.115000 2.120000 ;
-      RECT 6.575000 1.010000 6.865000 1.225000 ;
-      RECT 6.575000 1.920000 6.865000 1.950000 ;
-      RECT 6.575000 2.120000 6.865000 2.150000 ;
+      RECT 6.575000 0.840000 6.805000 0.995000 ;
+      RECT 6.575000 0.995000 6.865000 1.225000 ;
+      RECT 6.575000 2.120000 6.865000 2.335000 ;
       RECT 7.045000 1.935000 7.115000 1.965000 ;
       RECT 7.055000 0.810000 7.345000 1.040000 ;
       RECT 7.055000 2.660000 7.345000 2.890000 ;
       RECT 7.115000 1.040000 7.285000 2.120000 ;
-      RECT 7.535000 2.105000 7.825000 2.335000 ;
-      RECT 7.535000 2.335000 7.765000 2.490000 ;
   END
 END cd_and3_1
 END LIBRARY

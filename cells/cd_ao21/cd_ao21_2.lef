@@ -36,14 +36,10 @@ MACRO cd_ao21_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.555000 1.210000 0.885000 1.380000 ;
-        RECT 0.635000 1.380000 0.805000 1.935000 ;
-        RECT 0.635000 1.935000 0.875000 2.120000 ;
-        RECT 0.875000 1.950000 1.045000 2.120000 ;
+        RECT 0.555000 1.210000 1.045000 1.380000 ;
+        RECT 4.235000 1.950000 5.605000 2.120000 ;
         RECT 5.835000 1.210000 6.165000 1.380000 ;
-        RECT 5.915000 1.380000 6.085000 2.120000 ;
-        RECT 7.755000 1.580000 8.085000 1.750000 ;
-        RECT 7.835000 1.750000 8.005000 2.120000 ;
+        RECT 7.755000 1.580000 8.485000 1.750000 ;
     END
   END CLK
   PIN VGND
@@ -98,9 +94,11 @@ MACRO cd_ao21_2
     LAYER li1 ;
       RECT 0.155000 0.840000 0.325000 1.750000 ;
       RECT 0.325000 0.745000 0.395000 1.025000 ;
+      RECT 0.325000 1.565000 0.395000 1.765000 ;
       RECT 0.395000 0.415000 0.565000 1.010000 ;
-      RECT 0.395000 2.320000 0.565000 2.890000 ;
-      RECT 1.035000 1.580000 1.365000 1.750000 ;
+      RECT 0.395000 1.580000 1.365000 1.750000 ;
+      RECT 0.395000 1.750000 0.635000 1.765000 ;
+      RECT 0.395000 1.765000 0.565000 2.890000 ;
       RECT 1.355000 0.415000 1.525000 1.380000 ;
       RECT 1.355000 1.950000 1.525000 2.890000 ;
       RECT 1.525000 1.195000 1.595000 1.380000 ;
@@ -113,106 +111,105 @@ MACRO cd_ao21_2
       RECT 2.315000 1.750000 2.555000 1.765000 ;
       RECT 2.315000 1.765000 2.485000 2.890000 ;
       RECT 3.275000 0.415000 3.445000 1.380000 ;
-      RECT 3.275000 2.560000 3.445000 2.890000 ;
+      RECT 3.275000 1.950000 3.445000 2.890000 ;
       RECT 3.445000 1.195000 3.515000 1.395000 ;
-      RECT 3.445000 2.490000 3.685000 2.860000 ;
-      RECT 3.515000 1.210000 3.685000 2.490000 ;
-      RECT 4.235000 1.580000 4.405000 2.955000 ;
+      RECT 3.445000 1.935000 3.515000 2.135000 ;
+      RECT 3.515000 1.210000 3.685000 2.120000 ;
+      RECT 3.685000 1.565000 3.755000 1.765000 ;
+      RECT 3.755000 1.580000 5.205000 1.750000 ;
+      RECT 4.235000 2.625000 4.405000 2.955000 ;
       RECT 4.395000 1.210000 5.365000 1.380000 ;
       RECT 4.715000 0.415000 4.885000 1.010000 ;
-      RECT 4.715000 1.580000 5.205000 1.750000 ;
-      RECT 4.715000 1.750000 4.885000 2.860000 ;
-      RECT 5.365000 1.195000 5.435000 1.380000 ;
-      RECT 5.435000 1.025000 5.605000 1.380000 ;
+      RECT 5.365000 1.195000 5.435000 1.395000 ;
+      RECT 5.435000 1.025000 5.605000 1.565000 ;
+      RECT 5.435000 1.565000 5.675000 1.750000 ;
+      RECT 5.675000 1.580000 5.845000 1.750000 ;
+      RECT 5.845000 1.580000 5.915000 1.765000 ;
+      RECT 5.915000 1.580000 6.085000 2.120000 ;
       RECT 6.155000 0.415000 6.325000 0.825000 ;
       RECT 6.395000 1.685000 6.565000 1.765000 ;
-      RECT 6.395000 1.765000 7.285000 1.935000 ;
+      RECT 6.395000 1.765000 6.875000 1.935000 ;
       RECT 6.395000 1.935000 6.565000 2.015000 ;
       RECT 6.635000 2.320000 6.805000 3.015000 ;
-      RECT 6.875000 1.685000 7.045000 1.765000 ;
-      RECT 6.875000 1.935000 7.045000 2.015000 ;
+      RECT 6.875000 1.685000 7.045000 2.015000 ;
+      RECT 7.045000 1.765000 7.285000 2.015000 ;
+      RECT 7.115000 2.015000 7.285000 2.120000 ;
       RECT 7.115000 2.345000 7.285000 2.690000 ;
       RECT 7.115000 2.690000 7.595000 2.860000 ;
       RECT 7.115000 2.860000 7.285000 3.015000 ;
-      RECT 7.285000 1.750000 7.525000 1.935000 ;
-      RECT 7.355000 1.580000 7.525000 1.750000 ;
       RECT 7.595000 0.415000 7.765000 0.745000 ;
       RECT 7.595000 2.345000 7.765000 3.015000 ;
       RECT 8.075000 1.025000 8.245000 1.380000 ;
-      RECT 8.245000 1.195000 8.315000 1.395000 ;
-      RECT 8.315000 1.210000 8.555000 1.395000 ;
-      RECT 8.315000 1.395000 8.485000 1.935000 ;
-      RECT 8.555000 1.210000 10.005000 1.380000 ;
+      RECT 8.245000 1.195000 8.315000 1.380000 ;
+      RECT 8.315000 1.210000 10.005000 1.380000 ;
     LAYER mcon ;
-      RECT 0.155000 1.580000 0.325000 1.750000 ;
-      RECT 0.395000 2.320000 0.565000 2.490000 ;
-      RECT 0.875000 1.950000 1.045000 2.120000 ;
-      RECT 1.115000 1.580000 1.285000 1.750000 ;
+      RECT 0.875000 1.210000 1.045000 1.380000 ;
       RECT 2.315000 0.840000 2.485000 1.010000 ;
       RECT 2.315000 1.580000 2.485000 1.750000 ;
-      RECT 3.275000 2.690000 3.445000 2.860000 ;
-      RECT 4.235000 1.580000 4.405000 1.750000 ;
+      RECT 4.235000 1.950000 4.405000 2.120000 ;
+      RECT 4.235000 2.690000 4.405000 2.860000 ;
       RECT 4.715000 0.840000 4.885000 1.010000 ;
-      RECT 4.715000 2.690000 4.885000 2.860000 ;
       RECT 5.435000 1.025000 5.605000 1.195000 ;
+      RECT 5.435000 1.950000 5.605000 2.120000 ;
+      RECT 5.915000 1.210000 6.085000 1.380000 ;
       RECT 5.915000 1.950000 6.085000 2.120000 ;
       RECT 6.155000 0.655000 6.325000 0.825000 ;
       RECT 6.635000 2.320000 6.805000 2.490000 ;
-      RECT 7.355000 1.580000 7.525000 1.750000 ;
+      RECT 7.115000 1.950000 7.285000 2.120000 ;
       RECT 7.595000 0.470000 7.765000 0.640000 ;
-      RECT 7.835000 1.950000 8.005000 2.120000 ;
+      RECT 7.835000 1.580000 8.005000 1.750000 ;
       RECT 8.075000 1.025000 8.245000 1.195000 ;
-      RECT 8.315000 1.765000 8.485000 1.935000 ;
       RECT 9.035000 0.840000 9.205000 1.010000 ;
       RECT 9.035000 1.580000 9.205000 1.750000 ;
     LAYER met1 ;
-      RECT 0.095000 1.550000 0.385000 1.580000 ;
-      RECT 0.095000 1.580000 1.055000 1.750000 ;
-      RECT 0.095000 1.750000 0.635000 1.765000 ;
-      RECT 0.095000 1.765000 0.565000 1.780000 ;
-      RECT 0.335000 2.290000 0.625000 2.520000 ;
-      RECT 0.395000 1.780000 0.565000 2.290000 ;
-      RECT 0.815000 1.920000 1.105000 1.950000 ;
-      RECT 0.815000 1.950000 7.775000 2.120000 ;
-      RECT 0.815000 2.120000 1.105000 2.150000 ;
-      RECT 1.055000 1.550000 1.345000 1.780000 ;
+      RECT 0.815000 1.180000 1.105000 1.380000 ;
+      RECT 0.815000 1.380000 1.105000 1.410000 ;
+      RECT 1.105000 1.210000 1.765000 1.380000 ;
+      RECT 1.765000 1.210000 1.835000 1.395000 ;
+      RECT 1.835000 1.210000 2.005000 1.935000 ;
+      RECT 1.835000 1.935000 2.075000 1.950000 ;
+      RECT 1.835000 1.950000 4.175000 2.120000 ;
       RECT 2.255000 0.810000 2.545000 1.040000 ;
       RECT 2.255000 1.550000 2.545000 1.780000 ;
       RECT 2.315000 1.040000 2.485000 1.550000 ;
-      RECT 3.215000 2.660000 3.505000 2.690000 ;
-      RECT 3.215000 2.690000 4.655000 2.860000 ;
-      RECT 3.215000 2.860000 3.505000 2.890000 ;
-      RECT 4.175000 1.550000 4.465000 1.580000 ;
-      RECT 4.175000 1.580000 7.295000 1.750000 ;
-      RECT 4.175000 1.750000 4.465000 1.780000 ;
-      RECT 4.645000 1.565000 4.955000 1.580000 ;
+      RECT 4.175000 1.920000 4.465000 2.150000 ;
+      RECT 4.175000 2.660000 4.465000 2.690000 ;
+      RECT 4.175000 2.690000 4.465000 2.890000 ;
+      RECT 4.465000 2.690000 7.045000 2.860000 ;
+      RECT 4.645000 2.675000 4.955000 2.690000 ;
       RECT 4.655000 0.810000 4.945000 1.040000 ;
-      RECT 4.655000 2.660000 4.945000 2.890000 ;
-      RECT 4.715000 1.040000 4.885000 1.565000 ;
+      RECT 4.715000 1.040000 4.885000 2.675000 ;
       RECT 5.375000 0.995000 6.325000 1.010000 ;
       RECT 5.375000 1.010000 5.665000 1.225000 ;
+      RECT 5.375000 1.920000 5.665000 2.150000 ;
       RECT 5.435000 0.840000 6.085000 0.995000 ;
-      RECT 5.855000 1.920000 6.145000 1.950000 ;
+      RECT 5.435000 1.580000 7.775000 1.750000 ;
+      RECT 5.435000 1.750000 5.675000 1.765000 ;
+      RECT 5.435000 1.765000 5.605000 1.920000 ;
+      RECT 5.845000 1.565000 6.155000 1.580000 ;
+      RECT 5.855000 1.180000 6.145000 1.410000 ;
+      RECT 5.855000 1.920000 6.145000 2.120000 ;
       RECT 5.855000 2.120000 6.145000 2.150000 ;
+      RECT 5.915000 1.410000 6.085000 1.565000 ;
       RECT 6.085000 0.825000 6.095000 0.995000 ;
       RECT 6.095000 0.625000 8.005000 0.640000 ;
       RECT 6.095000 0.640000 6.395000 0.655000 ;
       RECT 6.095000 0.655000 6.385000 0.855000 ;
       RECT 6.095000 0.855000 6.325000 0.995000 ;
+      RECT 6.145000 1.950000 6.565000 2.120000 ;
       RECT 6.155000 0.470000 8.075000 0.625000 ;
-      RECT 6.575000 2.290000 6.865000 2.320000 ;
-      RECT 6.575000 2.320000 6.865000 2.520000 ;
-      RECT 6.865000 2.320000 8.245000 2.490000 ;
-      RECT 7.295000 1.550000 7.585000 1.780000 ;
+      RECT 6.565000 1.950000 6.805000 2.135000 ;
+      RECT 6.575000 2.290000 6.865000 2.520000 ;
+      RECT 6.635000 2.135000 6.805000 2.290000 ;
+      RECT 7.045000 2.675000 7.115000 2.860000 ;
+      RECT 7.055000 1.920000 7.345000 2.150000 ;
+      RECT 7.115000 2.150000 7.285000 2.860000 ;
       RECT 7.535000 0.440000 7.825000 0.470000 ;
       RECT 7.535000 0.640000 7.825000 0.670000 ;
-      RECT 7.775000 1.920000 8.065000 2.150000 ;
+      RECT 7.775000 1.550000 8.065000 1.780000 ;
       RECT 8.005000 0.625000 8.075000 0.655000 ;
       RECT 8.015000 0.995000 8.305000 1.225000 ;
       RECT 8.075000 0.470000 8.245000 0.995000 ;
-      RECT 8.245000 2.305000 8.315000 2.490000 ;
-      RECT 8.255000 1.735000 8.545000 1.965000 ;
-      RECT 8.315000 1.965000 8.485000 2.490000 ;
       RECT 8.975000 0.810000 9.265000 1.040000 ;
       RECT 8.975000 1.550000 9.265000 1.780000 ;
       RECT 9.035000 1.040000 9.205000 1.550000 ;

@@ -44,9 +44,12 @@ MACRO cd_aoi22_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.555000 1.210000 1.045000 1.380000 ;
+        RECT 0.555000 1.210000 1.525000 1.380000 ;
+        RECT 1.525000 1.210000 1.595000 1.395000 ;
+        RECT 1.595000 1.210000 1.765000 2.120000 ;
+        RECT 1.765000 1.935000 1.835000 2.135000 ;
+        RECT 1.835000 1.950000 2.005000 2.860000 ;
         RECT 4.875000 1.580000 5.205000 1.750000 ;
-        RECT 4.955000 1.210000 5.125000 1.580000 ;
     END
   END CLK
   PIN VGND
@@ -103,16 +106,16 @@ MACRO cd_aoi22_1
       RECT 0.395000 1.580000 1.365000 1.750000 ;
       RECT 0.395000 1.750000 0.635000 1.765000 ;
       RECT 0.395000 1.765000 0.565000 2.890000 ;
-      RECT 1.355000 0.415000 1.525000 1.380000 ;
-      RECT 1.355000 1.950000 1.525000 2.890000 ;
-      RECT 1.525000 1.195000 1.595000 1.395000 ;
-      RECT 1.525000 1.935000 1.595000 2.135000 ;
-      RECT 1.595000 1.210000 1.765000 2.120000 ;
-      RECT 1.765000 1.565000 1.835000 1.765000 ;
-      RECT 1.835000 1.580000 3.285000 1.750000 ;
+      RECT 1.355000 0.415000 1.525000 1.010000 ;
+      RECT 1.355000 2.320000 1.525000 2.890000 ;
+      RECT 2.075000 0.840000 2.245000 1.750000 ;
+      RECT 2.245000 0.745000 2.315000 1.025000 ;
+      RECT 2.245000 1.565000 2.315000 1.765000 ;
       RECT 2.315000 0.415000 2.485000 1.010000 ;
-      RECT 2.315000 1.950000 2.485000 2.890000 ;
+      RECT 2.315000 1.580000 2.485000 2.890000 ;
       RECT 2.475000 1.210000 3.445000 1.380000 ;
+      RECT 2.795000 1.580000 3.285000 1.750000 ;
+      RECT 2.795000 1.750000 2.965000 2.305000 ;
       RECT 3.205000 1.195000 3.515000 1.210000 ;
       RECT 3.275000 0.415000 3.445000 1.195000 ;
       RECT 3.275000 1.950000 3.445000 2.890000 ;
@@ -122,74 +125,87 @@ MACRO cd_aoi22_1
       RECT 4.395000 1.210000 4.725000 1.380000 ;
       RECT 4.475000 1.380000 4.645000 1.935000 ;
       RECT 5.195000 0.415000 5.365000 0.745000 ;
-      RECT 5.435000 1.685000 5.605000 1.765000 ;
-      RECT 5.435000 1.765000 6.805000 1.935000 ;
-      RECT 5.435000 1.935000 5.605000 2.015000 ;
-      RECT 5.675000 2.265000 5.845000 2.935000 ;
+      RECT 5.435000 1.685000 5.605000 2.015000 ;
+      RECT 5.605000 1.765000 7.045000 1.935000 ;
+      RECT 5.675000 2.265000 5.845000 2.320000 ;
+      RECT 5.675000 2.320000 5.845000 2.935000 ;
+      RECT 5.845000 2.320000 6.325000 2.490000 ;
+      RECT 6.085000 2.305000 6.395000 2.320000 ;
+      RECT 6.155000 2.135000 7.525000 2.305000 ;
       RECT 6.635000 1.025000 6.805000 1.380000 ;
       RECT 6.805000 1.210000 7.125000 1.380000 ;
-      RECT 6.805000 1.750000 6.875000 1.950000 ;
-      RECT 6.875000 1.580000 7.045000 2.120000 ;
-      RECT 7.045000 1.935000 7.115000 2.120000 ;
       RECT 7.115000 0.415000 7.285000 1.010000 ;
-      RECT 7.115000 1.950000 7.525000 2.120000 ;
-      RECT 7.275000 1.580000 7.765000 1.750000 ;
-      RECT 7.525000 1.950000 7.595000 2.135000 ;
-      RECT 7.595000 1.950000 7.765000 2.955000 ;
+      RECT 7.275000 1.580000 7.605000 1.750000 ;
+      RECT 7.285000 2.120000 7.595000 2.135000 ;
+      RECT 7.355000 1.750000 7.525000 1.935000 ;
+      RECT 7.355000 1.935000 7.595000 1.950000 ;
+      RECT 7.355000 1.950000 8.725000 2.120000 ;
+      RECT 7.595000 2.505000 7.765000 2.955000 ;
       RECT 8.075000 0.470000 8.555000 0.640000 ;
       RECT 8.555000 0.355000 8.725000 1.380000 ;
       RECT 8.725000 1.195000 8.795000 1.395000 ;
+      RECT 8.725000 1.935000 8.795000 2.120000 ;
       RECT 8.795000 1.210000 8.965000 2.120000 ;
     LAYER mcon ;
-      RECT 0.875000 1.210000 1.045000 1.380000 ;
+      RECT 1.355000 0.840000 1.525000 1.010000 ;
+      RECT 1.355000 2.320000 1.525000 2.490000 ;
+      RECT 1.835000 2.690000 2.005000 2.860000 ;
       RECT 2.315000 0.840000 2.485000 1.010000 ;
-      RECT 2.315000 1.950000 2.485000 2.120000 ;
+      RECT 2.795000 2.135000 2.965000 2.305000 ;
       RECT 4.475000 1.765000 4.645000 1.935000 ;
-      RECT 4.955000 1.210000 5.125000 1.380000 ;
+      RECT 4.955000 1.580000 5.125000 1.750000 ;
       RECT 5.195000 0.470000 5.365000 0.640000 ;
       RECT 5.675000 2.320000 5.845000 2.490000 ;
       RECT 6.635000 1.025000 6.805000 1.195000 ;
-      RECT 6.875000 1.580000 7.045000 1.750000 ;
+      RECT 6.875000 1.765000 7.045000 1.935000 ;
       RECT 7.115000 0.840000 7.285000 1.010000 ;
-      RECT 7.595000 1.580000 7.765000 1.750000 ;
+      RECT 7.595000 2.505000 7.765000 2.675000 ;
       RECT 8.075000 0.470000 8.245000 0.640000 ;
-      RECT 8.795000 1.950000 8.965000 2.120000 ;
     LAYER met1 ;
-      RECT 0.395000 0.840000 6.575000 1.010000 ;
-      RECT 0.395000 1.010000 0.635000 1.025000 ;
-      RECT 0.395000 1.025000 0.565000 1.565000 ;
-      RECT 0.395000 1.565000 0.635000 1.750000 ;
-      RECT 0.635000 1.580000 2.245000 1.750000 ;
-      RECT 0.815000 1.180000 1.105000 1.210000 ;
-      RECT 0.815000 1.210000 4.895000 1.380000 ;
-      RECT 0.815000 1.380000 1.105000 1.410000 ;
-      RECT 2.245000 1.580000 2.485000 1.765000 ;
-      RECT 2.255000 0.810000 2.545000 0.840000 ;
+      RECT 1.295000 0.810000 1.585000 1.040000 ;
+      RECT 1.295000 2.290000 1.585000 2.305000 ;
+      RECT 1.295000 2.305000 1.595000 2.320000 ;
+      RECT 1.295000 2.320000 1.585000 2.520000 ;
+      RECT 1.355000 1.040000 1.525000 2.290000 ;
+      RECT 1.585000 2.320000 2.735000 2.490000 ;
+      RECT 1.775000 2.660000 2.065000 2.690000 ;
+      RECT 1.775000 2.690000 2.065000 2.890000 ;
+      RECT 2.065000 2.690000 6.085000 2.860000 ;
+      RECT 2.255000 0.810000 2.545000 1.010000 ;
       RECT 2.255000 1.010000 2.545000 1.040000 ;
-      RECT 2.255000 1.920000 2.545000 2.150000 ;
-      RECT 2.315000 1.765000 2.485000 1.920000 ;
-      RECT 4.415000 1.735000 4.705000 1.950000 ;
-      RECT 4.415000 1.950000 8.735000 1.965000 ;
-      RECT 4.475000 1.965000 8.735000 2.120000 ;
-      RECT 4.895000 1.180000 5.185000 1.410000 ;
+      RECT 2.545000 0.840000 6.575000 1.010000 ;
+      RECT 2.735000 2.105000 3.025000 2.335000 ;
+      RECT 2.735000 2.335000 2.965000 2.490000 ;
+      RECT 4.415000 1.735000 4.705000 1.965000 ;
+      RECT 4.475000 1.965000 4.705000 2.120000 ;
+      RECT 4.705000 1.950000 5.605000 2.120000 ;
+      RECT 4.895000 1.550000 5.185000 1.750000 ;
+      RECT 4.895000 1.750000 5.185000 1.780000 ;
       RECT 5.135000 0.440000 5.425000 0.470000 ;
       RECT 5.135000 0.470000 8.015000 0.640000 ;
       RECT 5.135000 0.640000 5.425000 0.670000 ;
-      RECT 5.605000 2.120000 5.915000 2.135000 ;
+      RECT 5.185000 1.580000 6.085000 1.750000 ;
+      RECT 5.605000 1.950000 5.845000 2.135000 ;
       RECT 5.615000 2.290000 5.905000 2.520000 ;
       RECT 5.675000 2.135000 5.845000 2.290000 ;
+      RECT 6.085000 1.580000 6.325000 1.765000 ;
+      RECT 6.085000 2.675000 6.155000 2.860000 ;
+      RECT 6.155000 1.765000 6.325000 2.860000 ;
       RECT 6.575000 0.840000 6.805000 0.995000 ;
       RECT 6.575000 0.995000 6.865000 1.225000 ;
-      RECT 6.815000 1.550000 7.285000 1.750000 ;
-      RECT 6.815000 1.750000 7.105000 1.780000 ;
+      RECT 6.815000 1.735000 7.115000 1.765000 ;
+      RECT 6.815000 1.765000 7.105000 1.935000 ;
+      RECT 6.815000 1.935000 7.115000 1.965000 ;
+      RECT 6.875000 1.580000 7.045000 1.735000 ;
+      RECT 6.875000 1.965000 7.525000 2.120000 ;
+      RECT 7.045000 1.565000 7.115000 1.735000 ;
       RECT 7.055000 0.810000 7.345000 1.040000 ;
-      RECT 7.115000 1.040000 7.285000 1.550000 ;
-      RECT 7.525000 1.935000 7.835000 1.950000 ;
-      RECT 7.535000 1.550000 7.825000 1.780000 ;
-      RECT 7.595000 1.780000 7.765000 1.935000 ;
+      RECT 7.115000 1.040000 7.285000 1.750000 ;
+      RECT 7.115000 1.950000 7.595000 1.965000 ;
+      RECT 7.525000 1.965000 7.595000 2.135000 ;
+      RECT 7.535000 2.475000 7.825000 2.705000 ;
+      RECT 7.595000 1.950000 7.765000 2.475000 ;
       RECT 8.015000 0.440000 8.305000 0.670000 ;
-      RECT 8.735000 1.920000 9.025000 1.965000 ;
-      RECT 8.735000 1.965000 9.025000 2.150000 ;
   END
 END cd_aoi22_1
 END LIBRARY

@@ -20,7 +20,8 @@ MACRO cd_buf_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.035000 1.580000 3.285000 1.750000 ;
+        RECT 1.035000 1.580000 1.765000 1.750000 ;
+        RECT 2.955000 1.580000 3.285000 1.750000 ;
     END
   END CLK
   PIN VGND
@@ -61,8 +62,11 @@ MACRO cd_buf_1
     PORT
       LAYER li1 ;
         RECT 2.075000 0.470000 2.315000 0.640000 ;
+        RECT 2.075000 0.840000 2.315000 1.025000 ;
+        RECT 2.075000 1.025000 2.245000 1.750000 ;
+        RECT 2.245000 1.565000 2.315000 1.765000 ;
         RECT 2.315000 0.355000 2.485000 1.025000 ;
-        RECT 2.315000 1.950000 2.485000 2.925000 ;
+        RECT 2.315000 1.580000 2.485000 2.925000 ;
     END
   END X
   OBS
@@ -104,9 +108,9 @@ MACRO cd_buf_1
       RECT 5.435000 1.750000 5.605000 2.305000 ;
     LAYER mcon ;
       RECT 0.395000 2.690000 0.565000 2.860000 ;
-      RECT 2.315000 0.840000 2.485000 1.010000 ;
-      RECT 2.315000 1.950000 2.485000 2.120000 ;
+      RECT 1.595000 1.580000 1.765000 1.750000 ;
       RECT 3.035000 1.025000 3.205000 1.195000 ;
+      RECT 3.035000 1.580000 3.205000 1.750000 ;
       RECT 3.275000 0.655000 3.445000 0.825000 ;
       RECT 3.995000 2.135000 4.165000 2.305000 ;
       RECT 4.715000 1.025000 4.885000 1.195000 ;
@@ -117,11 +121,12 @@ MACRO cd_buf_1
       RECT 0.335000 2.660000 0.625000 2.690000 ;
       RECT 0.335000 2.690000 5.135000 2.860000 ;
       RECT 0.335000 2.860000 0.625000 2.890000 ;
-      RECT 2.255000 0.810000 2.545000 1.040000 ;
-      RECT 2.255000 1.920000 2.545000 2.150000 ;
-      RECT 2.315000 1.040000 2.485000 1.920000 ;
+      RECT 1.535000 1.550000 1.825000 1.580000 ;
+      RECT 1.535000 1.580000 2.975000 1.750000 ;
+      RECT 1.535000 1.750000 1.825000 1.780000 ;
       RECT 2.975000 0.995000 4.945000 1.010000 ;
       RECT 2.975000 1.010000 3.265000 1.225000 ;
+      RECT 2.975000 1.550000 3.265000 1.780000 ;
       RECT 3.035000 0.840000 4.885000 0.995000 ;
       RECT 3.215000 0.625000 3.505000 0.840000 ;
       RECT 3.925000 1.010000 4.235000 1.025000 ;

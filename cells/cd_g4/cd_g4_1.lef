@@ -4,7 +4,7 @@ DIVIDERCHAR "/" ;
 MACRO cd_g4_1
   CLASS CORE ;
   ORIGIN 0.000000 0.000000 ;
-  SIZE 9.120000 BY 3.330000 ;
+  SIZE 9.600000 BY 3.330000 ;
   SYMMETRY X Y ;
   SITE unit ;
   PIN CLK
@@ -12,9 +12,10 @@ MACRO cd_g4_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.555000 1.210000 1.045000 1.380000 ;
+        RECT 0.555000 1.210000 1.525000 1.380000 ;
+        RECT 1.525000 1.210000 1.595000 1.395000 ;
+        RECT 1.595000 1.210000 1.765000 1.750000 ;
         RECT 4.875000 1.580000 5.205000 1.750000 ;
-        RECT 4.955000 1.210000 5.125000 1.580000 ;
     END
   END CLK
   PIN G10
@@ -22,7 +23,7 @@ MACRO cd_g4_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 5.435000 1.130000 5.605000 1.460000 ;
+        RECT 5.915000 1.130000 6.085000 1.460000 ;
     END
   END G10
   PIN G2
@@ -30,7 +31,8 @@ MACRO cd_g4_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 8.235000 1.580000 8.965000 1.750000 ;
+        RECT 8.715000 1.580000 9.045000 1.750000 ;
+        RECT 8.795000 1.750000 8.965000 2.120000 ;
     END
   END G2
   PIN G3
@@ -38,7 +40,7 @@ MACRO cd_g4_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 7.755000 1.210000 8.965000 1.380000 ;
+        RECT 8.235000 1.210000 9.445000 1.380000 ;
     END
   END G3
   PIN P2
@@ -46,7 +48,7 @@ MACRO cd_g4_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 5.835000 1.210000 6.165000 1.380000 ;
+        RECT 6.315000 1.210000 6.645000 1.380000 ;
     END
   END P2
   PIN P3
@@ -54,7 +56,7 @@ MACRO cd_g4_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 6.315000 1.580000 6.645000 1.750000 ;
+        RECT 6.795000 1.580000 7.125000 1.750000 ;
     END
   END P3
   PIN VGND
@@ -62,7 +64,7 @@ MACRO cd_g4_1
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.000000 -0.245000 9.120000 0.245000 ;
+        RECT 0.000000 -0.245000 9.600000 0.245000 ;
     END
   END VGND
   PIN VNB
@@ -86,7 +88,7 @@ MACRO cd_g4_1
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT 0.000000 3.085000 9.120000 3.575000 ;
+        RECT 0.000000 3.085000 9.600000 3.575000 ;
     END
   END VPWR
   PIN X
@@ -96,10 +98,10 @@ MACRO cd_g4_1
       LAYER li1 ;
         RECT 3.995000 0.470000 4.235000 0.640000 ;
         RECT 3.995000 0.840000 4.235000 1.025000 ;
-        RECT 3.995000 1.025000 4.165000 2.120000 ;
-        RECT 3.995000 2.120000 4.235000 2.305000 ;
+        RECT 3.995000 1.025000 4.165000 1.750000 ;
+        RECT 4.165000 1.565000 4.235000 1.765000 ;
         RECT 4.235000 0.355000 4.405000 1.025000 ;
-        RECT 4.235000 2.135000 4.405000 2.925000 ;
+        RECT 4.235000 1.580000 4.405000 2.925000 ;
     END
   END X
   OBS
@@ -111,11 +113,8 @@ MACRO cd_g4_1
       RECT 0.395000 1.580000 1.365000 1.750000 ;
       RECT 0.395000 1.750000 0.635000 1.765000 ;
       RECT 0.395000 1.765000 0.565000 2.890000 ;
-      RECT 1.355000 0.415000 1.525000 1.380000 ;
+      RECT 1.355000 0.415000 1.525000 1.010000 ;
       RECT 1.355000 1.950000 1.525000 2.890000 ;
-      RECT 1.525000 1.195000 1.595000 1.395000 ;
-      RECT 1.525000 1.935000 1.595000 2.135000 ;
-      RECT 1.595000 1.210000 1.765000 2.120000 ;
       RECT 2.075000 0.840000 2.245000 1.750000 ;
       RECT 2.245000 0.745000 2.315000 1.025000 ;
       RECT 2.245000 1.565000 2.315000 1.765000 ;
@@ -130,94 +129,95 @@ MACRO cd_g4_1
       RECT 3.445000 1.210000 3.515000 1.395000 ;
       RECT 3.445000 1.935000 3.515000 2.135000 ;
       RECT 3.515000 1.210000 3.685000 2.120000 ;
-      RECT 4.395000 1.210000 4.725000 1.380000 ;
-      RECT 4.475000 1.380000 4.645000 1.935000 ;
-      RECT 5.195000 0.415000 5.365000 0.745000 ;
-      RECT 5.435000 1.685000 5.605000 2.015000 ;
-      RECT 5.605000 1.765000 6.085000 1.935000 ;
-      RECT 5.675000 2.265000 5.845000 2.320000 ;
-      RECT 5.675000 2.320000 5.845000 2.935000 ;
-      RECT 5.845000 2.320000 6.325000 2.490000 ;
-      RECT 6.085000 2.305000 6.395000 2.320000 ;
-      RECT 6.155000 0.355000 6.325000 1.025000 ;
-      RECT 6.155000 2.135000 7.045000 2.305000 ;
-      RECT 6.635000 1.025000 6.805000 1.380000 ;
-      RECT 6.805000 1.210000 7.125000 1.380000 ;
-      RECT 7.045000 2.120000 7.285000 2.305000 ;
-      RECT 7.115000 0.415000 7.285000 1.010000 ;
-      RECT 7.115000 1.580000 7.285000 2.120000 ;
-      RECT 7.285000 1.580000 7.355000 1.765000 ;
-      RECT 7.355000 1.580000 8.005000 1.750000 ;
-      RECT 7.595000 1.950000 7.765000 2.955000 ;
-      RECT 8.075000 0.355000 8.245000 1.025000 ;
+      RECT 4.395000 1.210000 5.365000 1.380000 ;
+      RECT 5.125000 1.195000 5.435000 1.210000 ;
+      RECT 5.195000 0.415000 5.365000 0.655000 ;
+      RECT 5.195000 0.655000 5.365000 1.195000 ;
+      RECT 5.195000 2.255000 5.365000 2.690000 ;
+      RECT 5.195000 2.690000 5.675000 2.860000 ;
+      RECT 5.195000 2.860000 5.365000 2.925000 ;
+      RECT 5.365000 0.655000 5.435000 0.840000 ;
+      RECT 5.365000 1.210000 5.435000 1.395000 ;
+      RECT 5.435000 0.655000 5.675000 0.825000 ;
+      RECT 5.435000 1.210000 5.605000 1.935000 ;
+      RECT 5.675000 0.495000 5.845000 0.825000 ;
+      RECT 5.675000 2.265000 5.845000 2.935000 ;
+      RECT 5.915000 1.685000 6.085000 2.015000 ;
+      RECT 6.085000 1.765000 6.565000 1.935000 ;
+      RECT 6.155000 2.265000 6.325000 2.320000 ;
+      RECT 6.155000 2.320000 6.325000 2.935000 ;
+      RECT 6.325000 2.320000 6.805000 2.490000 ;
+      RECT 6.565000 2.305000 6.875000 2.320000 ;
+      RECT 6.635000 0.355000 6.805000 1.025000 ;
+      RECT 6.635000 2.135000 7.525000 2.305000 ;
+      RECT 7.115000 1.025000 7.285000 1.380000 ;
+      RECT 7.285000 1.210000 7.605000 1.380000 ;
+      RECT 7.525000 2.120000 7.765000 2.305000 ;
+      RECT 7.595000 0.415000 7.765000 1.010000 ;
+      RECT 7.595000 1.580000 7.765000 2.120000 ;
+      RECT 7.765000 1.580000 7.835000 1.765000 ;
+      RECT 7.835000 1.580000 8.485000 1.750000 ;
+      RECT 8.075000 1.950000 8.245000 2.955000 ;
       RECT 8.555000 0.355000 8.725000 1.025000 ;
+      RECT 9.035000 0.355000 9.205000 1.025000 ;
     LAYER mcon ;
-      RECT 0.875000 1.210000 1.045000 1.380000 ;
+      RECT 1.355000 0.840000 1.525000 1.010000 ;
       RECT 1.355000 1.950000 1.525000 2.120000 ;
+      RECT 1.595000 1.580000 1.765000 1.750000 ;
       RECT 2.315000 0.840000 2.485000 1.010000 ;
       RECT 2.795000 1.950000 2.965000 2.120000 ;
-      RECT 4.475000 1.765000 4.645000 1.935000 ;
-      RECT 4.955000 1.210000 5.125000 1.380000 ;
-      RECT 5.195000 0.470000 5.365000 0.640000 ;
-      RECT 5.675000 2.320000 5.845000 2.490000 ;
-      RECT 5.915000 1.765000 6.085000 1.935000 ;
-      RECT 6.155000 0.470000 6.325000 0.640000 ;
-      RECT 6.635000 1.025000 6.805000 1.195000 ;
-      RECT 7.115000 0.840000 7.285000 1.010000 ;
-      RECT 7.595000 1.950000 7.765000 2.120000 ;
-      RECT 7.835000 1.580000 8.005000 1.750000 ;
-      RECT 8.075000 0.840000 8.245000 1.010000 ;
-      RECT 8.555000 0.470000 8.725000 0.640000 ;
+      RECT 4.955000 1.580000 5.125000 1.750000 ;
+      RECT 5.435000 1.765000 5.605000 1.935000 ;
+      RECT 6.155000 2.320000 6.325000 2.490000 ;
+      RECT 6.395000 1.765000 6.565000 1.935000 ;
+      RECT 6.635000 0.470000 6.805000 0.640000 ;
+      RECT 7.115000 1.025000 7.285000 1.195000 ;
+      RECT 7.595000 0.840000 7.765000 1.010000 ;
+      RECT 8.075000 1.950000 8.245000 2.120000 ;
+      RECT 8.315000 1.580000 8.485000 1.750000 ;
+      RECT 8.555000 0.840000 8.725000 1.010000 ;
+      RECT 9.035000 0.470000 9.205000 0.640000 ;
     LAYER met1 ;
-      RECT 0.395000 0.840000 0.565000 1.565000 ;
-      RECT 0.395000 1.565000 0.635000 1.750000 ;
-      RECT 0.565000 0.840000 0.635000 1.025000 ;
-      RECT 0.635000 0.840000 1.765000 1.010000 ;
-      RECT 0.635000 1.580000 4.405000 1.750000 ;
-      RECT 0.815000 1.180000 1.105000 1.210000 ;
-      RECT 0.815000 1.210000 4.895000 1.380000 ;
-      RECT 0.815000 1.380000 1.105000 1.410000 ;
-      RECT 1.295000 1.920000 1.585000 1.950000 ;
-      RECT 1.295000 1.950000 2.735000 2.120000 ;
+      RECT 1.115000 1.210000 1.285000 1.920000 ;
+      RECT 1.115000 1.920000 1.585000 1.950000 ;
+      RECT 1.115000 1.950000 2.735000 2.120000 ;
+      RECT 1.285000 1.195000 1.355000 1.395000 ;
+      RECT 1.295000 0.810000 1.585000 1.040000 ;
       RECT 1.295000 2.120000 1.585000 2.150000 ;
-      RECT 1.765000 0.825000 1.835000 1.010000 ;
-      RECT 1.835000 0.470000 5.135000 0.640000 ;
-      RECT 1.835000 0.640000 2.075000 0.655000 ;
-      RECT 1.835000 0.655000 2.005000 1.010000 ;
+      RECT 1.355000 1.040000 1.525000 1.380000 ;
+      RECT 1.535000 1.550000 1.825000 1.580000 ;
+      RECT 1.535000 1.580000 4.895000 1.750000 ;
+      RECT 1.535000 1.750000 1.825000 1.780000 ;
       RECT 2.255000 0.810000 2.545000 1.010000 ;
       RECT 2.255000 1.010000 2.545000 1.040000 ;
-      RECT 2.545000 0.840000 6.575000 1.010000 ;
+      RECT 2.545000 0.840000 7.055000 1.010000 ;
       RECT 2.735000 1.920000 3.025000 2.150000 ;
-      RECT 4.405000 1.580000 4.415000 1.765000 ;
-      RECT 4.415000 1.580000 4.645000 1.735000 ;
-      RECT 4.415000 1.735000 4.705000 1.965000 ;
-      RECT 4.475000 1.965000 4.705000 2.120000 ;
-      RECT 4.705000 1.935000 4.715000 2.120000 ;
-      RECT 4.715000 1.950000 5.365000 2.120000 ;
-      RECT 4.895000 1.180000 5.185000 1.410000 ;
-      RECT 5.135000 0.440000 5.425000 0.670000 ;
-      RECT 5.365000 1.950000 5.605000 2.135000 ;
-      RECT 5.435000 2.135000 5.605000 2.290000 ;
-      RECT 5.435000 2.290000 5.905000 2.490000 ;
-      RECT 5.615000 2.490000 5.905000 2.520000 ;
-      RECT 5.855000 1.735000 6.145000 1.950000 ;
-      RECT 5.855000 1.950000 7.535000 1.965000 ;
-      RECT 5.915000 1.965000 7.535000 2.120000 ;
-      RECT 6.095000 0.440000 6.385000 0.470000 ;
-      RECT 6.095000 0.470000 8.495000 0.640000 ;
-      RECT 6.095000 0.640000 6.385000 0.670000 ;
-      RECT 6.575000 0.840000 6.805000 0.995000 ;
-      RECT 6.575000 0.995000 6.865000 1.225000 ;
-      RECT 7.045000 1.935000 7.355000 1.950000 ;
-      RECT 7.055000 0.810000 7.345000 1.040000 ;
-      RECT 7.115000 1.040000 7.285000 1.935000 ;
-      RECT 7.535000 1.920000 7.825000 1.965000 ;
-      RECT 7.535000 1.965000 7.825000 2.150000 ;
-      RECT 7.775000 1.550000 8.245000 1.750000 ;
-      RECT 7.775000 1.750000 8.065000 1.780000 ;
-      RECT 8.015000 0.810000 8.305000 1.040000 ;
-      RECT 8.075000 1.040000 8.245000 1.550000 ;
-      RECT 8.495000 0.440000 8.785000 0.670000 ;
+      RECT 4.895000 1.550000 5.185000 1.780000 ;
+      RECT 5.375000 1.735000 5.665000 1.965000 ;
+      RECT 5.435000 1.965000 5.665000 2.120000 ;
+      RECT 5.665000 1.950000 5.845000 2.120000 ;
+      RECT 5.845000 1.950000 6.085000 2.135000 ;
+      RECT 5.915000 2.135000 6.085000 2.290000 ;
+      RECT 5.915000 2.290000 6.385000 2.490000 ;
+      RECT 6.095000 2.490000 6.385000 2.520000 ;
+      RECT 6.335000 1.735000 6.625000 1.950000 ;
+      RECT 6.335000 1.950000 8.015000 1.965000 ;
+      RECT 6.395000 1.965000 8.015000 2.120000 ;
+      RECT 6.575000 0.440000 6.865000 0.470000 ;
+      RECT 6.575000 0.470000 8.975000 0.640000 ;
+      RECT 6.575000 0.640000 6.865000 0.670000 ;
+      RECT 7.055000 0.840000 7.285000 0.995000 ;
+      RECT 7.055000 0.995000 7.345000 1.225000 ;
+      RECT 7.525000 1.935000 7.835000 1.950000 ;
+      RECT 7.535000 0.810000 7.825000 1.040000 ;
+      RECT 7.595000 1.040000 7.765000 1.935000 ;
+      RECT 8.015000 1.920000 8.305000 1.965000 ;
+      RECT 8.015000 1.965000 8.305000 2.150000 ;
+      RECT 8.255000 1.550000 8.725000 1.750000 ;
+      RECT 8.255000 1.750000 8.545000 1.780000 ;
+      RECT 8.495000 0.810000 8.785000 1.040000 ;
+      RECT 8.555000 1.040000 8.725000 1.550000 ;
+      RECT 8.975000 0.440000 9.265000 0.670000 ;
   END
 END cd_g4_1
 END LIBRARY

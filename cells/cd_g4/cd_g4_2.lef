@@ -29,7 +29,8 @@ MACRO cd_g4_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 9.675000 1.580000 10.405000 1.750000 ;
+        RECT 9.675000 1.580000 10.005000 1.750000 ;
+        RECT 9.755000 1.750000 9.925000 2.120000 ;
     END
   END G2
   PIN G3

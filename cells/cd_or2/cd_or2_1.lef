@@ -20,7 +20,7 @@ MACRO cd_or2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.915000 1.210000 4.645000 1.380000 ;
+        RECT 3.915000 1.210000 4.245000 1.380000 ;
     END
   END B
   PIN CLK
@@ -28,7 +28,8 @@ MACRO cd_or2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.035000 1.580000 3.285000 1.750000 ;
+        RECT 0.635000 1.580000 1.365000 1.750000 ;
+        RECT 2.955000 1.580000 3.285000 1.750000 ;
     END
   END CLK
   PIN VGND
@@ -69,8 +70,11 @@ MACRO cd_or2_1
     PORT
       LAYER li1 ;
         RECT 2.075000 0.470000 2.315000 0.640000 ;
+        RECT 2.075000 0.840000 2.315000 1.025000 ;
+        RECT 2.075000 1.025000 2.245000 1.750000 ;
+        RECT 2.245000 1.565000 2.315000 1.765000 ;
         RECT 2.315000 0.355000 2.485000 1.025000 ;
-        RECT 2.315000 1.950000 2.485000 2.925000 ;
+        RECT 2.315000 1.580000 2.485000 2.925000 ;
     END
   END X
   OBS
@@ -80,75 +84,79 @@ MACRO cd_or2_1
       RECT 0.325000 0.745000 0.395000 1.025000 ;
       RECT 0.395000 0.415000 0.565000 1.010000 ;
       RECT 0.395000 2.560000 0.565000 2.890000 ;
-      RECT 0.555000 1.210000 1.285000 1.380000 ;
-      RECT 0.635000 1.380000 0.875000 1.395000 ;
-      RECT 0.635000 1.395000 0.805000 1.935000 ;
-      RECT 0.635000 1.935000 0.875000 1.950000 ;
-      RECT 0.635000 1.950000 1.525000 2.120000 ;
-      RECT 1.285000 1.195000 1.355000 1.380000 ;
-      RECT 1.285000 2.120000 1.525000 2.135000 ;
-      RECT 1.355000 0.415000 1.525000 1.380000 ;
-      RECT 1.355000 2.135000 1.525000 2.890000 ;
+      RECT 0.555000 1.210000 1.525000 1.380000 ;
+      RECT 1.285000 1.195000 1.595000 1.210000 ;
+      RECT 1.355000 0.415000 1.525000 1.195000 ;
+      RECT 1.355000 1.950000 1.525000 2.890000 ;
+      RECT 1.525000 1.210000 1.595000 1.395000 ;
+      RECT 1.525000 1.935000 1.595000 2.135000 ;
+      RECT 1.595000 1.210000 1.765000 2.120000 ;
       RECT 2.475000 1.210000 2.965000 1.380000 ;
       RECT 2.965000 1.195000 3.035000 1.380000 ;
       RECT 3.035000 1.025000 3.205000 1.380000 ;
       RECT 3.275000 0.415000 3.445000 0.825000 ;
-      RECT 3.515000 1.685000 3.685000 1.765000 ;
-      RECT 3.515000 1.765000 4.885000 1.935000 ;
-      RECT 3.515000 1.935000 3.685000 2.015000 ;
-      RECT 3.755000 2.265000 4.165000 2.490000 ;
-      RECT 3.755000 2.490000 3.925000 2.935000 ;
-      RECT 3.995000 2.135000 4.165000 2.265000 ;
-      RECT 4.235000 0.355000 4.405000 1.025000 ;
-      RECT 4.885000 1.750000 5.125000 1.935000 ;
-      RECT 4.955000 1.025000 5.125000 1.750000 ;
-      RECT 5.125000 1.750000 5.195000 1.950000 ;
-      RECT 5.195000 1.765000 5.365000 2.955000 ;
+      RECT 3.515000 1.685000 3.685000 2.015000 ;
+      RECT 3.755000 2.265000 3.925000 2.935000 ;
+      RECT 3.925000 2.120000 3.995000 2.490000 ;
+      RECT 3.995000 1.580000 4.405000 1.750000 ;
+      RECT 3.995000 1.750000 4.235000 1.765000 ;
+      RECT 3.995000 1.765000 4.165000 2.490000 ;
+      RECT 4.235000 0.355000 4.405000 0.825000 ;
+      RECT 4.235000 0.825000 4.475000 0.840000 ;
+      RECT 4.235000 0.840000 4.885000 1.010000 ;
+      RECT 4.235000 1.010000 4.955000 1.025000 ;
+      RECT 4.235000 2.690000 4.405000 2.860000 ;
+      RECT 4.405000 1.565000 4.645000 1.750000 ;
+      RECT 4.405000 2.675000 4.645000 2.860000 ;
+      RECT 4.475000 1.025000 5.355000 1.195000 ;
+      RECT 4.475000 1.195000 4.715000 1.210000 ;
+      RECT 4.475000 1.210000 4.645000 1.565000 ;
+      RECT 4.475000 1.950000 4.885000 2.120000 ;
+      RECT 4.475000 2.120000 4.715000 2.135000 ;
+      RECT 4.475000 2.135000 4.645000 2.675000 ;
+      RECT 4.885000 1.935000 4.955000 2.120000 ;
+      RECT 4.955000 1.580000 6.165000 1.750000 ;
+      RECT 4.955000 1.750000 5.195000 1.765000 ;
+      RECT 4.955000 1.765000 5.125000 2.120000 ;
+      RECT 5.195000 2.320000 5.365000 2.955000 ;
+      RECT 5.355000 1.025000 5.605000 1.210000 ;
       RECT 5.355000 1.210000 5.685000 1.380000 ;
-      RECT 5.675000 0.415000 5.845000 1.010000 ;
-      RECT 5.675000 1.580000 6.165000 1.750000 ;
-      RECT 5.675000 1.750000 5.845000 2.860000 ;
+      RECT 5.675000 0.415000 5.845000 0.825000 ;
     LAYER mcon ;
       RECT 0.395000 2.690000 0.565000 2.860000 ;
-      RECT 2.315000 0.840000 2.485000 1.010000 ;
-      RECT 2.315000 1.950000 2.485000 2.120000 ;
+      RECT 1.115000 1.580000 1.285000 1.750000 ;
       RECT 3.035000 1.025000 3.205000 1.195000 ;
+      RECT 3.035000 1.580000 3.205000 1.750000 ;
       RECT 3.275000 0.655000 3.445000 0.825000 ;
-      RECT 3.995000 2.135000 4.165000 2.305000 ;
-      RECT 4.235000 0.840000 4.405000 1.010000 ;
-      RECT 4.955000 1.025000 5.125000 1.195000 ;
-      RECT 5.435000 1.210000 5.605000 1.380000 ;
-      RECT 5.675000 0.840000 5.845000 1.010000 ;
-      RECT 5.675000 2.690000 5.845000 2.860000 ;
+      RECT 3.515000 1.765000 3.685000 1.935000 ;
+      RECT 4.235000 0.655000 4.405000 0.825000 ;
+      RECT 4.235000 2.690000 4.405000 2.860000 ;
+      RECT 5.195000 2.320000 5.365000 2.490000 ;
+      RECT 5.675000 0.655000 5.845000 0.825000 ;
     LAYER met1 ;
       RECT 0.335000 2.660000 0.625000 2.690000 ;
-      RECT 0.335000 2.690000 5.615000 2.860000 ;
+      RECT 0.335000 2.690000 4.175000 2.860000 ;
       RECT 0.335000 2.860000 0.625000 2.890000 ;
-      RECT 2.255000 0.810000 2.545000 1.040000 ;
-      RECT 2.255000 1.920000 2.545000 2.150000 ;
-      RECT 2.315000 1.040000 2.485000 1.920000 ;
-      RECT 2.975000 0.995000 4.465000 1.010000 ;
-      RECT 2.975000 1.010000 3.265000 1.225000 ;
-      RECT 3.035000 0.840000 4.175000 0.995000 ;
+      RECT 1.055000 1.550000 1.345000 1.580000 ;
+      RECT 1.055000 1.580000 2.975000 1.750000 ;
+      RECT 1.055000 1.750000 1.345000 1.780000 ;
+      RECT 2.975000 0.995000 3.035000 1.225000 ;
+      RECT 2.975000 1.550000 3.265000 1.780000 ;
+      RECT 3.035000 0.840000 3.265000 1.225000 ;
       RECT 3.215000 0.625000 3.505000 0.840000 ;
-      RECT 3.925000 1.010000 4.465000 1.025000 ;
-      RECT 3.935000 2.105000 4.225000 2.335000 ;
-      RECT 3.995000 1.025000 4.465000 1.040000 ;
-      RECT 3.995000 1.040000 4.165000 1.565000 ;
-      RECT 3.995000 1.565000 4.235000 1.580000 ;
-      RECT 3.995000 1.580000 4.235000 1.765000 ;
-      RECT 3.995000 1.765000 4.165000 2.105000 ;
-      RECT 4.175000 0.810000 4.465000 0.995000 ;
-      RECT 4.235000 1.580000 5.365000 1.750000 ;
-      RECT 4.895000 0.995000 5.615000 1.010000 ;
-      RECT 4.895000 1.010000 5.185000 1.225000 ;
-      RECT 4.955000 0.840000 5.615000 0.995000 ;
-      RECT 5.365000 1.565000 5.605000 1.750000 ;
-      RECT 5.375000 1.180000 5.665000 1.410000 ;
-      RECT 5.435000 1.410000 5.605000 1.565000 ;
-      RECT 5.615000 0.810000 5.905000 0.995000 ;
-      RECT 5.615000 0.995000 5.905000 1.040000 ;
-      RECT 5.615000 2.660000 5.905000 2.890000 ;
+      RECT 3.265000 0.840000 4.175000 1.010000 ;
+      RECT 3.455000 1.735000 3.745000 1.950000 ;
+      RECT 3.455000 1.950000 5.605000 1.965000 ;
+      RECT 3.515000 1.965000 5.675000 2.120000 ;
+      RECT 4.175000 0.625000 4.405000 1.010000 ;
+      RECT 4.175000 2.660000 4.465000 2.890000 ;
+      RECT 4.405000 0.625000 4.465000 0.855000 ;
+      RECT 5.125000 2.120000 5.435000 2.135000 ;
+      RECT 5.135000 2.290000 5.425000 2.520000 ;
+      RECT 5.195000 2.135000 5.365000 2.290000 ;
+      RECT 5.605000 1.935000 5.675000 1.965000 ;
+      RECT 5.615000 0.625000 5.905000 0.855000 ;
+      RECT 5.675000 0.855000 5.845000 2.120000 ;
   END
 END cd_or2_1
 END LIBRARY

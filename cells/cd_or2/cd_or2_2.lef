@@ -76,7 +76,9 @@ MACRO cd_or2_2
         RECT 6.155000 0.640000 6.325000 1.025000 ;
         RECT 6.155000 2.255000 6.325000 2.320000 ;
         RECT 6.155000 2.320000 6.565000 2.490000 ;
-        RECT 6.155000 2.490000 6.325000 2.925000 ;
+        RECT 6.155000 2.490000 6.325000 2.690000 ;
+        RECT 6.155000 2.690000 6.635000 2.860000 ;
+        RECT 6.155000 2.860000 6.325000 2.925000 ;
         RECT 6.565000 2.305000 6.635000 2.490000 ;
         RECT 6.635000 0.355000 6.805000 1.025000 ;
         RECT 6.635000 1.950000 6.805000 2.925000 ;

@@ -36,9 +36,7 @@ MACRO cd_or3_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.035000 1.580000 1.365000 1.750000 ;
-        RECT 2.955000 1.580000 3.285000 1.750000 ;
-        RECT 3.035000 1.210000 3.205000 1.580000 ;
+        RECT 1.035000 1.580000 3.285000 1.750000 ;
     END
   END CLK
   PIN VGND
@@ -79,29 +77,25 @@ MACRO cd_or3_1
     PORT
       LAYER li1 ;
         RECT 2.075000 0.470000 2.315000 0.640000 ;
-        RECT 2.075000 0.840000 2.315000 1.025000 ;
-        RECT 2.075000 1.025000 2.245000 2.120000 ;
-        RECT 2.075000 2.120000 2.315000 2.305000 ;
+        RECT 2.075000 2.690000 2.315000 2.860000 ;
         RECT 2.315000 0.355000 2.485000 1.025000 ;
-        RECT 2.315000 2.135000 2.485000 2.925000 ;
+        RECT 2.315000 1.950000 2.485000 2.925000 ;
     END
   END X
   OBS
     LAYER li1 ;
+      RECT 0.155000 0.470000 0.395000 0.840000 ;
       RECT 0.155000 0.840000 0.325000 1.750000 ;
-      RECT 0.325000 0.745000 0.395000 1.025000 ;
       RECT 0.325000 1.565000 0.395000 1.765000 ;
-      RECT 0.395000 0.415000 0.565000 1.010000 ;
+      RECT 0.395000 0.415000 0.565000 0.745000 ;
       RECT 0.395000 1.580000 0.565000 2.890000 ;
-      RECT 0.555000 1.210000 1.525000 1.380000 ;
+      RECT 0.555000 1.210000 1.765000 1.380000 ;
       RECT 1.285000 1.195000 1.595000 1.210000 ;
       RECT 1.355000 0.415000 1.525000 1.195000 ;
-      RECT 1.355000 1.950000 1.525000 2.890000 ;
-      RECT 1.525000 1.210000 1.595000 1.395000 ;
-      RECT 1.525000 1.935000 1.595000 2.135000 ;
-      RECT 1.595000 1.210000 1.765000 2.120000 ;
-      RECT 2.475000 1.210000 2.805000 1.380000 ;
-      RECT 2.555000 1.380000 2.725000 1.935000 ;
+      RECT 1.355000 1.950000 1.595000 2.135000 ;
+      RECT 1.355000 2.135000 1.525000 2.890000 ;
+      RECT 1.595000 1.950000 1.765000 2.120000 ;
+      RECT 2.475000 1.210000 3.205000 1.380000 ;
       RECT 3.275000 0.415000 3.445000 0.745000 ;
       RECT 3.515000 1.685000 3.685000 2.015000 ;
       RECT 3.685000 1.765000 4.165000 1.935000 ;
@@ -122,9 +116,11 @@ MACRO cd_or3_1
       RECT 5.675000 1.025000 5.845000 1.565000 ;
       RECT 5.675000 1.950000 5.845000 2.955000 ;
     LAYER mcon ;
-      RECT 0.395000 0.840000 0.565000 1.010000 ;
-      RECT 1.115000 1.580000 1.285000 1.750000 ;
-      RECT 2.555000 1.765000 2.725000 1.935000 ;
+      RECT 0.395000 0.470000 0.565000 0.640000 ;
+      RECT 1.595000 1.210000 1.765000 1.380000 ;
+      RECT 1.595000 1.950000 1.765000 2.120000 ;
+      RECT 2.315000 0.840000 2.485000 1.010000 ;
+      RECT 2.315000 1.950000 2.485000 2.120000 ;
       RECT 3.035000 1.210000 3.205000 1.380000 ;
       RECT 3.275000 0.470000 3.445000 0.640000 ;
       RECT 3.755000 2.320000 3.925000 2.490000 ;
@@ -135,25 +131,28 @@ MACRO cd_or3_1
       RECT 5.675000 1.025000 5.845000 1.195000 ;
       RECT 5.675000 1.950000 5.845000 2.120000 ;
     LAYER met1 ;
-      RECT 0.335000 0.810000 0.625000 1.010000 ;
-      RECT 0.335000 1.010000 0.625000 1.040000 ;
-      RECT 0.625000 0.840000 4.655000 1.010000 ;
-      RECT 1.055000 1.550000 1.345000 1.580000 ;
-      RECT 1.055000 1.580000 1.345000 1.780000 ;
-      RECT 1.345000 1.580000 2.005000 1.750000 ;
-      RECT 2.005000 1.565000 2.245000 1.750000 ;
-      RECT 2.075000 1.210000 2.975000 1.380000 ;
-      RECT 2.075000 1.380000 2.315000 1.395000 ;
-      RECT 2.075000 1.395000 2.245000 1.565000 ;
-      RECT 2.495000 1.735000 2.785000 1.965000 ;
-      RECT 2.555000 1.965000 2.785000 2.120000 ;
-      RECT 2.785000 1.950000 3.445000 2.120000 ;
+      RECT 0.335000 0.440000 0.625000 0.640000 ;
+      RECT 0.335000 0.640000 0.625000 0.670000 ;
+      RECT 0.625000 0.470000 2.725000 0.640000 ;
+      RECT 1.535000 1.180000 1.825000 1.410000 ;
+      RECT 1.535000 1.920000 1.825000 2.150000 ;
+      RECT 1.595000 1.410000 1.765000 1.920000 ;
+      RECT 2.255000 0.810000 2.545000 1.040000 ;
+      RECT 2.255000 1.920000 2.545000 2.150000 ;
+      RECT 2.315000 1.040000 2.485000 1.920000 ;
+      RECT 2.725000 0.470000 2.965000 0.655000 ;
+      RECT 2.795000 0.655000 2.965000 0.825000 ;
+      RECT 2.795000 0.825000 3.035000 1.010000 ;
       RECT 2.975000 1.180000 3.265000 1.410000 ;
+      RECT 3.035000 0.840000 4.655000 1.010000 ;
+      RECT 3.035000 1.410000 3.205000 1.565000 ;
+      RECT 3.035000 1.565000 3.275000 1.750000 ;
       RECT 3.215000 0.440000 3.505000 0.470000 ;
       RECT 3.215000 0.470000 5.605000 0.640000 ;
       RECT 3.215000 0.640000 3.505000 0.670000 ;
-      RECT 3.445000 1.950000 3.685000 2.135000 ;
-      RECT 3.515000 2.135000 3.685000 2.290000 ;
+      RECT 3.275000 1.580000 3.685000 1.750000 ;
+      RECT 3.445000 1.750000 3.685000 1.765000 ;
+      RECT 3.515000 1.765000 3.685000 2.290000 ;
       RECT 3.515000 2.290000 3.985000 2.490000 ;
       RECT 3.695000 2.490000 3.985000 2.520000 ;
       RECT 3.935000 1.735000 4.225000 1.950000 ;

@@ -21,6 +21,7 @@ MACRO cd_tbl_1
     PORT
       LAYER li1 ;
         RECT 2.075000 0.470000 2.315000 0.640000 ;
+        RECT 2.075000 2.690000 2.315000 2.860000 ;
         RECT 2.315000 0.415000 2.485000 1.010000 ;
         RECT 2.315000 1.950000 2.485000 2.890000 ;
     END

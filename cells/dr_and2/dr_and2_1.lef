@@ -45,8 +45,9 @@ MACRO dr_and2_1
     PORT
       LAYER li1 ;
         RECT 1.035000 1.580000 1.365000 1.750000 ;
-        RECT 3.435000 1.210000 3.765000 1.380000 ;
-        RECT 3.515000 1.380000 3.685000 1.750000 ;
+        RECT 3.035000 1.210000 3.765000 1.380000 ;
+        RECT 3.445000 1.380000 3.685000 1.395000 ;
+        RECT 3.515000 1.395000 3.685000 1.750000 ;
         RECT 4.875000 1.210000 5.205000 1.380000 ;
         RECT 4.955000 1.380000 5.125000 1.750000 ;
     END
@@ -108,14 +109,13 @@ MACRO dr_and2_1
       LAYER li1 ;
         RECT 0.155000 0.840000 0.325000 1.935000 ;
         RECT 0.155000 1.935000 0.395000 1.950000 ;
-        RECT 0.155000 1.950000 1.525000 2.120000 ;
+        RECT 0.155000 1.950000 1.595000 2.120000 ;
         RECT 0.325000 0.745000 0.395000 1.025000 ;
         RECT 0.325000 2.120000 0.635000 2.135000 ;
         RECT 0.395000 0.415000 0.565000 1.010000 ;
         RECT 0.395000 2.135000 0.565000 2.955000 ;
-        RECT 1.525000 1.950000 1.595000 2.135000 ;
-        RECT 1.595000 1.685000 1.765000 2.305000 ;
-        RECT 2.315000 2.320000 2.485000 2.955000 ;
+        RECT 1.595000 1.685000 1.765000 2.120000 ;
+        RECT 2.315000 2.625000 2.485000 2.955000 ;
     END
   END Y_T
   OBS
@@ -123,16 +123,15 @@ MACRO dr_and2_1
       RECT 0.555000 1.210000 1.045000 1.380000 ;
       RECT 1.045000 1.195000 1.115000 1.380000 ;
       RECT 1.115000 1.025000 1.285000 1.380000 ;
-      RECT 1.355000 2.625000 1.525000 2.955000 ;
+      RECT 1.355000 2.320000 1.525000 2.955000 ;
       RECT 2.075000 1.685000 2.245000 1.765000 ;
-      RECT 2.075000 1.765000 2.965000 1.935000 ;
-      RECT 2.075000 1.935000 2.245000 2.015000 ;
+      RECT 2.075000 1.765000 2.245000 2.305000 ;
+      RECT 2.245000 1.765000 2.315000 1.950000 ;
       RECT 2.315000 0.495000 2.485000 0.825000 ;
+      RECT 2.315000 1.765000 2.725000 1.935000 ;
       RECT 2.485000 0.655000 2.725000 0.840000 ;
-      RECT 2.485000 1.750000 2.795000 1.765000 ;
+      RECT 2.485000 1.750000 2.725000 1.765000 ;
       RECT 2.555000 0.840000 2.725000 1.750000 ;
-      RECT 2.725000 1.935000 2.965000 1.950000 ;
-      RECT 2.795000 1.950000 2.965000 2.860000 ;
       RECT 3.275000 1.950000 3.445000 2.860000 ;
       RECT 3.445000 1.950000 3.515000 2.135000 ;
       RECT 3.515000 1.950000 3.995000 2.120000 ;
@@ -141,13 +140,13 @@ MACRO dr_and2_1
       RECT 4.715000 2.625000 4.885000 2.955000 ;
       RECT 5.355000 1.580000 5.685000 1.750000 ;
     LAYER mcon ;
+      RECT 0.395000 2.690000 0.565000 2.860000 ;
       RECT 1.115000 1.025000 1.285000 1.195000 ;
       RECT 1.115000 1.580000 1.285000 1.750000 ;
-      RECT 1.355000 2.690000 1.525000 2.860000 ;
-      RECT 1.595000 2.135000 1.765000 2.305000 ;
+      RECT 1.355000 2.320000 1.525000 2.490000 ;
+      RECT 2.075000 2.135000 2.245000 2.305000 ;
       RECT 2.315000 0.655000 2.485000 0.825000 ;
-      RECT 2.315000 2.320000 2.485000 2.490000 ;
-      RECT 2.795000 2.690000 2.965000 2.860000 ;
+      RECT 2.315000 2.690000 2.485000 2.860000 ;
       RECT 3.275000 2.690000 3.445000 2.860000 ;
       RECT 3.515000 1.580000 3.685000 1.750000 ;
       RECT 3.755000 2.320000 3.925000 2.490000 ;
@@ -157,23 +156,23 @@ MACRO dr_and2_1
       RECT 4.955000 1.580000 5.125000 1.750000 ;
       RECT 5.435000 1.580000 5.605000 1.750000 ;
     LAYER met1 ;
+      RECT 0.335000 2.660000 0.625000 2.690000 ;
+      RECT 0.335000 2.690000 2.255000 2.860000 ;
+      RECT 0.335000 2.860000 0.625000 2.890000 ;
       RECT 1.055000 0.995000 1.115000 1.225000 ;
       RECT 1.055000 1.550000 1.345000 1.580000 ;
       RECT 1.055000 1.580000 4.895000 1.750000 ;
       RECT 1.055000 1.750000 1.345000 1.780000 ;
       RECT 1.115000 0.840000 1.345000 1.225000 ;
-      RECT 1.295000 2.660000 1.585000 2.690000 ;
-      RECT 1.295000 2.690000 2.735000 2.860000 ;
-      RECT 1.295000 2.860000 1.585000 2.890000 ;
+      RECT 1.295000 2.290000 1.585000 2.320000 ;
+      RECT 1.295000 2.320000 1.585000 2.520000 ;
       RECT 1.345000 0.840000 2.255000 1.010000 ;
-      RECT 1.535000 2.105000 1.825000 2.320000 ;
-      RECT 1.535000 2.320000 2.255000 2.335000 ;
-      RECT 1.595000 2.335000 2.255000 2.490000 ;
+      RECT 1.585000 2.320000 2.015000 2.490000 ;
+      RECT 2.015000 2.105000 2.305000 2.335000 ;
+      RECT 2.015000 2.335000 2.245000 2.490000 ;
       RECT 2.255000 0.625000 2.485000 1.010000 ;
-      RECT 2.255000 2.290000 2.545000 2.335000 ;
-      RECT 2.255000 2.335000 2.545000 2.520000 ;
+      RECT 2.255000 2.660000 2.545000 2.890000 ;
       RECT 2.485000 0.625000 2.545000 0.855000 ;
-      RECT 2.735000 2.660000 3.025000 2.890000 ;
       RECT 3.215000 2.660000 3.505000 2.690000 ;
       RECT 3.215000 2.690000 5.365000 2.860000 ;
       RECT 3.215000 2.860000 3.505000 2.890000 ;

@@ -1,10 +1,13 @@
 """Can the router reach each signal pin of a cell from met1? A LEF-only check before the flow.
 
-The detailed router enters an hs-style li1 pin through an mcon with a met1 pad above it. A pin is
-reachable when at least one point has room for the mcon inside the pin's li1 and for the met1 pad (mcon 0.17 plus 0.03 / 0.06 enclosure) at
-met1 spacing (0.14) from every met1 OBS and every other pin's met1, anywhere in the pin (the
-router also uses off-track points). The router reports a pin with
-no such point as DRT-0073 "No access point".
+The detailed router enters an hs-style li1 pin through an mcon with a met1 pad above it, and where the
+cell's own met1 surrounds that pad it must stack a via1 on it to leave. A pin is reachable when at least
+one point has room for the mcon inside the pin's li1 and for the platform's via1 landing on met1
+(M1M2_PR met1, 0.32 x 0.26 either way round, from the rule table; it covers the mcon's own pad) at met1
+spacing from every met1 OBS and every other pin's met1, anywhere in the pin (the router also uses
+off-track points). Checking only the mcon pad passed cells whose pins the router could land on but not
+leave: a dense block then ended detailed routing with met1 spacing violations at those pins (DRT-0073
+"No access point" is the case with no room at all).
 """
 from __future__ import annotations
 
@@ -51,8 +54,11 @@ def _gap(a, b) -> float:
 
 def access_points(pins, obs, width, pin, step=0.005) -> list:
     """Points (um, on a `step` grid: the router also uses off-track points) where an mcon fits in the
-    pin's li1 and its met1 pad keeps met1 spacing to every other met1 of the cell."""
-    half, enc, enc2, space = 0.085, 0.03, 0.06, 0.14    # mcon 0.17; met1 enclosure; met1 spacing
+    pin's li1 and a via1 landing on it keeps met1 spacing to every other met1 of the cell."""
+    from ..rules import rules
+    r = rules()
+    half, space = r.mcon / 2000, r.m1_space / 1000                  # um
+    pad_w, pad_h = r.via1_m1_w / 2000, r.via1_m1_h / 2000           # half sizes of the via1 landing
     if any(lay == "met1" for lay, _ in pins[pin]):      # met1 in the pin: reached on met1 directly
         return [((a + c) / 2, (b + d) / 2) for lay, (a, b, c, d) in pins[pin] if lay == "met1"][:1]
     li = [rc for lay, rc in pins[pin] if lay == "li1"]
@@ -65,7 +71,7 @@ def access_points(pins, obs, width, pin, step=0.005) -> list:
             x = a + half + i * step
             for j in range(max(ny, 0) + 1):
                 y = b + half + j * step
-                for hx, hy in ((half + enc, half + enc2), (half + enc2, half + enc)):
+                for hx, hy in ((pad_w, pad_h), (pad_h, pad_w)):
                     pad = (x - hx, y - hy, x + hx, y + hy)
                     if all(_gap(pad, o) >= space - 1e-6 for o in m1):
                         out.append((round(x, 3), round(y, 3)))

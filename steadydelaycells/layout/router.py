@@ -152,20 +152,24 @@ class Router:
             else:
                 self.pin_trees[net] = (cands, tree)
 
-    def _access_pad(self, net, n):
-        pad = next(v for v in self.via_shapes(n[1], n[2], net) if v.layer == "metal1")
-        return Shape(pad.layer, pad.x0, pad.y0, pad.x1, pad.y1, f"__access_{net}")
+    def _access_pads(self, net, n):
+        """The met1 a block router may put on pin node n: the platform's via1 landing (M1M2_PR met1,
+        either way round) centred on the mcon, which covers the mcon's own pad. Room for the mcon pad
+        alone was not enough: inside a ring of the cell's met1 the router can neither leave on met1 nor
+        stack a via1, and OpenROAD left met1 spacing violations at such pins of a dense block."""
+        x, y = grid.node_x(n[1]), grid.node_y(n[2])
+        w, h = self.r.via1_m1_w, self.r.via1_m1_h
+        return [box("metal1", x, y, a, b, f"__access_{net}") for a, b in ((w, h), (h, w))]
 
     def _reserve_access(self, net, cands, tree):
         """Keep one pin position reachable from outside: the met1 pad that a block router lands on it
-        (mcon plus enclosure) is reserved, and no later met1 of any net (its own included: the LEF shows
+        (room for a via1 on the mcon, see _access_pads) is reserved, and no later met1 of any net (its own included: the LEF shows
         the cell's met1 as OBS) comes within spacing of it. Raises RouteError when every candidate is
         already covered, so that route_cell tries the net earlier."""
         def rank(n):
             return (abs(n[2] * 185 - 1480), n[1], n[2])
         def free(n):
-            keep = self._access_pad(net, n)
-            return keep if self._free(keep, keep.net) else None
+            return next((k for k in self._access_pads(net, n) if self._free(k, k.net)), None)
 
         for n in sorted(cands, key=rank):
             keep = free(n)
@@ -205,6 +209,21 @@ class Router:
         # the edge covers both node squares, so it touches what the path already holds
         return self._free(self.edge_shape(a[0], a[1:], b[1:], net), net)
 
+    @staticmethod
+    def _via_beside_path(u, prev, depth=8):
+        """A via at u's node would sit one node (or one diagonal) away from a via that the path to u
+        already holds: the two mcons would break mcon spacing, and _free cannot see it because the path
+        is not yet committed."""
+        p = u
+        for _ in range(depth):
+            q = prev.get(p)
+            if q is None:
+                return False
+            if q[0] != p[0] and (p[1], p[2]) != (u[1], u[2]) and abs(p[1] - u[1]) <= 1 and abs(p[2] - u[2]) <= 1:
+                return True
+            p = q
+        return False
+
     def _dijkstra(self, sources, targets, net):
         dist = {}
         prev = {}
@@ -224,7 +243,8 @@ class Router:
                 return path[::-1]
             for v, c in self._neighbours(u):
                 nd = d + c
-                if nd < dist.get(v, 1 << 30) and self._legal_step(u, v, net):
+                if nd < dist.get(v, 1 << 30) and self._legal_step(u, v, net) \
+                        and not (u[0] != v[0] and self._via_beside_path(u, prev)):
                     dist[v] = nd
                     prev[v] = u
                     heapq.heappush(heap, (nd, next(cnt), v))
