@@ -70,7 +70,6 @@ def test_dr_liberty_content(cell, label):
             assert a.attrs["timing_sense"] == "positive_unate"
             assert {t.kind for t in a.groups} == {"cell_rise", "rise_transition"}
             _nldm(a, "cell_rise")
-            # the data arc (foot already on) is faster than the evaluation from CLK at the same slew and load
         assert [ip for ip in y.find("internal_power") if ip.attrs.get("related_pin") == cell.clock]
     for p in cell.inputs:
         pin = g.find("pin", p)[0]
@@ -113,7 +112,7 @@ def test_sta_times_dr_arcs():
            "set_input_transition 0.1 [get_ports {at af bt bf clk}]",
            "set_load 0.005 [get_ports {yt yf zt zf}]", "set_output_delay -clock clk 0 [get_ports {yt yf zt zf}]"]
     for k, v in checks.items():
-        tcl += [f'puts "=== {k}"', f"report_checks {v} -format full -digits 4"]
+        tcl += [f'puts "=== {k}"', f"report_checks {v} -format full -fields {{input_pin slew}} -digits 4"]
     tcl.append('puts "=== end"')
     (d / "run.tcl").write_text("\n".join(tcl) + "\n")
     r = subprocess.run([env.tool("sta"), "-no_init", "-no_splash", "-exit", str((d / "run.tcl").resolve())],
