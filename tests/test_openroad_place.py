@@ -48,3 +48,12 @@ def test_missing_master_reported():
     r = openroad_place.run([], ["sdc_no_such_cell"], BUILD / "missing")
     assert not r.ok
     assert any("ORD-2013" in m for m in r.messages), r.messages
+
+
+def test_pin_without_met1_exit_reported():
+    """Pin A sits in a ring of the cell's met1 (room for the mcon pad, none to leave it): OpenROAD's
+    pin access on the placed cell finds no access point for A, and finds one for the open pin Y."""
+    r = openroad_place.run([CASES / "pin_ringed.lef"], ["sdc_test_ringed"], BUILD / "ringed")
+    assert not r.ok
+    assert any("DRT-0073" in m and "u0/A " in m for m in r.messages), r.messages
+    assert not any("DRT-0073" in m and "/Y " in m for m in r.messages), r.messages

@@ -4,7 +4,7 @@ DIVIDERCHAR "/" ;
 MACRO cd_buf_2
   CLASS CORE ;
   ORIGIN 0.000000 0.000000 ;
-  SIZE 7.680000 BY 3.330000 ;
+  SIZE 8.160000 BY 3.330000 ;
   SYMMETRY X Y ;
   SITE unit ;
   PIN A
@@ -12,7 +12,11 @@ MACRO cd_buf_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.955000 1.130000 5.125000 1.460000 ;
+        RECT 4.955000 1.130000 5.125000 1.380000 ;
+        RECT 4.955000 1.380000 5.125000 1.460000 ;
+        RECT 5.125000 1.210000 5.365000 1.380000 ;
+        RECT 5.365000 1.210000 5.435000 1.395000 ;
+        RECT 5.435000 1.210000 5.605000 1.750000 ;
     END
   END A
   PIN CLK
@@ -22,7 +26,8 @@ MACRO cd_buf_2
       LAYER li1 ;
         RECT 0.555000 1.210000 2.245000 1.380000 ;
         RECT 3.915000 1.210000 4.245000 1.380000 ;
-        RECT 5.355000 1.580000 5.685000 1.750000 ;
+        RECT 5.835000 1.580000 6.165000 1.750000 ;
+        RECT 5.915000 1.210000 6.085000 1.580000 ;
     END
   END CLK
   PIN VGND
@@ -30,7 +35,7 @@ MACRO cd_buf_2
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.000000 -0.245000 7.680000 0.245000 ;
+        RECT 0.000000 -0.245000 8.160000 0.245000 ;
     END
   END VGND
   PIN VNB
@@ -54,7 +59,7 @@ MACRO cd_buf_2
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT 0.000000 3.085000 7.680000 3.575000 ;
+        RECT 0.000000 3.085000 8.160000 3.575000 ;
     END
   END VPWR
   PIN X
@@ -62,15 +67,15 @@ MACRO cd_buf_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 6.155000 0.355000 6.325000 0.470000 ;
-        RECT 6.155000 0.470000 6.635000 0.640000 ;
-        RECT 6.155000 0.640000 6.325000 1.025000 ;
-        RECT 6.155000 2.255000 6.325000 2.320000 ;
-        RECT 6.155000 2.320000 6.565000 2.490000 ;
-        RECT 6.155000 2.490000 6.325000 2.925000 ;
-        RECT 6.565000 2.305000 6.635000 2.490000 ;
-        RECT 6.635000 0.355000 6.805000 1.025000 ;
-        RECT 6.635000 1.580000 6.805000 2.925000 ;
+        RECT 6.635000 0.355000 6.805000 0.470000 ;
+        RECT 6.635000 0.470000 7.115000 0.640000 ;
+        RECT 6.635000 0.640000 6.805000 1.025000 ;
+        RECT 6.635000 2.255000 6.805000 2.320000 ;
+        RECT 6.635000 2.320000 7.045000 2.490000 ;
+        RECT 6.635000 2.490000 6.805000 2.925000 ;
+        RECT 7.045000 2.305000 7.115000 2.490000 ;
+        RECT 7.115000 0.355000 7.285000 1.025000 ;
+        RECT 7.115000 1.580000 7.285000 2.925000 ;
     END
   END X
   OBS
@@ -105,10 +110,14 @@ MACRO cd_buf_2
       RECT 4.715000 0.495000 4.885000 0.825000 ;
       RECT 4.715000 2.265000 4.885000 2.935000 ;
       RECT 4.955000 1.685000 5.125000 2.015000 ;
-      RECT 5.195000 2.265000 5.365000 2.935000 ;
-      RECT 5.435000 1.210000 7.125000 1.380000 ;
-      RECT 5.845000 1.380000 6.155000 1.395000 ;
-      RECT 5.915000 1.395000 6.085000 1.935000 ;
+      RECT 5.195000 2.265000 5.365000 2.320000 ;
+      RECT 5.195000 2.320000 5.675000 2.490000 ;
+      RECT 5.195000 2.490000 5.365000 2.935000 ;
+      RECT 5.675000 2.255000 5.845000 2.925000 ;
+      RECT 6.315000 1.210000 6.565000 1.380000 ;
+      RECT 6.395000 1.380000 6.565000 1.935000 ;
+      RECT 6.565000 1.210000 6.635000 1.395000 ;
+      RECT 6.635000 1.210000 7.605000 1.380000 ;
     LAYER mcon ;
       RECT 1.115000 1.950000 1.285000 2.120000 ;
       RECT 1.355000 0.470000 1.525000 0.640000 ;
@@ -124,11 +133,11 @@ MACRO cd_buf_2
       RECT 4.715000 0.655000 4.885000 0.825000 ;
       RECT 4.715000 2.320000 4.885000 2.490000 ;
       RECT 5.195000 2.690000 5.365000 2.860000 ;
-      RECT 5.435000 1.210000 5.605000 1.380000 ;
-      RECT 5.435000 1.580000 5.605000 1.750000 ;
-      RECT 5.915000 1.765000 6.085000 1.935000 ;
-      RECT 6.635000 0.840000 6.805000 1.010000 ;
-      RECT 6.635000 1.580000 6.805000 1.750000 ;
+      RECT 5.915000 1.210000 6.085000 1.380000 ;
+      RECT 6.395000 1.210000 6.565000 1.380000 ;
+      RECT 6.395000 1.765000 6.565000 1.935000 ;
+      RECT 7.115000 0.840000 7.285000 1.010000 ;
+      RECT 7.115000 1.580000 7.285000 1.750000 ;
     LAYER met1 ;
       RECT 1.055000 1.920000 1.345000 2.150000 ;
       RECT 1.115000 0.470000 1.585000 0.670000 ;
@@ -140,7 +149,7 @@ MACRO cd_buf_2
       RECT 1.595000 1.935000 1.835000 1.950000 ;
       RECT 1.595000 1.950000 3.455000 2.120000 ;
       RECT 2.015000 1.180000 2.305000 1.210000 ;
-      RECT 2.015000 1.210000 4.405000 1.380000 ;
+      RECT 2.015000 1.210000 5.855000 1.380000 ;
       RECT 2.015000 1.380000 2.305000 1.410000 ;
       RECT 2.015000 1.550000 2.305000 1.580000 ;
       RECT 2.015000 1.580000 2.975000 1.750000 ;
@@ -150,7 +159,7 @@ MACRO cd_buf_2
       RECT 2.315000 2.135000 2.485000 2.290000 ;
       RECT 2.735000 0.810000 3.025000 1.040000 ;
       RECT 2.735000 2.290000 3.025000 2.320000 ;
-      RECT 2.735000 2.320000 5.845000 2.490000 ;
+      RECT 2.735000 2.320000 6.325000 2.490000 ;
       RECT 2.735000 2.490000 3.025000 2.520000 ;
       RECT 2.975000 1.550000 3.265000 1.780000 ;
       RECT 3.455000 1.735000 3.745000 1.965000 ;
@@ -160,26 +169,22 @@ MACRO cd_buf_2
       RECT 4.175000 2.660000 4.465000 2.690000 ;
       RECT 4.175000 2.690000 5.135000 2.860000 ;
       RECT 4.175000 2.860000 4.465000 2.890000 ;
-      RECT 4.405000 1.210000 4.645000 1.395000 ;
-      RECT 4.475000 1.395000 4.645000 1.565000 ;
-      RECT 4.475000 1.565000 4.715000 1.580000 ;
-      RECT 4.475000 1.580000 5.375000 1.750000 ;
       RECT 4.655000 0.625000 4.945000 0.855000 ;
       RECT 4.655000 2.290000 4.945000 2.320000 ;
       RECT 4.655000 2.490000 4.945000 2.520000 ;
       RECT 4.715000 0.855000 4.945000 1.010000 ;
-      RECT 4.945000 0.840000 5.365000 1.010000 ;
+      RECT 4.945000 0.840000 6.325000 1.010000 ;
       RECT 5.135000 2.660000 5.425000 2.890000 ;
-      RECT 5.365000 0.840000 5.605000 1.025000 ;
-      RECT 5.375000 1.180000 5.665000 1.410000 ;
-      RECT 5.375000 1.550000 5.665000 1.780000 ;
-      RECT 5.435000 1.025000 5.605000 1.180000 ;
-      RECT 5.845000 2.305000 5.915000 2.490000 ;
-      RECT 5.855000 1.735000 6.145000 1.965000 ;
-      RECT 5.915000 1.965000 6.085000 2.490000 ;
-      RECT 6.575000 0.810000 6.865000 1.040000 ;
-      RECT 6.575000 1.550000 6.865000 1.780000 ;
-      RECT 6.635000 1.040000 6.805000 1.550000 ;
+      RECT 5.855000 1.180000 6.145000 1.410000 ;
+      RECT 6.325000 0.840000 6.565000 1.025000 ;
+      RECT 6.325000 2.305000 6.395000 2.490000 ;
+      RECT 6.335000 1.180000 6.625000 1.410000 ;
+      RECT 6.335000 1.735000 6.625000 1.965000 ;
+      RECT 6.395000 1.025000 6.565000 1.180000 ;
+      RECT 6.395000 1.965000 6.565000 2.490000 ;
+      RECT 7.055000 0.810000 7.345000 1.040000 ;
+      RECT 7.055000 1.550000 7.345000 1.780000 ;
+      RECT 7.115000 1.040000 7.285000 1.550000 ;
   END
 END cd_buf_2
 END LIBRARY

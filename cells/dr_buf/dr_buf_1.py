@@ -13,8 +13,8 @@ CELL = Cell(
     name="dr_buf_1", family="dr", inputs=("A_T", "A_F"), function="A", output="Y_T",
     outputs=("Y_T", "Y_F"), functions=("A_T", "A_F"), neighbour="sky130_fd_sc_hs__buf_1",
     #        out inverters       gap     F PDN, feet, T PDN / precharge and keepers (0.42, own strip)
-    plan_n="Y_T dt VGND df Y_F   . . .   df A_F fb CLK VGND CLK fa A_T dt . .",
-    plan_p="Y_T dt VPWR df Y_F   . . .   df Y_F VPWR CLK dt Y_T VPWR CLK df . .",
+    plan_n="Y_T dt VGND df Y_F   . . . . .   df A_F fb CLK VGND CLK fa A_T dt . .",
+    plan_p="Y_T dt VPWR df Y_F   . . . . .   df Y_F VPWR CLK dt Y_T VPWR CLK df . .",
 )
 
 if __name__ == "__main__":

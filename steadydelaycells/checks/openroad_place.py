@@ -11,7 +11,12 @@ floorplan on site `unit`, sources the platform's make_tracks.tcl and tapcell.tcl
 (TAP_CELL_NAME from the platform config.mk), connects VPWR/VGND/VPB/VNB with
 add_global_connection, runs global_placement (or a stack at the core origin with
 placer="simple"), detailed_placement and check_placement -verbose, and checks
-every master's site, width and power pins with the odb API.
+every master's site, width and power pins with the odb API. The signal pins of
+the given masters are tied to nets of their own and OpenROAD's detailed-router
+pin access runs on the placed rows (met1-met5, as the sky130hs flow): a pin the
+block router cannot enter and leave is reported as DRT-0073 "No access point".
+(Our own LEF check, block/pinaccess.py, asks for room for a via1; OpenROAD also
+wants a met1 exit: measured, about 0.62 um clear of met1 in one direction.)
 The script prints `SDC_MSG <text>` per problem and `SDC_DONE` at the end.
 """
 from __future__ import annotations
@@ -48,10 +53,29 @@ def tap_cell_name() -> str:
     return m.group(1)
 
 
-def write_verilog(path: Path, masters: list[str], top: str = "sdc_place_top") -> None:
-    lines = [f"module {top} ();"]
+def signal_pins(lef: Path) -> dict:
+    """{macro: [signal pin, ...]} of a LEF (USE SIGNAL pins, in file order)."""
+    out, macro, pin = {}, None, None
+    for line in Path(lef).read_text().splitlines():
+        s = line.split()
+        if s[:1] == ["MACRO"]:
+            macro = s[1]
+            out[macro] = []
+        elif s[:1] == ["PIN"]:
+            pin = s[1]
+        elif s[:2] == ["USE", "SIGNAL"] and macro and pin:
+            out[macro].append(pin)
+    return out
+
+
+def write_verilog(path: Path, masters: list[str], top: str = "sdc_place_top", pins: dict | None = None) -> None:
+    """One instance per master; the masters in `pins` get a net of their own on each signal pin."""
+    pins = pins or {}
+    wires = [f"u{i}_{p}" for i, m in enumerate(masters) for p in pins.get(m, ())]
+    lines = [f"module {top} ();"] + [f"  wire {w};" for w in wires]
     for i, m in enumerate(masters):
-        lines.append(f"  {m} u{i} ();")
+        conn = ", ".join(f".{p}(u{i}_{p})" for p in pins.get(m, ()))
+        lines.append(f"  {m} u{i} ({conn});")
     lines.append("endmodule")
     path.write_text("\n".join(lines) + "\n")
 
@@ -61,7 +85,7 @@ def _tcl_list(paths) -> str:
 
 
 def write_script(path: Path, lefs: list[Path], verilog: Path, top: str, utilization: float,
-                 placer: str, core_sites: int = 80, legalize: bool = True) -> None:
+                 placer: str, core_sites: int = 80, legalize: bool = True, pin_access: bool = False) -> None:
     plat = env.hs_platform()
     place = {
         "global": "global_placement -skip_io -density 0.6",
@@ -150,7 +174,10 @@ foreach inst [$block getInsts] {{
 
 if {{[step place {{ {place} }}]}} {{
   if {{!{int(legalize)} || [step detailed_placement {{ detailed_placement }}]}} {{
-    step check_placement {{ check_placement -verbose }}
+    if {{[step check_placement {{ check_placement -verbose }}] && {int(pin_access)}}} {{
+      set_routing_layers -signal met1-met5
+      step pin_access {{ pin_access }}
+    }}
   }}
 }}
 set unplaced 0
@@ -182,8 +209,11 @@ def run(lef_paths, cells, workdir, hs_neighbours=True, placer: str = "global",
     verilog = workdir / f"{top}.v"
     script = workdir / "place.tcl"
     log = workdir / "openroad.log"
-    write_verilog(verilog, masters, top)
-    write_script(script, lefs, verilog, top, utilization, placer, legalize=legalize)
+    pins = {}
+    for lef in lefs:
+        pins.update({m: p for m, p in signal_pins(lef).items() if m in cells and p})
+    write_verilog(verilog, masters, top, pins)
+    write_script(script, lefs, verilog, top, utilization, placer, legalize=legalize, pin_access=bool(pins))
     proc = subprocess.run([env.tool("openroad"), "-exit", "-no_init", "-no_splash", str(script)],
                           cwd=workdir, capture_output=True, text=True, timeout=timeout)
     out = proc.stdout + proc.stderr
@@ -205,5 +235,6 @@ def run(lef_paths, cells, workdir, hs_neighbours=True, placer: str = "global",
         msgs.append(f"openroad stopped early (rc={proc.returncode}): {tail[0].strip()}")
     ok = not msgs
     if ok:
-        msgs = [f"placed {insts} instances ({taps} taps), no site, overlap or power-pin error"]
+        msgs = [f"placed {insts} instances ({taps} taps), no site, overlap or power-pin error"
+                + (", every signal pin accessible" if pins else "")]
     return PlaceResult(ok=ok, messages=msgs, instances=insts, taps=taps, log=log)

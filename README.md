@@ -72,8 +72,9 @@ Layout (`.mag`, `.gds`), extraction, reports of the checks and waveforms are reb
   diffusion, gates, contacts and gate pads; transistor sizes are taken from the hand CDL, and the plan must
   realise exactly its transistors.
 - `layout/router.py`: a maze router on li1/met1 whose every step keeps the layer spacing. Every signal
-  pin keeps one position whose met1 landing pad (mcon + enclosure, at met1 spacing) no met1 of the cell
-  covers, so that a block router can reach it (the LEF shows the cell's met1 as OBS).
+  pin keeps one position where a block router can land on it and leave it: room for the platform's via1
+  (M1M2_PR met1, read from the tech LEF) on the pin's mcon, at met1 spacing from all the cell's met1
+  (the LEF shows the cell's met1 as OBS). `steadydelaycells/block/pinaccess.py` checks every LEF for it.
 - `layout/cell.py`, `layout/magic_export.py`: the row frame (rails, nwell) and the export through laygo2's
   Magic Tcl route. Where laygo2 has no object we fall back to Magic Tcl: port class/use, the abutment box
   (`FIXED_BBOX`) and mask hints that make Magic draw nsdm/psdm/lvtn/npc/areaid.standardc as full-width
