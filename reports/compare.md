@@ -39,6 +39,11 @@ and total W counted in the extracted netlists (each finger a device).
 | cd_tbl_1 | clkbuf_1 | 12.787 | 6.394 | 2.00 | 8 | 4 | 3.88 | 3.08 |
 | cd_tbs_1 | dlygate4sd1_1 | 6.394 | 12.787 | 0.50 | 4 | 8 | 1.94 | 5.54 |
 | cd_tbs_1 | clkbuf_1 | 6.394 | 6.394 | 1.00 | 4 | 4 | 1.94 | 3.08 |
+| dr_and2_1 | and2_1 | 20.779 | 7.992 | 2.60 | 17 | 6 | 8.68 | 4.82 |
+| dr_ao21_1 | a21o_1 | 23.976 | 11.189 | 2.14 | 21 | 8 | 11.24 | 6.78 |
+| dr_buf_1 | buf_1 | 19.181 | 6.394 | 3.00 | 12 | 4 | 6.72 | 3.25 |
+| dr_xor2_1 | xor2_1 | 31.968 | 12.787 | 2.50 | 22 | 10 | 11.88 | 8.68 |
+| dr_xor2_1 | xnor2_1 | 31.968 | 11.189 | 2.86 | 22 | 10 | 11.88 | 8.54 |
 
 ## Delay
 
@@ -100,6 +105,29 @@ CLK->CLKD of our cell and A->X of the hs delay cell, both measured here, worst o
 | cd_tbs_1 | clkbuf_1 | tt | 112.9 | 100.6 | 1.12 |
 | cd_tbs_1 | clkbuf_1 | ss | 155.3 | 138.6 | 1.12 |
 
+## Dual-rail domino cells against hs
+
+Measured here, 50 %-50 %, worst over codes. CLK->rail: the inputs' valid code set before CLK rises, CLK rise to
+the rising rail (evaluation); precharge: CLK fall to that rail's fall. data->rail: CLK high first, then an input rail rises
+(300 ps after CLK's edge starts) and an output rail rises; every rail and side code that makes an output rail rise.
+hs tpd = worst arc of the hs cell (every input with every sensitising side vector, rising and falling).
+In the energy bench below a dr cell gets CLK high (evaluation) in the first half of each cycle, its input rails take
+the vector's code 300 ps into the cycle and return to the spacer 100 ps after CLK starts falling; its leakage low/high = CLK low
+(precharged) / high (evaluated), each over every valid code.
+
+| cell | hs cell | corner | CLK->rail ps | precharge ps | data->rail ps | worst data arc | hs tpd ps | hs worst arc | CLK->rail / tpd | data->rail / tpd |
+|---|---|---|---:|---:|---:|---|---:|---|---:|---:|
+| dr_and2_1 | and2_1 | tt | 173.0 | 207.0 | 175.5 | A_T_11:rise | 108.6 | B_A1:fall | 1.59 | 1.62 |
+| dr_and2_1 | and2_1 | ss | 296.6 | 290.7 | 293.0 | B_T_11:rise | 141.6 | B_A1:rise | 2.09 | 2.07 |
+| dr_ao21_1 | a21o_1 | tt | 183.9 | 231.3 | 185.3 | B1_F_010:rise | 149.3 | A2_A11B10:fall | 1.23 | 1.24 |
+| dr_ao21_1 | a21o_1 | ss | 318.6 | 317.1 | 314.2 | B1_F_010:rise | 203.5 | A2_A11B10:fall | 1.57 | 1.54 |
+| dr_buf_1 | buf_1 | tt | 136.1 | 180.4 | 141.3 | A_T_1:rise | 98.6 | A:fall | 1.38 | 1.43 |
+| dr_buf_1 | buf_1 | ss | 202.8 | 255.3 | 204.4 | A_T_1:rise | 128.6 | A:fall | 1.58 | 1.59 |
+| dr_xor2_1 | xor2_1 | tt | 180.1 | 202.8 | 182.1 | A_T_10:rise | 136.9 | A_B0:fall | 1.32 | 1.33 |
+| dr_xor2_1 | xor2_1 | ss | 310.8 | 282.7 | 307.1 | A_T_10:rise | 189.1 | A_B0:fall | 1.64 | 1.62 |
+| dr_xor2_1 | xnor2_1 | tt | 180.1 | 202.8 | 182.1 | A_T_10:rise | 124.0 | A_B0:fall | 1.45 | 1.47 |
+| dr_xor2_1 | xnor2_1 | ss | 310.8 | 282.7 | 307.1 | A_T_10:rise | 163.4 | A_B1:fall | 1.90 | 1.88 |
+
 ## Energy per operation and leakage
 
 Same input sequence for both cells: every input vector in binary order and then in reverse, one per 4 ns
@@ -157,6 +185,16 @@ high and low.
 | cd_tbs_1 | dlygate4sd1_1 | ss | 24.13 | 53.45 | 0.45 | 0.69 | 0.92 | 3.808 (3.808/3.808) | 8.183 | 0.47 |
 | cd_tbs_1 | clkbuf_1 | tt | 30.24 | 36.67 | 0.82 | 0.66 | 0.89 | 0.624 (0.624/0.624) | 3.032 | 0.21 |
 | cd_tbs_1 | clkbuf_1 | ss | 24.13 | 29.32 | 0.82 | 0.69 | 0.94 | 3.808 (3.808/3.808) | 13.318 | 0.29 |
+| dr_and2_1 | and2_1 | tt | 59.01 | 5.61 | 10.52 | 1.33 | 0.12 | 0.642 (0.647/0.637) | 3.284 | 0.20 |
+| dr_and2_1 | and2_1 | ss | 47.53 | 4.48 | 10.60 | 1.32 | 0.11 | 3.807 (3.814/3.800) | 14.701 | 0.26 |
+| dr_ao21_1 | a21o_1 | tt | 61.50 | 13.07 | 4.70 | 2.20 | 0.26 | 0.649 (0.656/0.642) | 2.539 | 0.26 |
+| dr_ao21_1 | a21o_1 | ss | 49.60 | 10.50 | 4.73 | 2.05 | 0.26 | 3.817 (3.826/3.809) | 12.067 | 0.32 |
+| dr_buf_1 | buf_1 | tt | 54.67 | 9.64 | 5.67 | 0.10 | 0.22 | 3.056 (3.865/2.248) | 2.526 | 1.21 |
+| dr_buf_1 | buf_1 | ss | 43.29 | 7.76 | 5.58 | 0.25 | 0.23 | 14.593 (18.192/10.994) | 11.376 | 1.28 |
+| dr_xor2_1 | xor2_1 | tt | 61.93 | 10.46 | 5.92 | 1.65 | 0.09 | 0.651 (0.657/0.645) | 2.562 | 0.25 |
+| dr_xor2_1 | xor2_1 | ss | 50.84 | 8.47 | 6.00 | 1.53 | 0.11 | 3.820 (3.824/3.815) | 13.192 | 0.29 |
+| dr_xor2_1 | xnor2_1 | tt | 61.93 | 10.11 | 6.12 | 1.65 | 0.07 | 0.651 (0.657/0.645) | 3.674 | 0.18 |
+| dr_xor2_1 | xnor2_1 | ss | 50.84 | 8.15 | 6.24 | 1.53 | 0.08 | 3.820 (3.824/3.815) | 16.923 | 0.23 |
 
 ## Does the CD delay depend on the logic expression?
 
