@@ -24,7 +24,7 @@ def _finite_pos(x):
 
 
 def test_every_cell_compared(comparison):
-    assert list(comparison["results"]) == [c.name for c in all_cells().values() if c.family in ("cd", "tb")]
+    assert list(comparison["results"]) == [c.name for c in all_cells().values() if c.family in compare.FAMILIES]
     assert comparison["skipped"] == {}
 
 

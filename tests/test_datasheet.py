@@ -17,6 +17,8 @@ SECTIONS = {
     "cd": ["## Function", "## Pins", "## Area and devices", "## Delay (CD bench", "## Contention glitch and its bound",
            "## Evaluation window", "## Leakage and energy per evaluation", "## Against the nearest hs cell",
            "## Build checks"],
+    "dr": ["## Function", "## Pins", "## Area and devices", "## Delay", "## Encoding, monotonicity and hold",
+           "## Leakage and energy per evaluation", "## Against the nearest hs cell", "## Build checks"],
     "tb": ["## Function", "## Pins", "## Area and devices", "## CLK -> CLKD delay", "## Leakage and energy",
            "## Against the nearest hs cell", "## Build checks"],
 }
@@ -66,6 +68,9 @@ def test_required_sections(name):
         # both clock phases stated, and the glitch bound with its one formula for every cell
         assert "**X = 1** whatever the inputs" in text and f"**X = {cell.function}**" in text
         assert "bound_nx = Vt_n, bound_X = Vt_n / 2" in text
+    elif cell.family == "dr":
+        # both clock phases and the encoding stated
+        assert "**Y_T = Y_F = 0** (the spacer)" in text and f"**Y = {cell.function}**" in text
     else:
         assert f"{cell.output} = {cell.clock} delayed" in text
 
@@ -89,6 +94,10 @@ def test_numbers_come_from_the_build(name):
         assert row, "D-Q tt row not found"
         assert f"| {tt['margin']:.2f} |" in text
         fake = {**res, "bench": {**res["bench"], "tt": {**tt, "dq_ps": tt["dq_ps"] + 1000.0}}}
+    elif cell.family == "dr":
+        sim = res["sim"]["tt"]
+        assert f"| {sim['vectors']} | yes | yes | {sim['low_rail_peak_V'] * 1e3:.1f} |" in text
+        fake = {**res, "sim": {**res["sim"], "tt": {**sim, "low_rail_peak_V": sim["low_rail_peak_V"] + 0.1}}}
     else:
         sim = res["sim"]["tt"]
         assert f"| {sim['rise_ps']:.1f} | {sim['fall_ps']:.1f} |" in text

@@ -27,14 +27,14 @@ Inputs must not rise during evaluation; they may fall (D-Q mode) until the windo
 
 | cell | function (CLK low) | window | width (sites) | transistors | total W (um) |
 |---|---|---|---|---|---|
-| cd_buf_1 / _2 | X = A | short | 13 / 16 | 14 / 18 | 7.78 / 10.88 |
+| cd_buf_1 / _2 | X = A | short | 13 / 17 | 14 / 18 | 7.78 / 10.88 |
 | cd_and2_1 / _2 | X = A & B | long | 17 / 22 | 19 / 23 | 10.36 / 12.74 |
 | cd_and3_1 / _2 | X = A & B & C | long | 17 / 18 | 20 / 22 | 11.00 / 12.46 |
 | cd_or2_1 / _2 | X = A \| B | short | 14 / 16 | 15 / 20 | 8.42 / 11.94 |
 | cd_or3_1 / _2 | X = A \| B \| C | short | 13 / 16 | 16 / 20 | 9.06 / 12.16 |
 | cd_aoi22_1 / _2 | X = (A1 & A2) \| (B1 & B2) (the paper's AB + CD; not inverted) | long | 19 / 23 | 21 / 25 | 11.64 / 14.02 |
 | cd_ao21_1 / _2 | X = (A1 & A2) \| B1 (carry G1:0 = G1 + P1 G0) | long | 18 / 22 | 20 / 25 | 11.00 / 13.80 |
-| cd_g4_1 / _2 | X = G3 \| P3 G2 \| P3 P2 G10 (G3:0 from G1:0) | long | 19 / 22 | 22 / 24 | 12.28 / 13.74 |
+| cd_g4_1 / _2 | X = G3 \| P3 G2 \| P3 P2 G10 (G3:0 from G1:0) | long | 20 / 22 | 22 / 24 | 12.28 / 13.74 |
 | cd_tbs_1 | CLKD = CLK delayed (two stages) | - | 4 | 4 | 1.94 |
 | cd_tbl_1 | CLKD = CLK delayed (four stages) | - | 8 | 8 | 3.88 |
 
@@ -44,7 +44,7 @@ pMOS, a keeper and an output inverter, each pull-down stack its own clocked foot
 
 | cell | function | width (sites) | transistors | total W (um) |
 |---|---|---|---|---|
-| dr_buf_1 | Y = A | 10 | 12 | 6.72 |
+| dr_buf_1 | Y = A | 12 | 12 | 6.72 |
 | dr_and2_1 | Y = A & B | 13 | 17 | 8.68 |
 | dr_xor2_1 | Y = A ^ B (P of the adder) | 20 | 22 | 11.88 |
 | dr_ao21_1 | Y = (A1 & A2) \| B1 | 15 | 21 | 11.24 |
