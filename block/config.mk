@@ -25,6 +25,9 @@ endif
 export SDC_FILE = $(SDC_REPO)/block/constraint.sdc
 
 export CORE_UTILIZATION = 40
+# 2 um between core and die (default 1): with 1 um an IO pin on met3 at the right edge sat 0.08 um from
+# the last met4 strap's met3 via pad on a rail (Magic and KLayout met3.2; the router does not check it)
+export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.60
 export TNS_END_PERCENT = 100
 ifneq ($(SDC_VARIANT),static)

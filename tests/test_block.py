@@ -71,15 +71,19 @@ def test_escaped_names_renamed_for_netgen():
     assert "\\" not in out and "u_cla_grp_0__u_c1_u" in out and "u_cla_p_3_" in out
 
 
-@pytest.mark.xfail(strict=True, reason="the CD cells' input pins lie under their own met1 (no router access, "
-                   "DRT-0073): the block does not route yet; see reports/block.md")
 def test_make_block_routes_and_checks_clean():
+    """make block: both variants routed with zero router DRC, zero Magic drc(full) and zero KLayout
+    (feol, beol, offgrid) errors on the flow's merged GDS, netgen LVS match, STA on the routed block;
+    the CD block holds every cell of the library that has tt Liberty."""
     from steadydelaycells.block.__main__ import main
     rc = main(["--jobs", "2"])
     res = json.loads((design.OUT / "results.json").read_text())
     assert res["pin_access"]["ok"]
-    assert res["cd_router_drc"]["violations"] == 0
-    assert res["cd_magic_drc"]["count"] == 0 and res["cd_klayout_drc"]["count"] == 0
-    assert res["cd_lvs"]["match"]
+    for v in ("cd", "static"):
+        assert res[f"{v}_router_drc"]["violations"] == 0, v
+        assert res[f"{v}_magic_drc"]["count"] == 0 and res[f"{v}_klayout_drc"]["count"] == 0, v
+        assert res[f"{v}_lvs"]["match"], (v, res[f"{v}_lvs"]["reason"])
     assert res["cd_sta"]["eval_ns"] > 0 and res["static_sta"]["path_ns"] > 0
+    with_lib = sorted(n for n, c in catalog.all_cells().items() if design.has_liberty(c))
+    assert sorted(design.plan().cells) == with_lib
     assert rc == 0

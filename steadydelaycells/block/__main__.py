@@ -46,13 +46,13 @@ def run_variant(variant: str, p, res: dict, jobs: int):
         return
     step(res, f"{variant}_router_drc", lambda: signoff.router_drc(run))
     cells = p.cells if variant == "cd" else []
-    gds = step(res, f"{variant}_gds", lambda: {"gds": str(signoff.merged_gds(run, [design.OUT / "gds" / f"{c}.gds"
-                                                                                 for c in cells], run.work / "signoff"))})
+    cell_gds = [design.OUT / "gds" / f"{c}.gds" for c in cells]
+    gds = step(res, f"{variant}_gds", lambda: {"gds": str(signoff.merged_gds(run, cell_gds, run.work / "signoff"))})
     if gds:
         g = gds["gds"]
         step(res, f"{variant}_magic_drc", lambda: signoff.magic_drc(g, run.top, run.work / "drc_magic"))
         step(res, f"{variant}_klayout_drc", lambda: signoff.klayout(g, run.top, run.work / "drc_klayout", threads=jobs))
-        step(res, f"{variant}_lvs", lambda: signoff.lvs(run, cells, g, run.work / "lvs"))
+        step(res, f"{variant}_lvs", lambda: signoff.lvs(run, cells, cell_gds, run.work / "lvs"))
         if variant == "cd":
             step(res, "png", lambda: {"png": str(report.render_png(g, run.top, design.OUT / "block.png"))})
 

@@ -111,10 +111,13 @@ def every_verilog(extras: list, n_phases: int = 14) -> str:
         bit += len(c.inputs)
         conns = [f".{p}({b})" for p, b in zip(c.inputs, pins)]
         conns.append(f".{c.clock}({clocks[(i + 1) % len(clocks)] if len(clocks) > 1 else clocks[0]})")
-        conns.append(f".{c.output}(y_{i})")
-        lines.append(f"    wire y_{i};")
+        # every output pin on a net (a dual-rail cell's false rail too): an output left open has no net
+        # in the routed netlist, and LVS then finds the cell's pin missing on one side
+        ys = [f"y_{i}" if k == 0 else f"y_{i}_{k}" for k in range(len(c.outs))]
+        conns += [f".{o}({y})" for o, y in zip(c.outs, ys)]
+        lines += [f"    wire {y};" for y in ys]
         lines.append(f"    {c.name} u_{c.name} ({', '.join(conns)});")
-        outs.append(f"y_{i}")
+        outs += ys
     lines.append(f"    assign x = {' ^ '.join(outs) if outs else chr(39) + 'b0'};")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
