@@ -60,3 +60,11 @@ def hs_lef() -> Path:
 
 def hs_tlef() -> Path:
     return hs_platform() / "lef" / "sky130_fd_sc_hs.tlef"
+
+
+def cpus() -> int:
+    """CPUs this process may run on (taskset, CI runners): os.cpu_count() counts the machine's."""
+    try:
+        return len(os.sched_getaffinity(0)) or 1
+    except AttributeError:
+        return os.cpu_count() or 1

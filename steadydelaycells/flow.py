@@ -215,7 +215,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="steadydelaycells.flow")
     ap.add_argument("action", choices=["build", "check"])
     ap.add_argument("cells", nargs="*")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    ap.add_argument("--jobs", type=int, default=env.cpus())
     a = ap.parse_intermixed_args(argv)
     preflight()
     catalog.select(a.cells)  # unknown names fail here, before anything is written

@@ -1,6 +1,5 @@
 """Shared fixtures: the library built once per test session (in parallel, into build/), and the
 per-stage time table that CI prints at the end (issue 7)."""
-import os
 import time
 from collections import defaultdict
 
@@ -12,10 +11,10 @@ _T = {"build": None, "steps": defaultdict(float), "files": defaultdict(float)}
 @pytest.fixture(scope="session")
 def built():
     """Results of the full build of every cell: {cell: {step: {...}}}."""
-    from steadydelaycells import flow
+    from steadydelaycells import env, flow
     flow.preflight()
     t = time.monotonic()
-    res = flow.run([], flow.BUILD_STEPS, jobs=os.cpu_count() or 1, quiet=True)
+    res = flow.run([], flow.BUILD_STEPS, jobs=env.cpus(), quiet=True)
     _T["build"] = time.monotonic() - t
     for steps in res.values():
         for name, r in steps.items():

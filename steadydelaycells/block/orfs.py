@@ -55,7 +55,7 @@ def run(variant: str, env_extra: dict, period_ns: float, jobs: int | None = None
     work.mkdir(parents=True, exist_ok=True)
     flow = env.flow_home()
     e = dict(os.environ, **env_extra, SDC_VARIANT=variant, SDC_PERIOD=str(period_ns), TMPDIR="/tmp")
-    jobs = jobs or min(os.cpu_count() or 1, 3)
+    jobs = jobs or min(env.cpus(), 3)
     cmd = ["make", "-f", str(flow / "Makefile"), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
            f"NUM_CORES={jobs}", f"FLOW_HOME={flow}"] + ([target] if target else [])
     log = work / "flow.log"

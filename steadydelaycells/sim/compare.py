@@ -1040,7 +1040,7 @@ def run(names=(), jobs=None, out: Path = REPORT, quiet=False, work: Path = WORK)
     for h in sorted({h for c in cells if c.name in usable for h in hs_cells(c)}):
         extract_hs(h)
     results = {}
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or env.cpus()
     with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(usable) or 1))) as ex:
         for name, res, err in ex.map(_one, [(n, str(work)) for n in usable]):
             if res is None:
@@ -1067,7 +1067,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="steadydelaycells.sim.compare")
     ap.add_argument("cells", nargs="*")
     ap.add_argument("--out", default=str(REPORT))
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    ap.add_argument("--jobs", type=int, default=env.cpus())
     a = ap.parse_args(argv)
     t = time.time()
     r = run(a.cells, a.jobs, Path(a.out))
