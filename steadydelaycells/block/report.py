@@ -7,14 +7,18 @@ from pathlib import Path
 from .. import env
 
 
+def _period(v) -> str:
+    return "none up to the search bound" if v is None else f"{v:.3f} ns"
+
+
 def one_line(name: str, r: dict) -> str:
     if name.endswith("_flow"):
         return f"{r.get('stage')} in {r.get('seconds_flow')} s"
     if name.endswith("_sta"):
         if "eval_ns" in r:
             return (f"{r['stage']}: evaluation {r['eval_ns']} ns, inputs {r['setup_ns']} ns, window slack "
-                    f"{r['window_slack_ns']} ns, min period {r['min_period_ns']:.3f} ns")
-        return f"{r['stage']}: path {r['path_ns']} ns, min period {r['min_period_ns']:.3f} ns"
+                    f"{r['window_slack_ns']} ns, min period {_period(r['min_period_ns'])}")
+        return f"{r['stage']}: path {r['path_ns']} ns, min period {_period(r['min_period_ns'])}"
     if name.endswith("_area"):
         return f"core {r['core_um2']:.0f} um2, cells {r['cells_um2']:.0f} um2 ({r['instances']} instances)"
     if name.endswith("_router_drc"):
@@ -84,6 +88,13 @@ def _g(res, key, field, fmt="{}"):
     return "-" if v is None else fmt.format(v)
 
 
+def _nominp(sta: dict) -> str:
+    if not sta:
+        return "-"
+    w = sta.get("window_slack_ns")
+    return "none (CD window slack negative at every period)" if w is not None and w < 0 else "none up to 4x the target"
+
+
 def write(res: dict, path: Path) -> Path:
     plan = res.get("plan", {})
     cd_sta, st_sta = res.get("cd_sta", {}), res.get("static_sta", {})
@@ -107,7 +118,8 @@ def write(res: dict, path: Path) -> Path:
          f"| {_g(res, 'static_sta', 'path_ns')} (clk rise to register D + setup) |",
          f"| input half period (ns) | {_g(res, 'cd_sta', 'setup_ns')} | - |",
          f"| CD window slack (ns) | {_g(res, 'cd_sta', 'window_slack_ns')} at {_g(res, 'cd_sta', 'window_endpoint')} | - |",
-         f"| min period (ns) | {_g(res, 'cd_sta', 'min_period_ns', '{:.3f}')} | {_g(res, 'static_sta', 'min_period_ns', '{:.3f}')} |",
+         f"| min period (ns) | {_g(res, 'cd_sta', 'min_period_ns', '{:.3f}') if cd_sta.get('min_period_ns') else _nominp(cd_sta)} "
+         f"| {_g(res, 'static_sta', 'min_period_ns', '{:.3f}') if st_sta.get('min_period_ns') else _nominp(st_sta)} |",
          f"| core area (um2) | {_g(res, 'cd_area', 'core_um2', '{:.0f}')} | {_g(res, 'static_area', 'core_um2', '{:.0f}')} |",
          f"| cell area (um2), ours | {_g(res, 'cd_area', 'cells_um2', '{:.0f}')}, {_g(res, 'cd_area', 'ours_um2', '{:.0f}')} "
          f"| {_g(res, 'static_area', 'cells_um2', '{:.0f}')} |",
@@ -119,8 +131,12 @@ def write(res: dict, path: Path) -> Path:
          f"| LVS (netgen) | {_g(res, 'cd_lvs', 'reason')} | {_g(res, 'static_lvs', 'reason')} |", ""]
     ev, sp = cd_sta.get("eval_ns"), st_sta.get("path_ns")
     if ev and sp:
+        mins = (f"min periods {cd_sta['min_period_ns'] / st_sta['min_period_ns']:.2f}"
+                if cd_sta.get("min_period_ns") and st_sta.get("min_period_ns") else
+                "no min-period ratio: " + ("the CD block meets setup at no period (negative window slack)"
+                                           if not cd_sta.get("min_period_ns") else "the static block has none"))
         L += [f"CD/static critical path: {ev / sp:.2f} (evaluation half period against the static register-to-register "
-              f"path); min periods {cd_sta['min_period_ns'] / st_sta['min_period_ns']:.2f}.", ""]
+              f"path); {mins}.", ""]
     L += ["Not yet measured: energy per add (ngspice on the extracted critical paths, 100 % and 10 % activity) "
           "and the SPICE-vs-STA cross-check of the CD critical path.", "",
           "Picture of the routed block: build/block/block.png (when routed).", ""]

@@ -92,14 +92,15 @@ if {{{int(cd)} && [llength $cd_data]}} {{
   report_checks -path_delay max -fall_from [get_clocks clk] -to $cd_data -format full_clock_expanded -digits 3 > {{{out}/window_path.rpt}}
 }}
 # shortest period with no negative setup slack
-set lo 0.1; set hi {period * 4}
+set lo 0.1; set hi {period * 4}; set found 0
 for {{set i 0}} {{$i < 14}} {{incr i}} {{
   set mid [expr {{($lo + $hi) / 2.0}}]
   set_period $mid
   if {{{int(cd)} && [llength $cd_data]}} {{ set_multicycle_path -setup 0 -fall_from [get_clocks clk] -to $cd_data }}
-  if {{[sta::worst_slack_cmd max] >= 0}} {{ set hi $mid }} else {{ set lo $mid }}
+  if {{[sta::worst_slack_cmd max] >= 0}} {{ set hi $mid; set found 1 }} else {{ set lo $mid }}
 }}
-puts "SDC_MIN_PERIOD $hi"
+# no period up to the bound passes (e.g. a negative CD window slack, which no period changes): say so
+if {{$found}} {{ puts "SDC_MIN_PERIOD $hi" }} else {{ puts "SDC_MIN_PERIOD none" }}
 """
 
 
@@ -135,7 +136,7 @@ def run(odb: Path, spef: Path | None, our_lib: Path | None, cd: bool, period: fl
         return _num(s), e
 
     half = period / 2
-    res = {"period_ns": period, "min_period_ns": float(got["MIN_PERIOD"]),
+    res = {"period_ns": period, "min_period_ns": _num(got["MIN_PERIOD"]),
            "wns_ns": _num(got.get("WNS")), "whs_ns": _num(got.get("WHS")),
            "log": str(workdir / "sta.log")}
     sf, ef = slack_end("FALL_TO_REG")
