@@ -111,7 +111,8 @@ def write(res: dict, path: Path) -> Path:
          f"{_g(res, 'behaviour', 'errors')} mismatches.", "",
          "## Figures", "",
          "| | CD block | static baseline |", "|---|---|---|",
-         f"| flow | {_g(res, 'cd_flow', 'stage')} {_g(res, 'cd_flow', 'error')} | {_g(res, 'static_flow', 'stage')} |",
+         f"| flow | {_g(res, 'cd_flow', 'stage')}{' ' + res['cd_flow']['error'] if res.get('cd_flow', {}).get('error') else ''} "
+         f"| {_g(res, 'static_flow', 'stage')}{' ' + res['static_flow']['error'] if res.get('static_flow', {}).get('error') else ''} |",
          f"| flow run time (s) | {_g(res, 'cd_flow', 'seconds')} | {_g(res, 'static_flow', 'seconds')} |",
          f"| STA on | {cd_sta.get('stage', '-')} | {st_sta.get('stage', '-')} |",
          f"| critical path (ns) | evaluation {_g(res, 'cd_sta', 'eval_ns')} (clk fall to register D + setup) "
