@@ -31,7 +31,14 @@ def extracted(request, name):
     return cell
 
 
-@pytest.mark.parametrize("name", CELLS)
+# no arc re-simulation for the domino cells yet (their Liberty came later, char/dr.py): shown as strict
+# expected failures so CI keeps the gap in view (issue 7, still short)
+RESIM = [pytest.param(n, marks=pytest.mark.xfail(strict=True, raises=ValueError,
+                                                 reason="no dr arc re-simulation yet"))
+         if catalog.get(n).family == "dr" else n for n in CELLS]
+
+
+@pytest.mark.parametrize("name", RESIM)
 def test_arc_within_tolerance_of_liberty(request, name):
     cell = extracted(request, name)
     r = arc_resim.check(cell, workdir=BUILD / "tests" / "arc_resim" / name)
