@@ -50,13 +50,15 @@ pMOS, a keeper and an output inverter, each pull-down stack its own clocked foot
 | dr_ao21_1 | Y = (A1 & A2) \| B1 | 15 | 21 | 11.24 |
 
 The `_2` cells double the output inverter and the nx pull-up (M2, P1; some also MD), so that they
-beat their `_1` at four times the `_1`'s input load (`sim/drive.py`); cd_and3_2 does not yet.
+beat their `_1` at four times the `_1`'s input load (`sim/drive.py`); cd_and3_2 and cd_g4_2 do not yet.
 
-The CD and TB cells have a generated datasheet `cells/<function>/<cell>.md`. Liberty files
-`cells/<function>/<cell>__<corner>.lib` (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95) exist so far for
-cd_buf_1, cd_and2_1, cd_and3_1, cd_and3_2, cd_tbs_1, cd_tbl_1 (all three corners) and cd_ao21_1,
-cd_g4_1 (tt, ss): `python -m steadydelaycells.char.cd CELL` makes them (minutes to an hour a cell).
-`make block` runs the block of issue 6 through OpenROAD-flow-scripts (not routed yet: see reports/block.md).
+Every cell has a generated datasheet `cells/<function>/<cell>.md`. Liberty files
+`cells/<function>/<cell>__<corner>.lib` (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95), each naming the
+digest of the extracted netlist it was made from: tt and ss for all 22 cells; ff so far for cd_buf_1,
+cd_and2_1, cd_tbs_1, cd_tbl_1 and the four dr cells. `python -m steadydelaycells.char.cd CELL` makes them
+(minutes for a TB cell, 10-80 minutes per CD cell and corner on a loaded machine).
+`make block` runs the block of issue 6 through OpenROAD-flow-scripts: all 22 cells, routed, router, Magic
+and KLayout DRC 0 and netgen LVS match on the CD block and its static baseline (reports/block.md).
 
 `reports/compare.md` compares each cell, extracted, with its nearest hs cell in the same bench.
 

@@ -26,9 +26,9 @@ The carry term G1:0 = G1 + P1 G0 (and G2:0 = G2 + P2 G1:0): A1 = P, A2 = G of th
 | pin | direction | role | C tt fF | C ss fF |
 |---|---|---|---:|---:|
 | A1 | input | logic input (nMOS pull-down gate) | 1.01 | 0.98 |
-| A2 | input | logic input (nMOS pull-down gate) | 1.07 | 1.05 |
-| B1 | input | logic input (nMOS pull-down gate) | 1.08 | 1.07 |
-| CLK | input | clock: high pre-discharges, low evaluates | 4.63 | 4.58 |
+| A2 | input | logic input (nMOS pull-down gate) | 1.06 | 1.04 |
+| B1 | input | logic input (nMOS pull-down gate) | 1.09 | 1.08 |
+| CLK | input | clock: high pre-discharges, low evaluates | 4.46 | 4.40 |
 | VGND | supply | ground | - | - |
 | VNB | supply | p-substrate (ground) | - | - |
 | VPB | supply | n-well (VPWR) | - | - |
@@ -56,8 +56,8 @@ CLK and data slew 100 ps (20-80 %), load 5 fF on X, 50 % thresholds; worst over 
 
 | corner | D-Q ps | worst event (vector:input) | C-Q ps | worst vector | CLK rise -> X ps | X fall slew ps | latest D-Q arrival ps |
 |---|---:|---|---:|---:|---:|---:|---:|
-| tt_025C_1v80 | 156.3 | 011:B1 | 195.1 | 010 | 140.4 | 54.0 | 218.2 |
-| ss_100C_1v60 | 230.6 | 011:B1 | 274.5 | 010 | 201.9 | 76.7 | 331.6 |
+| tt_025C_1v80 | 155.8 | 011:B1 | 195.6 | 010 | 140.7 | 50.7 | 203.1 |
+| ss_100C_1v60 | 231.9 | 011:B1 | 275.9 | 010 | 202.6 | 72.6 | 308.4 |
 
 Vectors list the inputs in pin order (A1, A2, B1).
 
@@ -96,8 +96,8 @@ Vt extraction: constant current 100 nA x W/L at |Vds| = VDD (DC sweep, 2 mV step
 
 | corner | Vt_n V | abs Vt_p V | nx peak mV | bound Vt_n mV | X dip mV | bound Vt_n/2 mV | worst (previous->vector) | within bound |
 |---|---:|---:|---:|---:|---:|---:|---|---|
-| tt_025C_1v80 | 0.512 | 0.529 | 230 | 512 | 6.6 | 256 | 010->110 | yes |
-| ss_100C_1v60 | 0.531 | 0.470 | 271 | 531 | 7.1 | 266 | 010->110 | yes |
+| tt_025C_1v80 | 0.512 | 0.529 | 247 | 512 | 6.1 | 256 | 010->110 | yes |
+| ss_100C_1v60 | 0.531 | 0.470 | 287 | 531 | 6.7 | 266 | 010->110 | yes |
 
 ## Evaluation window
 
@@ -105,8 +105,8 @@ Minimum: the hand CDL's logic block with clkd replaced by an ideal edge (15 ps 2
 
 | corner | minimum ps | full speed ps | shipped ps | margin | >= 1.3 |
 |---|---:|---:|---:|---:|---|
-| tt_025C_1v80 | 43.8 | 55.5 | 181.5 | 4.15 | yes |
-| ss_100C_1v60 | 43.8 | 58.6 | 260.9 | 5.96 | yes |
+| tt_025C_1v80 | 43.8 | 55.5 | 170.1 | 3.89 | yes |
+| ss_100C_1v60 | 43.8 | 58.6 | 243.5 | 5.56 | yes |
 
 Bisection resolution 0.78125 ps.
 
@@ -116,15 +116,15 @@ From the committed Liberty (cell_leakage_power: the mean over its states; energy
 
 | corner | leakage nW | E switching fJ | E contention fJ | current |
 |---|---:|---:|---:|---|
-| tt_025C_1v80 | 2.839 | 128.84 | 96.53 | yes |
-| ss_100C_1v60 | 15.918 | 103.16 | 81.52 | yes |
+| tt_025C_1v80 | 2.839 | 122.25 | 89.00 | yes |
+| ss_100C_1v60 | 15.918 | 98.07 | 75.32 | yes |
 
 Neighbour bench (sim/compare.py): energy per operation = one pre-discharge and one evaluation, averaged over every input vector in binary order and back, 5 fF load; leakage by DC operating points, every vector with CLK low (evaluated) and high.
 
 | corner | energy per operation fJ | leakage nW | CLK low nW | CLK high nW |
 |---|---:|---:|---:|---:|
-| tt_025C_1v80 | 99.17 | 2.839 | 3.246 | 2.432 |
-| ss_100C_1v60 | 81.99 | 15.918 | 17.085 | 14.751 |
+| tt_025C_1v80 | 92.06 | 2.839 | 3.246 | 2.432 |
+| ss_100C_1v60 | 76.20 | 15.918 | 17.085 | 14.751 |
 
 ## Against the nearest hs cell
 
@@ -132,8 +132,8 @@ Both extracted with the same Magic commands (C, no R), same bench and corner (si
 
 | hs cell | corner | area ratio | D-Q ps | hs tpd ps | D-Q / tpd | C-Q / tpd | energy ratio | leakage ratio | transistors ours/hs |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---|
-| a21o_1 | tt | 2.57 | 156.3 | 149.3 | 1.05 | 1.31 | 7.59 | 1.12 | 20/8 |
-| a21o_1 | ss | 2.57 | 230.6 | 203.5 | 1.13 | 1.35 | 7.81 | 1.32 | 20/8 |
+| a21o_1 | tt | 2.57 | 155.8 | 149.3 | 1.04 | 1.31 | 7.04 | 1.12 | 20/8 |
+| a21o_1 | ss | 2.57 | 231.9 | 203.5 | 1.14 | 1.36 | 7.26 | 1.32 | 20/8 |
 
 ## Drive: _1 and _2 at 4x the _1 input load
 
@@ -141,8 +141,8 @@ sim/drive.py: both cells loaded with 4 x C_in of cd_ao21_1 (its largest input pi
 
 | corner | C_in fF | load fF | C-Q cd_ao21_1 | C-Q cd_ao21_2 | D-Q cd_ao21_1 | D-Q cd_ao21_2 | _2 faster |
 |---|---:|---:|---:|---:|---:|---:|---|
-| tt_025C_1v80 | 0.99 | 3.95 | 188.6 | 161.0 | 149.7 | 116.3 | yes |
-| ss_100C_1v60 | 0.96 | 3.84 | 264.2 | 228.2 | 220.4 | 179.5 | yes |
+| tt_025C_1v80 | 0.99 | 3.94 | 189.4 | 163.8 | 149.7 | 118.5 | yes |
+| ss_100C_1v60 | 0.96 | 3.83 | 266.0 | 232.7 | 222.1 | 183.1 | yes |
 
 ## Build checks
 
@@ -152,5 +152,5 @@ sim/drive.py: both cells loaded with 4 x C_in of cd_ao21_1 (its largest input pi
 | drc | pass | tapsw: magic 0 klayout 0 abut: magic 0 klayout 0 |
 | lvs | pass | match |
 | sim | pass | tt ok (32 samples) ss ok (32 samples) |
-| bench | pass | tt C-Q 195 D-Q 156 ps, nx glitch 230/512 mV, margin 4.15/5.96 |
+| bench | pass | tt C-Q 196 D-Q 156 ps, nx glitch 247/512 mV, margin 3.89/5.56 |
 | place | pass | 11 instances, 5 taps |

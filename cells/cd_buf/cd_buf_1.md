@@ -24,7 +24,7 @@ A -->| cd_buf_1 |
 | pin | direction | role | C tt fF | C ss fF |
 |---|---|---|---:|---:|
 | A | input | logic input (nMOS pull-down gate) | 1.06 | 1.04 |
-| CLK | input | clock: high pre-discharges, low evaluates | 4.22 | 4.17 |
+| CLK | input | clock: high pre-discharges, low evaluates | 4.24 | 4.19 |
 | VGND | supply | ground | - | - |
 | VNB | supply | p-substrate (ground) | - | - |
 | VPB | supply | n-well (VPWR) | - | - |
@@ -52,8 +52,8 @@ CLK and data slew 100 ps (20-80 %), load 5 fF on X, 50 % thresholds; worst over 
 
 | corner | D-Q ps | worst event (vector:input) | C-Q ps | worst vector | CLK rise -> X ps | X fall slew ps | latest D-Q arrival ps |
 |---|---:|---|---:|---:|---:|---:|---:|
-| tt_025C_1v80 | 122.3 | 1:A | 162.5 | 0 | 127.4 | 44.5 | 145.7 |
-| ss_100C_1v60 | 182.0 | 1:A | 227.6 | 0 | 182.4 | 64.5 | 216.8 |
+| tt_025C_1v80 | 121.6 | 1:A | 161.7 | 0 | 126.8 | 43.9 | 145.7 |
+| ss_100C_1v60 | 180.9 | 1:A | 226.5 | 0 | 181.6 | 63.7 | 216.8 |
 
 Vectors list the inputs in pin order (A).
 
@@ -92,8 +92,8 @@ Vt extraction: constant current 100 nA x W/L at |Vds| = VDD (DC sweep, 2 mV step
 
 | corner | Vt_n V | abs Vt_p V | nx peak mV | bound Vt_n mV | X dip mV | bound Vt_n/2 mV | worst (previous->vector) | within bound |
 |---|---:|---:|---:|---:|---:|---:|---|---|
-| tt_025C_1v80 | 0.512 | 0.529 | 129 | 512 | 3.7 | 256 | 1->1 | yes |
-| ss_100C_1v60 | 0.531 | 0.470 | 146 | 531 | 4.0 | 266 | 0->1 | yes |
+| tt_025C_1v80 | 0.512 | 0.529 | 130 | 512 | 3.1 | 256 | 1->1 | yes |
+| ss_100C_1v60 | 0.531 | 0.470 | 146 | 531 | 3.5 | 266 | 0->1 | yes |
 
 ## Evaluation window
 
@@ -101,8 +101,8 @@ Minimum: the hand CDL's logic block with clkd replaced by an ideal edge (15 ps 2
 
 | corner | minimum ps | full speed ps | shipped ps | margin | >= 1.3 |
 |---|---:|---:|---:|---:|---|
-| tt_025C_1v80 | 35.2 | 46.1 | 100.7 | 2.87 | yes |
-| ss_100C_1v60 | 32.8 | 46.9 | 135.5 | 4.13 | yes |
+| tt_025C_1v80 | 35.2 | 46.1 | 100.6 | 2.86 | yes |
+| ss_100C_1v60 | 32.8 | 46.9 | 135.3 | 4.12 | yes |
 
 Bisection resolution 0.78125 ps.
 
@@ -112,16 +112,16 @@ From the committed Liberty (cell_leakage_power: the mean over its states; energy
 
 | corner | leakage nW | E switching fJ | E contention fJ | current |
 |---|---:|---:|---:|---|
-| tt_025C_1v80 | 2.224 | 91.30 | 54.86 | yes |
-| ss_100C_1v60 | 12.166 | 73.00 | 46.13 | yes |
-| ff_n40C_1v95 | 0.420 | 107.42 | 61.74 | yes |
+| tt_025C_1v80 | 2.224 | 91.10 | 54.93 | yes |
+| ss_100C_1v60 | 12.166 | 72.86 | 46.21 | yes |
+| ff_n40C_1v95 | 0.420 | 107.16 | 61.82 | yes |
 
 Neighbour bench (sim/compare.py): energy per operation = one pre-discharge and one evaluation, averaged over every input vector in binary order and back, 5 fF load; leakage by DC operating points, every vector with CLK low (evaluated) and high.
 
 | corner | energy per operation fJ | leakage nW | CLK low nW | CLK high nW |
 |---|---:|---:|---:|---:|
-| tt_025C_1v80 | 62.10 | 2.224 | 2.639 | 1.808 |
-| ss_100C_1v60 | 50.98 | 12.166 | 13.389 | 10.943 |
+| tt_025C_1v80 | 62.04 | 2.224 | 2.639 | 1.808 |
+| ss_100C_1v60 | 50.95 | 12.166 | 13.389 | 10.943 |
 
 ## Against the nearest hs cell
 
@@ -129,8 +129,8 @@ Both extracted with the same Magic commands (C, no R), same bench and corner (si
 
 | hs cell | corner | area ratio | D-Q ps | hs tpd ps | D-Q / tpd | C-Q / tpd | energy ratio | leakage ratio | transistors ours/hs |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---|
-| buf_1 | tt | 3.25 | 122.3 | 98.6 | 1.24 | 1.65 | 6.44 | 0.88 | 14/4 |
-| buf_1 | ss | 3.25 | 182.0 | 128.6 | 1.41 | 1.77 | 6.57 | 1.07 | 14/4 |
+| buf_1 | tt | 3.25 | 121.6 | 98.6 | 1.23 | 1.64 | 6.44 | 0.88 | 14/4 |
+| buf_1 | ss | 3.25 | 180.9 | 128.6 | 1.41 | 1.76 | 6.57 | 1.07 | 14/4 |
 
 ## Drive: _1 and _2 at 4x the _1 input load
 
@@ -138,8 +138,8 @@ sim/drive.py: both cells loaded with 4 x C_in of cd_buf_1 (its largest input pin
 
 | corner | C_in fF | load fF | C-Q cd_buf_1 | C-Q cd_buf_2 | D-Q cd_buf_1 | D-Q cd_buf_2 | _2 faster |
 |---|---:|---:|---:|---:|---:|---:|---|
-| tt_025C_1v80 | 0.97 | 3.88 | 156.7 | 128.2 | 116.5 | 84.1 | yes |
-| ss_100C_1v60 | 0.94 | 3.77 | 218.4 | 177.5 | 172.8 | 129.7 | yes |
+| tt_025C_1v80 | 0.97 | 3.88 | 155.9 | 131.4 | 115.7 | 86.4 | yes |
+| ss_100C_1v60 | 0.94 | 3.77 | 217.3 | 182.1 | 171.7 | 133.5 | yes |
 
 ## Build checks
 
@@ -149,5 +149,5 @@ sim/drive.py: both cells loaded with 4 x C_in of cd_buf_1 (its largest input pin
 | drc | pass | tapsw: magic 0 klayout 0 abut: magic 0 klayout 0 |
 | lvs | pass | match |
 | sim | pass | tt ok (8 samples) ss ok (8 samples) |
-| bench | pass | tt C-Q 162 D-Q 122 ps, nx glitch 129/512 mV, margin 2.87/4.13 |
+| bench | pass | tt C-Q 162 D-Q 122 ps, nx glitch 130/512 mV, margin 2.86/4.12 |
 | place | pass | 11 instances, 5 taps |

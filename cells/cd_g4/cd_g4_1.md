@@ -27,12 +27,12 @@ The group generate G3:0 = G3 + P3 (G2 + P2 (G1 + P1 G0)), expanded into three pa
 
 | pin | direction | role | C tt fF | C ss fF |
 |---|---|---|---:|---:|
-| G3 | input | logic input (nMOS pull-down gate) | 1.28 | 1.28 |
-| P3 | input | logic input (nMOS pull-down gate) | 1.06 | 1.05 |
-| G2 | input | logic input (nMOS pull-down gate) | 1.19 | 1.18 |
-| P2 | input | logic input (nMOS pull-down gate) | 1.03 | 1.02 |
-| G10 | input | logic input (nMOS pull-down gate) | 1.04 | 1.03 |
-| CLK | input | clock: high pre-discharges, low evaluates | 5.33 | 5.27 |
+| G3 | input | logic input (nMOS pull-down gate) | 1.25 | 1.26 |
+| P3 | input | logic input (nMOS pull-down gate) | 1.06 | 1.04 |
+| G2 | input | logic input (nMOS pull-down gate) | 1.17 | 1.16 |
+| P2 | input | logic input (nMOS pull-down gate) | 1.02 | 1.00 |
+| G10 | input | logic input (nMOS pull-down gate) | 1.05 | 1.03 |
+| CLK | input | clock: high pre-discharges, low evaluates | 4.39 | 4.34 |
 | VGND | supply | ground | - | - |
 | VNB | supply | p-substrate (ground) | - | - |
 | VPB | supply | n-well (VPWR) | - | - |
@@ -41,7 +41,7 @@ The group generate G3:0 = G3 + P3 (G2 + P2 (G1 + P1 G0)), expanded into three pa
 
 ## Area and devices
 
-Area 30.370 um2: 9.12 x 3.33 um from the LEF SIZE, 19 sites of the hs row (0.48 x 3.33).
+Area 31.968 um2: 9.60 x 3.33 um from the LEF SIZE, 20 sites of the hs row (0.48 x 3.33).
 
 Transistors and total width, our recount of the CD paper's Table II for this cell (hand CDL, L = 0.15 um everywhere; nMOS nfet_01v8_lvt, pMOS pfet_01v8):
 
@@ -60,8 +60,8 @@ CLK and data slew 100 ps (20-80 %), load 5 fF on X, 50 % thresholds; worst over 
 
 | corner | D-Q ps | worst event (vector:input) | C-Q ps | worst vector | CLK rise -> X ps | X fall slew ps | latest D-Q arrival ps |
 |---|---:|---|---:|---:|---:|---:|---:|
-| tt_025C_1v80 | 233.0 | 10111:G3 | 278.7 | 00111 | 168.9 | 59.2 | 166.2 |
-| ss_100C_1v60 | 343.0 | 10111:G3 | 392.2 | 00111 | 244.7 | 81.8 | 260.5 |
+| tt_025C_1v80 | 199.2 | 10111:G3 | 241.3 | 00111 | 153.2 | 53.9 | 181.2 |
+| ss_100C_1v60 | 294.7 | 10111:G3 | 338.5 | 00111 | 221.1 | 75.0 | 278.3 |
 
 Vectors list the inputs in pin order (G3, P3, G2, P2, G10).
 
@@ -100,8 +100,8 @@ Vt extraction: constant current 100 nA x W/L at |Vds| = VDD (DC sweep, 2 mV step
 
 | corner | Vt_n V | abs Vt_p V | nx peak mV | bound Vt_n mV | X dip mV | bound Vt_n/2 mV | worst (previous->vector) | within bound |
 |---|---:|---:|---:|---:|---:|---:|---|---|
-| tt_025C_1v80 | 0.512 | 0.529 | 324 | 512 | 8.4 | 256 | 11111->01011 | yes |
-| ss_100C_1v60 | 0.531 | 0.470 | 386 | 531 | 9.0 | 266 | 11111->01011 | yes |
+| tt_025C_1v80 | 0.512 | 0.529 | 356 | 512 | 8.8 | 256 | 11111->01011 | yes |
+| ss_100C_1v60 | 0.531 | 0.470 | 425 | 531 | 9.6 | 266 | 11111->01011 | yes |
 
 ## Evaluation window
 
@@ -109,8 +109,8 @@ Minimum: the hand CDL's logic block with clkd replaced by an ideal edge (15 ps 2
 
 | corner | minimum ps | full speed ps | shipped ps | margin | >= 1.3 |
 |---|---:|---:|---:|---:|---|
-| tt_025C_1v80 | 58.6 | 71.9 | 173.7 | 2.96 | yes |
-| ss_100C_1v60 | 62.5 | 81.2 | 249.1 | 3.99 | yes |
+| tt_025C_1v80 | 58.6 | 71.9 | 172.1 | 2.94 | yes |
+| ss_100C_1v60 | 62.5 | 81.2 | 246.7 | 3.95 | yes |
 
 Bisection resolution 0.78125 ps.
 
@@ -120,15 +120,15 @@ From the committed Liberty (cell_leakage_power: the mean over its states; energy
 
 | corner | leakage nW | E switching fJ | E contention fJ | current |
 |---|---:|---:|---:|---|
-| tt_025C_1v80 | 2.838 | 138.82 | 90.87 | yes |
-| ss_100C_1v60 | 15.905 | 110.78 | 77.52 | yes |
+| tt_025C_1v80 | 2.838 | 130.57 | 90.76 | yes |
+| ss_100C_1v60 | 15.906 | 104.59 | 77.76 | yes |
 
 Neighbour bench (sim/compare.py): energy per operation = one pre-discharge and one evaluation, averaged over every input vector in binary order and back, 5 fF load; leakage by DC operating points, every vector with CLK low (evaluated) and high.
 
 | corner | energy per operation fJ | leakage nW | CLK low nW | CLK high nW |
 |---|---:|---:|---:|---:|
-| tt_025C_1v80 | 96.94 | 2.838 | 3.244 | 2.432 |
-| ss_100C_1v60 | 80.07 | 15.905 | 17.059 | 14.751 |
+| tt_025C_1v80 | 94.04 | 2.838 | 3.244 | 2.432 |
+| ss_100C_1v60 | 77.96 | 15.906 | 17.060 | 14.752 |
 
 ## Against the nearest hs cell
 
@@ -136,8 +136,8 @@ Both extracted with the same Magic commands (C, no R), same bench and corner (si
 
 | hs cell | corner | area ratio | D-Q ps | hs tpd ps | D-Q / tpd | C-Q / tpd | energy ratio | leakage ratio | transistors ours/hs |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---|
-| a21o_1+a21o_1 | tt | 1.36 | 233.0 | 265.8 | 0.88 | 1.05 | 15.58 | 0.57 | 22/16 |
-| a21o_1+a21o_1 | ss | 1.36 | 343.0 | 372.1 | 0.92 | 1.05 | 15.78 | 0.67 | 22/16 |
+| a21o_1+a21o_1 | tt | 1.43 | 199.2 | 265.8 | 0.75 | 0.91 | 15.11 | 0.57 | 22/16 |
+| a21o_1+a21o_1 | ss | 1.43 | 294.7 | 372.1 | 0.79 | 0.91 | 15.36 | 0.67 | 22/16 |
 
 ## Drive: _1 and _2 at 4x the _1 input load
 
@@ -145,16 +145,16 @@ sim/drive.py: both cells loaded with 4 x C_in of cd_g4_1 (its largest input pin,
 
 | corner | C_in fF | load fF | C-Q cd_g4_1 | C-Q cd_g4_2 | D-Q cd_g4_1 | D-Q cd_g4_2 | _2 faster |
 |---|---:|---:|---:|---:|---:|---:|---|
-| tt_025C_1v80 | 1.13 | 4.51 | 275.4 | 249.9 | 229.9 | 208.6 | yes |
-| ss_100C_1v60 | 1.10 | 4.40 | 386.8 | 350.8 | 337.7 | 307.7 | yes |
+| tt_025C_1v80 | 1.11 | 4.45 | 238.0 | 249.7 | 195.8 | 208.3 | **NO** |
+| ss_100C_1v60 | 1.08 | 4.34 | 332.9 | 350.4 | 289.2 | 307.3 | **NO** |
 
 ## Build checks
 
 | step | result | summary |
 |---|---|---|
-| layout | pass | 19 sites, 22 transistors |
+| layout | pass | 20 sites, 22 transistors |
 | drc | pass | tapsw: magic 0 klayout 0 abut: magic 0 klayout 0 |
 | lvs | pass | match |
 | sim | pass | tt ok (128 samples) ss ok (128 samples) |
-| bench | pass | tt C-Q 279 D-Q 233 ps, nx glitch 324/512 mV, margin 2.96/3.99 |
+| bench | pass | tt C-Q 241 D-Q 199 ps, nx glitch 356/512 mV, margin 2.94/3.95 |
 | place | pass | 11 instances, 5 taps |

@@ -45,8 +45,8 @@ Stated range and the transient test on the extracted layout (sim/tbdelay.py: CLK
 
 | corner | stated range ps | rise ps | fall ps | in range |
 |---|---|---:|---:|---|
-| tt_025C_1v80 | 120-240 | 168.7 | 166.7 | yes |
-| ss_100C_1v60 | 170-350 | 248.9 | 246.1 | yes |
+| tt_025C_1v80 | 120-240 | 169.0 | 166.9 | yes |
+| ss_100C_1v60 | 170-350 | 249.2 | 246.3 | yes |
 
 ## Leakage and energy
 
@@ -54,16 +54,16 @@ From the committed Liberty: energy of one CLK cycle (CLKD rises and falls) at th
 
 | corner | leakage nW | E per cycle fJ | current |
 |---|---:|---:|---|
-| tt_025C_1v80 | 1.248 | 72.81 | yes |
-| ss_100C_1v60 | 7.616 | 57.96 | yes |
-| ff_n40C_1v95 | 0.213 | 85.90 | yes |
+| tt_025C_1v80 | 1.248 | 72.88 | yes |
+| ss_100C_1v60 | 7.616 | 58.01 | yes |
+| ff_n40C_1v95 | 0.213 | 85.98 | yes |
 
 Neighbour bench (sim/compare.py): energy per operation = one pre-discharge and one evaluation, averaged over every input vector in binary order and back, 5 fF load; leakage by DC operating points, every vector with CLK low (evaluated) and high.
 
 | corner | energy per operation fJ | leakage nW | CLK low nW | CLK high nW |
 |---|---:|---:|---:|---:|
-| tt_025C_1v80 | 51.20 | 1.248 | 1.248 | 1.248 |
-| ss_100C_1v60 | 40.96 | 7.616 | 7.616 | 7.616 |
+| tt_025C_1v80 | 51.27 | 1.248 | 1.248 | 1.248 |
+| ss_100C_1v60 | 41.02 | 7.616 | 7.616 | 7.616 |
 
 ## Against the nearest hs cell
 
@@ -71,10 +71,10 @@ Both extracted with the same Magic commands (C, no R), same bench and corner (si
 
 | hs cell | corner | area ratio | CLK->CLKD ps | hs tpd ps | CLK->CLKD / tpd | C-Q / tpd | energy ratio | leakage ratio | transistors ours/hs |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---|
-| dlygate4sd2_1 | tt | 1.00 | 181.3 | 244.4 | 0.74 | n/a | 0.74 | 0.78 | 8/8 |
-| dlygate4sd2_1 | ss | 1.00 | 263.1 | 354.1 | 0.74 | n/a | 0.74 | 1.06 | 8/8 |
-| clkbuf_1 | tt | 2.00 | 181.3 | 100.6 | 1.80 | n/a | 1.40 | 0.41 | 8/4 |
-| clkbuf_1 | ss | 2.00 | 263.1 | 138.6 | 1.90 | n/a | 1.40 | 0.57 | 8/4 |
+| dlygate4sd2_1 | tt | 1.00 | 181.5 | 244.4 | 0.74 | n/a | 0.74 | 0.78 | 8/8 |
+| dlygate4sd2_1 | ss | 1.00 | 263.4 | 354.1 | 0.74 | n/a | 0.74 | 1.06 | 8/8 |
+| clkbuf_1 | tt | 2.00 | 181.5 | 100.6 | 1.80 | n/a | 1.40 | 0.41 | 8/4 |
+| clkbuf_1 | ss | 2.00 | 263.4 | 138.6 | 1.90 | n/a | 1.40 | 0.57 | 8/4 |
 
 ## Build checks
 
@@ -83,6 +83,6 @@ Both extracted with the same Magic commands (C, no R), same bench and corner (si
 | layout | pass | 8 sites, 8 transistors |
 | drc | pass | tapsw: magic 0 klayout 0 abut: magic 0 klayout 0 |
 | lvs | pass | match |
-| sim | pass | tt 168.7/166.7 ps in [120, 240] ss 248.9/246.1 ps in [170, 350] |
+| sim | pass | tt 169.0/166.9 ps in [120, 240] ss 249.2/246.3 ps in [170, 350] |
 | bench | pass | no logic block (tb cell) |
 | place | pass | 10 instances, 4 taps |
