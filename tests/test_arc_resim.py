@@ -31,14 +31,7 @@ def extracted(request, name):
     return cell
 
 
-# no arc re-simulation for the domino cells yet (their Liberty came later, char/dr.py): shown as strict
-# expected failures so CI keeps the gap in view (issue 7, still short)
-RESIM = [pytest.param(n, marks=pytest.mark.xfail(strict=True, raises=ValueError,
-                                                 reason="no dr arc re-simulation yet"))
-         if catalog.get(n).family == "dr" else n for n in CELLS]
-
-
-@pytest.mark.parametrize("name", RESIM)
+@pytest.mark.parametrize("name", CELLS)
 def test_arc_within_tolerance_of_liberty(request, name):
     cell = extracted(request, name)
     r = arc_resim.check(cell, workdir=BUILD / "tests" / "arc_resim" / name)
@@ -80,7 +73,11 @@ def halve_table(text, cell):
     raise AssertionError(f"no {rel}->{out} {ttype} timing group in {cell.name}")
 
 
-@pytest.mark.parametrize("name", [n for n in ("cd_buf_1", "cd_tbs_1") if n in CELLS])
+# one CD and one tb cell (their benches take a minute), every dr cell (a few seconds each)
+HALVED = ["cd_buf_1", "cd_tbs_1"] + [n for n in CELLS if catalog.get(n).family == "dr"]
+
+
+@pytest.mark.parametrize("name", [n for n in HALVED if n in CELLS])
 def test_halved_delay_is_caught(request, name):
     cell = extracted(request, name)
     src = cell.folder / f"{name}__{LABEL}.lib"
@@ -93,5 +90,6 @@ def test_halved_delay_is_caught(request, name):
     assert not r.ok, r.message
     assert r.liberty_ns == pytest.approx(value / 2, abs=1e-7) and (r.slew_ns, r.load_pF) == (slew, load)
     assert r.rel_error < -arc_resim.TOLERANCE
-    assert r.arc == ("CLK->CLKD cell_rise" if cell.family == "tb" else "CLK->X falling_edge cell_fall")
+    assert r.arc == {"tb": "CLK->CLKD cell_rise", "dr": "CLK->Y_T rising_edge cell_rise"}.get(
+        cell.family, "CLK->X falling_edge cell_fall")
     assert f"Liberty {value / 2 * 1000:.1f} ps vs simulated {r.simulated_ns * 1000:.1f} ps" in r.message
