@@ -4,7 +4,7 @@ DIVIDERCHAR "/" ;
 MACRO cd_and3_2
   CLASS CORE ;
   ORIGIN 0.000000 0.000000 ;
-  SIZE 8.640000 BY 3.330000 ;
+  SIZE 12.000000 BY 3.330000 ;
   SYMMETRY X Y ;
   SITE unit ;
   PIN A
@@ -12,7 +12,10 @@ MACRO cd_and3_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 5.915000 1.130000 6.085000 1.460000 ;
+        RECT 8.235000 1.210000 8.965000 1.380000 ;
+        RECT 8.715000 1.580000 9.045000 1.750000 ;
+        RECT 8.725000 1.380000 8.965000 1.395000 ;
+        RECT 8.795000 1.395000 8.965000 1.580000 ;
     END
   END A
   PIN B
@@ -20,7 +23,12 @@ MACRO cd_and3_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 6.315000 1.210000 6.645000 1.380000 ;
+        RECT 7.835000 0.840000 8.075000 1.025000 ;
+        RECT 7.835000 1.025000 8.005000 1.460000 ;
+        RECT 8.075000 0.840000 8.245000 1.010000 ;
+        RECT 9.195000 1.210000 9.525000 1.380000 ;
+        RECT 9.275000 0.470000 9.445000 1.210000 ;
+        RECT 9.275000 1.380000 9.445000 1.750000 ;
     END
   END B
   PIN C
@@ -28,7 +36,10 @@ MACRO cd_and3_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 6.795000 1.580000 7.125000 1.750000 ;
+        RECT 7.355000 1.130000 7.525000 1.460000 ;
+        RECT 9.675000 1.580000 10.405000 1.750000 ;
+        RECT 9.755000 1.210000 9.925000 1.565000 ;
+        RECT 9.755000 1.565000 9.995000 1.580000 ;
     END
   END C
   PIN CLK
@@ -36,13 +47,10 @@ MACRO cd_and3_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.555000 1.210000 2.005000 1.380000 ;
-        RECT 2.005000 1.210000 2.075000 1.395000 ;
-        RECT 2.075000 1.210000 2.245000 1.565000 ;
-        RECT 2.075000 1.565000 2.315000 1.750000 ;
-        RECT 2.315000 1.580000 2.725000 1.750000 ;
-        RECT 5.355000 1.210000 5.685000 1.380000 ;
-        RECT 5.435000 1.380000 5.605000 1.750000 ;
+        RECT 0.555000 1.210000 2.245000 1.380000 ;
+        RECT 6.315000 1.210000 6.875000 1.380000 ;
+        RECT 6.875000 1.130000 7.045000 1.460000 ;
+        RECT 7.835000 1.685000 8.005000 2.015000 ;
     END
   END CLK
   PIN VGND
@@ -50,7 +58,7 @@ MACRO cd_and3_2
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.000000 -0.245000 8.640000 0.245000 ;
+        RECT 0.000000 -0.245000 12.000000 0.245000 ;
     END
   END VGND
   PIN VNB
@@ -74,7 +82,7 @@ MACRO cd_and3_2
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT 0.000000 3.085000 8.640000 3.575000 ;
+        RECT 0.000000 3.085000 12.000000 3.575000 ;
     END
   END VPWR
   PIN X
@@ -82,11 +90,16 @@ MACRO cd_and3_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.515000 1.210000 4.165000 1.380000 ;
-        RECT 3.755000 1.380000 3.995000 1.395000 ;
-        RECT 3.755000 1.395000 3.925000 2.490000 ;
-        RECT 4.715000 0.355000 4.885000 1.025000 ;
-        RECT 4.715000 2.255000 4.885000 2.925000 ;
+        RECT 10.475000 0.355000 10.645000 0.840000 ;
+        RECT 10.475000 0.840000 10.955000 1.010000 ;
+        RECT 10.475000 1.010000 10.645000 1.025000 ;
+        RECT 10.475000 2.255000 10.955000 2.490000 ;
+        RECT 10.475000 2.490000 10.645000 2.690000 ;
+        RECT 10.475000 2.690000 10.955000 2.860000 ;
+        RECT 10.475000 2.860000 10.645000 2.925000 ;
+        RECT 10.715000 1.950000 10.885000 2.255000 ;
+        RECT 10.955000 0.355000 11.125000 1.025000 ;
+        RECT 10.955000 2.255000 11.125000 2.925000 ;
     END
   END X
   OBS
@@ -100,129 +113,155 @@ MACRO cd_and3_2
       RECT 0.395000 1.765000 0.565000 2.890000 ;
       RECT 1.355000 0.415000 1.525000 1.010000 ;
       RECT 1.355000 1.950000 1.525000 2.890000 ;
-      RECT 1.525000 1.950000 1.595000 2.135000 ;
-      RECT 1.595000 1.950000 2.965000 2.120000 ;
+      RECT 1.525000 1.935000 1.595000 2.135000 ;
+      RECT 1.595000 1.580000 1.765000 2.120000 ;
+      RECT 1.765000 1.580000 1.835000 1.765000 ;
+      RECT 1.835000 1.580000 2.485000 1.750000 ;
       RECT 2.315000 0.415000 2.485000 0.745000 ;
-      RECT 2.315000 2.560000 2.485000 2.890000 ;
-      RECT 2.475000 1.210000 2.965000 1.380000 ;
+      RECT 2.315000 1.950000 2.485000 2.890000 ;
+      RECT 2.475000 1.210000 2.805000 1.380000 ;
+      RECT 2.485000 1.565000 2.725000 1.750000 ;
+      RECT 2.555000 1.380000 2.725000 1.565000 ;
       RECT 2.955000 1.580000 3.285000 1.750000 ;
-      RECT 2.965000 1.195000 3.035000 1.380000 ;
-      RECT 2.965000 1.935000 3.035000 2.120000 ;
-      RECT 3.035000 1.025000 3.205000 1.380000 ;
-      RECT 3.035000 1.750000 3.205000 2.120000 ;
-      RECT 3.275000 0.415000 3.445000 0.825000 ;
-      RECT 3.275000 2.320000 3.445000 2.890000 ;
-      RECT 4.395000 1.210000 5.125000 1.380000 ;
-      RECT 4.875000 1.580000 5.205000 1.750000 ;
-      RECT 4.885000 1.380000 5.125000 1.395000 ;
-      RECT 4.955000 1.395000 5.125000 1.580000 ;
-      RECT 5.675000 0.415000 5.845000 0.825000 ;
-      RECT 5.915000 1.685000 6.085000 2.015000 ;
-      RECT 6.155000 2.265000 6.325000 2.935000 ;
-      RECT 6.325000 2.120000 6.565000 2.490000 ;
-      RECT 6.395000 1.950000 6.565000 2.120000 ;
-      RECT 6.565000 1.950000 6.635000 2.135000 ;
-      RECT 6.635000 1.950000 7.285000 2.120000 ;
-      RECT 7.115000 2.320000 7.285000 2.955000 ;
-      RECT 7.275000 1.210000 7.605000 1.380000 ;
-      RECT 7.285000 1.935000 7.525000 2.120000 ;
-      RECT 7.355000 1.025000 7.525000 1.210000 ;
-      RECT 7.355000 1.380000 7.525000 1.935000 ;
-      RECT 7.595000 0.415000 7.765000 0.745000 ;
-      RECT 7.755000 1.580000 8.485000 1.750000 ;
-      RECT 8.245000 1.750000 8.485000 1.765000 ;
-      RECT 8.315000 1.765000 8.485000 2.305000 ;
+      RECT 3.275000 0.415000 3.445000 1.380000 ;
+      RECT 3.275000 1.950000 3.445000 2.890000 ;
+      RECT 3.445000 1.195000 3.515000 1.395000 ;
+      RECT 3.445000 1.935000 3.515000 2.135000 ;
+      RECT 3.515000 1.210000 3.685000 2.120000 ;
+      RECT 4.235000 0.470000 4.405000 2.675000 ;
+      RECT 4.235000 2.675000 4.475000 2.690000 ;
+      RECT 4.235000 2.690000 4.715000 2.860000 ;
+      RECT 4.715000 2.625000 4.885000 2.955000 ;
+      RECT 4.875000 1.210000 5.205000 1.380000 ;
+      RECT 4.955000 1.380000 5.125000 2.120000 ;
+      RECT 5.125000 1.935000 5.195000 2.135000 ;
+      RECT 5.195000 0.415000 5.365000 0.745000 ;
+      RECT 5.195000 1.950000 5.365000 2.490000 ;
+      RECT 5.355000 1.580000 5.685000 1.750000 ;
+      RECT 6.635000 0.415000 6.805000 0.745000 ;
+      RECT 6.635000 1.765000 7.355000 1.935000 ;
+      RECT 6.635000 1.935000 7.045000 2.015000 ;
+      RECT 6.635000 2.015000 6.875000 2.135000 ;
+      RECT 6.635000 2.135000 6.805000 2.860000 ;
+      RECT 6.875000 1.685000 7.045000 1.765000 ;
+      RECT 7.115000 2.265000 7.285000 2.935000 ;
+      RECT 7.355000 1.685000 7.525000 2.015000 ;
+      RECT 7.595000 0.470000 8.555000 0.640000 ;
+      RECT 8.555000 0.355000 8.725000 1.025000 ;
+      RECT 10.155000 1.210000 11.125000 1.380000 ;
+      RECT 11.125000 1.210000 11.195000 1.395000 ;
+      RECT 11.195000 1.210000 11.445000 1.380000 ;
+      RECT 11.195000 1.380000 11.365000 1.935000 ;
     LAYER mcon ;
       RECT 1.355000 0.840000 1.525000 1.010000 ;
-      RECT 1.355000 1.950000 1.525000 2.120000 ;
+      RECT 1.595000 1.580000 1.765000 1.750000 ;
+      RECT 2.075000 1.210000 2.245000 1.380000 ;
       RECT 2.315000 0.470000 2.485000 0.640000 ;
-      RECT 2.315000 2.690000 2.485000 2.860000 ;
-      RECT 2.555000 1.210000 2.725000 1.380000 ;
-      RECT 2.555000 1.580000 2.725000 1.750000 ;
-      RECT 3.035000 1.025000 3.205000 1.195000 ;
-      RECT 3.275000 0.655000 3.445000 0.825000 ;
-      RECT 3.275000 2.320000 3.445000 2.490000 ;
-      RECT 3.755000 2.320000 3.925000 2.490000 ;
-      RECT 3.995000 1.210000 4.165000 1.380000 ;
-      RECT 4.715000 0.840000 4.885000 1.010000 ;
-      RECT 4.715000 2.320000 4.885000 2.490000 ;
-      RECT 4.955000 1.210000 5.125000 1.380000 ;
+      RECT 2.315000 1.950000 2.485000 2.120000 ;
+      RECT 3.035000 1.580000 3.205000 1.750000 ;
+      RECT 3.515000 1.580000 3.685000 1.750000 ;
+      RECT 4.235000 0.470000 4.405000 0.640000 ;
+      RECT 4.715000 2.690000 4.885000 2.860000 ;
+      RECT 5.195000 0.470000 5.365000 0.640000 ;
+      RECT 5.195000 2.320000 5.365000 2.490000 ;
       RECT 5.435000 1.580000 5.605000 1.750000 ;
-      RECT 5.675000 0.655000 5.845000 0.825000 ;
-      RECT 5.915000 1.765000 6.085000 1.935000 ;
+      RECT 6.395000 1.210000 6.565000 1.380000 ;
+      RECT 6.635000 0.470000 6.805000 0.640000 ;
+      RECT 6.635000 2.690000 6.805000 2.860000 ;
       RECT 7.115000 2.320000 7.285000 2.490000 ;
-      RECT 7.355000 1.025000 7.525000 1.195000 ;
+      RECT 7.355000 1.210000 7.525000 1.380000 ;
       RECT 7.595000 0.470000 7.765000 0.640000 ;
-      RECT 8.315000 2.135000 8.485000 2.305000 ;
+      RECT 7.835000 1.765000 8.005000 1.935000 ;
+      RECT 8.075000 0.840000 8.245000 1.010000 ;
+      RECT 8.555000 0.840000 8.725000 1.010000 ;
+      RECT 9.275000 0.470000 9.445000 0.640000 ;
+      RECT 9.755000 1.210000 9.925000 1.380000 ;
+      RECT 10.715000 1.210000 10.885000 1.380000 ;
+      RECT 10.955000 0.840000 11.125000 1.010000 ;
+      RECT 10.955000 2.690000 11.125000 2.860000 ;
+      RECT 11.195000 1.765000 11.365000 1.935000 ;
     LAYER met1 ;
       RECT 0.155000 0.840000 0.805000 1.010000 ;
       RECT 0.155000 1.010000 0.395000 1.025000 ;
-      RECT 0.155000 1.025000 0.325000 2.675000 ;
-      RECT 0.155000 2.675000 0.395000 2.690000 ;
-      RECT 0.155000 2.690000 7.525000 2.860000 ;
+      RECT 0.155000 1.025000 0.325000 1.935000 ;
+      RECT 0.155000 1.935000 0.395000 1.950000 ;
+      RECT 0.155000 1.950000 2.245000 2.120000 ;
       RECT 0.805000 0.825000 1.045000 1.010000 ;
       RECT 0.875000 0.470000 2.255000 0.640000 ;
       RECT 0.875000 0.640000 1.115000 0.655000 ;
       RECT 0.875000 0.655000 1.045000 0.825000 ;
       RECT 1.295000 0.810000 1.585000 1.040000 ;
-      RECT 1.295000 1.920000 1.585000 2.150000 ;
-      RECT 1.355000 1.040000 1.525000 1.920000 ;
-      RECT 2.075000 1.210000 2.495000 1.380000 ;
-      RECT 2.075000 1.380000 2.315000 1.395000 ;
-      RECT 2.075000 1.395000 2.245000 1.935000 ;
-      RECT 2.075000 1.935000 2.315000 2.120000 ;
+      RECT 1.355000 1.040000 1.525000 1.550000 ;
+      RECT 1.355000 1.550000 1.825000 1.750000 ;
+      RECT 1.535000 1.750000 1.825000 1.780000 ;
+      RECT 2.015000 1.180000 2.305000 1.210000 ;
+      RECT 2.015000 1.210000 6.805000 1.380000 ;
+      RECT 2.015000 1.380000 2.305000 1.410000 ;
+      RECT 2.245000 1.935000 2.255000 2.120000 ;
       RECT 2.255000 0.440000 2.545000 0.670000 ;
-      RECT 2.255000 2.660000 2.545000 2.690000 ;
-      RECT 2.255000 2.860000 2.545000 2.890000 ;
-      RECT 2.315000 1.950000 3.205000 2.120000 ;
-      RECT 2.495000 1.180000 2.785000 1.410000 ;
-      RECT 2.495000 1.550000 2.785000 1.580000 ;
-      RECT 2.495000 1.580000 5.375000 1.750000 ;
-      RECT 2.495000 1.750000 2.785000 1.780000 ;
-      RECT 2.975000 0.995000 3.215000 1.225000 ;
-      RECT 3.035000 0.840000 3.215000 0.995000 ;
-      RECT 3.205000 1.950000 3.445000 2.135000 ;
-      RECT 3.215000 0.625000 3.505000 0.855000 ;
-      RECT 3.215000 0.855000 3.265000 1.225000 ;
-      RECT 3.215000 2.290000 3.505000 2.520000 ;
-      RECT 3.265000 0.855000 3.445000 1.010000 ;
-      RECT 3.275000 2.135000 3.445000 2.290000 ;
-      RECT 3.695000 2.290000 3.985000 2.320000 ;
-      RECT 3.695000 2.320000 4.655000 2.490000 ;
-      RECT 3.695000 2.490000 3.985000 2.520000 ;
-      RECT 3.935000 1.180000 4.225000 1.410000 ;
-      RECT 3.995000 0.840000 4.655000 1.010000 ;
-      RECT 3.995000 1.010000 4.235000 1.025000 ;
-      RECT 3.995000 1.025000 4.165000 1.180000 ;
-      RECT 4.655000 0.810000 4.945000 1.040000 ;
-      RECT 4.655000 2.290000 4.945000 2.520000 ;
-      RECT 4.895000 1.180000 5.185000 1.210000 ;
-      RECT 4.895000 1.210000 5.185000 1.410000 ;
-      RECT 5.185000 1.210000 5.365000 1.380000 ;
-      RECT 5.365000 1.195000 5.605000 1.380000 ;
+      RECT 2.255000 1.920000 2.545000 2.150000 ;
+      RECT 2.315000 1.580000 2.975000 1.750000 ;
+      RECT 2.315000 1.750000 2.555000 1.765000 ;
+      RECT 2.315000 1.765000 2.485000 1.920000 ;
+      RECT 2.975000 1.550000 3.265000 1.780000 ;
+      RECT 3.455000 1.550000 3.745000 1.580000 ;
+      RECT 3.455000 1.580000 5.375000 1.750000 ;
+      RECT 3.455000 1.750000 3.745000 1.780000 ;
+      RECT 4.175000 0.440000 4.465000 0.470000 ;
+      RECT 4.175000 0.470000 5.135000 0.640000 ;
+      RECT 4.175000 0.640000 4.465000 0.670000 ;
+      RECT 4.655000 2.660000 4.945000 2.690000 ;
+      RECT 4.655000 2.690000 6.575000 2.860000 ;
+      RECT 4.655000 2.860000 4.945000 2.890000 ;
+      RECT 5.135000 0.440000 5.425000 0.670000 ;
+      RECT 5.135000 2.290000 5.425000 2.320000 ;
+      RECT 5.135000 2.320000 11.125000 2.490000 ;
+      RECT 5.135000 2.490000 5.425000 2.520000 ;
       RECT 5.375000 1.550000 5.665000 1.780000 ;
-      RECT 5.435000 0.840000 7.295000 1.010000 ;
-      RECT 5.435000 1.010000 5.675000 1.025000 ;
-      RECT 5.435000 1.025000 5.605000 1.195000 ;
-      RECT 5.615000 0.625000 5.905000 0.840000 ;
-      RECT 5.855000 1.735000 6.145000 1.950000 ;
-      RECT 5.855000 1.950000 7.765000 1.965000 ;
-      RECT 5.915000 1.965000 7.835000 2.120000 ;
-      RECT 7.045000 2.120000 7.355000 2.135000 ;
-      RECT 7.055000 2.290000 7.345000 2.520000 ;
-      RECT 7.115000 2.135000 7.285000 2.290000 ;
-      RECT 7.295000 0.840000 7.525000 1.225000 ;
-      RECT 7.525000 0.995000 7.585000 1.225000 ;
-      RECT 7.525000 2.675000 7.765000 2.860000 ;
+      RECT 6.335000 1.180000 6.625000 1.210000 ;
+      RECT 6.335000 1.380000 6.625000 1.410000 ;
+      RECT 6.575000 0.440000 6.865000 0.470000 ;
+      RECT 6.575000 0.470000 7.535000 0.640000 ;
+      RECT 6.575000 0.640000 6.865000 0.670000 ;
+      RECT 6.575000 2.660000 6.865000 2.890000 ;
+      RECT 6.805000 1.210000 7.045000 1.395000 ;
+      RECT 6.875000 1.395000 7.045000 1.565000 ;
+      RECT 6.875000 1.565000 7.115000 1.750000 ;
+      RECT 7.055000 2.290000 7.345000 2.320000 ;
+      RECT 7.055000 2.490000 7.345000 2.520000 ;
+      RECT 7.115000 1.580000 7.775000 1.750000 ;
+      RECT 7.295000 1.180000 7.585000 1.210000 ;
+      RECT 7.295000 1.210000 9.695000 1.380000 ;
+      RECT 7.295000 1.380000 7.585000 1.410000 ;
       RECT 7.535000 0.440000 7.825000 0.670000 ;
-      RECT 7.595000 2.320000 8.255000 2.490000 ;
-      RECT 7.595000 2.490000 7.835000 2.505000 ;
-      RECT 7.595000 2.505000 7.765000 2.675000 ;
-      RECT 7.765000 1.935000 7.835000 1.965000 ;
-      RECT 7.825000 0.470000 8.005000 0.670000 ;
-      RECT 7.835000 0.670000 8.005000 2.120000 ;
-      RECT 8.255000 2.105000 8.545000 2.335000 ;
-      RECT 8.255000 2.335000 8.485000 2.490000 ;
+      RECT 7.775000 1.580000 8.005000 1.735000 ;
+      RECT 7.775000 1.735000 8.065000 1.965000 ;
+      RECT 8.015000 0.810000 8.305000 1.040000 ;
+      RECT 8.075000 0.470000 9.215000 0.640000 ;
+      RECT 8.075000 0.640000 8.315000 0.655000 ;
+      RECT 8.075000 0.655000 8.245000 0.810000 ;
+      RECT 8.495000 0.810000 8.785000 1.010000 ;
+      RECT 8.495000 1.010000 8.785000 1.040000 ;
+      RECT 8.785000 0.840000 10.165000 1.010000 ;
+      RECT 9.215000 0.440000 9.505000 0.670000 ;
+      RECT 9.695000 1.180000 9.985000 1.410000 ;
+      RECT 10.165000 0.840000 10.405000 1.025000 ;
+      RECT 10.235000 1.025000 10.405000 1.195000 ;
+      RECT 10.235000 1.195000 10.475000 1.210000 ;
+      RECT 10.235000 1.210000 10.655000 1.380000 ;
+      RECT 10.655000 1.180000 10.945000 1.410000 ;
+      RECT 10.895000 0.810000 11.185000 1.010000 ;
+      RECT 10.895000 1.010000 11.185000 1.040000 ;
+      RECT 10.895000 2.660000 11.185000 2.690000 ;
+      RECT 10.895000 2.690000 11.185000 2.890000 ;
+      RECT 11.125000 2.305000 11.195000 2.490000 ;
+      RECT 11.135000 1.735000 11.425000 1.965000 ;
+      RECT 11.185000 0.840000 11.845000 1.010000 ;
+      RECT 11.185000 2.690000 11.845000 2.860000 ;
+      RECT 11.195000 1.965000 11.365000 2.490000 ;
+      RECT 11.605000 1.010000 11.845000 1.025000 ;
+      RECT 11.605000 2.675000 11.845000 2.690000 ;
+      RECT 11.675000 1.025000 11.845000 2.675000 ;
   END
 END cd_and3_2
 END LIBRARY

@@ -29,7 +29,7 @@ Inputs must not rise during evaluation; they may fall (D-Q mode) until the windo
 |---|---|---|---|---|---|
 | cd_buf_1 / _2 | X = A | short | 13 / 17 | 14 / 18 | 7.78 / 10.88 |
 | cd_and2_1 / _2 | X = A & B | long | 17 / 22 | 19 / 23 | 10.36 / 12.74 |
-| cd_and3_1 / _2 | X = A & B & C | long | 17 / 18 | 20 / 22 | 11.00 / 12.46 |
+| cd_and3_1 / _2 | X = A & B & C | long | 17 / 25 | 20 / 28 | 11.00 / 16.44 |
 | cd_or2_1 / _2 | X = A \| B | short | 14 / 16 | 15 / 20 | 8.42 / 11.94 |
 | cd_or3_1 / _2 | X = A \| B \| C | short | 13 / 16 | 16 / 20 | 9.06 / 12.16 |
 | cd_aoi22_1 / _2 | X = (A1 & A2) \| (B1 & B2) (the paper's AB + CD; not inverted) | long | 19 / 23 | 21 / 25 | 11.64 / 14.02 |
@@ -49,8 +49,9 @@ pMOS, a keeper and an output inverter, each pull-down stack its own clocked foot
 | dr_xor2_1 | Y = A ^ B (P of the adder) | 20 | 22 | 11.88 |
 | dr_ao21_1 | Y = (A1 & A2) \| B1 | 15 | 21 | 11.24 |
 
-The `_2` cells double the output inverter and the nx pull-up (M2, P1; some also MD), so that they
-beat their `_1` at four times the `_1`'s input load (`sim/drive.py`); cd_and3_2 and cd_g4_2 do not yet.
+The `_2` cells double the output inverter and the nx pull-up (M2, P1; some also MD; cd_and3_2 also its
+A-B-C pull-down, two stacks in parallel), so that they beat their `_1` at four times the `_1`'s input load
+(`sim/drive.py`); cd_g4_2 does not yet.
 
 Every cell has a generated datasheet `cells/<function>/<cell>.md`. Liberty files
 `cells/<function>/<cell>__<corner>.lib` (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95), each naming the
