@@ -233,3 +233,55 @@ def test_liberty_made_from_current_netlist(cell):
     for label in LABELS:
         assert cd.lib_digest(cd.lib_path(cell, label)) == cd.netlist_digest(cell), \
             f"{cd.lib_path(cell, label).name} is stale: run python -m steadydelaycells.char.cd {cell.name}"
+
+
+class _FakeSession:
+    """Stands in for char.session.Session in Runner.leakage: `op` has a DC solution only when at most
+    `fit` instances are away from the parking state (CLK high, inputs low), as cd_g4_1's packs at
+    ff_n40C_1v95 behaved (24 states: ngspice fell back to its transient op; 6 or fewer: DC)."""
+
+    def __init__(self, cell, fit):
+        self.cell, self.fit, self.level, self.ops = cell, fit, {}, []
+
+    def cmd(self, text, check=True):
+        m = re.match(r"alter @vn_(\d+)_(\w+)\[pwl\] = \[ \S+ (\S+)", text)
+        if m:
+            self.level[(int(m.group(1)), m.group(2))] = float(m.group(3)) > 0
+        return ""
+
+    def state(self, k):
+        return {p: int(self.level[(k, p.lower())]) for p in (self.cell.clock, *self.cell.inputs)}
+
+    def op(self):
+        busy = [k for k in range(cd.POOL) if self.state(k) != {self.cell.clock: 1, **{p: 0 for p in self.cell.inputs}}]
+        self.ops.append(len(busy))
+        return len(busy) <= self.fit
+
+    def values(self, exprs):
+        out = {}
+        for e in exprs:
+            k = int(re.search(r"_(\d+)\)", e).group(1))
+            st = self.state(k)
+            f = 1 if st[self.cell.clock] else cd.f_of(self.cell, {p: st[p] for p in self.cell.inputs})
+            # current: a code of the state, so a value read from the wrong instance shows
+            out[e] = (1.0 - f) * spice.corner("ff").vdd if e.startswith("v(nx") else \
+                int("".join(map(str, st.values())), 2) * 1e-9
+        return out
+
+
+def test_leakage_pack_without_dc_solution_is_split():
+    """A pack whose op falls back to ngspice's transient op is never read: it is solved again in halves
+    (freed instances parked), each state's value comes from its own instance, in the states' order."""
+    cell = catalog.get("cd_g4_1")
+    s = _FakeSession(cell, fit=6)
+    run = cd.Runner(s, cell, spice.corner("ff"), WORK, libread.thresholds())
+    states = [{cell.clock: ck, **v} for ck in (1, 0) for v in cd.vectors(cell)]
+    vals = run.leakage(states)
+    vdd = spice.corner("ff").vdd
+    assert vals == [pytest.approx(vdd * int("".join(map(str, st.values())), 2)) for st in states]
+    assert len(s.ops) == len(run.leak_ops) and all(dc == (busy <= 6) for busy, (_, dc) in zip(s.ops, run.leak_ops))
+    assert run.leak_ops[:3] == [(24, False), (12, False), (6, True)]
+    assert sum(n for n, dc in run.leak_ops if dc) == len(states)
+    s1 = _FakeSession(cell, fit=0)
+    with pytest.raises(cd.CDCharError, match="no DC solution"):
+        cd.Runner(s1, cell, spice.corner("ff"), WORK, libread.thresholds()).leakage(states)

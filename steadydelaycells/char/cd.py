@@ -49,7 +49,9 @@ positive: the pull-down network is nMOS only) are modelled for OpenSTA as follow
 * Pin capacitance: charge of the pin's current over its edges / VDD, median over the table
   runs (rise and fall separately). Leakage per state: every input vector with CLK high
   and CLK low, VDD x supply current at the DC operating point (`op`; with CLK low and
-  f = 0 the guess nx = VDD selects the state the evaluation leaves, see circuit_text).
+  f = 0 the guess nx = VDD selects the state the evaluation leaves, see circuit_text). Only a
+  true DC solution is used: a pack of states whose op ends in ngspice's "Transient op" fallback
+  is solved again in smaller packs (Runner.leakage).
 """
 import itertools
 import json
@@ -372,24 +374,43 @@ class Runner:
         return [self._measure(b, k, d) for k, b in enumerate(pack)]
 
     def leakage(self, states) -> list:
-        """VDD x supply current (nW) of DC operating points; states: [{pin: 0/1}] over CLK and the inputs."""
-        out, vdd = [], self.c.vdd
+        """VDD x supply current (nW) of DC operating points; states: [{pin: 0/1}] over CLK and the inputs.
+
+        Packs of POOL states share one `op`. A pack whose op has no DC solution (ngspice fell back to its
+        "Transient op", Session.op) is split in halves, the freed instances parked in the pre-discharge
+        state (CLK high, inputs low: nx held low, one DC solution), down to one state per op; a state
+        that has no DC solution alone is an error. A pack that converges is solved exactly as before."""
+        out = []
+        self.leak_ops = []          # (states in the op, converged) of every op, for the log
         for n in range(0, len(states), POOL):
-            pack = states[n:n + POOL]
-            for k in range(POOL):
-                st = pack[k] if k < len(pack) else {self.cell.clock: 1}
-                for p in self.sig:
-                    pts = " ".join(f"{tt:.6e} {v:g}" for tt, v in _pwl(st.get(p, 0), [], vdd))
-                    self.s.cmd(f"alter @vn_{k}_{p.lower()}[pwl] = [ {pts} ]")
-            self.s.cmd("op")
-            vals = self.s.values([f"i(vs_{k})" for k in range(len(pack))] + [f"v(nx_{k})" for k in range(len(pack))])
-            for k, st in enumerate(pack):
-                f = 1 if st[self.cell.clock] else f_of(self.cell, {p: st[p] for p in self.cell.inputs})
-                nx = vals[f"v(nx_{k})"]
-                if (f == 1 and nx > LOW_FRAC * vdd) or (f == 0 and nx < HIGH_FRAC * vdd):
-                    raise CDCharError(f"{self.cell.name} {self.c.label}: DC state {cond(st)} has nx = {nx:.3f} V")
-                out.append(vdd * vals[f"i(vs_{k})"] * 1e9)
+            out += self._leak_pack(states[n:n + POOL])
+        return out
+
+    def _leak_pack(self, pack) -> list:
+        vdd = self.c.vdd
+        for k in range(POOL):
+            st = pack[k] if k < len(pack) else {self.cell.clock: 1}
+            for p in self.sig:
+                pts = " ".join(f"{tt:.6e} {v:g}" for tt, v in _pwl(st.get(p, 0), [], vdd))
+                self.s.cmd(f"alter @vn_{k}_{p.lower()}[pwl] = [ {pts} ]")
+        dc = self.s.op()
+        self.leak_ops.append((len(pack), dc))
+        if not dc:
             self.s.cmd("destroy all")
+            if len(pack) == 1:
+                raise CDCharError(f"{self.cell.name} {self.c.label}: DC state {cond(pack[0])}: no DC solution "
+                                  "(ngspice fell back to a transient op)")
+            h = (len(pack) + 1) // 2
+            return self._leak_pack(pack[:h]) + self._leak_pack(pack[h:])
+        out = []
+        vals = self.s.values([f"i(vs_{k})" for k in range(len(pack))] + [f"v(nx_{k})" for k in range(len(pack))])
+        for k, st in enumerate(pack):
+            f = 1 if st[self.cell.clock] else f_of(self.cell, {p: st[p] for p in self.cell.inputs})
+            nx = vals[f"v(nx_{k})"]
+            if (f == 1 and nx > LOW_FRAC * vdd) or (f == 0 and nx < HIGH_FRAC * vdd):
+                raise CDCharError(f"{self.cell.name} {self.c.label}: DC state {cond(st)} has nx = {nx:.3f} V")
+            out.append(vdd * vals[f"i(vs_{k})"] * 1e9)
+        self.s.cmd("destroy all")
         return out
 
     def _measure(self, b: Bench, k: int, d) -> dict | None:
@@ -509,6 +530,7 @@ def corner_model(run: Runner, cell, c: spice.Corner, loads, area, bound_x, log) 
     v_dq = {p: max(ev[p], key=lambda v: (by[("screen", p, vname(v))]["cell_fall"], -ev[p].index(v)))
             for p in cell.inputs}
     info = {"cq_vector": vname(v_cq), "ct_vector": vname(v_ct), "glitch_x_V": glitch,
+            "leakage_ops": [f"{n} states {'DC' if dc else 'no DC solution, split'}" for n, dc in run.leak_ops],
             "dq_vector": {p: vname(v) for p, v in v_dq.items()},
             "screen_cq_ns": {vname(v): by[("screen", vname(v))]["cell_fall"] for v in f0},
             "screen_dq_ns": {f"{p}:{vname(v)}": by[("screen", p, vname(v))]["cell_fall"] for p, v in dqe}}

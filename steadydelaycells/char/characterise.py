@@ -299,7 +299,9 @@ def characterise(netlist, subckt: str, workdir, corners=("tt",), grid=None, name
             for bits in itertools.product((0, 1), repeat=len(inputs)):
                 vec = dict(zip(inputs, bits))
                 _set_dc(s, inputs, vec, c.vdd)
-                s.cmd("op")
+                if not s.op():
+                    raise CharError(f"{name} {c.label}: {_cond(vec)}: no DC solution (ngspice fell back to a "
+                                    "transient op)")
                 vals = s.values([f"v(o_0_{o.lower()})" for o in outputs] + ["i(vs_0)"])
                 st = {}
                 for o in outputs:

@@ -38,7 +38,8 @@ The model for OpenSTA, per output rail o (Y_T, Y_F; pull-down expression e_o ove
   own share is not counted twice); CLK hidden power with the spacer (no rail moves), 1-D in CLK slew.
 * Pin capacitance: charge of the pin's current over its edges / VDD, median over the table runs.
   Leakage per state: CLK low and high, each with the spacer and with every valid code (VDD x supply
-  current at the DC operating point; the state's rails are checked).
+  current at the DC operating point; the state's rails are checked; only a true DC solution is used,
+  see Runner.leakage).
 """
 import itertools
 import re
@@ -297,25 +298,42 @@ class Runner:
         return [self._measure(b, k, d) for k, b in enumerate(pack)]
 
     def leakage(self, states) -> list:
-        """[(nW, {out: V})] of DC operating points; states: [{pin: 0/1}] over CLK and the input rails."""
-        out, vdd = [], self.c.vdd
+        """[nW] of DC operating points; states: [{pin: 0/1}] over CLK and the input rails. Packs of POOL
+        states share one `op`; a pack whose op has no DC solution (ngspice's "Transient op" fallback,
+        Session.op) is split in halves, the freed instances parked in the precharge with the spacer
+        (one DC solution), down to one state per op; a state with no DC solution alone is an error."""
+        out = []
+        self.leak_ops = []
         for n in range(0, len(states), POOL):
-            pack = states[n:n + POOL]
-            for k in range(POOL):
-                st = pack[k] if k < len(pack) else {}
-                self._set(k, {p: _pwl(st.get(p, 0), [], vdd) for p in self.sig}, {})
-            self.s.cmd("op")
-            names = [f"i(vs_{k})" for k in range(len(pack))] + \
-                    [f"v(o_{k}_{o.lower()})" for k in range(len(pack)) for o in self.cell.outs]
-            vals = self.s.values(names)
-            for k, st in enumerate(pack):
-                rails = {o: vals[f"v(o_{k}_{o.lower()})"] for o in self.cell.outs}
-                for o, v in rails.items():
-                    want = st[self.cell.clock] and ev(self.ex[o], {p: st[p] for p in self.cell.inputs})
-                    if (v > HIGH_FRAC * vdd) != bool(want) or LOW_FRAC * vdd <= v <= HIGH_FRAC * vdd:
-                        raise DRCharError(f"{self.cell.name} {self.c.label}: DC state {cond(st)} has {o} = {v:.3f} V")
-                out.append(vdd * vals[f"i(vs_{k})"] * 1e9)
+            out += self._leak_pack(states[n:n + POOL])
+        return out
+
+    def _leak_pack(self, pack) -> list:
+        vdd = self.c.vdd
+        for k in range(POOL):
+            st = pack[k] if k < len(pack) else {}
+            self._set(k, {p: _pwl(st.get(p, 0), [], vdd) for p in self.sig}, {})
+        dc = self.s.op()
+        self.leak_ops.append((len(pack), dc))
+        if not dc:
             self.s.cmd("destroy all")
+            if len(pack) == 1:
+                raise DRCharError(f"{self.cell.name} {self.c.label}: DC state {cond(pack[0])}: no DC solution "
+                                  "(ngspice fell back to a transient op)")
+            h = (len(pack) + 1) // 2
+            return self._leak_pack(pack[:h]) + self._leak_pack(pack[h:])
+        out = []
+        names = [f"i(vs_{k})" for k in range(len(pack))] + \
+                [f"v(o_{k}_{o.lower()})" for k in range(len(pack)) for o in self.cell.outs]
+        vals = self.s.values(names)
+        for k, st in enumerate(pack):
+            rails = {o: vals[f"v(o_{k}_{o.lower()})"] for o in self.cell.outs}
+            for o, v in rails.items():
+                want = st[self.cell.clock] and ev(self.ex[o], {p: st[p] for p in self.cell.inputs})
+                if (v > HIGH_FRAC * vdd) != bool(want) or LOW_FRAC * vdd <= v <= HIGH_FRAC * vdd:
+                    raise DRCharError(f"{self.cell.name} {self.c.label}: DC state {cond(st)} has {o} = {v:.3f} V")
+            out.append(vdd * vals[f"i(vs_{k})"] * 1e9)
+        self.s.cmd("destroy all")
         return out
 
     def _measure(self, b: Bench, k: int, d) -> dict | None:
@@ -410,6 +428,7 @@ def corner_model(run: Runner, cell, c: spice.Corner, loads, area, log) -> lib.Ce
     # leakage: CLK low and high, the spacer and every code
     states = [{cell.clock: ck, **r} for ck in (0, 1) for r in [spacer(cell)] + [r for _, r in cds]]
     leakage = [(cond(st), v) for st, v in zip(states, run.leakage(states))]
+    info["leakage_ops"] = [f"{n} states {'DC' if dc else 'no DC solution, split'}" for n, dc in run.leak_ops]
 
     # 2. setup bisection per pin (its arc with the largest mid-slew delay)
     pin_arc = {}

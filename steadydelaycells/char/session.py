@@ -79,6 +79,15 @@ class Session:
             out[e] = float(m.group(1))
         return out
 
+    def op(self) -> bool:
+        """Run `op`; True when ngspice found a DC solution (Newton, gmin or source stepping), False
+        when it fell back to its last resort, the "Transient op" (a pseudo-transient with the supplies
+        ramped up): that end point is not a DC solution (measured on cd_g4_1 at ff_n40C_1v95, a pack
+        of 24 states: nodes still moving, supply currents of 0.2-4 uA that are the capacitances'
+        charging currents, not leakage, a floating nx left at 0.59 V), so a caller must not read
+        leakage from it."""
+        return "Transient op" not in self.cmd("op")
+
     def close(self):
         if self.proc.poll() is None:
             try:
