@@ -33,8 +33,12 @@ export TNS_END_PERCENT = 100
 ifneq ($(SDC_VARIANT),static)
 export PRE_FLOORPLAN_TCL = $(SDC_REPO)/block/dont_touch.tcl
 export PRE_CTS_TCL = $(SDC_REPO)/block/dont_touch_off.tcl
-# the phases are skew on purpose: no delay buffers to balance the CD cells' clock pins with the registers'
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -delay_buffer_derate 0 -no_insertion_delay
+# after cts.tcl's repair_timing: the mark off for good, so that the later global connections reach our
+# cells' power pins (a dont_touch instance is skipped, ODB-0383, and LVS then finds them unconnected)
+export POST_CTS_TCL = $(SDC_REPO)/block/dont_touch_release.tcl
+# the phases are skew on purpose: no delay buffers to balance the CD cells' clock pins with the registers',
+# and a tree on clk only (-clk_nets clk): the delay line's phase nets are driven by their cd_tbs_1 alone
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -delay_buffer_derate 0 -no_insertion_delay -clk_nets clk
 endif
 # the kit's dlygate4sd3_1 shows licon.11 in Magic drc(full): keep hold repair off it
 export DONT_USE_CELLS += sky130_fd_sc_hs__dlygate4sd3_1

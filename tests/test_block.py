@@ -84,6 +84,58 @@ def test_make_block_routes_and_checks_clean():
         assert res[f"{v}_magic_drc"]["count"] == 0 and res[f"{v}_klayout_drc"]["count"] == 0, v
         assert res[f"{v}_lvs"]["match"], (v, res[f"{v}_lvs"]["reason"])
     assert res["cd_sta"]["eval_ns"] > 0 and res["static_sta"]["path_ns"] > 0
+    # the CD block meets timing at some period: every CD window check holds (it does not depend on the
+    # period) and the min-period search found one; so does the baseline
+    assert res["cd_sta"]["window_slack_ns"] >= 0, res["cd_sta"]["window_endpoint"]
+    assert res["cd_sta"]["min_period_ns"] and res["static_sta"]["min_period_ns"]
+    # the flow kept the delay line of the phases: every cd_tbs_1 of synthesis is in the routed netlist
+    run = design.OUT / "cd" / "results" / "sky130hs" / "sdc_block_cd" / "base"
+    n_syn = len(re.findall(r"^\s*cd_tbs_1\s", (run / "1_2_yosys.v").read_text(), re.M))
+    n_fin = len(re.findall(r"^\s*cd_tbs_1\s", (run / "6_final.v").read_text(), re.M))
+    assert n_syn > 0 and n_fin == n_syn, (n_syn, n_fin)
+    # SPICE of the critical paths: every pin of the path switched, the CD path within 15 % of OpenSTA,
+    # energy per add measured at both activities on both variants
+    for v in ("cd", "static"):
+        sp = res[f"{v}_spice"]
+        assert all(s["spice_ns"] is not None for s in sp["stages"]), (v, sp["stages"])
+        assert sp["energy_100_pj"] > 0 and sp["energy_10_pj"] > 0, v
+    assert abs(res["cd_spice"]["rel_error"]) <= 0.15, res["cd_spice"]
     with_lib = sorted(n for n, c in catalog.all_cells().items() if design.has_liberty(c))
     assert sorted(design.plan().cells) == with_lib
     assert rc == 0
+
+
+def test_path_report_parsed():
+    """OpenSTA's full_clock_expanded report (a CD evaluation path, tests/cases/block_path.rpt): the data
+    arrival part only, clock port first, every pin split into instance and port, Cap only on outputs."""
+    from steadydelaycells.block import pathsim
+    text = (CASES / "block_path.rpt").read_text()
+    p = pathsim.parse_report(text)
+    pts = p["points"]
+    arrival = text[:text.index("data arrival time")]
+    assert p["edge0"] == 2.0
+    assert pts[0]["pin"] == "clk" and pts[0]["inst"] is None and pts[0]["ref"] == "in"
+    assert len(pts) == sum(1 for l in arrival.splitlines() if pathsim.POINT.match(l))
+    assert [q["time"] for q in pts] == sorted(q["time"] for q in pts)
+    assert pts[-1]["port"] == "D" and pts[-1]["ref"] == "sky130_fd_sc_hs__dfxtp_1"
+    for q in pts[1:]:
+        assert q["pin"] == f"{q['inst']}/{q['port']}"
+        assert (q["cap"] is not None) == (q["port"] in ("X", "CLKD", "Q", "Y")), q
+    assert {q["edge"] for q in pts} == {"fall"}          # an evaluation: every pin falls
+
+
+def test_path_sensitising_vectors():
+    """Side inputs that make an on-path arc switch in the direction STA reports, from the Liberty
+    function of the hs cell (read from the platform's Liberty) or the catalogue's function of ours."""
+    from steadydelaycells.block import pathsim
+    expr = pathsim.lib_expr(pathsim.hs_function("sky130_fd_sc_hs__a21oi_1", "Y"))
+    for pin in ("A1", "A2", "B1"):
+        for v_in in (0, 1):
+            side = pathsim.sensitise(expr, ["A1", "A2", "B1"], pin, v_in, 1 - v_in)   # inverting cell
+            assert pathsim.ev(expr, {**side, pin: v_in}) == 1 - v_in
+            assert pathsim.ev(expr, {**side, pin: 1 - v_in}) == v_in
+    cd = catalog.get("cd_ao21_1")
+    side = pathsim.sensitise(cd.function, list(cd.inputs), "A2", 0, 0)           # D-Q: A2 falls, X falls
+    assert pathsim.ev(cd.function, {**side, "A2": 1}) == 1 and pathsim.ev(cd.function, {**side, "A2": 0}) == 0
+    with pytest.raises(pathsim.PathSimError):
+        pathsim.sensitise(cd.function, list(cd.inputs), "A2", 0, 1)              # positive unate: no way

@@ -12,7 +12,7 @@ import time
 import traceback
 
 from .. import REPO, catalog
-from . import design, orfs, pinaccess, report, signoff, simulate, sta
+from . import design, orfs, pathsim, pinaccess, report, signoff, simulate, sta
 
 PERIOD_NS = {"cd": 4.0, "static": 2.5}
 
@@ -42,6 +42,12 @@ def run_variant(variant: str, p, res: dict, jobs: int):
                                                         variant == "cd", PERIOD_NS[variant], run.work / "sta"),
                                              "stage": "routed" if routed else "cts (placement RC)"})
         step(res, f"{variant}_area", lambda: report.area(odb))
+        if routed:
+            # SPICE of the critical path (delay vs STA; energy per add at the block's min period)
+            mp = (res.get(f"{variant}_sta") or {}).get("min_period_ns")
+            step(res, f"{variant}_spice", lambda: pathsim.run(odb, run.results / "6_final.spef", lib, variant == "cd",
+                                                              PERIOD_NS[variant], run.work / "spice",
+                                                              energy_period=mp or PERIOD_NS[variant]))
     if not routed:
         return
     step(res, f"{variant}_router_drc", lambda: signoff.router_drc(run))

@@ -19,6 +19,9 @@ def one_line(name: str, r: dict) -> str:
             return (f"{r['stage']}: evaluation {r['eval_ns']} ns, inputs {r['setup_ns']} ns, window slack "
                     f"{r['window_slack_ns']} ns, min period {_period(r['min_period_ns'])}")
         return f"{r['stage']}: path {r['path_ns']} ns, min period {_period(r['min_period_ns'])}"
+    if name.endswith("_spice"):
+        return (f"{r['endpoint']}: SPICE {r['spice_ns']} ns, STA {r['sta_ns']} ns ({100 * r['rel_error']:+.1f} %); "
+                f"energy per add {r['energy_100_pj']} / {r['energy_10_pj']} pJ (100 / 10 %) at {r['energy_period_ns']:.3f} ns")
     if name.endswith("_area"):
         return f"core {r['core_um2']:.0f} um2, cells {r['cells_um2']:.0f} um2 ({r['instances']} instances)"
     if name.endswith("_router_drc"):
@@ -83,6 +86,10 @@ def render_png(gds: Path, top: str, png: Path) -> Path:
     return png
 
 
+def _pct(e) -> str:
+    return "-" if e is None else f"{100 * e:+.1f} %"
+
+
 def _g(res, key, field, fmt="{}"):
     v = res.get(key, {}).get(field)
     return "-" if v is None else fmt.format(v)
@@ -138,9 +145,30 @@ def write(res: dict, path: Path) -> Path:
                                            if not cd_sta.get("min_period_ns") else "the static block has none"))
         L += [f"CD/static critical path: {ev / sp:.2f} (evaluation half period against the static register-to-register "
               f"path); {mins}.", ""]
-    L += ["Not yet measured: energy per add (ngspice on the extracted critical paths, 100 % and 10 % activity) "
-          "and the SPICE-vs-STA cross-check of the CD critical path.", "",
-          "Picture of the routed block: build/block/block.png (when routed).", ""]
+    cs, ss = res.get("cd_spice", {}), res.get("static_spice", {})
+    L += ["## The critical path in SPICE", "",
+          "ngspice at tt (25 C, 1.80 V) on the STA critical path of each routed block (steadydelaycells.block.pathsim): "
+          "every cell on the path as its Magic extraction with C (ours from build/cells, hs from the platform GDS), "
+          "each net's routed load from the SPEF lumped, side inputs at a sensitising vector, off-path clock pins as "
+          "ideal ramps at STA's arrival. Energy per add: the same path with random side inputs toggling at 100 % and "
+          "10 % activity (the paper's Table IV columns), at the block's min period, energy of every source "
+          "(VDD, ideal inputs and clocks) per cycle: the critical path's cells, not the whole block.", "",
+          "| | CD block | static baseline |", "|---|---|---|",
+          f"| path endpoint | {_g(res, 'cd_spice', 'endpoint')} | {_g(res, 'static_spice', 'endpoint')} |",
+          f"| cells on the path | {_g(res, 'cd_spice', 'cells')} | {_g(res, 'static_spice', 'cells')} |",
+          f"| STA arrival (ns, from the clock edge at the port) | {_g(res, 'cd_spice', 'sta_ns')} | {_g(res, 'static_spice', 'sta_ns')} |",
+          f"| SPICE arrival (ns) | {_g(res, 'cd_spice', 'spice_ns')} | {_g(res, 'static_spice', 'spice_ns')} |",
+          f"| SPICE vs STA | {_pct(cs.get('rel_error'))} | {_pct(ss.get('rel_error'))} |",
+          f"| clock period of the energy runs (ns) | {_g(res, 'cd_spice', 'energy_period_ns', '{:.3f}')} "
+          f"| {_g(res, 'static_spice', 'energy_period_ns', '{:.3f}')} |",
+          f"| energy per add, 100 % activity (pJ) | {_g(res, 'cd_spice', 'energy_100_pj')} | {_g(res, 'static_spice', 'energy_100_pj')} |",
+          f"| energy per add, 10 % activity (pJ) | {_g(res, 'cd_spice', 'energy_10_pj')} | {_g(res, 'static_spice', 'energy_10_pj')} |",
+          ""]
+    if cs.get("rel_error") is not None:
+        ok = abs(cs["rel_error"]) <= 0.15
+        L += [f"CD critical path, SPICE against OpenSTA: {_pct(cs['rel_error'])} "
+              f"({'within' if ok else 'outside'} the 15 % of issue 6).", ""]
+    L += ["Picture of the routed block: build/block/block.png (when routed).", ""]
     path = Path(path)
     path.write_text("\n".join(L))
     return path

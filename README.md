@@ -59,7 +59,12 @@ digest of the extracted netlist it was made from: tt and ss for all 22 cells; ff
 cd_and2_1, cd_tbs_1, cd_tbl_1 and the four dr cells. `python -m steadydelaycells.char.cd CELL` makes them
 (minutes for a TB cell, 10-80 minutes per CD cell and corner on a loaded machine).
 `make block` runs the block of issue 6 through OpenROAD-flow-scripts: all 22 cells, routed, router, Magic
-and KLayout DRC 0 and netgen LVS match on the CD block and its static baseline (reports/block.md).
+and KLayout DRC 0 and netgen LVS match on the CD block and its static baseline, OpenSTA with the CD window
+checks (zero-cycle, `steadydelaycells/block/sta.py`), and ngspice on each block's critical path (extracted
+cells, SPEF loads): SPICE delay against STA and energy per add at 100 % and 10 % activity
+(`steadydelaycells/block/pathsim.py`; reports/block.md). The CD carries are clocked by staggered phases, one
+cd_tbs_1 step per carry stage; CTS builds a tree on clk only and our cells stay dont_touch except during
+clock_tree_synthesis itself, so the flow keeps the delay line (block/config.mk, block/dont_touch*.tcl).
 
 `reports/compare.md` compares each cell, extracted, with its nearest hs cell in the same bench.
 
