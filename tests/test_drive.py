@@ -11,12 +11,11 @@ pytestmark = pytest.mark.skipif(not all(shutil.which(t) for t in ("ngspice", "ma
                                 reason="ngspice/magic not on PATH")
 
 PAIRS = [b for b, _, _ in drive.pairs()]
-# Pairs whose _2 is measured slower than the _1 at 4x load (issue 4, still short). cd_g4_2: only the
-# output inverter is doubled, and its gate load slows nx more than the stronger output gains; it beat
-# cd_g4_1 until cd_g4_1 was re-routed one site wider for pin access (tt D-Q 196 vs 208 ps at 4x load).
-# Kept as strict expected failures so that CI shows them and flags the day they pass. (cd_and3_2 left
-# the set when its whole logic block was doubled: tt C-Q 201 -> 170 ps, D-Q 158 -> 130 ps.)
-KNOWN_SLOWER = {"cd_g4"}
+# Pairs whose _2 is measured slower than the _1 at 4x load, kept as strict expected failures so that CI
+# shows them and flags the day they pass. None now: cd_and3_2 left the set when its whole logic block was
+# doubled (tt C-Q 201 -> 170 ps, D-Q 158 -> 130 ps), cd_g4_2 when M2/P1, MD and its G10-P2-P3 path were
+# doubled beside the output inverter (tt D-Q 195.8 -> 138.0 ps against cd_g4_1 at 4x load).
+KNOWN_SLOWER = set()
 
 
 def _marked(bases):

@@ -34,7 +34,7 @@ Inputs must not rise during evaluation; they may fall (D-Q mode) until the windo
 | cd_or3_1 / _2 | X = A \| B \| C | short | 13 / 16 | 16 / 20 | 9.06 / 12.16 |
 | cd_aoi22_1 / _2 | X = (A1 & A2) \| (B1 & B2) (the paper's AB + CD; not inverted) | long | 19 / 23 | 21 / 25 | 11.64 / 14.02 |
 | cd_ao21_1 / _2 | X = (A1 & A2) \| B1 (carry G1:0 = G1 + P1 G0) | long | 18 / 22 | 20 / 25 | 11.00 / 13.80 |
-| cd_g4_1 / _2 | X = G3 \| P3 G2 \| P3 P2 G10 (G3:0 from G1:0) | long | 20 / 22 | 22 / 24 | 12.28 / 13.74 |
+| cd_g4_1 / _2 | X = G3 \| P3 G2 \| P3 P2 G10 (G3:0 from G1:0) | long | 20 / 29 | 22 / 30 | 12.28 / 17.72 |
 | cd_tbs_1 | CLKD = CLK delayed (two stages) | - | 4 | 4 | 1.94 |
 | cd_tbl_1 | CLKD = CLK delayed (four stages) | - | 8 | 8 | 3.88 |
 
@@ -50,8 +50,8 @@ pMOS, a keeper and an output inverter, each pull-down stack its own clocked foot
 | dr_ao21_1 | Y = (A1 & A2) \| B1 | 15 | 21 | 11.24 |
 
 The `_2` cells double the output inverter and the nx pull-up (M2, P1; some also MD; cd_and3_2 also its
-A-B-C pull-down, two stacks in parallel), so that they beat their `_1` at four times the `_1`'s input load
-(`sim/drive.py`); cd_g4_2 does not yet.
+A-B-C pull-down, two stacks in parallel; cd_g4_2 also MD and its G10-P2-P3 path), so that they beat their
+`_1` at four times the `_1`'s input load (`sim/drive.py`).
 
 Every cell has a generated datasheet `cells/<function>/<cell>.md`. Liberty files
 `cells/<function>/<cell>__<corner>.lib` (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95), each naming the
