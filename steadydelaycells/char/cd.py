@@ -861,18 +861,40 @@ def built_ok(cell) -> bool:
     return bool(r) and all(v.get("ok") for v in r.values())
 
 
+def _one_corner(job):
+    """One (cell, corner) in a process of its own, in its own scratch folder (parallel runs)."""
+    name, corner = job
+    cell = catalog.get(name)
+    t = time.monotonic()
+    paths = characterise_cell(cell, (corner,), workdir=cell.build / "liberty" / corner)
+    return name, corner, paths, time.monotonic() - t
+
+
 def main(argv=None):
-    import sys
-    args = sys.argv[1:] if argv is None else argv
-    corners = CORNERS
-    if args and args[0].startswith("--corners="):
-        corners = tuple(args[0].split("=", 1)[1].split(","))
-        args = args[1:]
-    cells = catalog.select(args)
-    for cell in cells:
-        t = time.monotonic()
-        paths = characterise_cell(cell, corners)
-        print(f"{cell.name}: {' '.join(str(p) for p in paths.values())} ({time.monotonic() - t:.0f} s)", flush=True)
+    """python -m steadydelaycells.char.cd [--corners=tt,ss,ff] [--jobs N] CELL ...
+    With --jobs N > 1 every (cell, corner) runs in a process of its own, N at a time."""
+    import argparse
+    from concurrent.futures import ProcessPoolExecutor, as_completed
+    ap = argparse.ArgumentParser(prog="python -m steadydelaycells.char.cd")
+    ap.add_argument("--corners", default=",".join(CORNERS))
+    ap.add_argument("--jobs", type=int, default=1)
+    ap.add_argument("cells", nargs="*")
+    a = ap.parse_args(argv)
+    corners = tuple(a.corners.split(","))
+    for cn in corners:
+        spice.corner(cn)                   # an unknown corner stops here, before any work
+    cells = catalog.select(a.cells)
+    if a.jobs > 1:
+        jobs = [(c.name, cn) for c in cells for cn in corners]
+        with ProcessPoolExecutor(a.jobs) as ex:
+            for f in as_completed([ex.submit(_one_corner, j) for j in jobs]):
+                name, cn, paths, dt = f.result()
+                print(f"{name} {cn}: {' '.join(str(p) for p in paths.values())} ({dt:.0f} s)", flush=True)
+    else:
+        for cell in cells:
+            t = time.monotonic()
+            paths = characterise_cell(cell, corners)
+            print(f"{cell.name}: {' '.join(str(p) for p in paths.values())} ({time.monotonic() - t:.0f} s)", flush=True)
     every = catalog.all_cells().values()
     for cn in corners:
         print(merge([c for c in every if lib_path(c, spice.corner(cn).label).exists()], cn))
