@@ -46,10 +46,14 @@ def test_arcs_and_function_match_kit(validation, cell):
 
 
 # Known failure, reported on issue 3 and kept visible (strict: it must be looked at once it passes).
-# The bound is unchanged. With the kit's LOD parameters (rules.fet_lod) inv_1 is at median 3.2 %,
+# The bound is unchanged. With the uniform LOD parameters (rules.fet_lod) inv_1 is at median 3.2 %,
 # and2_1 at 5.3 %; the worst entries are cell_rise of and2_1 at slews >= 0.67 ns and small loads (~40 ps of a
-# 2.5 ns ramp) and inv_1 cell_fall at load 0 where the kit's delay crosses zero (0.0031 ns). The kit itself
-# gives inv_1 and and2_1, whose output stages are the same devices, 10 % different drive (reports/characteriser.md).
+# 2.5 ns ramp) and inv_1 cell_fall at load 0 where the kit's delay crosses zero (0.0031 ns).
+# Cause measured (issue 3): the kit's Liberty was made from netlists whose FETs carry their own sa/sb (the
+# distance from each gate edge to the end of its diffusion strip, from the layout); the uniform 0.265 um makes
+# a pfet on a long shared strip ~15 % too strong. Per-device sa/sb measured from the hs GDS: and2_1 median
+# 1.5 %, worst 19.8 % (A->X cell_rise at load 0, slew 1.5 ns: 76.7 vs 64.0 ps); inv_1 median 2.6 %, worst
+# 58.7 % (entries under 3 ps). Not yet applied: it changes every extracted netlist, so every Liberty file.
 @pytest.mark.xfail(strict=True, reason="kit tt Liberty vs our characterisation: and2_1 median 5.3 %, worst at near-zero entries (issue 3)")
 @pytest.mark.parametrize("cell", hsval.CELLS)
 def test_timing_tables_within_bounds(validation, cell):
