@@ -55,9 +55,9 @@ A-B-C pull-down, two stacks in parallel; cd_g4_2 also MD and its G10-P2-P3 path)
 
 Every cell has a generated datasheet `cells/<function>/<cell>.md`. Liberty files
 `cells/<function>/<cell>__<corner>.lib` (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95), each naming the
-digest of the extracted netlist it was made from: tt and ss for all 22 cells; ff so far for cd_buf_1,
-cd_and2_1, cd_tbs_1, cd_tbl_1 and the four dr cells. `python -m steadydelaycells.char.cd CELL` makes them
-(minutes for a TB cell, 10-80 minutes per CD cell and corner on a loaded machine).
+digest of the extracted netlist it was made from, for all 22 cells at all three corners.
+`python -m steadydelaycells.char.cd [--corners=tt,ss,ff] [--jobs N] CELL ...` makes them; with `--jobs` every
+cell and corner runs in a process of its own (minutes for a TB cell, 10-30 minutes per CD cell and corner).
 `make block` runs the block of issue 6 through OpenROAD-flow-scripts: all 22 cells, routed, router, Magic
 and KLayout DRC 0 and netgen LVS match on the CD block and its static baseline, OpenSTA with the CD window
 checks (zero-cycle, `steadydelaycells/block/sta.py`), and ngspice on each block's critical path (extracted
