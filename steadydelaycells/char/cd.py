@@ -290,6 +290,9 @@ def circuit_text(cell, pins, subname, c: spice.Corner, wl_n) -> str:
         L.append(f"X{k} {' '.join(nets)} nx_{k} {subname}")
         L.append(f"Cl_{k} o_{k} 0 1e-15")
         save += [f"v(o_{k})", f"v(nx_{k})"]
+    # The Vt probe is swept in a circuit of its own (vt_circuit_text) but stays here, idle: without it
+    # the solver's matrix changes and the tables move in their 6th digit (measured on cd_buf_1, cd_and2_1),
+    # so the committed Liberty would no longer regenerate byte-identical.
     wn, ln = wl_n
     L += [f"Vvtd vtd 0 {c.vdd:g}", f"Vvtg vtg 0 {cdbench.VT_SWEEP[0]:g}",
           f"Xvtn vtd vtg 0 0 sky130_fd_pr__nfet_01v8_lvt w={wn:g} l={ln:g}"]
@@ -488,6 +491,15 @@ class Runner:
 
 
 # --------------------------------------------------------------------------- one corner
+def vt_circuit_text(c: spice.Corner, wl_n) -> str:
+    """The Vt probe of circuit_text alone (same sources, device and names), for vt_n's DC sweep."""
+    wn, ln = wl_n
+    return "\n".join([f"* nfet_01v8_lvt Vt probe, corner {c.label}", f'.include "models_{c.name}.spice"',
+                      f".temp {c.temp:g}", f"Vvtd vtd 0 {c.vdd:g}", f"Vvtg vtg 0 {cdbench.VT_SWEEP[0]:g}",
+                      f"Xvtn vtd vtg 0 0 sky130_fd_pr__nfet_01v8_lvt w={wn:g} l={ln:g}",
+                      ".save i(vvtd) v(vtg)", ".end"]) + "\n"
+
+
 def vt_n(s: Session, workdir: Path, vdd: float, wl_n) -> float:
     lo, hi, st = cdbench.VT_SWEEP
     s.cmd(f"dc vvtg {lo:g} {hi:g} {st:g}")
@@ -765,10 +777,18 @@ def _cd_cell(cell, corners, workdir: Path, th) -> tuple:
             ckt.write_text(circuit_text(cell, pins, subname, c, wl_n))
             if ci:
                 s.cmd("remcirc")
-            s.cmd(f"source {ckt.name}")
+            # Vt first, in a circuit of its own: swept in the main circuit, every DC point also solved
+            # all POOL benches (cd_g4_2 at ff: 7 min against under a second, same Vt to 7 digits)
+            vtc = workdir / f"vt_{c.name}.cir"
+            vtc.write_text(vt_circuit_text(c, wl_n))
+            s.cmd(f"source {vtc.name}")
             s.cmd("option noinit")
             s.cmd(f"option {SIM_OPTIONS}")
             vt = vt_n(s, workdir, c.vdd, wl_n)
+            s.cmd("remcirc")
+            s.cmd(f"source {ckt.name}")
+            s.cmd("option noinit")
+            s.cmd(f"option {SIM_OPTIONS}")
             bound_x = cdbench.glitch_bounds(vt)["x"]
             run = Runner(s, cell, c, workdir, th)
             models[c.label] = corner_model(run, cell, c, loads, area, bound_x, log)
