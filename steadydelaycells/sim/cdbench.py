@@ -49,8 +49,6 @@ GLITCH_BOUND_DOC below is the derivation; `glitch_bounds()` evaluates it.
 """
 import itertools
 import re
-import subprocess
-import time
 from pathlib import Path
 
 from .. import env
@@ -822,22 +820,7 @@ def run(cell: Cell, dut=None, workdir=None, corners=("tt", "ss")) -> dict:
         (workdir / f"ckt_{cname}_vt.cir").write_text(circuit_text(cell, c, decks[cname], "vt"))
     deck = workdir / "cdbench.spice"
     deck.write_text(control_text(cell, corners, decks))
-    t0 = time.monotonic()
-    p = subprocess.run([env.tool("ngspice"), "-b", deck.name], capture_output=True, text=True, cwd=workdir)
-    runtime = time.monotonic() - t0
-    (workdir / "cdbench.log").write_text(p.stdout + p.stderr)
-    got = {cn: {} for cn in corners}
-    for line in p.stdout.splitlines():
-        if line.startswith("@M "):
-            parts = line.split()
-            if len(parts) >= 4 and parts[1] in got:
-                try:
-                    got[parts[1]][parts[2]] = float(parts[3])
-                except ValueError:
-                    got[parts[1]][parts[2]] = None
-    if p.returncode or not all(got.values()):
-        tail = "\n".join((p.stdout + p.stderr).splitlines()[-30:])
-        raise RuntimeError(f"ngspice failed (exit {p.returncode}) in {workdir}:\n{tail}")
+    got, runtime = spice.run_batch(deck.name, workdir, corners)
     res = {cn: analyse(cell, spice.corner(cn), got[cn], decks[cn], wl_n, wl_p) for cn in corners}
     for cn in corners:
         res[cn]["dut"] = dut.name

@@ -57,7 +57,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -746,22 +745,7 @@ def run_cell(name: str, workdir: Path = None, corners=CORNERS) -> dict:
         (workdir / f"ckt_{cname}.cir").write_text(circuit_text(cell, c, benches[cname]))
     deck = workdir / "compare.spice"
     deck.write_text(control_text(cell, benches))
-    t0 = time.monotonic()
-    p = subprocess.run([env.tool("ngspice"), "-b", deck.name], capture_output=True, text=True, cwd=workdir)
-    runtime = time.monotonic() - t0
-    (workdir / "compare.log").write_text(p.stdout + p.stderr)
-    got = {cn: {} for cn in corners}
-    for line in p.stdout.splitlines():
-        if line.startswith("@M "):
-            parts = line.split()
-            if len(parts) >= 4 and parts[1] in got:
-                try:
-                    got[parts[1]][parts[2]] = float(parts[3])
-                except ValueError:
-                    got[parts[1]][parts[2]] = None
-    if p.returncode or not all(got.values()):
-        tail = "\n".join((p.stdout + p.stderr).splitlines()[-30:])
-        raise CompareError(f"ngspice failed (exit {p.returncode}) in {workdir}:\n{tail}")
+    got, runtime = spice.run_batch(deck.name, workdir, corners, CompareError)
 
     res = {"cell": cell.name, "family": cell.family, "runtime_s": round(runtime, 2), "corners": {},
            "hs": [d.subckt for d in hs]}

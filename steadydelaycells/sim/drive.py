@@ -24,14 +24,11 @@ whose two builds have an extracted netlist); writes build/drive/<base>/drive.jso
 """
 import argparse
 import json
-import os
-import subprocess
 import sys
-import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from .. import BUILD, catalog, env
+from .. import BUILD, catalog
 from . import cdbench, spice
 
 LOAD_FACTOR = 4
@@ -176,21 +173,7 @@ def run_pair(base: str, workdir: Path = None, corners=CORNERS) -> dict:
         lines.append("destroy all")
     lines += ["quit", ".endc", ".end"]
     (workdir / "drive.spice").write_text("\n".join(lines) + "\n")
-    t0 = time.monotonic()
-    p = subprocess.run([env.tool("ngspice"), "-b", "drive.spice"], capture_output=True, text=True, cwd=workdir)
-    runtime = time.monotonic() - t0
-    (workdir / "drive.log").write_text(p.stdout + p.stderr)
-    got = {cn: {} for cn in corners}
-    for line in p.stdout.splitlines():
-        parts = line.split()
-        if len(parts) >= 4 and parts[0] == "@M" and parts[1] in got:
-            try:
-                got[parts[1]][parts[2]] = float(parts[3])
-            except ValueError:
-                got[parts[1]][parts[2]] = None
-    if p.returncode or not all(got.values()):
-        tail = "\n".join((p.stdout + p.stderr).splitlines()[-30:])
-        raise DriveError(f"ngspice failed (exit {p.returncode}) in {workdir}:\n{tail}")
+    got, runtime = spice.run_batch("drive.spice", workdir, corners, DriveError)
 
     res = {"base": base, "cells": [c1.name, c2.name], "load_factor": LOAD_FACTOR, "runtime_s": round(runtime, 1),
            "corners": {}}

@@ -6,6 +6,8 @@ and the FET models: the same files as the kit's `.lib tt|ss|ff` sections without
 BJT/diode/R/C and legacy discrete models, so it loads in ~0.2 s instead of ~4 s.
 No kit file is copied: the wrapper only names them.
 """
+import subprocess
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -90,3 +92,27 @@ def write_spiceinit(folder: Path) -> Path:
     path = Path(folder) / ".spiceinit"
     path.write_text(SPICEINIT)
     return path
+
+
+def run_batch(deck: str, workdir: Path, corners, error=RuntimeError) -> tuple:
+    """`ngspice -b deck` in workdir (its output kept in <deck stem>.log there); returns
+    ({corner: {key: value}}, seconds) from the deck's `echo "@M <corner> <key> <value>"` lines
+    (a value ngspice could not measure is None). No line for some corner, or a non-zero exit,
+    raises `error` with the end of ngspice's output."""
+    workdir = Path(workdir)
+    t0 = time.monotonic()
+    p = subprocess.run([env.tool("ngspice"), "-b", deck], capture_output=True, text=True, cwd=workdir)
+    runtime = time.monotonic() - t0
+    (workdir / f"{Path(deck).stem}.log").write_text(p.stdout + p.stderr)
+    got = {cn: {} for cn in corners}
+    for line in p.stdout.splitlines():
+        parts = line.split()
+        if len(parts) >= 4 and parts[0] == "@M" and parts[1] in got:
+            try:
+                got[parts[1]][parts[2]] = float(parts[3])
+            except ValueError:
+                got[parts[1]][parts[2]] = None
+    if p.returncode or not all(got.values()):
+        tail = "\n".join((p.stdout + p.stderr).splitlines()[-30:])
+        raise error(f"ngspice failed (exit {p.returncode}) in {workdir}:\n{tail}")
+    return got, runtime
