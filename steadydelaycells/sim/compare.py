@@ -371,12 +371,59 @@ class Bench:
         self.lines.append(line)
 
 
+def _timed_instance(b: Bench, dut: Dut, drive: dict, start: dict, arcs: list, t_e, stop, cycles, phases):
+    """One instance with its own supply and sources. Delay section: arc j occupies [j ARC_PS, (j + 1) ARC_PS),
+    side inputs set at its start, the switching input rises at ARC_EDGES[0] and falls at ARC_EDGES[1] into
+    the slot; then the energy section's edges (`drive`: pin -> edges). Measures every arc, the supply and
+    pin energy from the second energy cycle on, and the output at each (name, offset) of `phases` in every
+    energy cycle after the first."""
+    vdd = b.vdd
+    h = f"{vdd / 2:g}"
+    pre = f"e_{dut.key}".lower()
+    sup = f"{pre}_vdd"
+    pre_edges = {q: [] for q in drive}
+    b.arcs[dut.key] = []
+    for j, (arc, p, sv) in enumerate(arcs):
+        t0 = j * ARC_PS
+        for q in drive:
+            lvl = sv.get(q, 0)
+            if j == 0:
+                start[q] = lvl
+            else:
+                pre_edges[q].append((t0, lvl))
+        pre_edges[p] += [(t0 + ARC_EDGES[0], 1), (t0 + ARC_EDGES[1], 0)]
+        b.arcs[dut.key].append(arc)
+    b.add(f"V{sup} {sup} 0 {vdd:g}")
+    pin_nodes, srcs = {}, []
+    for q, e in drive.items():
+        node = f"{pre}_{q.lower()}"
+        b.add(f"V{node} {node} 0 {_pwl(start[q], pre_edges[q] + e, vdd)}")
+        pin_nodes[q.upper()] = node
+        srcs.append(node)
+    onode = f"{pre}_out"
+    pin_nodes[dut.output.upper()] = onode
+    b.add(f"X{pre} {' '.join(dut.nodes(pre, sup, pin_nodes))} {dut.subckt}")
+    b.add(f"C{pre} {onode} 0 {LOAD_F:g}")
+    for j, (arc, p, sv) in enumerate(arcs):
+        inn = pin_nodes[p.upper()]
+        for edge, t in (("rise", ARC_EDGES[0]), ("fall", ARC_EDGES[1])):
+            td = f"td={j * ARC_PS + t - 100:g}p"
+            b.meas.append((f"{dut.key}:{arc}:{edge}",
+                           f"trig v({inn}) val={h} {edge}=1 {td} targ v({onode}) val={h} cross=1 {td}"))
+    t_from = t_e + CYCLE_PS
+    b.meas.append((f"{dut.key}:supply_integ", f"integ i(V{sup}) from={t_from:g}p to={stop:g}p"))
+    b.lets.append((f"pin_{pre}", "-(" + " + ".join(f"v({s}) * i(V{s})" for s in srcs) + ")"))
+    b.meas.append((f"{dut.key}:pin_integ", f"integ pin_{pre} from={t_from:g}p to={stop:g}p"))
+    for k in range(1, cycles):
+        t0 = t_e + k * CYCLE_PS
+        for phase, dt in phases:
+            b.meas.append((f"{dut.key}:out:{k}:{phase}", f"find v({onode}) at={t0 + dt - T_CHECK_PS:g}p"))
+
+
 def build_bench(cell, cd: Dut, hs: list, c: spice.Corner) -> Bench:
     """One instance per cell, each with its own VDD and input sources; one transient: the delay
     section (one ARC_PS slot per arc of the hs cells, and of a timing block), then the energy section."""
-    vdd = c.vdd
-    h = f"{vdd / 2:g}"
-    b = Bench(cell, [cd, *hs], vdd)
+    b = Bench(cell, [cd, *hs], c.vdd)
     n = len(cd.inputs) if cd.family == "cd" else 1
     for dut in hs:
         if len(dut.inputs) != n:
@@ -388,8 +435,6 @@ def build_bench(cell, cd: Dut, hs: list, c: spice.Corner) -> Bench:
     b.energy = {"vectors": vecs, "stop": stop, "cycles": len(vecs), "start": t_e}
 
     for dut in (cd, *hs):
-        pre = f"e_{dut.key}".lower()
-        sup = f"{pre}_vdd"
         # the pins driven in the energy section: inputs by position, a CD cell's CLK; timing blocks: CLK / A
         if cd.family == "tb":
             drive = {(dut.clock or dut.inputs[0]): clk_edges}
@@ -397,49 +442,11 @@ def build_bench(cell, cd: Dut, hs: list, c: spice.Corner) -> Bench:
             drive = {q: edges[i] for i, q in enumerate(dut.inputs)}
             if dut.clock:
                 drive[dut.clock] = clk_edges
-        # the delay section: arc j occupies [j ARC_PS, (j + 1) ARC_PS): side inputs set at its start,
-        # the switching input rises at ARC_EDGES[0] and falls at ARC_EDGES[1] into the slot
-        pre_edges = {q: [] for q in drive}
         start = {q: 1 if q == dut.clock else allv[0][list(dut.inputs).index(q)] if q in dut.inputs else 0
                  for q in drive}
-        b.arcs[dut.key] = []
-        for j, (arc, p, sv) in enumerate(arcs.get(dut.key, [])):
-            t0 = j * ARC_PS
-            for q in drive:
-                lvl = sv.get(q, 0)
-                if j == 0:
-                    start[q] = lvl
-                else:
-                    pre_edges[q].append((t0, lvl))
-            pre_edges[p] += [(t0 + ARC_EDGES[0], 1), (t0 + ARC_EDGES[1], 0)]
-            b.arcs[dut.key].append(arc)
-        b.add(f"V{sup} {sup} 0 {vdd:g}")
-        pin_nodes, srcs = {}, []
-        for q, e in drive.items():
-            node = f"{pre}_{q.lower()}"
-            b.add(f"V{node} {node} 0 {_pwl(start[q], pre_edges[q] + e, vdd)}")
-            pin_nodes[q.upper()] = node
-            srcs.append(node)
-        onode = f"{pre}_out"
-        pin_nodes[dut.output.upper()] = onode
-        b.add(f"X{pre} {' '.join(dut.nodes(pre, sup, pin_nodes))} {dut.subckt}")
-        b.add(f"C{pre} {onode} 0 {LOAD_F:g}")
-        for j, (arc, p, sv) in enumerate(arcs.get(dut.key, [])):
-            inn = pin_nodes[p.upper()]
-            for edge, t in (("rise", ARC_EDGES[0]), ("fall", ARC_EDGES[1])):
-                td = f"td={j * ARC_PS + t - 100:g}p"
-                b.meas.append((f"{dut.key}:{arc}:{edge}",
-                               f"trig v({inn}) val={h} {edge}=1 {td} targ v({onode}) val={h} cross=1 {td}"))
-        t_from = t_e + CYCLE_PS
-        b.meas.append((f"{dut.key}:supply_integ", f"integ i(V{sup}) from={t_from:g}p to={stop:g}p"))
-        b.lets.append((f"pin_{pre}", "-(" + " + ".join(f"v({s}) * i(V{s})" for s in srcs) + ")"))
-        b.meas.append((f"{dut.key}:pin_integ", f"integ pin_{pre} from={t_from:g}p to={stop:g}p"))
-        for k in range(1, len(allv)):
-            t0 = t_e + k * CYCLE_PS
-            ends = [("high", t0 + CYCLE_PS / 2), ("low", t0 + CYCLE_PS)] if dut.clock or cd.family == "tb" \
-                else [("cycle", t0 + CYCLE_PS)]
-            for phase, te in ends:
-                b.meas.append((f"{dut.key}:out:{k}:{phase}", f"find v({onode}) at={te - T_CHECK_PS:g}p"))
+        phases = (("high", CYCLE_PS / 2), ("low", CYCLE_PS)) if dut.clock or cd.family == "tb" \
+            else (("cycle", CYCLE_PS),)
+        _timed_instance(b, dut, drive, start, arcs.get(dut.key, []), t_e, stop, len(allv), phases)
 
     # --- leakage: the energy instances, sources set to each static state, one operating point each
     b.leak = []     # [(state, {source: level}, {dut key: (supply, output node, want, ny want)})]
@@ -620,44 +627,9 @@ def build_bench_dr(cell, cd: Dut, hs: list, c: spice.Corner) -> Bench:
 
     # --- the hs cells (as in build_bench)
     for dut in hs:
-        pre = f"e_{dut.key}".lower()
-        sup = f"{pre}_vdd"
         drive = {q: edges[i] for i, q in enumerate(dut.inputs)}
-        pre_edges = {q: [] for q in drive}
         start = {q: allv[0][list(dut.inputs).index(q)] for q in drive}
-        b.arcs[dut.key] = []
-        for j, (arc, p, sv) in enumerate(arcs[dut.key]):
-            t0 = j * ARC_PS
-            for q in drive:
-                lvl = sv.get(q, 0)
-                if j == 0:
-                    start[q] = lvl
-                else:
-                    pre_edges[q].append((t0, lvl))
-            pre_edges[p] += [(t0 + ARC_EDGES[0], 1), (t0 + ARC_EDGES[1], 0)]
-            b.arcs[dut.key].append(arc)
-        b.add(f"V{sup} {sup} 0 {vdd:g}")
-        pn, srcs = {}, []
-        for q, e in drive.items():
-            node = f"{pre}_{q.lower()}"
-            b.add(f"V{node} {node} 0 {_pwl(start[q], pre_edges[q] + e, vdd)}")
-            pn[q.upper()] = node
-            srcs.append(node)
-        out = f"{pre}_out"
-        pn[dut.output.upper()] = out
-        b.add(f"X{pre} {' '.join(dut.nodes(pre, sup, pn))} {dut.subckt}")
-        b.add(f"C{pre} {out} 0 {LOAD_F:g}")
-        for j, (arc, p, sv) in enumerate(arcs[dut.key]):
-            for edge, t in (("rise", ARC_EDGES[0]), ("fall", ARC_EDGES[1])):
-                td = f"td={j * ARC_PS + t - 100:g}p"
-                b.meas.append((f"{dut.key}:{arc}:{edge}",
-                               f"trig v({pn[p.upper()]}) val={h} {edge}=1 {td} targ v({out}) val={h} cross=1 {td}"))
-        b.meas.append((f"{dut.key}:supply_integ", f"integ i(V{sup}) from={t_from:g}p to={stop:g}p"))
-        b.lets.append((f"pin_{pre}", "-(" + " + ".join(f"v({s}) * i(V{s})" for s in srcs) + ")"))
-        b.meas.append((f"{dut.key}:pin_integ", f"integ pin_{pre} from={t_from:g}p to={stop:g}p"))
-        for k in range(1, len(allv)):
-            te = t_e + (k + 1) * CYCLE_PS
-            b.meas.append((f"{dut.key}:out:{k}:cycle", f"find v({out}) at={te - T_CHECK_PS:g}p"))
+        _timed_instance(b, dut, drive, start, arcs[dut.key], t_e, stop, len(allv), (("cycle", CYCLE_PS),))
 
     # --- leakage: every code with CLK high (evaluated) and low (precharged); hs: every vector
     b.leak = []
