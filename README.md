@@ -57,7 +57,8 @@ Every cell has a generated datasheet `cells/<function>/<cell>.md`. Liberty files
 `cells/<function>/<cell>__<corner>.lib` (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95), each naming the
 digest of the extracted netlist it was made from, for all 22 cells at all three corners.
 `python -m steadydelaycells.char.cd [--corners=tt,ss,ff] [--jobs N] CELL ...` makes them; with `--jobs` every
-cell and corner runs in a process of its own (minutes for a TB cell, 10-30 minutes per CD cell and corner).
+cell and corner runs in a process of its own (minutes for a TB cell; 7-47 minutes per CD cell and corner,
+measured with nine runs on six cores, cd_g4_2 at ff the longest).
 `make block` runs the block of issue 6 through OpenROAD-flow-scripts: all 22 cells, routed, router, Magic
 and KLayout DRC 0 and netgen LVS match on the CD block and its static baseline, OpenSTA with the CD window
 checks (zero-cycle, `steadydelaycells/block/sta.py`), and ngspice on each block's critical path (extracted
