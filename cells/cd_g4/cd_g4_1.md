@@ -146,8 +146,8 @@ sim/drive.py: both cells loaded with 4 x C_in of cd_g4_1 (its largest input pin,
 
 | corner | C_in fF | load fF | C-Q cd_g4_1 | C-Q cd_g4_2 | D-Q cd_g4_1 | D-Q cd_g4_2 | _2 faster |
 |---|---:|---:|---:|---:|---:|---:|---|
-| tt_025C_1v80 | 1.11 | 4.45 | 238.0 | 180.3 | 195.8 | 138.0 | yes |
-| ss_100C_1v60 | 1.08 | 4.34 | 332.9 | 250.0 | 289.2 | 204.4 | yes |
+| tt_025C_1v80 | 1.11 | 4.45 | 238.0 | 181.1 | 195.8 | 138.4 | yes |
+| ss_100C_1v60 | 1.08 | 4.34 | 332.9 | 251.2 | 289.2 | 205.0 | yes |
 
 ## Build checks
 

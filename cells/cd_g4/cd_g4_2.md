@@ -30,9 +30,9 @@ The group generate G3:0 = G3 + P3 (G2 + P2 (G1 + P1 G0)), expanded into three pa
 | G3 | input | logic input (nMOS pull-down gate) | 1.06 | 1.04 |
 | P3 | input | logic input (nMOS pull-down gate) | 2.12 | 2.10 |
 | G2 | input | logic input (nMOS pull-down gate) | 1.07 | 1.05 |
-| P2 | input | logic input (nMOS pull-down gate) | 2.32 | 2.28 |
+| P2 | input | logic input (nMOS pull-down gate) | 2.32 | 2.29 |
 | G10 | input | logic input (nMOS pull-down gate) | 2.15 | 2.10 |
-| CLK | input | clock: high pre-discharges, low evaluates | 7.11 | 7.03 |
+| CLK | input | clock: high pre-discharges, low evaluates | 7.50 | 7.41 |
 | VGND | supply | ground | - | - |
 | VNB | supply | p-substrate (ground) | - | - |
 | VPB | supply | n-well (VPWR) | - | - |
@@ -41,7 +41,7 @@ The group generate G3:0 = G3 + P3 (G2 + P2 (G1 + P1 G0)), expanded into three pa
 
 ## Area and devices
 
-Area 46.354 um2: 13.92 x 3.33 um from the LEF SIZE, 29 sites of the hs row (0.48 x 3.33).
+Area 44.755 um2: 13.44 x 3.33 um from the LEF SIZE, 28 sites of the hs row (0.48 x 3.33).
 
 Transistors and total width, our recount of the CD paper's Table II for this cell (hand CDL, L = 0.15 um everywhere; nMOS nfet_01v8_lvt, pMOS pfet_01v8):
 
@@ -60,8 +60,8 @@ CLK and data slew 100 ps (20-80 %), load 5 fF on X, 50 % thresholds; worst over 
 
 | corner | D-Q ps | worst event (vector:input) | C-Q ps | worst vector | CLK rise -> X ps | X fall slew ps | latest D-Q arrival ps |
 |---|---:|---|---:|---:|---:|---:|---:|
-| tt_025C_1v80 | 139.8 | 01111:P3 | 182.1 | 00111 | 117.2 | 37.2 | 235.9 |
-| ss_100C_1v60 | 207.5 | 01111:P3 | 253.1 | 00111 | 167.2 | 50.9 | n/a |
+| tt_025C_1v80 | 140.2 | 01111:P3 | 183.0 | 00111 | 117.5 | 37.2 | 219.5 |
+| ss_100C_1v60 | 208.2 | 01111:P3 | 254.3 | 00111 | 167.8 | 51.0 | n/a |
 
 Vectors list the inputs in pin order (G3, P3, G2, P2, G10).
 
@@ -100,8 +100,8 @@ Vt extraction: constant current 100 nA x W/L at |Vds| = VDD (DC sweep, 2 mV step
 
 | corner | Vt_n V | abs Vt_p V | nx peak mV | bound Vt_n mV | X dip mV | bound Vt_n/2 mV | worst (previous->vector) | within bound |
 |---|---:|---:|---:|---:|---:|---:|---|---|
-| tt_025C_1v80 | 0.512 | 0.529 | 383 | 512 | 9.1 | 256 | 00000->01100 | yes |
-| ss_100C_1v60 | 0.531 | 0.470 | 463 | 531 | 10.0 | 266 | 00000->01100 | yes |
+| tt_025C_1v80 | 0.512 | 0.529 | 381 | 512 | 9.3 | 256 | 00000->01100 | yes |
+| ss_100C_1v60 | 0.531 | 0.470 | 461 | 531 | 10.2 | 266 | 00000->01100 | yes |
 
 ## Evaluation window
 
@@ -109,8 +109,8 @@ Minimum: the hand CDL's logic block with clkd replaced by an ideal edge (15 ps 2
 
 | corner | minimum ps | full speed ps | shipped ps | margin | >= 1.3 |
 |---|---:|---:|---:|---:|---|
-| tt_025C_1v80 | 44.5 | 63.3 | 179.9 | 4.04 | yes |
-| ss_100C_1v60 | 50.0 | 71.9 | 258.5 | 5.17 | yes |
+| tt_025C_1v80 | 44.5 | 63.3 | 167.3 | 3.76 | yes |
+| ss_100C_1v60 | 50.0 | 71.9 | 238.7 | 4.77 | yes |
 
 Bisection resolution 0.78125 ps.
 
@@ -120,16 +120,16 @@ From the committed Liberty (cell_leakage_power: the mean over its states; energy
 
 | corner | leakage nW | E switching fJ | E contention fJ | current |
 |---|---:|---:|---:|---|
-| tt_025C_1v80 | 4.334 | 194.46 | 140.38 | yes |
-| ss_100C_1v60 | 23.611 | 155.65 | 124.26 | yes |
-| ff_n40C_1v95 | 0.821 | 226.85 | 152.15 | yes |
+| tt_025C_1v80 | 4.334 | 188.75 | 129.14 | yes |
+| ss_100C_1v60 | 23.611 | 151.13 | 114.42 | yes |
+| ff_n40C_1v95 | 0.821 | 220.31 | 139.97 | yes |
 
 Neighbour bench (sim/compare.py): energy per operation = one pre-discharge and one evaluation, averaged over every input vector in binary order and back, 5 fF load; leakage by DC operating points, every vector with CLK low (evaluated) and high.
 
 | corner | energy per operation fJ | leakage nW | CLK low nW | CLK high nW |
 |---|---:|---:|---:|---:|
-| tt_025C_1v80 | 133.27 | 4.334 | 5.177 | 3.491 |
-| ss_100C_1v60 | 112.83 | 23.611 | 26.154 | 21.067 |
+| tt_025C_1v80 | 124.07 | 4.334 | 5.177 | 3.491 |
+| ss_100C_1v60 | 105.02 | 23.611 | 26.154 | 21.067 |
 
 ## Against the nearest hs cell
 
@@ -137,8 +137,8 @@ Both extracted with the same Magic commands (C, no R), same bench and corner (si
 
 | hs cell | corner | area ratio | D-Q ps | hs tpd ps | D-Q / tpd | C-Q / tpd | energy ratio | leakage ratio | transistors ours/hs |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---|
-| a21o_1+a21o_2 | tt | 2.07 | 139.8 | 286.4 | 0.49 | 0.64 | 19.98 | 0.72 | 30/18 |
-| a21o_1+a21o_2 | ss | 2.07 | 207.5 | 401.5 | 0.52 | 0.63 | 20.85 | 0.83 | 30/18 |
+| a21o_1+a21o_2 | tt | 2.00 | 140.2 | 286.4 | 0.49 | 0.64 | 18.60 | 0.72 | 30/18 |
+| a21o_1+a21o_2 | ss | 2.00 | 208.2 | 401.5 | 0.52 | 0.63 | 19.41 | 0.83 | 30/18 |
 
 ## Drive: _1 and _2 at 4x the _1 input load
 
@@ -146,16 +146,16 @@ sim/drive.py: both cells loaded with 4 x C_in of cd_g4_1 (its largest input pin,
 
 | corner | C_in fF | load fF | C-Q cd_g4_1 | C-Q cd_g4_2 | D-Q cd_g4_1 | D-Q cd_g4_2 | _2 faster |
 |---|---:|---:|---:|---:|---:|---:|---|
-| tt_025C_1v80 | 1.11 | 4.45 | 238.0 | 180.3 | 195.8 | 138.0 | yes |
-| ss_100C_1v60 | 1.08 | 4.34 | 332.9 | 250.0 | 289.2 | 204.4 | yes |
+| tt_025C_1v80 | 1.11 | 4.45 | 238.0 | 181.1 | 195.8 | 138.4 | yes |
+| ss_100C_1v60 | 1.08 | 4.34 | 332.9 | 251.2 | 289.2 | 205.0 | yes |
 
 ## Build checks
 
 | step | result | summary |
 |---|---|---|
-| layout | pass | 29 sites, 30 transistors |
+| layout | pass | 28 sites, 30 transistors |
 | drc | pass | tapsw: magic 0 klayout 0 abut: magic 0 klayout 0 |
 | lvs | pass | match |
 | sim | pass | tt ok (128 samples) ss ok (128 samples) |
-| bench | pass | tt C-Q 182 D-Q 140 ps, nx glitch 383/512 mV, margin 4.04/5.17 |
+| bench | pass | tt C-Q 183 D-Q 140 ps, nx glitch 381/512 mV, margin 3.76/4.77 |
 | place | pass | 12 instances, 6 taps |
