@@ -16,6 +16,7 @@ An arc of a clocked (CD) cell is written the same way as a combinational one: e.
   Arc("A", "CLK", None, "non_seq_setup_falling", {"rise_constraint": ...})
 a constraint arc sits on the constrained pin and uses rise_constraint/fall_constraint tables.
 """
+import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -311,20 +312,18 @@ def _cell_lines(c: CellModel) -> list:
 
 def write(path, lib_name: str, corner: Corner, cells, thresholds=None) -> Path:
     """Write the library to path (only if the text changed) and return the path."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    text = library_text(lib_name, corner, cells, thresholds)
-    if not path.exists() or path.read_text() != text:
-        path.write_text(text)
-    return path
+    return write_text(path, library_text(lib_name, corner, cells, thresholds))
 
 
 def write_text(path, text: str) -> Path:
-    """Write text to path (only if it changed) and return the path."""
+    """Write text to path (only if it changed; through a temporary file, so that an interrupted run
+    never leaves half a library) and return the path."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     if not path.exists() or path.read_text() != text:
-        path.write_text(text)
+        tmp = path.with_name(path.name + ".tmp")
+        tmp.write_text(text)
+        os.replace(tmp, path)
     return path
 
 
