@@ -371,6 +371,19 @@ class Bench:
         self.lines.append(line)
 
 
+def _sources(b: Bench, pre: str, sup: str, waves: dict) -> tuple:
+    """An instance's supply and one PWL source per pin (waves: pin -> (level at 0, edges)); returns
+    ({PIN: node}, [source nodes])."""
+    b.add(f"V{sup} {sup} 0 {b.vdd:g}")
+    pin_nodes, srcs = {}, []
+    for q, (level0, edges) in waves.items():
+        node = f"{pre}_{q.lower()}"
+        b.add(f"V{node} {node} 0 {_pwl(level0, edges, b.vdd)}")
+        pin_nodes[q.upper()] = node
+        srcs.append(node)
+    return pin_nodes, srcs
+
+
 def _timed_instance(b: Bench, dut: Dut, drive: dict, start: dict, arcs: list, t_e, stop, cycles, phases):
     """One instance with its own supply and sources. Delay section: arc j occupies [j ARC_PS, (j + 1) ARC_PS),
     side inputs set at its start, the switching input rises at ARC_EDGES[0] and falls at ARC_EDGES[1] into
@@ -393,13 +406,7 @@ def _timed_instance(b: Bench, dut: Dut, drive: dict, start: dict, arcs: list, t_
                 pre_edges[q].append((t0, lvl))
         pre_edges[p] += [(t0 + ARC_EDGES[0], 1), (t0 + ARC_EDGES[1], 0)]
         b.arcs[dut.key].append(arc)
-    b.add(f"V{sup} {sup} 0 {vdd:g}")
-    pin_nodes, srcs = {}, []
-    for q, e in drive.items():
-        node = f"{pre}_{q.lower()}"
-        b.add(f"V{node} {node} 0 {_pwl(start[q], pre_edges[q] + e, vdd)}")
-        pin_nodes[q.upper()] = node
-        srcs.append(node)
+    pin_nodes, srcs = _sources(b, pre, sup, {q: (start[q], pre_edges[q] + e) for q, e in drive.items()})
     onode = f"{pre}_out"
     pin_nodes[dut.output.upper()] = onode
     b.add(f"X{pre} {' '.join(dut.nodes(pre, sup, pin_nodes))} {dut.subckt}")
@@ -589,13 +596,7 @@ def build_bench_dr(cell, cd: Dut, hs: list, c: spice.Corner) -> Bench:
         for p in cd.inputs:
             ev[p] += [(t0 + T_INPUT_PS, r[p]), (t0 + CYCLE_PS / 2 + DR_T_RTZ_PS, 0)]
     ev[cd.clock] += clk_edges
-    b.add(f"V{sup} {sup} 0 {vdd:g}")
-    pin_nodes, srcs = {}, []
-    for q, e in ev.items():
-        node = f"{pre}_{q.lower()}"
-        b.add(f"V{node} {node} 0 {_pwl(0, e, vdd)}")
-        pin_nodes[q.upper()] = node
-        srcs.append(node)
+    pin_nodes, srcs = _sources(b, pre, sup, {q: (0, e) for q, e in ev.items()})
     onode = {o: f"{pre}_out" + ("" if i == 0 else f"{i}") for i, o in enumerate(cell.outs)}
     pin_nodes.update({o.upper(): nd for o, nd in onode.items()})
     b.add(f"X{pre} {' '.join(cd.nodes(pre, sup, pin_nodes))} {cd.subckt}")
