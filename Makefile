@@ -1,12 +1,17 @@
 # steadydelaycells: `make` installs what is missing and builds the library into build/; `make test` runs the suite.
+# Nothing but `make views` writes the committed tree: every view and report is regenerated into build/views/.
 PYTHON_BASE ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 JOBS ?= $(shell nproc)
 CELL ?=
+# byte code goes to build/ too, not beside the sources
+export PYTHONPYCACHEPREFIX := $(CURDIR)/build/pycache
 
-.PHONY: all library check test clean venv block
+UNMET ?= UNMET.md
+
+.PHONY: all library check test clean venv block views release release-check
 
 all: library
 
@@ -32,6 +37,20 @@ block: $(STAMP)
 
 test: $(STAMP)
 	$(PY) -m pytest tests
+
+# Copy the build's regenerated views and reports (build/views/) over the committed files, to review and commit.
+views: $(STAMP)
+	$(PY) -m steadydelaycells.views.refresh
+
+# No release is cut while UNMET.md holds a row, nor from a tree with uncommitted changes.
+release-check:
+	@n=$$(grep '^|' $(UNMET) | tail -n +3 | grep -c '^|' || true); \
+	if [ "$$n" -gt 0 ]; then echo "error: $(UNMET) holds $$n rows (unmet figures, parts not built): no release is cut while it holds a row"; exit 1; fi; \
+	echo "$(UNMET) holds no row"
+
+release: release-check
+	@test -z "$$(git status --porcelain)" || { echo "error: the tree has uncommitted changes: commit them before a release"; exit 1; }
+	git tag -a v$$(sed -n 's/^version = "\(.*\)"/\1/p' pyproject.toml) -m "steadydelaycells release"
 
 clean:
 	rm -rf build

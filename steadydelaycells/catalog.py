@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
-from . import CELLS_DIR, BUILD
+from . import CELLS_DIR, BUILD, built_view
 
 
 @dataclass
@@ -42,6 +42,24 @@ class Cell:
     @property
     def verilog(self) -> Path:
         return self.folder / f"{self.name}.v"
+
+    @property
+    def sheet(self) -> Path:
+        """The committed datasheet."""
+        return self.folder / f"{self.name}.md"
+
+    # the build's own copies of the generated views (build/views/...): what every later step reads
+    @property
+    def built_lef(self) -> Path:
+        return built_view(self.lef)
+
+    @property
+    def built_verilog(self) -> Path:
+        return built_view(self.verilog)
+
+    @property
+    def built_sheet(self) -> Path:
+        return built_view(self.sheet)
 
     @property
     def build(self) -> Path:
@@ -88,3 +106,15 @@ def select(names) -> list:
     if isinstance(names, str):
         names = [n for n in names.replace(",", " ").split() if n]
     return [get(n) for n in names]
+
+
+REPORTS = ("reports/compare.md", "reports/block.md", "reports/characteriser.md")
+
+
+def committed_views() -> list:
+    """Every committed file that the build regenerates (under build/views/, same relative path): each
+    cell's LEF, Verilog and datasheet, and the reports. `make views` copies them; the tests compare them."""
+    out = []
+    for c in all_cells().values():
+        out += [c.lef, c.verilog, c.sheet]
+    return out + [CELLS_DIR.parent / r for r in REPORTS]

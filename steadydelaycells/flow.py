@@ -10,9 +10,10 @@ import traceback
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from . import BUILD, catalog, env
+from . import BUILD, REPO, catalog, env
 
-TOOLS = ("magic", "netgen", "klayout", "ngspice", "iverilog", "vvp", "openroad")
+# every program the build, the block and the test suite run (yosys and make: the block's ORFS flow)
+TOOLS = ("magic", "netgen", "klayout", "ngspice", "iverilog", "vvp", "openroad", "sta", "yosys", "make")
 
 
 def preflight():
@@ -54,7 +55,8 @@ def step_layout(cell, ctx):
 def step_views(cell, ctx):
     from .views.lef import write_lef
     from .views import verilog
-    _write_atomic(cell.lef, write_lef(cell, ctx["layout"]))
+    cell.built_lef.parent.mkdir(parents=True, exist_ok=True)
+    _write_atomic(cell.built_lef, write_lef(cell, ctx["layout"]))
     verilog.write(cell)
     return True, "lef, verilog", {}
 
@@ -140,7 +142,7 @@ def step_bench(cell, ctx):
 
 def step_place(cell, ctx):
     from .checks import openroad_place
-    r = openroad_place.run([cell.lef], [cell.name, cell.name], _fresh(cell.build / "place"))
+    r = openroad_place.run([cell.built_lef], [cell.name, cell.name], _fresh(cell.build / "place"))
     return r.ok, "; ".join(r.messages[:3]) if not r.ok else f"{r.instances} instances, {r.taps} taps", {
         "ok": r.ok, "messages": r.messages, "instances": r.instances, "taps": r.taps}
 
@@ -213,33 +215,51 @@ def table(results, steps):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="steadydelaycells.flow")
-    ap.add_argument("action", choices=["build", "check"])
+    ap.add_argument("action", choices=["build", "check", "preflight"])
     ap.add_argument("cells", nargs="*")
     ap.add_argument("--jobs", type=int, default=env.cpus())
     a = ap.parse_intermixed_args(argv)
     preflight()
+    if a.action == "preflight":   # the machine check alone (.ci/run, before anything is installed)
+        print(f"preflight ok: PDK_ROOT, FLOW_HOME and {' '.join(TOOLS)} found")
+        return 0
     catalog.select(a.cells)  # unknown names fail here, before anything is written
     steps = BUILD_STEPS if a.action == "build" else CHECK_STEPS
     t = time.time()
     res = run(a.cells, steps, a.jobs)
     lib = library_drc(a.cells)
     print(f"{'library':12s} {'abut':7s} {'ok  ' if lib['ok'] else 'FAIL'}          {lib['summary']}", flush=True)
-    if a.action == "build" and not a.cells:  # the neighbour comparison of every cell that passed
+    bad = 0
+    if a.action == "build" and not a.cells:  # the neighbour comparison of every cell of the families compared
         from .sim import compare
         cmp = compare.run((), a.jobs, quiet=True)
-        print(f"{'library':12s} {'compare':7s} ok            {len(cmp['results'])} cells -> reports/compare.md", flush=True)
-        from .sim import drive  # _2 against _1 at 4x the _1 input load, every built pair
-        dres, _ = drive.run((), a.jobs, quiet=True)
-        print(f"{'library':12s} {'drive':7s} {'ok  ' if all(r['ok'] for r in dres.values()) else 'FAIL'}"
-              f"          {sum(r['ok'] for r in dres.values())}/{len(dres)} pairs: _2 faster", flush=True)
-    if a.action == "build":  # datasheets last: they quote every result above
+        want = [c.name for c in catalog.select([]) if c.family in compare.FAMILIES]
+        ok = sorted(cmp["results"]) == sorted(want) and not cmp["missing"]
+        bad += not ok
+        print(f"{'library':12s} {'compare':7s} {'ok  ' if ok else 'FAIL'}          {len(cmp['results'])}/{len(want)} cells "
+              f"-> {cmp['report'].relative_to(REPO)}" + "".join(f"; {n}: {w}" for n, w in cmp["missing"].items()), flush=True)
+        from .sim import drive  # _2 against _1 at 4x the _1 input load, every pair
+        dres, dmiss = drive.run((), a.jobs, quiet=True)
+        ok = all(r["ok"] for r in dres.values()) and not dmiss
+        bad += not ok
+        print(f"{'library':12s} {'drive':7s} {'ok  ' if ok else 'FAIL'}          {sum(r['ok'] for r in dres.values())}/"
+              f"{len(dres) + len(dmiss)} pairs: _2 faster" + "".join(f"; {b}: {w}" for b, w in dmiss.items()), flush=True)
+    if a.action == "build":  # datasheets last: they quote every result above; none for a failed cell
         from .views import datasheet
-        sheets = [datasheet.write(c) for c in catalog.select(a.cells)
-                  if c.family in datasheet.WRITERS and datasheet.results(c) is not None]
-        print(f"{'library':12s} {'sheets':7s} ok            {len(sheets)} datasheets", flush=True)
+        cells = [c for c in catalog.select(a.cells) if c.family in datasheet.WRITERS]
+        why = {c.name: datasheet.unusable(c) for c in cells}
+        for c in cells:
+            if why[c.name]:
+                c.built_sheet.unlink(missing_ok=True)
+            else:
+                datasheet.write(c)
+        no = {n: w for n, w in why.items() if w}
+        bad += bool(no)
+        print(f"{'library':12s} {'sheets':7s} {'ok  ' if not no else 'FAIL'}          {len(cells) - len(no)}/{len(cells)} "
+              "datasheets -> build/views" + "".join(f"; {n}: {w}" for n, w in no.items()), flush=True)
     print()
     print(table(res, steps))
-    bad = sum(not r["ok"] for cr in res.values() for r in cr.values()) + (not lib["ok"])
+    bad += sum(not r["ok"] for cr in res.values() for r in cr.values()) + (not lib["ok"])
     print(f"\n{len(res)} cells, {bad} failed steps, {time.time() - t:.0f} s")
     return 1 if bad else 0
 

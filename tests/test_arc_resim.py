@@ -2,19 +2,16 @@
 the extracted netlist, is within 10 % of its table; a copy of the Liberty with that delay table halved
 (written to build/damage/arc_resim/) is reported by the same check, with the halved value."""
 import re
-import shutil
 
 import pytest
 
 from steadydelaycells import BUILD, catalog
 from steadydelaycells.checks import arc_resim
 
-pytestmark = pytest.mark.skipif(not all(shutil.which(t) for t in ("ngspice", "magic")),
-                                reason="ngspice/magic not on PATH")
 
 WORK = BUILD / "damage" / "arc_resim"
 LABEL = "tt_025C_1v80"
-CELLS = sorted(c.name for c in catalog.all_cells().values() if (c.folder / f"{c.name}__{LABEL}.lib").exists())
+CELLS = sorted(catalog.all_cells())   # every cell: one without its tt Liberty fails
 
 
 def need(request, path):
@@ -77,7 +74,7 @@ def halve_table(text, cell):
 HALVED = ["cd_buf_1", "cd_tbs_1"] + [n for n in CELLS if catalog.get(n).family == "dr"]
 
 
-@pytest.mark.parametrize("name", [n for n in HALVED if n in CELLS])
+@pytest.mark.parametrize("name", HALVED)
 def test_halved_delay_is_caught(request, name):
     cell = extracted(request, name)
     src = cell.folder / f"{name}__{LABEL}.lib"

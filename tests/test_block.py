@@ -6,11 +6,14 @@ from pathlib import Path
 
 import pytest
 
+import unmet
 from steadydelaycells import catalog, env
-from steadydelaycells.block import design, pinaccess, signoff, simulate
+from steadydelaycells.block import design, pathsim, pinaccess, signoff, simulate
+from steadydelaycells.checks import freshness
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+FIXTURES = ROOT / "tests" / "fixtures"     # files taken from elsewhere (a tool's output)
 WORK = ROOT / "build" / "tests" / "block"
 
 
@@ -71,45 +74,90 @@ def test_escaped_names_renamed_for_netgen():
     assert "\\" not in out and "u_cla_grp_0__u_c1_u" in out and "u_cla_p_3_" in out
 
 
-def test_make_block_routes_and_checks_clean():
-    """make block: both variants routed with zero router DRC, zero Magic drc(full) and zero KLayout
-    (feol, beol, offgrid) errors on the flow's merged GDS, netgen LVS match, STA on the routed block;
-    the CD block holds every cell of the library that has tt Liberty."""
+@pytest.fixture(scope="module")
+def block():
+    """make block, once: both variants through the flow and every check; (exit status, results)."""
     from steadydelaycells.block.__main__ import main
     rc = main(["--jobs", "2"])
-    res = json.loads((design.OUT / "results.json").read_text())
+    return rc, json.loads((design.OUT / "results.json").read_text())
+
+
+def test_make_block_routes_and_checks_clean(block):
+    """make block: both variants routed with zero router DRC, zero Magic drc(full) and zero KLayout
+    (feol, beol, offgrid) errors on the flow's merged GDS, netgen LVS match, STA on the routed block."""
+    rc, res = block
     assert res["pin_access"]["ok"]
     for v in ("cd", "static"):
         assert res[f"{v}_router_drc"]["violations"] == 0, v
         assert res[f"{v}_magic_drc"]["count"] == 0 and res[f"{v}_klayout_drc"]["count"] == 0, v
         assert res[f"{v}_lvs"]["match"], (v, res[f"{v}_lvs"]["reason"])
     assert res["cd_sta"]["eval_ns"] > 0 and res["static_sta"]["path_ns"] > 0
-    # the CD block meets timing at some period: every CD window check holds (it does not depend on the
-    # period) and the min-period search found one; so does the baseline
+    # every step's check holds, the SPICE figures aside (test_spice_against_sta); the exit status says so too
+    bad = sorted(k for k, v in res.items() if isinstance(v, dict) and not v.get("ok", True) and not k.endswith("_spice"))
+    assert bad == [], {k: res[k].get("error") for k in bad}
+    assert rc == (0 if all(res[f"{v}_spice"]["ok"] for v in ("cd", "static")) else 1)
+
+
+def test_cd_block_meets_timing(block):
+    """Every CD window check holds (it does not depend on the period) and the min-period search found a
+    period for both variants."""
+    _, res = block
     assert res["cd_sta"]["window_slack_ns"] >= 0, res["cd_sta"]["window_endpoint"]
     assert res["cd_sta"]["min_period_ns"] and res["static_sta"]["min_period_ns"]
-    # the flow kept the delay line of the phases: every cd_tbs_1 of synthesis is in the routed netlist
+
+
+@unmet.mark("tests/test_block.py::test_cd_block_not_slower_than_static")
+def test_cd_block_not_slower_than_static(block):
+    """The CD style exists to make the critical path faster: the CD block's min period is at most the
+    static baseline's, both routed, in the same process."""
+    _, res = block
+    cd, st = res["cd_sta"]["min_period_ns"], res["static_sta"]["min_period_ns"]
+    assert cd and st
+    assert cd <= st, f"CD block min period {cd:.3f} ns against the static block's {st:.3f} ns ({cd / st:.2f}x)"
+
+
+def test_delay_line_kept(block):
+    """The flow kept the delay line of the phases: every cd_tbs_1 of synthesis is in the routed netlist."""
     run = design.OUT / "cd" / "results" / "sky130hs" / "sdc_block_cd" / "base"
     n_syn = len(re.findall(r"^\s*cd_tbs_1\s", (run / "1_2_yosys.v").read_text(), re.M))
     n_fin = len(re.findall(r"^\s*cd_tbs_1\s", (run / "6_final.v").read_text(), re.M))
     assert n_syn > 0 and n_fin == n_syn, (n_syn, n_fin)
-    # SPICE of the critical paths: every pin of the path switched, the CD path within 15 % of OpenSTA,
-    # energy per add measured at both activities on both variants
-    for v in ("cd", "static"):
-        sp = res[f"{v}_spice"]
-        assert all(s["spice_ns"] is not None for s in sp["stages"]), (v, sp["stages"])
-        assert sp["energy_100_pj"] > 0 and sp["energy_10_pj"] > 0, v
-    assert abs(res["cd_spice"]["rel_error"]) <= 0.15, res["cd_spice"]
-    with_lib = sorted(n for n, c in catalog.all_cells().items() if design.has_liberty(c))
-    assert sorted(design.plan().cells) == with_lib
-    assert rc == 0
+
+
+SPICE_STA = "tests/test_block.py::test_spice_against_sta"
+
+
+@pytest.mark.parametrize("variant", [unmet.param(SPICE_STA, v, v) for v in ("cd", "static")])
+def test_spice_against_sta(block, variant):
+    """SPICE of the critical path: every pin of the path switched, energy per add measured at both
+    activities, and the path's SPICE arrival within 15 % of OpenSTA's."""
+    _, res = block
+    sp = res[f"{variant}_spice"]
+    assert all(s["spice_ns"] is not None for s in sp["stages"]), sp["stages"]
+    assert sp["energy_100_pj"] > 0 and sp["energy_10_pj"] > 0
+    assert abs(sp["rel_error"]) <= pathsim.SPICE_STA_TOL, f"SPICE {sp['spice_ns']} ns against STA {sp['sta_ns']} ns ({100 * sp['rel_error']:+.1f} %)"
+
+
+def test_block_holds_every_cell(block):
+    """The CD block instantiates every cell of the catalogue (each needs its tt Liberty)."""
+    _, res = block
+    cells = sorted(catalog.all_cells())
+    assert [n for n in cells if not design.has_liberty(catalog.get(n))] == []
+    assert sorted(design.plan().cells) == cells
+    assert res["plan"]["short"] == {}
+
+
+def test_committed_block_report_is_regenerated(block):
+    """reports/block.md is the report of this run (written to build/views/), byte for byte."""
+    assert freshness.differ(ROOT / "reports" / "block.md") == ""
 
 
 def test_path_report_parsed():
-    """OpenSTA's full_clock_expanded report (a CD evaluation path, tests/cases/block_path.rpt): the data
+    """OpenSTA's full_clock_expanded report (a CD evaluation path, tests/fixtures/block_path.rpt, captured
+    from a run of the block): the data
     arrival part only, clock port first, every pin split into instance and port, Cap only on outputs."""
     from steadydelaycells.block import pathsim
-    text = (CASES / "block_path.rpt").read_text()
+    text = (FIXTURES / "block_path.rpt").read_text()
     p = pathsim.parse_report(text)
     pts = p["points"]
     arrival = text[:text.index("data arrival time")]

@@ -1,5 +1,4 @@
 """CD benches (issue 3 item 2): C-Q, D-Q, contention glitch against the Vt bound, window margin."""
-import shutil
 
 import pytest
 
@@ -7,8 +6,6 @@ from steadydelaycells import BUILD
 from steadydelaycells.catalog import get
 from steadydelaycells.sim import cdbench
 
-pytestmark = pytest.mark.skipif(not all(shutil.which(t) for t in ("ngspice", "magic")),
-                                reason="ngspice/magic not on PATH")
 
 CELLS = ["cd_buf_1", "cd_and2_1"]
 CORNERS = ("tt", "ss")

@@ -2,8 +2,6 @@
 import pytest
 
 from steadydelaycells import catalog
-from steadydelaycells.layout.cell import generate
-from steadydelaycells.views.lef import write_lef
 
 CELLS = sorted(catalog.all_cells())
 
@@ -39,12 +37,6 @@ def test_openroad_places_beside_hs(built, cell):
     place = built[cell]["place"]
     assert place.get("ok") is True, place.get("messages") or place.get("error")
     assert place["instances"] >= 6 and place["taps"] >= 1
-
-
-@pytest.mark.parametrize("cell", CELLS)
-def test_committed_lef_is_regenerated(built, cell):
-    c = catalog.get(cell)
-    assert c.lef.read_text() == write_lef(c, generate(c))
 
 
 @pytest.mark.parametrize("cell", [c for c in CELLS if catalog.get(c).family == "cd"])

@@ -7,19 +7,18 @@ cell_fall, rise_transition and fall_transition entry. OpenSTA must read the writ
 without a warning.
 """
 import re
-import shutil
 import subprocess
 
 import numpy as np
 import pytest
 
-from steadydelaycells import BUILD
+import unmet
+from steadydelaycells import BUILD, REPO
+from steadydelaycells.checks import freshness
 from steadydelaycells.char import characterise as ch
 from steadydelaycells.char import hsval, libread
 from steadydelaycells.views import liberty as lib
 
-TOOLS = ("ngspice", "magic", "sta")
-pytestmark = pytest.mark.skipif(not all(shutil.which(t) for t in TOOLS), reason="ngspice/magic/sta not on PATH")
 
 WORK = BUILD / "tests" / "characteriser"
 
@@ -54,8 +53,8 @@ def test_arcs_and_function_match_kit(validation, cell):
 # a pfet on a long shared strip ~15 % too strong. Per-device sa/sb measured from the hs GDS: and2_1 median
 # 1.5 %, worst 19.8 % (A->X cell_rise at load 0, slew 1.5 ns: 76.7 vs 64.0 ps); inv_1 median 2.6 %, worst
 # 58.7 % (entries under 3 ps). Not yet applied: it changes every extracted netlist, so every Liberty file.
-@pytest.mark.xfail(strict=True, reason="kit tt Liberty vs our characterisation: and2_1 median 5.3 %, worst at near-zero entries (issue 3)")
-@pytest.mark.parametrize("cell", hsval.CELLS)
+@pytest.mark.parametrize("cell", [unmet.param("tests/test_characteriser.py::test_timing_tables_within_bounds", c, c)
+                                  for c in hsval.CELLS])
 def test_timing_tables_within_bounds(validation, cell):
     cmp = validation[cell]["cmp"]
     a = cmp["all"]
@@ -72,6 +71,14 @@ def test_timing_tables_within_bounds(validation, cell):
 def test_runtime(validation):
     wall = max(v["wall_s"] for v in validation.values())
     assert wall < 150, f"validation of both cells took {wall:.0f} s"
+
+
+def test_committed_report_is_regenerated(validation):
+    """reports/characteriser.md equals the report of this validation, regenerated into build/views/."""
+    hsval.REPORT.parent.mkdir(parents=True, exist_ok=True)
+    hsval.REPORT.write_text(hsval.report_text(validation))
+    assert REPO / "build" in hsval.REPORT.parents
+    assert freshness.differ(REPO / "reports" / "characteriser.md") == ""
 
 
 @pytest.mark.parametrize("cell", hsval.CELLS)

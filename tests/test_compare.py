@@ -1,19 +1,20 @@
 """Neighbour comparison (issue 3 item 6, issue 4 "Compared with hs"): each CD cell and its nearest hs
 cell, both extracted with Magic, in the same bench. Checks that the numbers exist and are physically
-sane, not any target. The session's `comparison` (tests/conftest.py) runs every CD/TB cell into
-build/compare/; the detailed checks look at cd_buf_1 and cd_and2_1, the committed reports/compare.md
-must equal the report of this run."""
+sane, and one target of the brief: a CD cell is not slower than the static hs cell it replaces (D-Q
+against the hs tpd; the cells that are slower today are rows of UNMET.md). The session's `comparison`
+(tests/conftest.py) runs every CD/TB/dr cell into build/compare/ and its report into build/views/; the
+detailed checks look at cd_buf_1 and cd_and2_1, the committed reports/compare.md must equal the report
+of this run."""
 import math
-import shutil
 
 import pytest
 
-from steadydelaycells import BUILD, env
+import unmet
+from steadydelaycells import BUILD, REPO, env
 from steadydelaycells.catalog import all_cells, get
+from steadydelaycells.checks import freshness
 from steadydelaycells.sim import compare
 
-pytestmark = pytest.mark.skipif(not all(shutil.which(t) for t in ("ngspice", "magic")),
-                                reason="ngspice/magic not on PATH")
 
 CELLS = ["cd_buf_1", "cd_and2_1"]
 WORK = BUILD / "tests" / "compare"
@@ -25,13 +26,28 @@ def _finite_pos(x):
 
 def test_every_cell_compared(comparison):
     assert list(comparison["results"]) == [c.name for c in all_cells().values() if c.family in compare.FAMILIES]
-    assert comparison["skipped"] == {}
+    assert comparison["missing"] == {}
 
 
 def test_committed_report_equals_run(comparison):
-    """reports/compare.md is the report of the current build (same cells, same numbers)."""
-    assert compare.REPORT.read_text() == comparison["report"].read_text(), \
-        "reports/compare.md is stale: run python -m steadydelaycells.sim.compare and commit it"
+    """reports/compare.md is the report of the current build (same cells, same numbers), regenerated into
+    build/views/reports/compare.md and compared byte for byte."""
+    assert comparison["report"] == REPO / "build" / "views" / "reports" / "compare.md"
+    assert freshness.differ(REPO / "reports" / "compare.md") == ""
+
+
+SLOWER = "tests/test_compare.py::test_cd_not_slower_than_static"
+
+
+@pytest.mark.parametrize("name, corner", [unmet.param(SLOWER, f"{c.name}-{k}", c.name, k)
+                                          for c in all_cells().values() if c.family == "cd" for k in compare.CORNERS])
+def test_cd_not_slower_than_static(comparison, name, corner):
+    """The CD style exists to make paths faster: the cell's D-Q (its delay inside a CD path) is at most
+    the tpd of the static hs cell that computes its function (its first neighbour), both extracted."""
+    c = comparison["results"][name]["corners"][corner]
+    dq, tpd = c["cd_dq_ps"], c["hs0"]["tpd_ps"]
+    assert _finite_pos(dq) and _finite_pos(tpd)
+    assert dq <= tpd, f"{name} D-Q {dq:.1f} ps > {compare.short(compare.neighbours(get(name))[0])} tpd {tpd:.1f} ps at {corner} ({dq / tpd:.2f})"
 
 
 @pytest.mark.parametrize("name", CELLS)
@@ -94,7 +110,7 @@ def test_report_has_every_row(comparison):
 def test_report_deterministic(comparison):
     """The same results give the same bytes; a re-run of the benches gives the same report."""
     r = comparison
-    assert compare.report(r["results"], r["skipped"]) == r["report"].read_text()
+    assert compare.report(r["results"], r["missing"]) == r["report"].read_text()
     again = compare.run(CELLS, out=WORK / "compare_again.md", quiet=True, work=WORK / "again")
     drop = lambda res: {k: v for k, v in res.items() if k != "runtime_s"}
     for name in CELLS:
@@ -171,7 +187,7 @@ def test_composite_computes_g30(name, tmp_path):
 def test_committed_report_has_every_cell():
     """reports/compare.md (written by the full build) has a row for every CD and TB cell against each of
     its neighbours, and the expression table holds all five of the paper's expressions."""
-    text = compare.REPORT.read_text()
+    text = (REPO / "reports" / "compare.md").read_text()
     missing = []
     for cell in CD_TB:
         for h in compare.neighbours(cell):

@@ -6,15 +6,10 @@ other sample matches, which is the control: the undamaged netlist is the flow's 
 (The TB cut is in test_cdbench.py; the dr_xor2 keeper fault belongs to the domino tests.)"""
 import itertools
 import re
-import shutil
-
-import pytest
 
 from steadydelaycells import BUILD, catalog
 from steadydelaycells.sim import functional
 
-pytestmark = pytest.mark.skipif(not all(shutil.which(t) for t in ("ngspice", "iverilog", "magic", "netgen")),
-                                reason="ngspice/iverilog/magic/netgen not on PATH")
 
 WORK = BUILD / "damage" / "cd_faults"
 CELL = "cd_ao21_1"

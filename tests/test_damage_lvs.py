@@ -20,8 +20,6 @@ import pytest
 from steadydelaycells import BUILD, catalog
 from steadydelaycells.checks import magic, netgen_lvs
 
-pytestmark = pytest.mark.skipif(not all(shutil.which(t) for t in ("magic", "netgen")),
-                                reason="magic/netgen not on PATH")
 
 WORK = BUILD / "damage" / "lvs"
 CELL = "cd_ao21_1"

@@ -1,17 +1,18 @@
-"""Datasheets (issue 3 item 5): every committed cells/<function>/<cell>.md is the one generated from the
-current build results, and holds the required sections. A cell is skipped only when it has no build
-result (build/cells/<cell>/results.json); a build/ file that its committed Sources line names and the
-session did not make fails the test (the session makes build/compare/ and build/drive/ first, see
-tests/conftest.py)."""
+"""Datasheets (issue 3 item 5): every cell's datasheet is regenerated from the current build results into
+build/views/ and the committed cells/<function>/<cell>.md must equal it byte for byte (checks/freshness.py);
+it holds the required sections. A cell without a passing build fails; a build/ file that its committed
+Sources line names and the session did not make fails the test (the session makes build/compare/ and
+build/drive/ first, see tests/conftest.py)."""
 import dataclasses
 import re
 
 import pytest
 
 from steadydelaycells import REPO, catalog, env
+from steadydelaycells.checks import freshness
 from steadydelaycells.views import datasheet
 
-CELLS = [c.name for c in catalog.all_cells().values() if c.family in datasheet.WRITERS]
+CELLS = sorted(catalog.all_cells())   # every cell: a family without a writer fails
 
 SECTIONS = {
     "cd": ["## Function", "## Pins", "## Area and devices", "## Delay (CD bench", "## Contention glitch and its bound",
@@ -37,21 +38,35 @@ def _missing_sources(cell, committed: str) -> list:
 
 def _usable(name):
     cell = catalog.get(name)
-    if datasheet.results(cell) is None:
-        pytest.skip(f"{name}: no build results")
+    why = datasheet.unusable(cell)
+    assert not why, f"{name}: {why}"
     return cell
 
 
 @pytest.mark.parametrize("name", CELLS)
 def test_committed_equals_regenerated(name):
     cell = _usable(name)
-    path = datasheet.path(cell)
-    assert path.exists(), f"{path} missing: run python -m steadydelaycells.views.datasheet {name}"
-    committed = path.read_text()
-    gone = _missing_sources(cell, committed)
+    built = datasheet.write(cell)
+    assert built == cell.built_sheet and REPO / "build" in built.parents
+    assert cell.sheet.exists(), f"{cell.sheet} missing: run make views and commit it"
+    gone = _missing_sources(cell, cell.sheet.read_text())
     assert not gone, f"{name}: the session made no {' '.join(gone)}"
-    assert datasheet.text(cell) == committed, \
-        f"{path} is stale: run python -m steadydelaycells.views.datasheet {name} and commit it"
+    assert freshness.differ(cell.sheet) == ""
+
+
+def test_a_changed_number_is_stale():
+    """A datasheet copy in build/ with one number changed (the tt D-Q of cd_and2_1) fails the freshness check."""
+    cell = _usable("cd_and2_1")
+    text = cell.sheet.read_text()
+    dq = datasheet.results(cell)["bench"]["tt"]["dq_ps"]
+    row = f"| tt | {dq:.1f} |"
+    assert text.count(row) == 1, row
+    damaged = REPO / "build" / "damage" / "freshness" / cell.sheet.name
+    damaged.parent.mkdir(parents=True, exist_ok=True)
+    damaged.write_text(text.replace(row, f"| tt | {dq + 0.1:.1f} |"))
+    line = 1 + text[:text.index(row)].count("\n")
+    msg = freshness.differ(cell.sheet, damaged)
+    assert msg.startswith(f"{cell.sheet.relative_to(REPO)} is stale: line {line} ") and "make views" in msg, msg
 
 
 @pytest.mark.parametrize("name", CELLS)
@@ -87,8 +102,7 @@ def test_numbers_come_from_the_build(name):
     res = datasheet.results(cell)
     text = datasheet.text(cell)
     if cell.family == "cd":
-        if "bench" not in res or "tt" not in res["bench"]:
-            pytest.skip(f"{name}: no bench result")
+        assert "tt" in res.get("bench", {}), f"{name}: no tt bench result"
         tt = res["bench"]["tt"]
         row = [line for line in text.splitlines() if line.startswith(f"| {tt['corner']} | {tt['dq_ps']:.1f} |")]
         assert row, "D-Q tt row not found"
@@ -116,8 +130,7 @@ def test_recount_matches_layout(name):
     """Our Table II recount (hand CDL) has the transistors and W the layout step placed."""
     cell = _usable(name)
     lay = datasheet.results(cell).get("layout", {})
-    if not lay.get("ok"):
-        pytest.skip(f"{name}: no layout")
+    assert lay.get("ok"), f"{name}: no layout"
     rc = datasheet.recount(cell)
     assert rc["count"] == lay["transistors"]
     assert rc["w"] == pytest.approx(lay["total_w_um"], abs=0.01)

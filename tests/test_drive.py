@@ -1,14 +1,11 @@
 """The _2 cells really drive more (issue 4): at 4x the _1's input load, the _2's worst C-Q and worst D-Q
 beat the _1's at tt and ss, on the extracted netlists, every evaluation correct (sim/drive.py, one
 ngspice process per pair). Cells not yet built are built first."""
-import shutil
 
 import pytest
 
 from steadydelaycells.sim import drive
 
-pytestmark = pytest.mark.skipif(not all(shutil.which(t) for t in ("ngspice", "magic")),
-                                reason="ngspice/magic not on PATH")
 
 PAIRS = [b for b, _, _ in drive.pairs()]
 # Pairs whose _2 is measured slower than the _1 at 4x load, kept as strict expected failures so that CI
@@ -34,8 +31,8 @@ def test_pairs_known():
 
 
 def test_every_pair_measured(measured):
-    results, skipped = measured
-    assert skipped == {} and sorted(results) == sorted(PAIRS)
+    results, missing = measured
+    assert missing == {} and sorted(results) == sorted(PAIRS)
 
 
 @pytest.mark.parametrize("corner", drive.CORNERS)

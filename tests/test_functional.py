@@ -1,6 +1,5 @@
 """Functional tests of the CD cells: ngspice on the netlist against Icarus on the Verilog model."""
 import re
-import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -11,8 +10,6 @@ from steadydelaycells.catalog import Cell, get
 from steadydelaycells.sim import functional, spice
 from steadydelaycells.views import verilog
 
-pytestmark = pytest.mark.skipif(
-    not all(shutil.which(t) for t in ("ngspice", "iverilog", "vvp")), reason="ngspice/iverilog not on PATH")
 
 WORK = BUILD / "tests" / "functional"
 

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-gdstk = pytest.importorskip("gdstk")
+import gdstk
 
 from steadydelaycells import env
 from steadydelaycells.checks import klayout_drc

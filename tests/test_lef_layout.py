@@ -8,7 +8,7 @@ from steadydelaycells import BUILD, catalog
 from steadydelaycells.checks import lef_layout
 
 WORK = BUILD / "damage" / "lef_layout"
-CELLS = [c.name for c in catalog.all_cells().values() if c.lef.exists()]
+CELLS = sorted(catalog.all_cells())   # every cell: one without a LEF fails
 
 
 def need(request, path):
@@ -25,13 +25,14 @@ def layout_of(request, cell):
 
 
 @pytest.mark.parametrize("name", CELLS)
-def test_committed_lef_matches_layout(request, name):
+def test_lef_matches_layout(request, name):
+    """The build's LEF (equal to the committed one: test_freshness.py) against the build's layout."""
     cell = catalog.get(name)
     layout_of(request, cell)
     res = lef_layout.check_cell(cell)
     assert res.ok, res.problems
     # every signal and rail pin rectangle was looked at (VPB/VNB are the corner squares)
-    n_rects = sum(len(r) for p, r in lef_layout.read_lef(cell.lef, name).pins.items() if p not in lef_layout.BODY)
+    n_rects = sum(len(r) for p, r in lef_layout.read_lef(cell.built_lef, name).pins.items() if p not in lef_layout.BODY)
     assert res.checked_rects == n_rects > 0
 
 

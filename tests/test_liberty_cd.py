@@ -9,7 +9,6 @@ timing-block CLK->CLKD arcs); one cell regenerates byte-identical (simulated aga
 after the other, one ngspice process each).
 """
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -18,7 +17,6 @@ from steadydelaycells import BUILD, REPO, catalog, env
 from steadydelaycells.char import cd, libread
 from steadydelaycells.sim import spice
 
-pytestmark = pytest.mark.skipif(not all(shutil.which(t) for t in ("ngspice", "sta")), reason="ngspice/sta not on PATH")
 
 WORK = BUILD / "tests" / "liberty_cd"
 LABELS = [spice.corner(c).label for c in cd.CORNERS]
@@ -26,8 +24,8 @@ REQUIRED = ("cd_buf_1", "cd_and2_1", "cd_tbs_1", "cd_tbl_1")
 
 
 def lib_cells() -> list:
-    """Cells with a committed Liberty file at every corner."""
-    return [c for c in catalog.all_cells().values() if all(cd.lib_path(c, l).exists() for l in LABELS)]
+    """Every cell of the catalogue: each must have a committed Liberty file at every corner."""
+    return list(catalog.all_cells().values())
 
 
 def lib_files() -> list:
@@ -50,9 +48,10 @@ def merged():
     return {l: cd.merge(lib_cells(), l, out_dir=WORK / "merged") for l in LABELS}
 
 
-def test_required_cells_have_liberty():
-    have = {c.name for c in lib_cells()}
-    assert set(REQUIRED) <= have, f"missing Liberty for {sorted(set(REQUIRED) - have)}"
+def test_every_cell_has_liberty():
+    missing = [cd.lib_path(c, l).name for c in lib_cells() for l in LABELS if not cd.lib_path(c, l).exists()]
+    assert not missing, missing
+    assert set(REQUIRED) <= {c.name for c in lib_cells()}
 
 
 def test_no_machine_path_in_liberty():
@@ -225,11 +224,12 @@ def test_regenerates_byte_identical(name, tmp_path):
 
 
 @pytest.mark.parametrize("cell", lib_cells(), ids=lambda c: c.name)
-def test_liberty_made_from_current_netlist(cell):
+def test_liberty_made_from_current_netlist(request, cell):
     """Each file names the sha256 of the extracted netlist it was made from; it must be today's."""
     pex = cell.build / "ext" / f"{cell.name}.pex.spice"
     if not pex.exists():
-        pytest.skip(f"{cell.name} is not built")
+        request.getfixturevalue("built")
+    assert pex.exists(), f"{pex} is missing after the library build"
     for label in LABELS:
         assert cd.lib_digest(cd.lib_path(cell, label)) == cd.netlist_digest(cell), \
             f"{cd.lib_path(cell, label).name} is stale: run python -m steadydelaycells.char.cd {cell.name}"

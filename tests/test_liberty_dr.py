@@ -8,7 +8,6 @@ uses them (CLK->rail on both edges, data rail->rail, the setup against CLK's fal
 regenerates byte-identical at tt (simulated again, one ngspice process).
 """
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -17,7 +16,6 @@ from steadydelaycells import BUILD, catalog, env
 from steadydelaycells.char import cd, dr, libread
 from steadydelaycells.sim import domino, spice
 
-pytestmark = pytest.mark.skipif(not all(shutil.which(t) for t in ("ngspice", "sta")), reason="ngspice/sta not on PATH")
 
 WORK = BUILD / "tests" / "liberty_dr"
 LABELS = [spice.corner(c).label for c in cd.CORNERS]

@@ -11,17 +11,21 @@ import sys
 import time
 import traceback
 
-from .. import REPO, catalog
+from .. import REPO, built_view, catalog
 from . import design, orfs, pathsim, pinaccess, report, signoff, simulate, sta
 
 PERIOD_NS = {"cd": 4.0, "static": 2.5}
+# a step is ok only when its check holds, not merely when it ran
+VERDICTS = {"_router_drc": lambda r: r["violations"] == 0, "_magic_drc": lambda r: r["count"] == 0,
+            "_klayout_drc": lambda r: r["count"] == 0, "_lvs": lambda r: bool(r["match"]),
+            "_spice": lambda r: abs(r["rel_error"]) <= pathsim.SPICE_STA_TOL, "behaviour": lambda r: r["errors"] == 0}
 
 
 def step(res: dict, name: str, fn, *args):
     t = time.monotonic()
     try:
         out = fn(*args)
-        ok = True
+        ok = all(check(out) for k, check in VERDICTS.items() if name.endswith(k))
     except Exception as e:  # a failing step is reported, the rest runs where it can
         out, ok = {"error": f"{type(e).__name__}: {e}".splitlines()[0], "trace": traceback.format_exc()}, False
     dt = time.monotonic() - t
@@ -79,12 +83,13 @@ def main(argv=None):
     t0 = time.monotonic()
     res = {}
     p = design.plan()
-    res["plan"] = {"ok": True, "wrap": p.wrap, "adders": p.adders, "extras": p.extras, "short": p.short,
+    # a cell left out of the block is a failure of the run, not a smaller block
+    res["plan"] = {"ok": not p.short, "wrap": p.wrap, "adders": p.adders, "extras": p.extras, "short": p.short,
                    "catalog": len(catalog.all_cells())}
     print(f"block plan             {len(p.cells)} of {len(catalog.all_cells())} cells "
           f"(carry wrapper: {p.wrap}); not in the block: {', '.join(f'{k} ({v})' for k, v in p.short.items()) or '-'}",
           flush=True)
-    blocked = {n: pinaccess.blocked_pins(catalog.get(n).lef) for n in p.cells}
+    blocked = {n: pinaccess.blocked_pins(catalog.get(n).built_lef) for n in p.cells}
     blocked = {n: b for n, b in blocked.items() if b}
     res["pin_access"] = {"ok": not blocked, "blocked": blocked}
     print(f"block pin_access       {'ok  ' if not blocked else 'FAIL'}         "
@@ -97,7 +102,7 @@ def main(argv=None):
         run_variant(v, p, res, a.jobs)
     res["seconds"] = round(time.monotonic() - t0, 1)
     (design.OUT / "results.json").write_text(json.dumps(res, indent=1, default=str))
-    md = report.write(res, REPO / "reports" / "block.md")
+    md = report.write(res, built_view(REPO / "reports" / "block.md"))
     print(f"block report           {md} ({res['seconds']:.0f} s)")
     bad = [k for k, v in res.items() if isinstance(v, dict) and not v.get("ok", True)]
     bad += [k for k, v in res.items() if k.endswith(("_magic_drc", "_klayout_drc")) and v.get("count")]

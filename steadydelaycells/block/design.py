@@ -142,7 +142,7 @@ def flow_env(p: Plan, out: Path = OUT) -> dict:
     return {
         "SDC_REPO": str(REPO),
         "SDC_BLOCK_BUILD": str(out),
-        "SDC_LEFS": " ".join(str(c.lef) for c in cells),
+        "SDC_LEFS": " ".join(str(c.built_lef) for c in cells),
         "SDC_GDS": " ".join(str(out / "gds" / f"{c.name}.gds") for c in cells),
         "SDC_DONT_USE": " ".join(sorted(catalog.all_cells())),
     }

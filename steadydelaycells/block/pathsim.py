@@ -41,6 +41,7 @@ from .. import catalog, env
 from ..sim import compare, functional, spice
 
 VDD = 1.8
+SPICE_STA_TOL = 0.15     # the critical path in SPICE against OpenSTA: within this fraction (issue 6)
 CLK_RAMP_PS = 10.0
 T_IN_PS = 300.0
 NCYC = {1.0: 16, 0.1: 40}

@@ -1,10 +1,12 @@
-"""reports/block.md from build/block/results.json, the block's area, and a PNG of the routed block."""
+"""reports/block.md (written to build/views/reports/block.md; `make views` copies it) from
+build/block/results.json, the block's area, and a PNG of the routed block. No run times: they go to the log."""
 from __future__ import annotations
 
 import subprocess
 from pathlib import Path
 
 from .. import env
+from . import pathsim
 
 
 def _period(v) -> str:
@@ -120,7 +122,6 @@ def write(res: dict, path: Path) -> Path:
          "| | CD block | static baseline |", "|---|---|---|",
          f"| flow | {_g(res, 'cd_flow', 'stage')}{' ' + res['cd_flow']['error'] if res.get('cd_flow', {}).get('error') else ''} "
          f"| {_g(res, 'static_flow', 'stage')}{' ' + res['static_flow']['error'] if res.get('static_flow', {}).get('error') else ''} |",
-         f"| flow run time (s) | {_g(res, 'cd_flow', 'seconds')} | {_g(res, 'static_flow', 'seconds')} |",
          f"| STA on | {cd_sta.get('stage', '-')} | {st_sta.get('stage', '-')} |",
          f"| critical path (ns) | evaluation {_g(res, 'cd_sta', 'eval_ns')} (clk fall to register D + setup) "
          f"| {_g(res, 'static_sta', 'path_ns')} (clk rise to register D + setup) |",
@@ -164,10 +165,11 @@ def write(res: dict, path: Path) -> Path:
           f"| energy per add, 100 % activity (pJ) | {_g(res, 'cd_spice', 'energy_100_pj')} | {_g(res, 'static_spice', 'energy_100_pj')} |",
           f"| energy per add, 10 % activity (pJ) | {_g(res, 'cd_spice', 'energy_10_pj')} | {_g(res, 'static_spice', 'energy_10_pj')} |",
           ""]
-    if cs.get("rel_error") is not None:
-        ok = abs(cs["rel_error"]) <= 0.15
-        L += [f"CD critical path, SPICE against OpenSTA: {_pct(cs['rel_error'])} "
-              f"({'within' if ok else 'outside'} the 15 % of issue 6).", ""]
+    for v, r in (("CD", cs), ("static", ss)):
+        if r.get("rel_error") is not None:
+            ok = abs(r["rel_error"]) <= pathsim.SPICE_STA_TOL
+            L += [f"{v} critical path, SPICE against OpenSTA: {_pct(r['rel_error'])} ({'within' if ok else 'outside'} "
+                  f"the {100 * pathsim.SPICE_STA_TOL:.0f} % of issue 6{'' if ok else '; listed in UNMET.md'}).", ""]
     L += ["Picture of the routed block: build/block/block.png (when routed).", ""]
     path = Path(path)
     path.write_text("\n".join(L))

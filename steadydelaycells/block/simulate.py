@@ -27,7 +27,7 @@ def run(p: Plan, src: dict, workdir: Path = OUT / "sim") -> dict:
     for n in p.cells:
         c = catalog.get(n)
         m = workdir / f"{n}.v"
-        m.write_text(delayed_model(c.verilog.read_text()))
+        m.write_text(delayed_model(c.built_verilog.read_text()))
         models.append(m)
     files = [TB, REPO / "block" / "sdc_block.v", REPO / "block" / "sdc_adders.v",
              REPO / "block" / "sdc_block_static.v", src["wrap"], src["every"], *models]

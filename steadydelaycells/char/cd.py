@@ -101,9 +101,9 @@ def loads_of(cell) -> tuple:
 
 
 def lef_area(cell) -> float:
-    m = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", cell.lef.read_text(), re.M)
+    m = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", cell.built_lef.read_text(), re.M)
     if not m:
-        raise CDCharError(f"{cell.lef}: no SIZE")
+        raise CDCharError(f"{cell.built_lef}: no SIZE")
     return round(float(m.group(1)) * float(m.group(2)), 6)
 
 

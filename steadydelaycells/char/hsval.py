@@ -19,7 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import BUILD, REPO, env
+from .. import BUILD, REPO, built_view, env
 from ..checks import magic
 from ..sim import spice
 from ..views import liberty as lib
@@ -32,7 +32,7 @@ KINDS = ch.TIMING_TABLES
 MEDIAN_BOUND = 0.05
 WORST_BOUND = 0.15
 WORK = BUILD / "char" / "hs"
-REPORT = REPO / "reports" / "characteriser.md"
+REPORT = built_view(REPO / "reports" / "characteriser.md")   # the committed one is reports/characteriser.md
 
 EXTRACT_TCL = """gds readonly true
 gds read {gds}
@@ -274,11 +274,10 @@ def report_text(vals: dict) -> str:
         leak = ", ".join(f"{w} {o:.3f} / {k:.3f}" for w, (o, k) in v["cmp"]["leakage"].items() if k is not None)
         pw = v["cmp"]["power_median_abs_pj"]
         L.append(f"| {c} | {caps} | {leak} | {pw * 1e3:.2f} |" if pw is not None else f"| {c} | {caps} | {leak} | - |")
-    L += ["", "Run time (one ngspice process per cell, one cell after the other):", ""]
+    # counts only: run times change every run and go to the log, never into a committed report
+    L += ["", "Simulation runs (one ngspice process per cell, one cell after the other):", ""]
     for c, v in vals.items():
-        ext = "cached" if v.get("extract_cached") else f"{v['extract_s']:.1f} s"
-        L.append(f"- {c}: extraction {ext}, characterisation {v['char_s']:.1f} s "
-                 f"({v['runs']} transient runs, {len(v['result'].arcs)} arcs)")
+        L.append(f"- {c}: {v['runs']} transient runs, {len(v['result'].arcs)} arcs")
     if len(vals) > 1:
         names = list(vals)
         stages = {n: ", ".join(f"{m} W {w:g} L {l:g}" for m, w, l in vals[n]["output_stage"]) for n in names[:2]}
@@ -289,7 +288,7 @@ def report_text(vals: dict) -> str:
         for kind in ("rise_transition", "fall_transition"):
             d = [next(x for k, x in vals[n]["cmp"]["drive"].items() if k.endswith(kind)) for n in names[:2]]
             L.append(f"- {kind}: ours {d[0][0] / d[1][0]:.3f}, kit {d[0][1] / d[1][1]:.3f}")
-    L += ["", f"Wall time for both cells: {max(v['wall_s'] for v in vals.values()):.1f} s.", ""]
+    L.append("")
     return "\n".join(L)
 
 

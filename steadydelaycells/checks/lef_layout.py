@@ -186,4 +186,4 @@ def _um(rect):
 def check_cell(cell, lef_path=None) -> LefLayoutResult:
     """check() of a catalogue cell against its built layout (build/cells/<cell>/layout)."""
     d = cell.build / "layout"
-    return check(cell.name, lef_path or cell.lef, d / f"{cell.name}.gds", d / f"{cell.name}.mag", pins=cell.pins)
+    return check(cell.name, lef_path or cell.built_lef, d / f"{cell.name}.gds", d / f"{cell.name}.mag", pins=cell.pins)

@@ -62,7 +62,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from .. import BUILD, REPO, catalog, env
+from .. import BUILD, REPO, built_view, catalog, env
 from . import functional, spice
 
 SLEW_PS = 100.0              # input and clock transition, 20-80 %
@@ -76,7 +76,7 @@ ARC_EDGES = (1000.0, 2500.0)  # the switching input's rising and falling ramps s
 T_MAX_STEP_PS = 2.0
 CORNERS = ("tt", "ss")
 WORK = BUILD / "compare"
-REPORT = REPO / "reports" / "compare.md"
+REPORT = built_view(REPO / "reports" / "compare.md")   # the committed one is reports/compare.md
 FAMILIES = ("cd", "tb", "dr")      # the families compared
 EXPRESSIONS = ("cd_and2_1", "cd_and3_1", "cd_or2_1", "cd_or3_1", "cd_aoi22_1")  # the paper's five
 OTHER_EXPRESSIONS = ("cd_ao21_1", "cd_g4_1")
@@ -284,8 +284,8 @@ def build_status(cell) -> tuple:
         return False, "no extracted netlist"
     if cell.family == "cd" and not (cell.build / "cdbench" / "cdbench.json").exists():
         return False, "no cdbench.json"
-    if not cell.lef.exists():
-        return False, "no LEF"
+    if not cell.built_lef.exists():
+        return False, "no LEF in build/views"
     return True, ""
 
 
@@ -722,7 +722,7 @@ def run_cell(name: str, workdir: Path = None, corners=CORNERS) -> dict:
 
     res = {"cell": cell.name, "family": cell.family, "runtime_s": round(runtime, 2), "corners": {},
            "hs": [d.subckt for d in hs]}
-    w, hgt = lef_size(cell.lef, cell.name)
+    w, hgt = lef_size(cell.built_lef, cell.name)
     res["area"] = {"cd": round(w * hgt, 4), "cd_size": [w, hgt]}
     res["devices"] = {"cd": devices(cd_text, cd.subckt)}
     for d, t in zip(hs, texts[1:]):
@@ -824,7 +824,7 @@ def short(hs_name: str) -> str:
     return hs_name[len(HS_PREFIX):] if hs_name.startswith(HS_PREFIX) else hs_name
 
 
-def report(results: dict, skipped: dict, corners=CORNERS) -> str:
+def report(results: dict, missing: dict, corners=CORNERS) -> str:
     """The markdown report; results in catalogue order, fixed number formats, no run times."""
     cd_rows = [r for r in results.values() if r["family"] == "cd"]
     tb_rows = [r for r in results.values() if r["family"] == "tb"]
@@ -960,14 +960,14 @@ def report(results: dict, skipped: dict, corners=CORNERS) -> str:
             for q, label in (("cd_dq_ps", "D-Q"), ("cd_cq_ps", "C-Q")):
                 for cn in corners:
                     L.append(f"| {label} {cn} | " + " | ".join(_f(r["corners"][cn][q], ".1f") for r in more) + " |")
-        missing = [n for n in ("cd_buf_1", *EXPRESSIONS) if n not in results]
-        if missing:
-            L += ["", "Not yet in this table (no passing build): " + ", ".join(missing) + "."]
+        absent = [n for n in ("cd_buf_1", *EXPRESSIONS) if n not in results]
+        if absent:
+            L += ["", "Not yet in this table (no passing build): " + ", ".join(absent) + "."]
     else:
         L.append("No cell of the five expressions has a passing build yet.")
-    if skipped:
+    if missing:
         L += ["", "## Cells not compared", "", "| cell | reason |", "|---|---|"]
-        for n, why in skipped.items():
+        for n, why in missing.items():
             L.append(f"| {n} | {why.replace(str(REPO) + '/', '')} |")   # no machine paths
     return "\n".join(L) + "\n"
 
@@ -984,15 +984,15 @@ def _one(args):
 
 def run(names=(), jobs=None, out: Path = REPORT, quiet=False, work: Path = WORK) -> dict:
     """Compare the named cells (default: every cd/tb cell of the catalogue) that have a passing build;
-    write the report to `out`. Returns {"results": {...}, "skipped": {...}}."""
+    write the report to `out`. Returns {"results": {...}, "missing": {...}}."""
     cells = [c for c in catalog.select(list(names)) if c.family in FAMILIES]
-    usable, skipped = [], {}
+    usable, missing = [], {}
     for c in cells:
         ok, why = build_status(c)
         if ok:
             usable.append(c.name)
         else:
-            skipped[c.name] = why
+            missing[c.name] = why
     # hs extractions first, one per cell, so parallel workers do not race on the same folder
     for h in sorted({h for c in cells if c.name in usable for h in hs_cells(c)}):
         extract_hs(h)
@@ -1001,7 +1001,7 @@ def run(names=(), jobs=None, out: Path = REPORT, quiet=False, work: Path = WORK)
     with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(usable) or 1))) as ex:
         for name, res, err in ex.map(_one, [(n, str(work)) for n in usable]):
             if res is None:
-                skipped[name] = "comparison failed: " + err
+                missing[name] = "comparison failed: " + err
                 if not quiet:
                     print(f"{name:12s} comparison FAILED: {err}", flush=True)
                 continue
@@ -1010,14 +1010,14 @@ def run(names=(), jobs=None, out: Path = REPORT, quiet=False, work: Path = WORK)
                 print(f"{name:12s} compared with {' '.join(short(h) for h in res['hs'])} in {res['runtime_s']:.1f} s",
                       flush=True)
     order = [c.name for c in cells]
-    skipped = {n: skipped[n] for n in order if n in skipped}
+    missing = {n: missing[n] for n in order if n in missing}
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    text = report(results, skipped)
+    text = report(results, missing)
     tmp = out.with_suffix(out.suffix + ".tmp")
     tmp.write_text(text)
     os.replace(tmp, out)
-    return {"results": results, "skipped": skipped, "report": out}
+    return {"results": results, "missing": missing, "report": out}
 
 
 def main(argv=None):
@@ -1028,10 +1028,10 @@ def main(argv=None):
     a = ap.parse_args(argv)
     t = time.time()
     r = run(a.cells, a.jobs, Path(a.out))
-    for n, why in r["skipped"].items():
-        print(f"{n:12s} skipped: {why}")
+    for n, why in r["missing"].items():
+        print(f"{n:12s} not compared: {why}")
     print(f"wrote {r['report']} ({len(r['results'])} cells, {time.time() - t:.0f} s)")
-    return 0
+    return 1 if r["missing"] else 0
 
 
 if __name__ == "__main__":

@@ -228,13 +228,13 @@ def _one(args):
 
 def run(bases=(), jobs=3, work: Path = WORK, quiet=False) -> dict:
     """Run the named pairs (default: every pair whose two cells are built); {base: result}, {base: reason}."""
-    todo, skipped = [], {}
+    todo, missing = [], {}
     for base, c1, c2 in pairs():
         if bases and base not in bases:
             continue
         why = [f"{c.name}: {built(c)[1]}" for c in (c1, c2) if not built(c)[0]]
         if why:
-            skipped[base] = "; ".join(why)
+            missing[base] = "; ".join(why)
         else:
             todo.append(base)
     unknown = set(bases) - {b for b, _, _ in pairs()}
@@ -246,7 +246,7 @@ def run(bases=(), jobs=3, work: Path = WORK, quiet=False) -> dict:
             results[res["base"]] = res
             if not quiet:
                 print(summary(res), flush=True)
-    return results, skipped
+    return results, missing
 
 
 def main(argv=None):
@@ -254,10 +254,10 @@ def main(argv=None):
     ap.add_argument("bases", nargs="*")
     ap.add_argument("--jobs", type=int, default=3)
     a = ap.parse_args(argv)
-    results, skipped = run(a.bases, a.jobs)
-    for b, why in skipped.items():
-        print(f"{b:9s} skipped: {why}")
-    return 0 if all(r["ok"] for r in results.values()) else 1
+    results, missing = run(a.bases, a.jobs)
+    for b, why in missing.items():
+        print(f"{b:9s} not measured: {why}")
+    return 0 if all(r["ok"] for r in results.values()) and not missing else 1
 
 
 if __name__ == "__main__":

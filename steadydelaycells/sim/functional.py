@@ -4,7 +4,7 @@ The same stimulus drives both: every combination of the inputs, applied while CL
 high, in binary order and then in reverse order (so every vector is seen after two
 different predecessors). CLK then falls and X is sampled late in the low phase
 (evaluation, X = function) and just before CLK falls (pre-discharge, X = 1).
-Expected values come from simulating cell.verilog in Icarus, never from Python.
+Expected values come from simulating the build's Verilog view (cell.built_verilog) in Icarus, never from Python.
 
 ngspice runs once per call: one process, one .control block that `source`s a small
 circuit per corner (FET-only model wrapper of that corner, .temp, VDD), so the models
@@ -224,10 +224,10 @@ def model_samples(cell: Cell, sch: dict, workdir: Path, outs=None, name="tb_func
     tb = workdir / f"{name}.v"
     tb.write_text(testbench_verilog(cell, sch, outs))
     vvp = workdir / f"{name}.vvp"
-    r = subprocess.run([env.tool("iverilog"), "-g2012", "-o", str(vvp), str(cell.verilog), str(tb)],
+    r = subprocess.run([env.tool("iverilog"), "-g2012", "-o", str(vvp), str(cell.built_verilog), str(tb)],
                        capture_output=True, text=True)
     if r.returncode:
-        raise RuntimeError(f"iverilog failed on {cell.verilog}:\n{r.stdout}{r.stderr}")
+        raise RuntimeError(f"iverilog failed on {cell.built_verilog}:\n{r.stdout}{r.stderr}")
     r = subprocess.run([env.tool("vvp"), "-n", str(vvp)], capture_output=True, text=True, cwd=workdir)
     if r.returncode:
         raise RuntimeError(f"vvp failed:\n{r.stdout}{r.stderr}")
@@ -321,7 +321,7 @@ def _logic(v, vdd):
 
 
 def run(cell: Cell, netlist_path, subckt_name: str, workdir, corners=("tt", "ss")) -> dict:
-    """Simulate netlist_path (subckt subckt_name) at the corners; compare with cell.verilog.
+    """Simulate netlist_path (subckt subckt_name) at the corners; compare with cell.built_verilog.
 
     Returns {corner: {"pass": bool, "vectors": [(vector, expected, got)], "samples": [...],
     "vdd", "temp", "x_high_min", "x_low_max", "runtime_s"}}; one entry of "vectors" per

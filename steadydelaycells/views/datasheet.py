@@ -1,11 +1,12 @@
-"""One-page markdown datasheet per cell, generated from measured results: cells/<function>/<cell>.md.
+"""One-page markdown datasheet per cell, generated from measured results into build/views/cells/<function>/<cell>.md
+(`make views` copies it to cells/<function>/<cell>.md).
 
 `python -m steadydelaycells.views.datasheet [CELL ...]` (default: every cell whose family has a writer
 and whose build results exist). Every number comes from a file a tool wrote; none is typed here:
 
 * build/cells/<cell>/results.json  the build's steps: layout (sites, devices), drc, lvs, sim (functional;
                                    timing blocks: CLK->CLKD), bench (CD benches, sim/cdbench.py);
-* cells/<function>/<cell>.lef      the SIZE (area);
+* build/views/cells/<function>/<cell>.lef  the build's LEF: the SIZE (area);
 * cells/<function>/<cell>.cdl      the hand schematic (transistor count and W, our recount of Table II);
 * cells/<function>/<cell>__<corner>.lib  the committed Liberty where present (pin C, leakage, energy);
 * build/compare/<cell>/compare.json      sim/compare.py (the nearest hs cell, same bench);
@@ -18,6 +19,7 @@ by adding its writer.
 """
 import argparse
 import json
+import os
 import sys
 from pathlib import Path
 
@@ -106,7 +108,7 @@ def drive_result(cell):
 
 def lef_size(cell):
     from ..sim.compare import lef_size as size
-    return size(cell.lef, cell.name) if cell.lef.exists() else None
+    return size(cell.built_lef, cell.name) if cell.built_lef.exists() else None
 
 
 def lib_file(cell, corner: str) -> Path:
@@ -208,7 +210,7 @@ def header(cell, res, what) -> list:
 
 
 def sources(cell) -> list:
-    s = [rel(cell.build / "results.json"), rel(cell.lef), rel(cell.cdl)]
+    s = [rel(cell.build / "results.json"), rel(cell.built_lef), rel(cell.cdl)]
     s += [rel(lib_file(cell, c)) for c in LIB_CORNERS if lib_file(cell, c).exists()]
     if compare_result(cell):
         s.append(rel(COMPARE / cell.name / "compare.json"))
@@ -762,7 +764,8 @@ WRITERS = {"cd": sheet_cd, "tb": sheet_tb, "dr": sheet_dr}
 
 
 def path(cell) -> Path:
-    return cell.folder / f"{cell.name}.md"
+    """Where the build writes the datasheet (build/views/...); `make views` copies it to cell.sheet."""
+    return cell.built_sheet
 
 
 def text(cell) -> str:
@@ -773,9 +776,24 @@ def text(cell) -> str:
     return WRITERS[cell.family](cell)
 
 
+def unusable(cell) -> str:
+    """Why the cell gets no datasheet ('' when it does): no writer, or no passing build to quote. A
+    failed build writes none (and removes the build's old one), so nothing stale is left to compare."""
+    if cell.family not in WRITERS:
+        return "no writer for its family"
+    res = results(cell)
+    if res is None:
+        return f"no build results ({rel(cell.build / 'results.json')})"
+    bad = [s for s, r in res.items() if not r.get("ok")]
+    return f"build steps failed: {', '.join(bad)}" if bad else ""
+
+
 def write(cell) -> Path:
     p = path(cell)
-    p.write_text(text(cell))
+    p.parent.mkdir(parents=True, exist_ok=True)
+    tmp = p.with_suffix(".md.tmp")
+    tmp.write_text(text(cell))
+    os.replace(tmp, p)
     return p
 
 
@@ -783,13 +801,13 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="steadydelaycells.views.datasheet")
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv)
-    named = bool(a.cells)
     rc = 0
     for cell in catalog.select(a.cells):
-        if cell.family not in WRITERS or results(cell) is None:
-            why = "no writer for its family" if cell.family not in WRITERS else "no build results"
-            print(f"{cell.name:12s} skipped: {why}")
-            rc |= int(named)
+        why = unusable(cell)
+        if why:
+            cell.built_sheet.unlink(missing_ok=True)
+            print(f"{cell.name:12s} no datasheet: {why}")
+            rc = 1
             continue
         print(f"{cell.name:12s} -> {rel(write(cell))}")
     return rc

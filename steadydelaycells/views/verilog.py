@@ -7,6 +7,7 @@ timing belongs to the Liberty view.
 """
 from pathlib import Path
 
+from .. import REPO
 from ..catalog import Cell
 
 
@@ -108,8 +109,8 @@ def write_verilog_dr(cell: Cell) -> str:
 
 
 def write(cell: Cell, path: Path = None) -> Path:
-    """Write the model to cell.verilog (or path); rewrite only when the text changed."""
-    path = Path(path) if path else cell.verilog
+    """Write the model to the build's copy (build/views/..., or path); rewrite only when the text changed."""
+    path = Path(path) if path else cell.built_verilog
     text = write_verilog(cell)
     if not path.exists() or path.read_text() != text:
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -121,7 +122,7 @@ def main(argv=None):
     import sys
     from ..catalog import select
     for cell in select(argv if argv is not None else sys.argv[1:]):
-        print(write(cell).relative_to(cell.folder.parent.parent))
+        print(write(cell).relative_to(REPO))
 
 
 if __name__ == "__main__":

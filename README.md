@@ -5,21 +5,42 @@ make          # installs what is missing (a venv with pinned packages) and build
 make test     # the test suite (pytest), the same that .ci/run calls
 ```
 
+**Unmet figures.** [UNMET.md](UNMET.md) is the one list of every figure not yet met (target, value measured
+now, the test that measures it) and every row, cell or fault of the brief not yet built. Every expected
+failure of the suite is strict and names its row there; `.ci/run` prints the list as its last lines.
+**No release is cut while the list holds a row**: `make release` refuses.
+
 An add-on standard-cell library for SkyWater SKY130 that sits beside `sky130_fd_sc_hs`: constant-delay
 (CD) logic cells after Chuang, Li and Sachdev, generated from Python. Cells are drawn on the hs row
 (3.33 um high, 0.48 um site, met1 rails, li1 pins on the hs track crossings, wells and implants lined up
 with hs) with `sky130_fd_pr__nfet_01v8_lvt` and `sky130_fd_pr__pfet_01v8` at L = 0.15 um.
 
 Needs `PDK_ROOT` (holding `sky130A`), `FLOW_HOME` (OpenROAD-flow-scripts `flow/`, for the sky130hs platform)
-and on PATH: magic, netgen, klayout, ngspice, iverilog/vvp, openroad. A missing one stops the build with a
-one-line message that names it.
+and on PATH: magic, netgen, klayout, ngspice, iverilog/vvp, openroad, sta, yosys, make. A missing one stops
+the build, the block and the test suite before they start, with a one-line message that names it
+(`python -m steadydelaycells.flow preflight` checks the machine alone).
 
 ## Commands
 - `make` / `make library`: every cell: layout, views (LEF, Verilog), DRC, LVS, simulation, placement;
   one progress line per cell and step, then a pass/fail table. `make CELL=cd_and2_1` for one cell.
 - `make check [CELL=...]`: the checks only.
-- `make test`: pytest (`tests/`); it builds every cell into `build/` first.
+- `make test`: pytest (`tests/`); it builds every cell into `build/` first. Nothing is skipped: a missing
+  tool stops the session, a missing result or view fails its test. The session writes only into `build/`
+  and fails if it changed the committed tree.
+- `make views`: copies the regenerated views and reports (`build/views/`) over the committed files, to
+  review and commit. The only command that writes them.
+- `make release`: refuses while UNMET.md holds a row or the tree has uncommitted changes; else tags the version.
 - `make clean`: removes `build/`.
+
+The build never writes the committed tree. Each committed LEF, Verilog model, datasheet and report
+(`reports/compare.md`, `reports/block.md`, `reports/characteriser.md`) is regenerated at the same path under
+`build/views/` (e.g. `build/views/cells/cd_and2/cd_and2_1.lef`), every later step reads that copy, and the
+tests compare each committed file with it byte for byte (`checks/freshness.py`); a stale one fails with
+its first differing line and "run make views". Reports hold no run times (those go to the log).
+
+`.ci/run` runs with an empty HOME of its own (`build/ci-home`), pip without a cache, installs the Debian
+packages it needs when missing (make, time, git) and the pinned pip packages, checks the kit and the EDA
+tools in one line each, runs `make test`, fails if the committed tree changed, and prints UNMET.md last.
 
 ## Cells
 CD cells: X = 1 while CLK is high (nx pre-discharged), X = function while CLK is low (evaluation).
@@ -53,7 +74,7 @@ The `_2` cells double the output inverter and the nx pull-up (M2, P1; some also 
 A-B-C pull-down, two stacks in parallel; cd_g4_2 also MD and its G10-P2-P3 path), so that they beat their
 `_1` at four times the `_1`'s input load (`sim/drive.py`).
 
-Every cell has a generated datasheet `cells/<function>/<cell>.md`. Liberty files
+Every cell has a generated datasheet `cells/<function>/<cell>.md` (regenerated into `build/views/`). Liberty files
 `cells/<function>/<cell>__<corner>.lib` (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95), each naming the
 digest of the extracted netlist it was made from, for all 22 cells at all three corners.
 `python -m steadydelaycells.char.cd [--corners=tt,ss,ff] [--jobs N] CELL ...` makes them; with `--jobs` every
@@ -67,10 +88,12 @@ cells, SPEF loads): SPICE delay against STA and energy per add at 100 % and 10 %
 cd_tbs_1 step per carry stage; CTS builds a tree on clk only and our cells stay dont_touch except during
 clock_tree_synthesis itself, so the flow keeps the delay line (block/config.mk, block/dont_touch*.tcl).
 
-`reports/compare.md` compares each cell, extracted, with its nearest hs cell in the same bench.
+`reports/compare.md` compares each cell, extracted, with its nearest hs cell in the same bench; a CD cell
+whose D-Q is above the tpd of the static hs cell it replaces is a defect, listed in UNMET.md.
 
 Each cell lives in `cells/<function>/`: the hand-written schematic (`.cdl`, never derived from layout),
-the placement script (`.py`: the stick plan, data only), the LEF and Verilog (generated, committed).
+the placement script (`.py`: the stick plan, data only), the LEF, Verilog and datasheet (generated into
+`build/views/`, committed by `make views`).
 Layout (`.mag`, `.gds`), extraction, reports of the checks and waveforms are rebuilt in `build/`.
 
 ## How a cell is made
@@ -116,7 +139,9 @@ neighbours are extracted and simulated alike.
   cd_ao21 (simulation against Verilog), a LEF pin moved (`checks/lef_layout.py`), a Liberty delay halved
   (`checks/arc_resim.py`: one arc per cell re-simulated on the extracted netlist, 10 %), the TB cut to
   one stage (window sweep). `checks/kit_xor.py`: no cell equals a kit hs cell of the same width.
-- pytest ends with a table of stage times (build steps summed over cells, wall time per test file).
+- pytest ends with a table of stage times (build steps summed over cells, wall time per test file): a log,
+  never an assertion. Tests count (samples, vectors, errors), never seconds; every random source has a
+  fixed seed.
 
 ## Packages
 Python packages are pinned in `pyproject.toml`. laygo2 0.6.9 declares no dependencies; numpy, PyYAML and
