@@ -6,10 +6,10 @@ runs on without a gate). Slot s sits at x = X0 + s * 0.24: contacts fall on site
 li1 tracks, so a gate pad is already a legal pin position. Device sizes come from the hand CDL:
 the plan must realise exactly the CDL's transistors, which the generator checks.
 """
-import re
 from collections import Counter
 from dataclasses import dataclass
 
+from .. import cdl
 from ..rules import rules
 from . import grid
 from .shapes import Shape, box
@@ -35,22 +35,18 @@ class Terminal:
     kind: str       # 'sd' or 'gate'
 
 
-def read_cdl(path):
-    """Transistors of a hand CDL: name -> (type 'n'/'p', d, g, s, w_nm)."""
-    devs = {}
-    subckt_pins = None
-    for line in path.read_text().splitlines():
-        t = line.split()
-        if not t or t[0].startswith("*"):
-            continue
-        if t[0].lower() == ".subckt":
-            subckt_pins = t[2:]
-        elif t[0][0].upper() in "XM":
-            model = next(x for x in t if x.startswith("sky130_fd_pr__"))
-            w = float(re.search(r"\bw=([\d.]+)", line, re.I).group(1))
-            kind = "n" if "nfet" in model else "p"
-            devs[t[0]] = (kind, t[1], t[2], t[3], round(w * 1000), model)
-    return subckt_pins, devs
+def read_cdl(path, name=None):
+    """Transistors of a hand CDL: name -> (type 'n'/'p', d, g, s, w_nm, model); read and checked by cdl.read."""
+    net = cdl.read(path, name)
+    return net.pins, {f.name: (f.kind, f.d, f.g, f.s, f.w, f.model) for f in net.fets.values()}
+
+
+class PlanError(ValueError):
+    """A stick plan that does not realise its CDL; row ('n' or 'p') names the plan at fault (cdl.check_cell)."""
+
+    def __init__(self, msg, row="n"):
+        super().__init__(msg)
+        self.row = row
 
 
 class Stick:
@@ -60,10 +56,11 @@ class Stick:
         self.rows = {"n": cell.plan_n.split(), "p": cell.plan_p.split()}
         L = len(self.rows["n"])
         if L != len(self.rows["p"]) or L % 2 == 0:
-            raise ValueError(f"{cell.name}: n and p plans need the same odd number of tokens")
+            raise PlanError(f"{cell.name}: n and p plans need the same odd number of tokens "
+                            f"(plan_n {L}, plan_p {len(self.rows['p'])})")
         self.L = L
         self.x0 = self.r.site_w  # first contact column one site in: keeps diffusion >= 0.135 from the edge
-        self.pins, self.cdl = read_cdl(cell.cdl)
+        self.pins, self.cdl = read_cdl(cell.cdl, cell.name)
         self.devices = self._devices()
         last = self.x(L - 1) + self.r.licon // 2 + self.r.licon_diff_enc + self.r.edge_diff
         self.width = -(-last // self.r.site_w) * self.r.site_w
@@ -85,13 +82,14 @@ class Stick:
                 left, right = toks[s - 1], toks[s + 1]
                 key = (row, g, frozenset((left, right)))
                 if not pool.get(key):
-                    raise ValueError(f"{self.cell.name}: plan {row}-row slot {s} ({left} |{g}| {right}) "
-                                     f"is not a transistor of {self.cell.cdl.name}")
+                    raise PlanError(f"{self.cell.name}: plan {row}-row slot {s} ({left} |{g}| {right}) "
+                                    f"is not a transistor of {self.cell.cdl.name}", row)
                 name, w = pool[key].pop(0)
                 devs.append(Device(row, s, g, left, right, w, name))
-        left_over = [n for v in pool.values() for n, _ in v]
+        left_over = [(k[0], n) for k, v in pool.items() for n, _ in v]
         if left_over:
-            raise ValueError(f"{self.cell.name}: CDL transistors missing from the plan: {left_over}")
+            raise PlanError(f"{self.cell.name}: CDL transistors missing from the plan: {[n for _, n in left_over]}",
+                            left_over[0][0])
         return devs
 
     def _band(self, row, w):
