@@ -10,7 +10,7 @@ import traceback
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from . import BUILD, catalog, env
+from . import BUILD, catalog, cdl, env, lock
 
 TOOLS = ("magic", "netgen", "klayout", "ngspice", "iverilog", "vvp", "openroad")
 
@@ -152,7 +152,10 @@ CHECK_STEPS = [s for s in BUILD_STEPS if s[0] != "views"]
 
 def run_cell(name, steps, quiet=False):
     cell = catalog.get(name)
-    cell.build.mkdir(parents=True, exist_ok=True)
+    # nothing of an earlier build survives a stopped or failed one (results.json, GDS, ext/ that a later
+    # step or the block would trust): the folder goes first, results.json comes last
+    _fresh(cell.build)
+    _forget_derived(cell)
     ctx, results = {}, {}
     if not any(n == "layout" for n, _ in steps):
         from .layout.cell import generate
@@ -173,10 +176,19 @@ def run_cell(name, steps, quiet=False):
     return name, results
 
 
+def _forget_derived(cell):
+    """The neighbour comparison and the drive pair were measured on the build being replaced: the
+    datasheet must not quote them for the new one (sim/compare.py, sim/drive.py write them again)."""
+    from .sim import compare, drive
+    (compare.WORK / cell.name / "compare.json").unlink(missing_ok=True)
+    (drive.WORK / cell.name.rsplit("_", 1)[0] / "drive.json").unlink(missing_ok=True)
+
+
 def run(names, steps, jobs, quiet=False):
     cells = catalog.select(names)
+    cdl.check_cells(cells)  # broken CDL or plan: one line, before anything is deleted or written
     out = {}
-    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(cells)))) as ex:
+    with lock.held(), ProcessPoolExecutor(max_workers=max(1, min(jobs, len(cells)))) as ex:
         futs = [ex.submit(run_cell, c.name, steps, quiet) for c in cells]
         for f in as_completed(futs):
             name, res = f.result()
@@ -218,7 +230,12 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=env.cpus())
     a = ap.parse_intermixed_args(argv)
     preflight()
-    catalog.select(a.cells)  # unknown names fail here, before anything is written
+    cdl.check_cells(catalog.select(a.cells))  # unknown names, broken CDLs and plans: before anything is written
+    with lock.held():  # the whole build, views and datasheets included: one build at a time in a checkout
+        return _build(a)
+
+
+def _build(a):
     steps = BUILD_STEPS if a.action == "build" else CHECK_STEPS
     t = time.time()
     res = run(a.cells, steps, a.jobs)

@@ -684,6 +684,7 @@ def run_cell(name: str, workdir: Path = None, corners=CORNERS) -> dict:
     cell = catalog.get(name)
     workdir = Path(workdir) if workdir else WORK / name
     workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / "compare.json").unlink(missing_ok=True)  # written last: a failed run leaves none, not the last one's
     pex = cell.build / "ext" / f"{cell.name}.pex.spice"
     # snapshots first: the build may rewrite ext/ and cdbench/ while this runs
     bench = json.loads((cell.build / "cdbench" / "cdbench.json").read_text()) if cell.family == "cd" else {}

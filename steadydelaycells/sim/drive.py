@@ -57,11 +57,18 @@ def pex(cell) -> Path:
 
 
 def built(cell) -> tuple:
-    """(usable, reason): the cell's LVS passed and its extracted netlist exists."""
+    """(usable, reason): the cell's build passed every step (a failed one is not measured, so no
+    datasheet quotes it) and its extracted netlist exists."""
     rj = cell.build / "results.json"
     if not rj.exists():
         return False, "not built"
-    res = json.loads(rj.read_text())
+    try:
+        res = json.loads(rj.read_text())
+    except ValueError:
+        return False, "results.json unreadable"
+    bad = [s for s, r in res.items() if not r.get("ok")]
+    if bad:
+        return False, "failed steps: " + ", ".join(bad)
     if not res.get("lvs", {}).get("ok"):
         return False, "LVS not passed"
     if not pex(cell).exists():
@@ -133,6 +140,7 @@ def run_pair(base: str, workdir: Path = None, corners=CORNERS) -> dict:
             raise DriveError(f"{c.name}: {why}")
     workdir = Path(workdir) if workdir else WORK / base
     workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / "drive.json").unlink(missing_ok=True)  # written last: a failed run leaves none, not the last one's
     subs, texts = {}, []
     for tag, c in (("s1", c1), ("s2", c2)):
         snap = workdir / f"{c.name}.pex.spice"      # a snapshot: a build may rewrite ext/
