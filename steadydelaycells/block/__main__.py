@@ -7,14 +7,29 @@ from __future__ import annotations
 
 import argparse
 import json
+import os
+import shutil
 import sys
 import time
 import traceback
 
-from .. import REPO, catalog
+from .. import REPO, catalog, env, lock
 from . import design, orfs, pathsim, pinaccess, report, signoff, simulate, sta
 
 PERIOD_NS = {"cd": 4.0, "static": 2.5}
+TOOLS = ("make", "yosys", "openroad", "sta")  # the block's own, beside the library's (flow.preflight)
+
+
+def preflight():
+    """Everything the block needs, before it deletes or writes anything: env.SetupError is a SystemExit,
+    which step()'s `except Exception` lets through, so a missing tool stopped the run minutes into the flow."""
+    from ..flow import preflight as library_preflight
+    library_preflight()
+    for t in TOOLS:
+        env.tool(t)
+    if not (env.flow_home() / "Makefile").is_file():
+        raise env.SetupError(f"FLOW_HOME={os.environ['FLOW_HOME']} has no Makefile; point FLOW_HOME at ORFS' flow folder")
+    design.check_library()
 
 
 def step(res: dict, name: str, fn, *args):
@@ -32,6 +47,8 @@ def step(res: dict, name: str, fn, *args):
 
 
 def run_variant(variant: str, p, res: dict, jobs: int):
+    # no result of an earlier run may stand in for this one (orfs.run clears it too, but only once it runs)
+    shutil.rmtree(orfs.work_dir(variant), ignore_errors=True)
     r = step(res, f"{variant}_flow", lambda: _flow(variant, p, jobs))
     run = orfs.Run(variant, False, 0, orfs.work_dir(variant), orfs.work_dir(variant) / "flow.log")
     lib = design.OUT / "liberty" / "steadydelaycells_tt_025C_1v80.lib" if variant == "cd" else None
@@ -76,6 +93,14 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--only", choices=["cd", "static"], default=None)
     a = ap.parse_args(argv)
+    preflight()
+    with lock.held():  # one build at a time in a checkout: the block reads build/cells
+        return _run(a)
+
+
+def _run(a):
+    # written last: a stopped run leaves none, rather than the last one's
+    (design.OUT / "results.json").unlink(missing_ok=True)
     t0 = time.monotonic()
     res = {}
     p = design.plan()

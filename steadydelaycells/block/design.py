@@ -16,7 +16,7 @@ import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import BUILD, REPO, catalog
+from .. import BUILD, REPO, catalog, env
 
 BLOCK_SRC = REPO / "block"
 OUT = BUILD / "block"
@@ -54,12 +54,41 @@ def gds(cell) -> Path:
     return cell.build / "layout" / f"{cell.name}.gds"
 
 
+def library_error(cell) -> str | None:
+    """Why the cell's build cannot go into the block, in one line that names the fix; None when it can."""
+    r = cell.build / "results.json"
+    where = r.relative_to(REPO)
+    if not r.exists():
+        return f"{where} missing: run make first"
+    try:
+        res = json.loads(r.read_text())
+    except ValueError:
+        return f"{where} unreadable: run make CELL={cell.name}"
+    bad = [s for s, v in res.items() if not v.get("ok")]
+    if not res or bad:
+        return f"{where}: failed steps {' '.join(bad) or '(none run)'}: fix them and run make CELL={cell.name}"
+    if not gds(cell).exists():
+        return f"{gds(cell).relative_to(REPO)} missing: run make CELL={cell.name}"
+    return None
+
+
+def check_library():
+    """Every cell of the catalogue built and passing, before the block deletes or writes anything."""
+    for c in catalog.all_cells().values():
+        err = library_error(c)
+        if err:
+            raise env.SetupError(err)
+
+
 def snapshot_gds(p: Plan, out: Path = OUT) -> dict:
     """Copies of the cells' GDS in build/block/gds (a library build in progress rewrites build/cells)."""
     d = out / "gds"
     d.mkdir(parents=True, exist_ok=True)
     paths = {}
     for n in p.cells:
+        err = library_error(catalog.get(n))  # never an old or half-built cell's GDS
+        if err:
+            raise env.SetupError(err)
         dst = d / f"{n}.gds"
         shutil.copyfile(gds(catalog.get(n)), dst)
         paths[n] = dst
