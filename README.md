@@ -20,6 +20,10 @@ one-line message that names it.
 - `make check [CELL=...]`: the checks only.
 - `make test`: pytest (`tests/`); it builds every cell into `build/` first.
 - `make clean`: removes `build/`.
+- Before anything is deleted or written, `make` and `make block` check the kit, the tools, each selected cell's
+  CDL and stick plan (`steadydelaycells/cdl.py`; an error names file and line) and, for the block, that every
+  cell is built and passing. A cell's `build/cells/<cell>/` is cleared when its build starts, so a stopped or
+  failed build leaves no old result behind. One build at a time per checkout (`build/.lock`).
 
 ## Cells
 CD cells: X = 1 while CLK is high (nx pre-discharged), X = function while CLK is low (evaluation).
