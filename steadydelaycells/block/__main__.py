@@ -7,11 +7,13 @@ from __future__ import annotations
 
 import argparse
 import json
+import os
+import shutil
 import sys
 import time
 import traceback
 
-from .. import REPO, built_view, catalog
+from .. import REPO, built_view, catalog, env, lock
 from . import design, orfs, pathsim, pinaccess, report, signoff, simulate, sta
 
 PERIOD_NS = {"cd": 4.0, "static": 2.5}
@@ -19,6 +21,16 @@ PERIOD_NS = {"cd": 4.0, "static": 2.5}
 VERDICTS = {"_router_drc": lambda r: r["violations"] == 0, "_magic_drc": lambda r: r["count"] == 0,
             "_klayout_drc": lambda r: r["count"] == 0, "_lvs": lambda r: bool(r["match"]),
             "_spice": lambda r: abs(r["rel_error"]) <= pathsim.SPICE_STA_TOL, "behaviour": lambda r: r["errors"] == 0}
+
+
+def preflight():
+    """Everything the block needs, before it deletes or writes anything: env.SetupError is a SystemExit,
+    which step()'s `except Exception` lets through, so a missing tool stopped the run minutes into the flow."""
+    from ..flow import preflight as library_preflight
+    library_preflight()       # the kit, the flow and every tool, the block's make, yosys, openroad, sta among them
+    if not (env.flow_home() / "Makefile").is_file():
+        raise env.SetupError(f"FLOW_HOME={os.environ['FLOW_HOME']} has no Makefile; point FLOW_HOME at ORFS' flow folder")
+    design.check_library()
 
 
 def step(res: dict, name: str, fn, *args):
@@ -36,6 +48,8 @@ def step(res: dict, name: str, fn, *args):
 
 
 def run_variant(variant: str, p, res: dict, jobs: int):
+    # no result of an earlier run may stand in for this one (orfs.run clears it too, but only once it runs)
+    shutil.rmtree(orfs.work_dir(variant), ignore_errors=True)
     r = step(res, f"{variant}_flow", lambda: _flow(variant, p, jobs))
     run = orfs.Run(variant, False, 0, orfs.work_dir(variant), orfs.work_dir(variant) / "flow.log")
     lib = design.OUT / "liberty" / "steadydelaycells_tt_025C_1v80.lib" if variant == "cd" else None
@@ -80,6 +94,14 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--only", choices=["cd", "static"], default=None)
     a = ap.parse_args(argv)
+    preflight()
+    with lock.held():  # one build at a time in a checkout: the block reads build/cells
+        return _run(a)
+
+
+def _run(a):
+    # written last: a stopped run leaves none, rather than the last one's
+    (design.OUT / "results.json").unlink(missing_ok=True)
     t0 = time.monotonic()
     res = {}
     p = design.plan()

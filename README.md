@@ -31,6 +31,10 @@ the build, the block and the test suite before they start, with a one-line messa
   review and commit. The only command that writes them.
 - `make release`: refuses while UNMET.md holds a row or the tree has uncommitted changes; else tags the version.
 - `make clean`: removes `build/`.
+- Before anything is deleted or written, `make` and `make block` check the kit, the tools, each selected cell's
+  CDL and stick plan (`steadydelaycells/cdl.py`; an error names file and line) and, for the block, that every
+  cell is built and passing. A cell's `build/cells/<cell>/` is cleared when its build starts, so a stopped or
+  failed build leaves no old result behind. One build at a time per checkout (`build/.lock`).
 
 The build never writes the committed tree. Each committed LEF, Verilog model, datasheet and report
 (`reports/compare.md`, `reports/block.md`, `reports/characteriser.md`) is regenerated at the same path under
