@@ -205,12 +205,11 @@ def test_lock_reentrant_and_released(monkeypatch):
 # ---- the block checks its tools and the library before it deletes or writes anything
 def test_block_missing_tool_stops_before_writing():
     from steadydelaycells import flow
-    from steadydelaycells.block import __main__ as block
     bin_ = ERRORS / "bin_no_make"
     if bin_.exists():
         shutil.rmtree(bin_)
     bin_.mkdir(parents=True)
-    for t in {*flow.TOOLS, *block.TOOLS} - {"make"}:
+    for t in set(flow.TOOLS) - {"make"}:
         (bin_ / t).symlink_to(shutil.which(t))
     marker = REPO / "build" / "block" / "marker_test_errors"
     marker.parent.mkdir(parents=True, exist_ok=True)
