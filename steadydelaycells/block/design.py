@@ -17,6 +17,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import BUILD, REPO, catalog, env
+from .. import results as build_results
 
 BLOCK_SRC = REPO / "block"
 OUT = BUILD / "block"
@@ -56,17 +57,9 @@ def gds(cell) -> Path:
 
 def library_error(cell) -> str | None:
     """Why the cell's build cannot go into the block, in one line that names the fix; None when it can."""
-    r = cell.build / "results.json"
-    where = r.relative_to(REPO)
-    if not r.exists():
-        return f"{where} missing: run make first"
-    try:
-        res = json.loads(r.read_text())
-    except ValueError:
-        return f"{where} unreadable: run make CELL={cell.name}"
-    bad = [s for s, v in res.items() if not v.get("ok")]
-    if not res or bad:
-        return f"{where}: failed steps {' '.join(bad) or '(none run)'}: fix them and run make CELL={cell.name}"
+    why = build_results.failed(cell)
+    if why:
+        return why
     if not gds(cell).exists():
         return f"{gds(cell).relative_to(REPO)} missing: run make CELL={cell.name}"
     return None

@@ -63,6 +63,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from .. import BUILD, REPO, built_view, catalog, env
+from .. import results as build_results
 from . import functional, spice
 
 SLEW_PS = 100.0              # input and clock transition, 20-80 %
@@ -266,16 +267,10 @@ def devices(netlist_text: str, subckt: str) -> dict:
 # --------------------------------------------------------------------------- build state
 def build_status(cell) -> tuple:
     """(usable, reason): the cell's build passed and the files the comparison needs exist."""
-    rj = cell.build / "results.json"
-    if not rj.exists():
-        return False, "not built"
-    try:
-        res = json.loads(rj.read_text())
-    except ValueError:
-        return False, "results.json unreadable"
-    bad = [s for s, r in res.items() if not r.get("ok")]
-    if bad:
-        return False, "failed steps: " + ", ".join(bad)
+    why = build_results.failed(cell)
+    if why:
+        return False, why
+    res = build_results.read(cell)
     need = ["layout", "lvs", "sim"] + (["bench"] if cell.family == "cd" else [])
     missing = [s for s in need if s not in res]
     if missing:

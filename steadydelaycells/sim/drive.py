@@ -29,6 +29,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from .. import BUILD, catalog
+from .. import results as build_results
 from . import cdbench, spice
 
 LOAD_FACTOR = 4
@@ -59,18 +60,9 @@ def pex(cell) -> Path:
 def built(cell) -> tuple:
     """(usable, reason): the cell's build passed every step (a failed one is not measured, so no
     datasheet quotes it) and its extracted netlist exists."""
-    rj = cell.build / "results.json"
-    if not rj.exists():
-        return False, "not built"
-    try:
-        res = json.loads(rj.read_text())
-    except ValueError:
-        return False, "results.json unreadable"
-    bad = [s for s, r in res.items() if not r.get("ok")]
-    if bad:
-        return False, "failed steps: " + ", ".join(bad)
-    if not res.get("lvs", {}).get("ok"):
-        return False, "LVS not passed"
+    why = build_results.failed(cell)
+    if why:
+        return False, why
     if not pex(cell).exists():
         return False, "no extracted netlist"
     return True, ""

@@ -24,6 +24,7 @@ import sys
 from pathlib import Path
 
 from .. import BUILD, REPO, catalog
+from .. import results as build_results
 from ..char import libread
 from ..sim import cdbench, spice
 
@@ -89,8 +90,7 @@ def table(head, rows) -> list:
 
 # --------------------------------------------------------------------------- sources
 def results(cell) -> dict | None:
-    p = cell.build / "results.json"
-    return json.loads(p.read_text()) if p.exists() else None
+    return build_results.read(cell)
 
 
 def _json(path: Path):
@@ -781,11 +781,7 @@ def unusable(cell) -> str:
     failed build writes none (and removes the build's old one), so nothing stale is left to compare."""
     if cell.family not in WRITERS:
         return "no writer for its family"
-    res = results(cell)
-    if res is None:
-        return f"no build results ({rel(cell.build / 'results.json')})"
-    bad = [s for s, r in res.items() if not r.get("ok")]
-    return f"build steps failed: {', '.join(bad)}" if bad else ""
+    return build_results.failed(cell)
 
 
 def write(cell) -> Path:
