@@ -55,15 +55,16 @@ def test_committed_equals_regenerated(name):
 
 
 def test_a_changed_number_is_stale():
-    """A datasheet copy in build/ with one number changed (the tt D-Q of cd_and2_1) fails the freshness check."""
+    """A copy of the regenerated datasheet in build/ with one number changed (the tt D-Q of cd_and2_1)
+    fails the freshness check, at that line."""
     cell = _usable("cd_and2_1")
-    text = cell.sheet.read_text()
-    dq = datasheet.results(cell)["bench"]["tt"]["dq_ps"]
-    row = f"| tt | {dq:.1f} |"
+    text = datasheet.write(cell).read_text()
+    tt = datasheet.results(cell)["bench"]["tt"]
+    row = f"| {tt['corner']} | {tt['dq_ps']:.1f} |"
     assert text.count(row) == 1, row
     damaged = REPO / "build" / "damage" / "freshness" / cell.sheet.name
     damaged.parent.mkdir(parents=True, exist_ok=True)
-    damaged.write_text(text.replace(row, f"| tt | {dq + 0.1:.1f} |"))
+    damaged.write_text(text.replace(row, f"| {tt['corner']} | {tt['dq_ps'] + 0.1:.1f} |"))
     line = 1 + text[:text.index(row)].count("\n")
     msg = freshness.differ(cell.sheet, damaged)
     assert msg.startswith(f"{cell.sheet.relative_to(REPO)} is stale: line {line} ") and "make views" in msg, msg

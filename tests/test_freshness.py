@@ -61,9 +61,11 @@ def test_a_changed_verilog_expression_is_stale(built):
     assert msg.startswith(f"{cell.verilog.relative_to(REPO)} is stale: line {line} "), msg
 
 
-def test_a_missing_copy_is_named(tmp_path):
-    msg = freshness.differ(catalog.get("cd_and2_1").lef, tmp_path / "none.lef")
-    assert msg == f"{tmp_path / 'none.lef'} was not regenerated: the build wrote no copy of cells/cd_and2/cd_and2_1.lef"
+def test_a_missing_copy_is_named():
+    none = WORK / "none.lef"
+    none.unlink(missing_ok=True)
+    msg = freshness.differ(catalog.get("cd_and2_1").lef, none)
+    assert msg == "build/damage/freshness/none.lef was not regenerated: the build wrote no copy of cells/cd_and2/cd_and2_1.lef"
 
 
 def test_an_equal_copy_passes(built):

@@ -130,12 +130,12 @@ def test_expected_values_come_from_verilog(tmp_path):
     @dataclass
     class OrCell(Cell):
         @property
-        def verilog(self) -> Path:
+        def built_verilog(self) -> Path:      # the model the simulation reads
             return tmp_path / f"{self.name}.v"
 
     base = get("cd_and2_1")
     cell = OrCell(name=base.name, inputs=base.inputs, function="A | B", plan_n="", plan_p="")
-    cell.verilog.write_text(verilog.write_verilog(cell))
+    cell.built_verilog.write_text(verilog.write_verilog(cell))
     sch = functional.schedule(cell)
     exp = functional.expected(cell, sch, tmp_path)
     for (t, k, phase), e in zip(sch["samples"], exp):

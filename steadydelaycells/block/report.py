@@ -172,5 +172,6 @@ def write(res: dict, path: Path) -> Path:
                   f"the {100 * pathsim.SPICE_STA_TOL:.0f} % of issue 6{'' if ok else '; listed in UNMET.md'}).", ""]
     L += ["Picture of the routed block: build/block/block.png (when routed).", ""]
     path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(L))
     return path
