@@ -83,15 +83,13 @@ Not part of the acceptance (information):
 | sky130_fd_sc_hs__and2_1 | A 2.55 / 2.40, B 2.41 / 2.30 | !A&!B 3.031 / 0.143, !A&B 3.033 / 0.144, A&!B 3.038 / 0.144, A&B 4.036 / 0.124 | 1.64 |
 | sky130_fd_sc_hs__inv_1 | A 2.95 / 2.95 | !A 0.005 / 0.001, A 3.028 / 0.312 | 2.38 |
 
-Run time (one ngspice process per cell, one cell after the other):
+Simulation runs (one ngspice process per cell, one cell after the other):
 
-- sky130_fd_sc_hs__and2_1: extraction cached, characterisation 67.3 s (26 transient runs, 2 arcs)
-- sky130_fd_sc_hs__inv_1: extraction cached, characterisation 10.1 s (14 transient runs, 1 arcs)
+- sky130_fd_sc_hs__and2_1: 26 transient runs, 2 arcs
+- sky130_fd_sc_hs__inv_1: 14 transient runs, 1 arcs
 
 Output stages in the extracted netlists: sky130_fd_sc_hs__and2_1: nfet_01v8_lvt W 0.74 L 0.15, pfet_01v8 W 1.12 L 0.15; sky130_fd_sc_hs__inv_1: nfet_01v8_lvt W 0.74 L 0.15, pfet_01v8 W 1.12 L 0.15 (the same devices).
 Drive ratio between the cells (first / second), ours and the kit's:
 
 - rise_transition: ours 1.001, kit 1.102
 - fall_transition: ours 1.003, kit 1.029
-
-Wall time for both cells: 78.5 s.
