@@ -194,8 +194,8 @@ def library_drc(names):
         return {"ok": False, "summary": f"no layout for {' '.join(missing)}"}
     d = _fresh(BUILD / "library" / "drc")
     out = arrays.library(cells, d / "sdc_library_abut.gds")
-    n_m, r_m = magic.drc_count(f"gds read {out}\nload sdc_library_abut\n", d, "sdc_library_abut")
-    n_k, r_k = klayout_drc.run(out, "sdc_library_abut", d / "klayout", threads=4)
+    n_m, r_m = magic.drc_count(f"gds read {out}\nload sdc_library_abut\n", d, "sdc_library_abut", guard="magic_library")
+    n_k, r_k = klayout_drc.run(out, "sdc_library_abut", d / "klayout", threads=4, guard="klayout_library")
     res = {"ok": n_m == 0 and n_k == 0, "magic": n_m, "magic_rules": r_m, "klayout": n_k,
            "klayout_rules": r_k, "cells": list(cells), "summary": f"magic {n_m} klayout {n_k}"}
     _write_atomic(BUILD / "library" / "drc.json", json.dumps(res, indent=1))

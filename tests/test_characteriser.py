@@ -8,12 +8,11 @@ without a warning.
 """
 import re
 import shutil
-import subprocess
 
 import numpy as np
 import pytest
 
-from steadydelaycells import BUILD
+from steadydelaycells import BUILD, proc
 from steadydelaycells.char import characterise as ch
 from steadydelaycells.char import hsval, libread
 from steadydelaycells.views import liberty as lib
@@ -98,8 +97,8 @@ def test_sta_times_every_arc(validation):
         "-format full -digits 4\n"
         "report_checks -fall_from [get_ports a] -through [get_pins u2/B] -to [get_ports x] "
         "-format full -digits 4\n")
-    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str((d / "run.tcl").resolve())],
-                       capture_output=True, text=True, cwd=d, timeout=120)
+    r = proc.run(["sta", "-no_init", "-no_splash", "-exit", str((d / "run.tcl").resolve())], guard="sta_liberty",
+                 capture_output=True, text=True, cwd=d)
     out = r.stdout + r.stderr
     assert r.returncode == 0, out
     assert not re.search(r"warning|error", out, re.I), out

@@ -144,7 +144,7 @@ def test_neighbours_exist_same_drive(cell):
 def test_composite_computes_g30(name, tmp_path):
     """The a21o chain, as one subckt with our pin names, computes G3 | P3 G2 | P3 P2 G10 (DC, every vector)."""
     import itertools
-    import subprocess
+    from steadydelaycells import proc
     from steadydelaycells.sim import functional, spice
     cell = get(name)
     comp = compare.neighbours(cell)[0]
@@ -160,7 +160,7 @@ def test_composite_computes_g30(name, tmp_path):
         lines.append(f"X{k} {' '.join(f'n{k}{p}' for p in cell.inputs)} 0 0 vdd vdd o{k} {comp}")
     lines += [".control", "op"] + [f'echo "@ {k} $&v(o{k})"' for k in range(len(vecs))] + ["quit", ".endc", ".end"]
     (tmp_path / "t.cir").write_text("\n".join(lines) + "\n")
-    out = subprocess.run(["ngspice", "-b", "t.cir"], cwd=tmp_path, capture_output=True, text=True).stdout
+    out = proc.run(["ngspice", "-b", "t.cir"], guard="ngspice_op", cwd=tmp_path, capture_output=True, text=True).stdout
     got = {int(k): float(v) for k, v in (ln.split()[1:] for ln in out.splitlines() if ln.startswith("@ "))}
     assert len(got) == len(vecs)
     for k, v in enumerate(vecs):

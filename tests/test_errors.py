@@ -1,15 +1,14 @@
 """Bad input ends in one line that names the fix, before anything is written."""
 import os
-import subprocess
 import sys
 
-from steadydelaycells import REPO
+from steadydelaycells import REPO, proc
 
 
 def _flow(*args, env=None):
     e = dict(os.environ, **(env or {}))
-    p = subprocess.run([sys.executable, "-m", "steadydelaycells.flow", "build", *args], cwd=REPO,
-                       capture_output=True, text=True, env=e)
+    p = proc.run([sys.executable, "-m", "steadydelaycells.flow", "build", *args], guard="flow_cli", cwd=REPO,
+                 capture_output=True, text=True, env=e)
     return p.returncode, (p.stdout + p.stderr).strip().splitlines()
 
 

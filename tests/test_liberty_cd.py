@@ -10,11 +10,10 @@ after the other, one ngspice process each).
 """
 import re
 import shutil
-import subprocess
 
 import pytest
 
-from steadydelaycells import BUILD, REPO, catalog, env
+from steadydelaycells import BUILD, REPO, catalog, env, proc
 from steadydelaycells.char import cd, libread
 from steadydelaycells.sim import spice
 
@@ -38,8 +37,8 @@ def sta(tcl: str, name: str) -> str:
     d = WORK / "sta" / name
     d.mkdir(parents=True, exist_ok=True)
     (d / "run.tcl").write_text(tcl)
-    r = subprocess.run([env.tool("sta"), "-no_init", "-no_splash", "-exit", str((d / "run.tcl").resolve())],
-                       capture_output=True, text=True, cwd=d, timeout=300)
+    r = proc.run([env.tool("sta"), "-no_init", "-no_splash", "-exit", str((d / "run.tcl").resolve())],
+                 guard="sta_liberty", capture_output=True, text=True, cwd=d)
     out = r.stdout + r.stderr
     assert r.returncode == 0, out
     return out

@@ -9,11 +9,10 @@ regenerates byte-identical at tt (simulated again, one ngspice process).
 """
 import re
 import shutil
-import subprocess
 
 import pytest
 
-from steadydelaycells import BUILD, catalog, env
+from steadydelaycells import BUILD, catalog, env, proc
 from steadydelaycells.char import cd, dr, libread
 from steadydelaycells.sim import domino, spice
 
@@ -115,8 +114,8 @@ def test_sta_times_dr_arcs():
         tcl += [f'puts "=== {k}"', f"report_checks {v} -format full -fields {{input_pin slew}} -digits 4"]
     tcl.append('puts "=== end"')
     (d / "run.tcl").write_text("\n".join(tcl) + "\n")
-    r = subprocess.run([env.tool("sta"), "-no_init", "-no_splash", "-exit", str((d / "run.tcl").resolve())],
-                       capture_output=True, text=True, cwd=d, timeout=300)
+    r = proc.run([env.tool("sta"), "-no_init", "-no_splash", "-exit", str((d / "run.tcl").resolve())],
+                 guard="sta_liberty", capture_output=True, text=True, cwd=d)
     out = r.stdout + r.stderr
     assert r.returncode == 0, out
     assert not re.search(r"warning|error", out, re.I), out

@@ -1,10 +1,9 @@
 """The behavioural Verilog views: deterministic, in step with the catalogue, compile in Icarus."""
 import shutil
-import subprocess
 
 import pytest
 
-from steadydelaycells import BUILD
+from steadydelaycells import BUILD, proc
 from steadydelaycells.catalog import all_cells
 from steadydelaycells.views.verilog import write_verilog
 
@@ -35,7 +34,7 @@ def test_compiles(define):
     out = BUILD / "tests" / "verilog"
     out.mkdir(parents=True, exist_ok=True)
     files = [str(all_cells()[n].verilog) for n in CELLS]
-    r = subprocess.run(["iverilog", "-g2012", "-Wall", *define, "-o", str(out / "all.vvp"), *files],
-                       capture_output=True, text=True)
+    r = proc.run(["iverilog", "-g2012", "-Wall", *define, "-o", str(out / "all.vvp"), *files], guard="iverilog_library",
+                 cwd=out, capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
     assert "warning" not in r.stderr.lower(), r.stderr

@@ -10,7 +10,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import REPO, env
+from .. import REPO, env, proc
 from .design import OUT
 
 CONFIG = REPO / "block" / "config.mk"
@@ -60,8 +60,8 @@ def run(variant: str, env_extra: dict, period_ns: float, jobs: int | None = None
            f"NUM_CORES={jobs}", f"FLOW_HOME={flow}"] + ([target] if target else [])
     log = work / "flow.log"
     t = time.monotonic()
-    with open(log, "w") as f:
-        p = subprocess.Popen(cmd, cwd=work, env=e, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    with open(log, "w") as f, proc.Process(cmd, guard="orfs_flow", cwd=work, env=e, stdout=subprocess.PIPE,
+                                           stderr=subprocess.STDOUT, text=True) as g, g.step() as p:
         for line in p.stdout:
             f.write(line)
             s = line.strip()

@@ -34,10 +34,9 @@ import itertools
 import random
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
-from .. import catalog, env
+from .. import catalog, env, proc
 from ..sim import compare, functional, spice
 
 VDD = 1.8
@@ -152,8 +151,8 @@ def sta_path(odb, spef, our_lib, cd, period, workdir: Path) -> dict:
     rpt = workdir / "path.rpt"
     tcl = workdir / "path.tcl"
     tcl.write_text(sta_tcl(Path(odb).resolve(), Path(spef).resolve() if spef else None, libs, cd, period, rpt))
-    p = subprocess.run([env.tool("openroad"), "-no_init", "-no_splash", "-exit", str(tcl)], cwd=workdir,
-                       capture_output=True, text=True, timeout=600)
+    p = proc.run([env.tool("openroad"), "-no_init", "-no_splash", "-exit", str(tcl)], guard="openroad_block",
+                 cwd=workdir, capture_output=True, text=True)
     log = p.stdout + p.stderr
     (workdir / "path.log").write_text(log)
     if "SDC_DONE" not in log:
@@ -437,12 +436,11 @@ def deck(b: dict, models: Path, activity: float | None, out: Path) -> str:
     return "\n".join(L + ctl) + "\n"
 
 
-def ngspice(text: str, workdir: Path, name: str, timeout=3000) -> str:
+def ngspice(text: str, workdir: Path, name: str, guard: str) -> str:
     cir = workdir / f"{name}.spice"
     cir.write_text(text)
     spice.write_spiceinit(workdir)
-    p = subprocess.run([env.tool("ngspice"), "-b", cir.name], cwd=workdir, capture_output=True, text=True,
-                       timeout=timeout)
+    p = proc.run([env.tool("ngspice"), "-b", cir.name], guard=guard, cwd=workdir, capture_output=True, text=True)
     log = p.stdout + p.stderr
     (workdir / f"{name}.log").write_text(log)
     return log
@@ -458,7 +456,7 @@ def run(odb, spef, our_lib, cd: bool, period: float, workdir: Path, energy_perio
     # delay: one edge, the clock's other edge well after the endpoint
     last = max(p["time"] for p in path["points"]) - path["edge0"]
     b = build(path, cd, workdir, max(period, 2 * last + 2.0), None)
-    log = ngspice(deck(b, models, None, workdir), workdir, "delay")
+    log = ngspice(deck(b, models, None, workdir), workdir, "delay", guard="ngspice_path_delay")
     got = {}
     for line in log.splitlines():
         m = re.match(r"SDC_T (\d+) (\S+)", line)
@@ -492,7 +490,8 @@ def run(odb, spef, our_lib, cd: bool, period: float, workdir: Path, energy_perio
     benches = {act: build(path, cd, workdir, ep, act) for act in (1.0, 0.1)}
     with ThreadPoolExecutor(2) as ex:   # the two activities side by side (ngspice is single-threaded)
         logs = dict(zip(benches, ex.map(lambda a: ngspice(deck(benches[a], models, a, workdir), workdir,
-                                                           f"energy_{int(a * 100)}"), benches)))
+                                                           f"energy_{int(a * 100)}", guard="ngspice_path_energy"),
+                                        benches)))
     for act, be in benches.items():
         log = logs[act]
         m = re.search(r"SDC_E (\S+) (\S+)", log)

@@ -1,10 +1,9 @@
 """reports/block.md from build/block/results.json, the block's area, and a PNG of the routed block."""
 from __future__ import annotations
 
-import subprocess
 from pathlib import Path
 
-from .. import env
+from .. import env, proc
 
 
 def _period(v) -> str:
@@ -55,8 +54,8 @@ def area(odb: Path) -> dict:
     """Core area and the area of the logic cells (taps and fills excluded), ours separately (um2)."""
     tcl = Path(odb).parent.parent.parent.parent.parent / "area.tcl"
     tcl.write_text(AREA_TCL.format(odb=Path(odb).resolve()))
-    p = subprocess.run([env.tool("openroad"), "-no_init", "-no_splash", "-exit", str(tcl)],
-                       capture_output=True, text=True, timeout=300)
+    p = proc.run([env.tool("openroad"), "-no_init", "-no_splash", "-exit", str(tcl)], guard="openroad_block",
+                 cwd=tcl.parent, capture_output=True, text=True)
     for line in p.stdout.splitlines():
         if line.startswith("SDC_AREA"):
             core, cells, ours, n = line.split()[1:]
@@ -80,7 +79,8 @@ def render_png(gds: Path, top: str, png: Path) -> Path:
     png = Path(png)
     script = png.with_suffix(".py")
     script.write_text(PNG_PY.format(gds=str(Path(gds).resolve()), png=str(png.resolve())))
-    p = subprocess.run([env.tool("klayout"), "-zz", "-r", str(script)], capture_output=True, text=True, timeout=600)
+    p = proc.run([env.tool("klayout"), "-zz", "-r", str(script)], guard="klayout_png", cwd=png.parent,
+                 capture_output=True, text=True)
     if not png.exists():
         raise RuntimeError(f"klayout wrote no PNG: {(p.stdout + p.stderr)[-200:]}")
     return png

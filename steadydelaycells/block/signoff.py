@@ -10,10 +10,9 @@ no hs CDL on the machine). Cells without devices (taps, fills) are empty on both
 from __future__ import annotations
 
 import re
-import subprocess
 from pathlib import Path
 
-from .. import catalog, env
+from .. import catalog, env, proc
 from ..checks import klayout_drc, magic, netgen_lvs
 
 
@@ -59,7 +58,7 @@ def magic_gds(run, cell_gds: list, workdir: Path) -> Path:
     out = workdir / f"{run.top}.gds"
     reads = "\n".join(f"gds read {Path(g).resolve()}" for g in [env.hs_gds(), *cell_gds])
     magic.run(STREAM_TCL.format(reads=reads, tlef=env.hs_tlef(), def_=(run.results / "6_final.def").resolve(),
-                                top=run.top, out=out.resolve()), workdir, "stream")
+                                top=run.top, out=out.resolve()), workdir, "stream", guard="magic_block")
     if not out.exists():
         raise RuntimeError(f"Magic wrote no merged GDS; see {workdir / 'stream.log'}")
     return out
@@ -87,12 +86,12 @@ def merged_gds(run, cell_gds: list, workdir: Path) -> Path:
 # --------------------------------------------------------------------------- DRC
 def magic_drc(gds: Path, top: str, workdir: Path) -> dict:
     n, rules = magic.drc_count(f"gds readonly true\ngds read {Path(gds).resolve()}\nload {top}\n",
-                               workdir, top)
+                               workdir, top, guard="magic_block")
     return {"count": n, "rules": rules}
 
 
 def klayout(gds: Path, top: str, workdir: Path, threads=2) -> dict:
-    n, rules = klayout_drc.run(gds, top, workdir, threads=threads, timeout=1800)
+    n, rules = klayout_drc.run(gds, top, workdir, threads=threads, guard="klayout_block")
     return {"count": n, "rules": rules}
 
 
@@ -134,8 +133,8 @@ def powered_netlist(odb: Path, out: Path) -> Path:
     tcl = out.with_suffix(".tcl")
     raw = out.with_suffix(".raw.v")
     tcl.write_text(f"read_db {{{Path(odb).resolve()}}}\nwrite_verilog -include_pwr_gnd {{{raw}}}\n")
-    p = subprocess.run([env.tool("openroad"), "-exit", "-no_init", "-no_splash", str(tcl)],
-                       cwd=out.parent, capture_output=True, text=True, timeout=600)
+    p = proc.run([env.tool("openroad"), "-exit", "-no_init", "-no_splash", str(tcl)], guard="openroad_block",
+                 cwd=out.parent, capture_output=True, text=True)
     if not raw.exists():
         raise RuntimeError(f"openroad wrote no netlist: {(p.stdout + p.stderr)[-300:]}")
     out.write_text(rename_escaped(raw.read_text()))
@@ -159,13 +158,13 @@ def lvs(run, cells: list, cell_gds: list, workdir: Path) -> dict:
     workdir.mkdir(parents=True, exist_ok=True)
     gds = magic_gds(run, cell_gds, workdir / "stream")
     top = run.top
-    magic.run(EXTRACT_TOP_TCL.format(gds=Path(gds).resolve(), top=top), workdir / "layout", "extract")
+    magic.run(EXTRACT_TOP_TCL.format(gds=Path(gds).resolve(), top=top), workdir / "layout", "extract", guard="magic_block")
     layout = workdir / "layout" / f"{top}.spice"
     if not layout.exists():
         raise RuntimeError(f"Magic wrote no extraction of {top}; see {workdir / 'layout'}")
     sch = powered_netlist(run.results / "6_final.odb", workdir / f"{top}.pwr.v")
     hs = masters(sch.read_text())
-    magic.run(EXTRACT_HS_TCL.format(gds=env.hs_gds(), cells=" ".join(hs)), workdir / "hs", "extract")
+    magic.run(EXTRACT_HS_TCL.format(gds=env.hs_gds(), cells=" ".join(hs)), workdir / "hs", "extract", guard="magic_block")
     hs_spice = workdir / "hs" / "hs_cells.spice"
     cdl = workdir / "ours.cdl"
     cdl.write_text("\n".join(catalog.get(c).cdl.read_text() for c in cells))
@@ -182,8 +181,8 @@ readnet spice {{{cdl.resolve()}}} $c2
 readnet verilog {{{sch.resolve()}}} $c2
 lvs "$c1 {top}" "$c2 {top}" {{{netgen_lvs.setup_file()}}} {{{report}}} -json
 """)
-    p = subprocess.run([env.tool("netgen"), "-batch", "source", str(tcl)], cwd=workdir,
-                       capture_output=True, text=True, timeout=1800)
+    p = proc.run([env.tool("netgen"), "-batch", "source", str(tcl)], guard="netgen_block", cwd=workdir,
+                 capture_output=True, text=True)
     (workdir / "netgen.log").write_text(p.stdout + p.stderr)
     if not jpath.exists():
         raise RuntimeError(f"netgen wrote no JSON; see {workdir / 'netgen.log'}")

@@ -7,10 +7,9 @@ real cells have, so the registers see the value from before the edge.
 from __future__ import annotations
 
 import re
-import subprocess
 from pathlib import Path
 
-from .. import REPO, catalog, env
+from .. import REPO, catalog, env, proc
 from .design import OUT, Plan
 
 TB = REPO / "tests" / "cases" / "block_tb.v"
@@ -32,11 +31,11 @@ def run(p: Plan, src: dict, workdir: Path = OUT / "sim") -> dict:
     files = [TB, REPO / "block" / "sdc_block.v", REPO / "block" / "sdc_adders.v",
              REPO / "block" / "sdc_block_static.v", src["wrap"], src["every"], *models]
     exe = workdir / "block_tb.vvp"
-    c = subprocess.run([env.tool("iverilog"), "-g2012", "-o", str(exe), *map(str, files)],
-                       capture_output=True, text=True)
+    c = proc.run([env.tool("iverilog"), "-g2012", "-o", str(exe), *map(str, files)], guard="iverilog_block",
+                 cwd=workdir, capture_output=True, text=True)
     if c.returncode:
         raise RuntimeError(f"iverilog failed: {c.stderr.strip().splitlines()[:3]}")
-    r = subprocess.run([env.tool("vvp"), "-n", str(exe)], cwd=workdir, capture_output=True, text=True, timeout=300)
+    r = proc.run([env.tool("vvp"), "-n", str(exe)], guard="vvp_block", cwd=workdir, capture_output=True, text=True)
     (workdir / "block_tb.log").write_text(r.stdout + r.stderr)
     m = re.search(r"CHECKED (\d+) ERRORS (\d+)", r.stdout)
     if not m:

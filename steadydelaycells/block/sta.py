@@ -21,10 +21,9 @@ estimated from the placement). Figures (ns):
 from __future__ import annotations
 
 import re
-import subprocess
 from pathlib import Path
 
-from .. import env, catalog
+from .. import env, catalog, proc
 
 HS_LIB = "lib/sky130_fd_sc_hs__tt_025C_1v80.lib"
 
@@ -115,8 +114,8 @@ def run(odb: Path, spef: Path | None, our_lib: Path | None, cd: bool, period: fl
     libs = [env.hs_platform() / HS_LIB] + ([our_lib] if our_lib else [])
     tcl = workdir / "sta.tcl"
     tcl.write_text(script(Path(odb).resolve(), spef, libs, cd, workdir.resolve(), period))
-    p = subprocess.run([env.tool("openroad"), "-no_init", "-no_splash", "-exit", str(tcl)], cwd=workdir,
-                       capture_output=True, text=True, timeout=600)
+    p = proc.run([env.tool("openroad"), "-no_init", "-no_splash", "-exit", str(tcl)], guard="openroad_block",
+                 cwd=workdir, capture_output=True, text=True)
     log = p.stdout + p.stderr
     (workdir / "sta.log").write_text(log)
     got = {}

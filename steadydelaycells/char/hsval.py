@@ -11,7 +11,6 @@ The kit-derived Liberty that this writes stays in build/ (never committed).
     python -m steadydelaycells.char.hsval      # writes reports/characteriser.md
 """
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -19,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import BUILD, REPO, env
+from .. import BUILD, REPO, env, proc
 from ..checks import magic
 from ..sim import spice
 from ..views import liberty as lib
@@ -220,8 +219,8 @@ def sta_read(libfile: Path, workdir: Path) -> str:
     tcl = workdir / "read_liberty.tcl"
     tcl.write_text(f"read_liberty {Path(libfile).resolve()}\n"
                    f"puts \"cells: [llength [get_lib_cells */*]]\"\n")
-    r = subprocess.run([env.tool("sta"), "-no_init", "-no_splash", "-exit", str(tcl)],
-                       capture_output=True, text=True, cwd=workdir, timeout=120)
+    r = proc.run([env.tool("sta"), "-no_init", "-no_splash", "-exit", str(tcl)], guard="sta_liberty",
+                 capture_output=True, text=True, cwd=workdir)
     return r.stdout + r.stderr + (f"\n(exit {r.returncode})" if r.returncode else "")
 
 

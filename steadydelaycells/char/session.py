@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import env
+from .. import env, proc
 from ..sim import spice
 
 
@@ -34,9 +34,11 @@ class Session:
         # ngspice's OpenMP device evaluation spins one thread per CPU it sees: with processes run in
         # parallel on few cores that thrashes (25 x slower measured on 2 cores), so one thread each.
         penv = dict(os.environ, OMP_NUM_THREADS=str(threads))
-        self.proc = subprocess.Popen([env.tool("ngspice"), "-p"], cwd=self.workdir, stdin=subprocess.PIPE,
-                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1,
-                                     env=penv)
+        # the guard is per command (one exchange), not per session: a session lasts up to an hour
+        self.tool = proc.Process([env.tool("ngspice"), "-p"], guard="ngspice_session", cwd=self.workdir,
+                                 stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                 text=True, bufsize=1, env=penv)
+        self.proc = self.tool.popen
         self.n = 0
         # ngspice's own OpenMP thread count (spinit default 2) overrides OMP_NUM_THREADS: set it before
         # any circuit is sourced (measured: 2 threads per process, both busy, without this line)
@@ -53,14 +55,15 @@ class Session:
         except BrokenPipeError as e:
             raise NgspiceError(f"ngspice exited; see {self.workdir / 'ngspice.log'}") from e
         out = []
-        for line in self.proc.stdout:
-            if line.strip() == sentinel:
-                break
-            out.append(line)
-        else:
-            self.log.write("".join(out))
-            self.log.flush()
-            raise NgspiceError(f"ngspice exited during '{text.splitlines()[0]}'; see {self.workdir / 'ngspice.log'}")
+        with self.tool.step():
+            for line in self.proc.stdout:
+                if line.strip() == sentinel:
+                    break
+                out.append(line)
+            else:
+                self.log.write("".join(out))
+                self.log.flush()
+                raise NgspiceError(f"ngspice exited during '{text.splitlines()[0]}'; see {self.workdir / 'ngspice.log'}")
         res = "".join(out)
         self.log.write(res)
         self.log.flush()
@@ -89,14 +92,14 @@ class Session:
         return "Transient op" not in self.cmd("op")
 
     def close(self):
+        broken = False
         if self.proc.poll() is None:
             try:
                 self.proc.stdin.write("quit\n")
                 self.proc.stdin.flush()
-                self.proc.wait(timeout=30)
-            except (BrokenPipeError, subprocess.TimeoutExpired):
-                self.proc.kill()
-                self.proc.wait()
+            except BrokenPipeError:
+                broken = True
+        self.tool.close(kill=broken)   # waits the quit guard, then kills
         self.log.close()
 
     def __enter__(self):

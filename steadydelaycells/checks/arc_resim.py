@@ -28,11 +28,10 @@ from __future__ import annotations
 import itertools
 import os
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import catalog, env
+from .. import catalog, env, proc
 from ..char import cd, libread
 from ..char import characterise as ch
 from ..char.session import Session
@@ -196,8 +195,8 @@ def simulate_dr(cell, slew, load, workdir: Path, th, corner=CORNER) -> float:
         raise ValueError(f"{cell.name}: no code makes Y_T rise")
     deck, _ = dr_deck(cell, subckts[cell.name.lower()], cell.name, c, codes, slew, load, th)
     (workdir / "dr_resim.spice").write_text(deck)
-    p = subprocess.run([env.tool("ngspice"), "-b", "dr_resim.spice"], capture_output=True, text=True,
-                       cwd=workdir, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    p = proc.run([env.tool("ngspice"), "-b", "dr_resim.spice"], guard="ngspice_arc", capture_output=True, text=True,
+                 cwd=workdir, env=dict(os.environ, OMP_NUM_THREADS="1"))
     (workdir / "dr_resim.log").write_text(p.stdout + p.stderr)
     if p.returncode:
         raise RuntimeError(f"ngspice failed (exit {p.returncode}); see {workdir / 'dr_resim.log'}")

@@ -9,12 +9,11 @@ nothing is written beside the kit or the input.
 """
 from __future__ import annotations
 
-import subprocess
 import xml.etree.ElementTree as ET
 from collections import Counter
 from pathlib import Path
 
-from .. import env
+from .. import env, proc
 
 
 class DrcRunError(RuntimeError):
@@ -51,7 +50,7 @@ def parse_lyrdb(report) -> dict[str, int]:
     return dict(counts)
 
 
-def run(gds_path, top_cell: str, workdir, threads: int = 4, timeout: float = 900):
+def run(gds_path, top_cell: str, workdir, threads: int = 4, guard: str = "klayout_cell"):
     """Run the deck on top_cell of gds_path; return (total, {rule: count})."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -61,12 +60,12 @@ def run(gds_path, top_cell: str, workdir, threads: int = 4, timeout: float = 900
     report = workdir / f"{top_cell}.lyrdb"
     if report.exists():
         report.unlink()
-    proc = subprocess.run(command(gds_path, top_cell, report, threads), cwd=workdir,
-                          capture_output=True, text=True, timeout=timeout)
-    (workdir / f"{top_cell}.klayout_drc.log").write_text(proc.stdout + proc.stderr)
-    if proc.returncode != 0 or not report.is_file():
-        lines = (proc.stdout + proc.stderr).strip().splitlines()
+    p = proc.run(command(gds_path, top_cell, report, threads), guard=guard, cwd=workdir,
+                 capture_output=True, text=True)
+    (workdir / f"{top_cell}.klayout_drc.log").write_text(p.stdout + p.stderr)
+    if p.returncode != 0 or not report.is_file():
+        lines = (p.stdout + p.stderr).strip().splitlines()
         errs = [ln for ln in lines if ln.startswith("ERROR")] or lines[-1:] or ["no output"]
-        raise DrcRunError(f"klayout DRC failed (rc={proc.returncode}): {errs[0]}")
+        raise DrcRunError(f"klayout DRC failed (rc={p.returncode}): {errs[0]}")
     per_rule = parse_lyrdb(report)
     return sum(per_rule.values()), per_rule

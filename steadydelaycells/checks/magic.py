@@ -1,22 +1,21 @@
 """Magic in batch: run a Tcl script with the kit's rc file, from a folder inside build/."""
 import re
-import subprocess
 from pathlib import Path
 
-from .. import env
+from .. import env, proc
 
 
 class MagicError(RuntimeError):
     pass
 
 
-def run(script_text: str, workdir: Path, name="run", timeout=900) -> str:
+def run(script_text: str, workdir: Path, name="run", guard="magic_cell") -> str:
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     script = workdir / f"{name}.tcl"
     script.write_text(script_text)
     cmd = [env.tool("magic"), "-dnull", "-noconsole", "-rcfile", str(env.magicrc()), str(script)]
-    p = subprocess.run(cmd, cwd=workdir, capture_output=True, text=True, timeout=timeout)
+    p = proc.run(cmd, guard=guard, cwd=workdir, capture_output=True, text=True)
     log = p.stdout + p.stderr
     (workdir / f"{name}.log").write_text(log)
     if p.returncode != 0 or "Error while reading" in log:
@@ -41,10 +40,10 @@ puts "DRCCOUNT $n"
 """
 
 
-def drc_count(load_cmds: str, workdir: Path, name: str):
+def drc_count(load_cmds: str, workdir: Path, name: str, guard="magic_cell"):
     """Full-style DRC of the cell loaded by `load_cmds`; returns (count, {rule: count})."""
     report = Path(workdir) / f"{name}.drc.txt"
-    log = run(load_cmds + DRC_TCL.format(report=report) + "quit -noprompt\n", workdir, f"{name}.drc")
+    log = run(load_cmds + DRC_TCL.format(report=report) + "quit -noprompt\n", workdir, f"{name}.drc", guard=guard)
     m = re.search(r"DRCCOUNT (\d+)", log)
     if not m:
         raise MagicError(f"no DRC count from magic ({name})")

@@ -18,11 +18,10 @@ from __future__ import annotations
 
 import json
 import shutil
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import env
+from .. import env, proc
 
 NO_PIN = ("(no matching pin)", "(no pin)")
 
@@ -132,7 +131,7 @@ def parse(json_path, report_path=None) -> LvsResult:
 
 
 def run(layout_netlist, layout_cell: str, schematic_netlist, schematic_cell: str, workdir,
-        timeout: float = 600) -> LvsResult:
+        guard: str = "netgen_cell") -> LvsResult:
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     lay = Path(layout_netlist).resolve()
@@ -152,10 +151,10 @@ def run(layout_netlist, layout_cell: str, schematic_netlist, schematic_cell: str
             p.unlink()
     cmd = [env.tool("netgen"), "-batch", "lvs", f"{lay} {layout_cell}", f"{sch} {schematic_cell}",
            str(setup_file()), report.name, "-json"]
-    proc = subprocess.run(cmd, cwd=workdir, capture_output=True, text=True, timeout=timeout)
-    (workdir / f"{stem}.log").write_text(proc.stdout + proc.stderr)
+    p = proc.run(cmd, guard=guard, cwd=workdir, capture_output=True, text=True)
+    (workdir / f"{stem}.log").write_text(p.stdout + p.stderr)
     if not jpath.is_file():
-        lines = [ln for ln in (proc.stdout + proc.stderr).splitlines() if ln.strip()]
+        lines = [ln for ln in (p.stdout + p.stderr).splitlines() if ln.strip()]
         hint = next((ln for ln in lines if "annot" in ln or "rror" in ln), lines[-1] if lines else "no output")
-        raise LvsRunError(f"netgen wrote no JSON (rc={proc.returncode}): {hint.strip()}")
+        raise LvsRunError(f"netgen wrote no JSON (rc={p.returncode}): {hint.strip()}")
     return parse(jpath, report)

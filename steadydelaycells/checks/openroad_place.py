@@ -22,11 +22,10 @@ The script prints `SDC_MSG <text>` per problem and `SDC_DONE` at the end.
 from __future__ import annotations
 
 import re
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import env
+from .. import env, proc
 
 HS_NEIGHBOURS = ["sky130_fd_sc_hs__inv_1", "sky130_fd_sc_hs__and2_1",
                  "sky130_fd_sc_hs__a22oi_1", "sky130_fd_sc_hs__dfxtp_1"]
@@ -190,7 +189,7 @@ puts SDC_DONE
 
 
 def run(lef_paths, cells, workdir, hs_neighbours=True, placer: str = "global",
-        utilization: float = 30, legalize: bool = True, timeout: float = 600) -> PlaceResult:
+        utilization: float = 30, legalize: bool = True) -> PlaceResult:
     """Place `cells` (master names from `lef_paths`) with the hs neighbours; report problems.
 
     placer: "global" (global_placement) or "simple" (every cell stacked at the core origin).
@@ -214,9 +213,9 @@ def run(lef_paths, cells, workdir, hs_neighbours=True, placer: str = "global",
         pins.update({m: p for m, p in signal_pins(lef).items() if m in cells and p})
     write_verilog(verilog, masters, top, pins)
     write_script(script, lefs, verilog, top, utilization, placer, legalize=legalize, pin_access=bool(pins))
-    proc = subprocess.run([env.tool("openroad"), "-exit", "-no_init", "-no_splash", str(script)],
-                          cwd=workdir, capture_output=True, text=True, timeout=timeout)
-    out = proc.stdout + proc.stderr
+    p = proc.run([env.tool("openroad"), "-exit", "-no_init", "-no_splash", str(script)], guard="openroad_place",
+                 cwd=workdir, capture_output=True, text=True)
+    out = p.stdout + p.stderr
     log.write_text(out)
     msgs, taps, insts = [], 0, 0
     for line in out.splitlines():
@@ -232,7 +231,7 @@ def run(lef_paths, cells, workdir, hs_neighbours=True, placer: str = "global",
     msgs = [m for m in msgs if not re.fullmatch(r"[\w ]+: [A-Z]+-\d+", m)]
     if "SDC_DONE" not in out:
         tail = [ln for ln in out.splitlines() if ln.strip()][-1:] or ["no output"]
-        msgs.append(f"openroad stopped early (rc={proc.returncode}): {tail[0].strip()}")
+        msgs.append(f"openroad stopped early (rc={p.returncode}): {tail[0].strip()}")
     ok = not msgs
     if ok:
         msgs = [f"placed {insts} instances ({taps} taps), no site, overlap or power-pin error"

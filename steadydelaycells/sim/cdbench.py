@@ -820,7 +820,7 @@ def run(cell: Cell, dut=None, workdir=None, corners=("tt", "ss")) -> dict:
         (workdir / f"ckt_{cname}_vt.cir").write_text(circuit_text(cell, c, decks[cname], "vt"))
     deck = workdir / "cdbench.spice"
     deck.write_text(control_text(cell, corners, decks))
-    got, runtime = spice.run_batch(deck.name, workdir, corners)
+    got, runtime = spice.run_batch(deck.name, workdir, corners, guard="ngspice_cdbench")
     res = {cn: analyse(cell, spice.corner(cn), got[cn], decks[cn], wl_n, wl_p) for cn in corners}
     for cn in corners:
         res[cn]["dut"] = dut.name

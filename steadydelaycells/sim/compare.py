@@ -718,7 +718,7 @@ def run_cell(name: str, workdir: Path = None, corners=CORNERS) -> dict:
         (workdir / f"ckt_{cname}.cir").write_text(circuit_text(cell, c, benches[cname]))
     deck = workdir / "compare.spice"
     deck.write_text(control_text(cell, benches))
-    got, runtime = spice.run_batch(deck.name, workdir, corners, CompareError)
+    got, runtime = spice.run_batch(deck.name, workdir, corners, CompareError, guard="ngspice_compare")
 
     res = {"cell": cell.name, "family": cell.family, "runtime_s": round(runtime, 2), "corners": {},
            "hs": [d.subckt for d in hs]}

@@ -32,13 +32,12 @@ Waveforms go to raw files in the work folder and are read here:
   leakage. The V_IL level is what the keeper is for.)
 """
 import itertools
-import subprocess
 import time
 from pathlib import Path
 
 import numpy as np
 
-from .. import env
+from .. import env, proc
 from ..catalog import Cell
 from . import functional, spice
 
@@ -303,7 +302,8 @@ def _ngspice(workdir: Path, deck_text: str, name: str):
     deck = workdir / f"{name}.spice"
     deck.write_text(deck_text)
     t0 = time.monotonic()
-    p = subprocess.run([env.tool("ngspice"), "-b", deck.name], capture_output=True, text=True, cwd=workdir)
+    p = proc.run([env.tool("ngspice"), "-b", deck.name], guard="ngspice_sim", capture_output=True, text=True,
+                 cwd=workdir)
     (workdir / f"{name}.log").write_text(p.stdout + p.stderr)
     if p.returncode:
         tail = "\n".join((p.stdout + p.stderr).splitlines()[-30:])

@@ -173,7 +173,7 @@ def run_pair(base: str, workdir: Path = None, corners=CORNERS) -> dict:
         lines.append("destroy all")
     lines += ["quit", ".endc", ".end"]
     (workdir / "drive.spice").write_text("\n".join(lines) + "\n")
-    got, runtime = spice.run_batch("drive.spice", workdir, corners, DriveError)
+    got, runtime = spice.run_batch("drive.spice", workdir, corners, DriveError, guard="ngspice_drive")
 
     res = {"base": base, "cells": [c1.name, c2.name], "load_factor": LOAD_FACTOR, "runtime_s": round(runtime, 1),
            "corners": {}}

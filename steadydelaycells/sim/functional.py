@@ -16,11 +16,10 @@ netlist's `.option scale` or unit suffixes.
 """
 import itertools
 import re
-import subprocess
 import time
 from pathlib import Path
 
-from .. import env
+from .. import env, proc
 from ..catalog import Cell
 from . import spice
 
@@ -224,11 +223,11 @@ def model_samples(cell: Cell, sch: dict, workdir: Path, outs=None, name="tb_func
     tb = workdir / f"{name}.v"
     tb.write_text(testbench_verilog(cell, sch, outs))
     vvp = workdir / f"{name}.vvp"
-    r = subprocess.run([env.tool("iverilog"), "-g2012", "-o", str(vvp), str(cell.verilog), str(tb)],
-                       capture_output=True, text=True)
+    r = proc.run([env.tool("iverilog"), "-g2012", "-o", str(vvp), str(cell.verilog), str(tb)], guard="iverilog_model",
+                 cwd=workdir, capture_output=True, text=True)
     if r.returncode:
         raise RuntimeError(f"iverilog failed on {cell.verilog}:\n{r.stdout}{r.stderr}")
-    r = subprocess.run([env.tool("vvp"), "-n", str(vvp)], capture_output=True, text=True, cwd=workdir)
+    r = proc.run([env.tool("vvp"), "-n", str(vvp)], guard="vvp_model", capture_output=True, text=True, cwd=workdir)
     if r.returncode:
         raise RuntimeError(f"vvp failed:\n{r.stdout}{r.stderr}")
     vals = {}
@@ -347,7 +346,8 @@ def run(cell: Cell, netlist_path, subckt_name: str, workdir, corners=("tt", "ss"
     deck.write_text(control_deck(cell, sch, corners))
 
     t0 = time.monotonic()
-    r = subprocess.run([env.tool("ngspice"), "-b", deck.name], capture_output=True, text=True, cwd=workdir)
+    r = proc.run([env.tool("ngspice"), "-b", deck.name], guard="ngspice_sim", capture_output=True, text=True,
+                 cwd=workdir)
     runtime = time.monotonic() - t0
     (workdir / "functional.log").write_text(r.stdout + r.stderr)
     got_v = {}

@@ -6,12 +6,11 @@ and the FET models: the same files as the kit's `.lib tt|ss|ff` sections without
 BJT/diode/R/C and legacy discrete models, so it loads in ~0.2 s instead of ~4 s.
 No kit file is copied: the wrapper only names them.
 """
-import subprocess
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import env
+from .. import env, proc
 
 
 @dataclass(frozen=True)
@@ -94,14 +93,14 @@ def write_spiceinit(folder: Path) -> Path:
     return path
 
 
-def run_batch(deck: str, workdir: Path, corners, error=RuntimeError) -> tuple:
+def run_batch(deck: str, workdir: Path, corners, error=RuntimeError, *, guard: str) -> tuple:
     """`ngspice -b deck` in workdir (its output kept in <deck stem>.log there); returns
     ({corner: {key: value}}, seconds) from the deck's `echo "@M <corner> <key> <value>"` lines
     (a value ngspice could not measure is None). No line for some corner, or a non-zero exit,
-    raises `error` with the end of ngspice's output."""
+    raises `error` with the end of ngspice's output. `guard`: the key of proc.GUARDS."""
     workdir = Path(workdir)
     t0 = time.monotonic()
-    p = subprocess.run([env.tool("ngspice"), "-b", deck], capture_output=True, text=True, cwd=workdir)
+    p = proc.run([env.tool("ngspice"), "-b", deck], guard=guard, capture_output=True, text=True, cwd=workdir)
     runtime = time.monotonic() - t0
     (workdir / f"{Path(deck).stem}.log").write_text(p.stdout + p.stderr)
     got = {cn: {} for cn in corners}

@@ -6,10 +6,9 @@ passes when both lie in the range the cell's datasheet states (Cell.delay_range_
 rail to rail (above 0.9 VDD, below 0.1 VDD).
 """
 import re
-import subprocess
 from pathlib import Path
 
-from .. import env
+from .. import env, proc
 from . import spice
 from .functional import normalise_netlist
 
@@ -47,7 +46,8 @@ def run(cell, netlist_path, workdir, corners=("tt", "ss")) -> dict:
                  f'echo "@D {cname} $&rise $&fall $&hi $&lo"']
     deck += ["quit", ".endc", ".end", ""]
     (workdir / "tbdelay.spice").write_text("\n".join(deck))
-    r = subprocess.run([env.tool("ngspice"), "-b", "tbdelay.spice"], capture_output=True, text=True, cwd=workdir)
+    r = proc.run([env.tool("ngspice"), "-b", "tbdelay.spice"], guard="ngspice_sim", capture_output=True, text=True,
+                 cwd=workdir)
     (workdir / "tbdelay.log").write_text(r.stdout + r.stderr)
     out = {}
     for m in re.finditer(r"^@D (\w+) (\S+) (\S+) (\S+) (\S+)", r.stdout, re.M):

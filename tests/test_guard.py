@@ -1,0 +1,80 @@
+"""Issue 11, item 5: every tool runs through one guarded helper (steadydelaycells/proc.py) and its guards
+are counts above measured times, never speed checks. The scans read the files as text."""
+import re
+import subprocess
+
+import pytest
+
+from steadydelaycells import BUILD, REPO, proc
+
+WORK = BUILD / "tests" / "guard"
+PKG = REPO / "steadydelaycells"
+HELPER = PKG / "proc.py"
+
+
+def _sources():
+    return sorted(p for d in (PKG, REPO / "tests") for p in d.rglob("*.py") if p != HELPER)
+
+
+# ---------------------------------------------------------------------------- the helper
+def test_guard_fires_on_a_hung_tool(monkeypatch):
+    """A tool that outlasts its guard is killed (with what it started) and named in a "hung:" error."""
+    WORK.mkdir(parents=True, exist_ok=True)
+    monkeypatch.setitem(proc.GUARDS, "test_hang", 0.2)
+    with pytest.raises(proc.Hung) as e:
+        # the shell's child keeps the pipes open: the whole process group must go
+        proc.run(["sh", "-c", "sleep 5 & sleep 5"], guard="test_hang", cwd=WORK, capture_output=True, text=True)
+    msg = str(e.value)
+    assert msg == "hung: sh ran past its 0.2 s guard (test_hang) in build/tests/guard", msg
+    last = proc.LOG.read_text().splitlines()[-1].split("\t")
+    assert last[:2] == ["sh", "test_hang"] and last[3:] == ["build/tests/guard", "hung"], last
+
+
+def test_guard_fires_on_a_hung_step(monkeypatch):
+    """The long-lived form (ngspice -p, the ORFS make): a step that does not end raises "hung:"."""
+    WORK.mkdir(parents=True, exist_ok=True)
+    monkeypatch.setitem(proc.GUARDS, "test_hang", 0.2)
+    with proc.Process(["sleep", "5"], guard="test_hang", cwd=WORK, stdout=subprocess.PIPE, text=True) as g:
+        with pytest.raises(proc.Hung, match=r"^hung: sleep ran past its 0\.2 s guard \(test_hang\) in build/tests/guard$"):
+            with g.step() as p:
+                p.stdout.read()     # returns only when the guard has killed sleep
+    assert g.popen.returncode is not None
+
+
+def test_finished_call_is_returned_and_logged():
+    WORK.mkdir(parents=True, exist_ok=True)
+    r = proc.run(["sh", "-c", "echo out; echo err >&2; exit 3"], guard="flow_cli", cwd=WORK,
+                 capture_output=True, text=True)
+    assert (r.returncode, r.stdout, r.stderr) == (3, "out\n", "err\n")
+    tool, key, seconds, folder = proc.LOG.read_text().splitlines()[-1].split("\t")
+    assert (tool, key, folder) == ("sh", "flow_cli", "build/tests/guard") and float(seconds) >= 0
+
+
+def test_unknown_guard_is_refused():
+    with pytest.raises(KeyError):
+        proc.run(["true"], guard="no_such_guard", cwd=WORK)
+
+
+def test_no_tool_call_outside_the_helper():
+    """No subprocess call, Popen or os.system outside steadydelaycells/proc.py (package and tests)."""
+    pattern = re.compile(r"\bsubprocess\.(run|Popen|call|check_call|check_output|getoutput|getstatusoutput)\("
+                         r"|\b(Popen|check_output|check_call)\(|\bos\.(system|popen|spawn\w*|exec\w*)\("
+                         r"|create_subprocess_\w+\(")
+    found = [f"{p.relative_to(REPO)}:{i}: {line.strip()}" for p in _sources()
+             for i, line in enumerate(p.read_text().splitlines(), 1) if pattern.search(line)]
+    assert not found, "\n".join(found)
+
+
+def test_every_guard_is_in_the_table_with_its_measurement():
+    """Each guard key used is in the one table; each entry says what it was measured at and sits at least
+    10 x above it."""
+    rows = re.findall(r'^\s*"(\w+)":\s*([\d.]+),\s*#\s*(.*)$', HELPER.read_text(), re.M)
+    table = {k: (float(g), c) for k, g, c in rows}
+    assert table and set(table) == set(proc.GUARDS), set(proc.GUARDS) ^ set(table)
+    for key, (guard, comment) in table.items():
+        m = re.search(r"([\d.]+) s\b", comment)
+        assert m, f"{key}: no measured time in its comment: {comment!r}"
+        assert guard >= 10 * float(m.group(1)), f"{key}: guard {guard:g} s < 10 x {m.group(1)} s"
+    used = {k for p in _sources() + [HELPER]
+            for k in re.findall(r'\bguard(?:\s*:\s*str)?\s*=\s*"(\w+)"', p.read_text())}
+    assert used and used <= set(table) | {"test_hang", "no_such_guard"}, used - set(table)
