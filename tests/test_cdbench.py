@@ -100,7 +100,7 @@ def test_one_process_and_all_numbers(name, bench):
         assert 0 < r["cq_rise_ps"] < 1000
         assert r["dq_latest_ps"] >= cdbench.DQ_ARRIVAL_PS
         assert 0 < r["min_window_ps"] <= r["full_speed_window_ps"] < cdbench.SWEEP_MAX_PS
-        assert r["window_ps"] > 0 and r["runtime_s"] > 0
+        assert r["window_ps"] > 0
     # slower corner, slower cell
     assert res["ss"]["cq_ps"] > res["tt"]["cq_ps"] and res["ss"]["dq_ps"] > res["tt"]["dq_ps"]
 

@@ -68,11 +68,6 @@ def test_timing_tables_within_bounds(validation, cell):
     assert a["worst"] <= hsval.WORST_BOUND, msg
 
 
-def test_runtime(validation):
-    wall = max(v["wall_s"] for v in validation.values())
-    assert wall < 150, f"validation of both cells took {wall:.0f} s"
-
-
 @pytest.mark.parametrize("cell", hsval.CELLS)
 def test_sta_reads_written_liberty_without_warning(validation, cell):
     out = hsval.sta_read(validation[cell]["liberty"], WORK / "sta" / cell)

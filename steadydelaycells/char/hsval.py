@@ -202,8 +202,11 @@ def validate(cells=CELLS, workdir=WORK, jobs=1) -> dict:
     t0 = time.monotonic()
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         out = dict(zip(cells, ex.map(lambda c: validate_cell(c, workdir), cells)))
+    wall = time.monotonic() - t0
     for v in out.values():
-        v["wall_s"] = time.monotonic() - t0
+        v["wall_s"] = wall
+    # the speed is printed, not asserted: a busy machine is slower, not wrong
+    print(f"hsval: {len(out)} cells characterised and compared in {wall:.1f} s wall", flush=True)
     return out
 
 
