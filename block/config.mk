@@ -44,3 +44,7 @@ endif
 export DONT_USE_CELLS += sky130_fd_sc_hs__dlygate4sd3_1
 # runtime: no repair_timing after global routing (15 minutes of it on the baseline at a 1.5 ns target)
 export SKIP_INCREMENTAL_REPAIR = 1
+# a fixed seed, so that two runs route the same: ORFS passes OR_SEED to the detailed router only
+# (scripts/detail_route.tcl, -or_seed). improve_placement (ENABLE_DPO) takes -random_seed too, but ORFS
+# passes none: it runs on the tool's default seed.
+export OR_SEED = 1

@@ -1,5 +1,6 @@
-"""Issue 11, item 5: every tool runs through one guarded helper (steadydelaycells/proc.py) and its guards
-are counts above measured times, never speed checks. The scans read the files as text."""
+"""Issue 11, item 5: every tool runs through one guarded helper (steadydelaycells/proc.py), guards are
+counts above measured times (never speed checks) and every random source has a fixed seed. The scans
+read the files as text."""
 import re
 import subprocess
 
@@ -78,3 +79,26 @@ def test_every_guard_is_in_the_table_with_its_measurement():
     used = {k for p in _sources() + [HELPER]
             for k in re.findall(r'\bguard(?:\s*:\s*str)?\s*=\s*"(\w+)"', p.read_text())}
     assert used and used <= set(table) | {"test_hang", "no_such_guard"}, used - set(table)
+
+
+# ---------------------------------------------------------------------------- seeds
+def test_every_random_source_has_a_fixed_seed():
+    tb = (REPO / "tests" / "cases" / "block_tb.v").read_text()
+    assert re.search(r"^\s*integer\s+seed\s*=\s*\d+\s*;", tb, re.M), "block_tb.v: no fixed integer seed"
+    assert "$random" in tb
+    for p in [*REPO.glob("block/*.v"), *REPO.glob("tests/cases/*.v")]:
+        bad = re.findall(r"\$u?random\b(?!\(seed\))", p.read_text())
+        assert not bad, f"{p.relative_to(REPO)}: $random without the fixed seed"
+    assert re.search(r"^export OR_SEED\s*=\s*\d+\s*$", (REPO / "block" / "config.mk").read_text(), re.M), \
+        "block/config.mk: OR_SEED (the detailed router's seed) is not fixed"
+    for rel in ("steadydelaycells/layout/router.py", "steadydelaycells/block/pathsim.py"):
+        text = (REPO / rel).read_text()
+        assert re.search(r"^SEED = \d+\b", text, re.M), f"{rel}: no named fixed SEED"
+        assert re.search(r"\bseed(: int)?\s*=\s*SEED\)", text), f"{rel}: SEED is not the seed's default"
+        assert "random.Random(seed)" in text, rel
+    # nowhere an unseeded generator: Python's module-level functions, a Random without a seed, numpy's global one
+    unseeded = re.compile(r"\brandom\.(random|randint|randrange|choice|choices|shuffle|sample|uniform|gauss)\("
+                          r"|\bRandom\(\)|np\.random\.(rand|randn|randint|random|choice|shuffle|default_rng\(\))")
+    found = [f"{p.relative_to(REPO)}:{i}" for p in _sources()
+             for i, line in enumerate(p.read_text().splitlines(), 1) if unseeded.search(line)]
+    assert not found, found

@@ -46,6 +46,7 @@ NCYC = {1.0: 16, 0.1: 40}
 HS_PREFIX = "sky130_fd_sc_hs__"
 SUPPLY = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 FLOPS = ("sky130_fd_sc_hs__dfxtp",)
+SEED = 1   # the side inputs' random sequences of the energy benches: the same every run
 
 
 class PathSimError(RuntimeError):
@@ -267,7 +268,7 @@ def pwl(points) -> str:
     return "PWL(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
 
 
-def build(path: dict, cd: bool, workdir: Path, period: float, activity: float | None, seed: int = 1) -> dict:
+def build(path: dict, cd: bool, workdir: Path, period: float, activity: float | None, seed: int = SEED) -> dict:
     """Netlist text of the path: delay bench (activity None) or energy bench (random side inputs)."""
     pts, insts = path["points"], path["insts"]
     T = period * 1e-9

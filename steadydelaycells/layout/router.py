@@ -14,6 +14,7 @@ from . import grid
 from .shapes import Shape, box, gap, too_close
 
 LI, M1 = 0, 1
+SEED = 1   # the net orders tried after the first ones: the same layout every run
 LAYER = {LI: "locali", M1: "metal1"}
 
 
@@ -288,7 +289,7 @@ class Router:
         self._add(shapes)
 
 
-def route_cell(width, shapes, terminals, pins, tries=200, seed=1):
+def route_cell(width, shapes, terminals, pins, tries=200, seed=SEED):
     """Route every signal net; tries net orders until all nets route. Returns (shapes, pin_nodes)."""
     nets = []
     for t in terminals:

@@ -9,6 +9,7 @@ module block_tb;
     wire [32:1] c_cd, c_st;
     wire x;
     integer i, errors = 0, checked = 0;
+    integer seed = 20260101;   // fixed: the same random vectors every run
     sdc_block dut (.clk(clk), .a(a), .b(b), .cin(cin), .s(s_cd), .c(c_cd), .x(x));
     sdc_block_static ref_ (.clk(clk), .a(a), .b(b), .cin(cin), .s(s_st), .c(c_st));
     always #5 clk = ~clk;
@@ -27,7 +28,7 @@ module block_tb;
                 0: begin a = 32'hffffffff; b = 0; cin = 1; end
                 1: begin a = 32'h7fffffff; b = 1; cin = 0; end
                 2: begin a = 32'haaaaaaaa; b = 32'h55555555; cin = 1; end
-                default: begin a = $random; b = $random; cin = $random; end
+                default: begin a = $random(seed); b = $random(seed); cin = $random(seed); end
             endcase
         end
         $display("CHECKED %0d ERRORS %0d", checked, errors);
