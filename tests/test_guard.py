@@ -1,8 +1,9 @@
 """Issue 11, item 5: every tool runs through one guarded helper (steadydelaycells/proc.py), guards are
-counts above measured times (never speed checks) and every random source has a fixed seed. The scans
-read the files as text."""
+counts above measured times (never speed checks), every random source has a fixed seed, and runs side
+by side get a folder each. The scans read the files as text."""
 import re
 import subprocess
+import threading
 
 import pytest
 
@@ -102,3 +103,25 @@ def test_every_random_source_has_a_fixed_seed():
     found = [f"{p.relative_to(REPO)}:{i}" for p in _sources()
              for i, line in enumerate(p.read_text().splitlines(), 1) if unseeded.search(line)]
     assert not found, found
+
+
+# ---------------------------------------------------------------------------- one folder per run
+def test_path_simulations_side_by_side_get_a_folder_each():
+    """pathsim runs its two energy benches at once: each ngspice has its own folder (.spiceinit, deck, log)."""
+    import shutil
+    from steadydelaycells.block import pathsim
+    work = WORK / "pathsim"
+    shutil.rmtree(work, ignore_errors=True)
+    deck = "* rc\nv1 a 0 1\nr1 a b 1k\nc1 b 0 1p\n.control\ntran 1n 10n\nmeas tran vb find v(b) at=10n\n" \
+           "echo SDC_VB $&vb\nquit\n.endc\n.end\n"
+    logs = {}
+    ts = [threading.Thread(target=lambda n=n: logs.__setitem__(n, pathsim.ngspice(deck, work, n, guard="ngspice_op")))
+          for n in ("energy_100", "energy_10")]
+    for t in ts:
+        t.start()
+    for t in ts:
+        t.join()
+    for n in ("energy_100", "energy_10"):
+        assert re.search(r"SDC_VB \S+", logs[n]), logs[n]
+        assert {p.name for p in (work / n).iterdir()} >= {".spiceinit", f"{n}.spice", f"{n}.log"}
+    assert not (work / ".spiceinit").exists()

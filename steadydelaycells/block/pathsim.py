@@ -438,12 +438,16 @@ def deck(b: dict, models: Path, activity: float | None, out: Path) -> str:
 
 
 def ngspice(text: str, workdir: Path, name: str, guard: str) -> str:
-    cir = workdir / f"{name}.spice"
+    """ngspice in a folder of its own, workdir/<name> (runs side by side must not share .spiceinit or
+    ngspice's scratch files); deck and log are <name>.spice and <name>.log there."""
+    run_dir = workdir / name
+    run_dir.mkdir(parents=True, exist_ok=True)
+    cir = run_dir / f"{name}.spice"
     cir.write_text(text)
-    spice.write_spiceinit(workdir)
-    p = proc.run([env.tool("ngspice"), "-b", cir.name], guard=guard, cwd=workdir, capture_output=True, text=True)
+    spice.write_spiceinit(run_dir)
+    p = proc.run([env.tool("ngspice"), "-b", cir.name], guard=guard, cwd=run_dir, capture_output=True, text=True)
     log = p.stdout + p.stderr
-    (workdir / f"{name}.log").write_text(log)
+    (run_dir / f"{name}.log").write_text(log)
     return log
 
 
@@ -467,10 +471,10 @@ def run(odb, spef, our_lib, cd: bool, period: float, workdir: Path, energy_perio
             except ValueError:
                 got[int(m.group(1))] = None
     if not got:
-        raise PathSimError(f"ngspice gave no delays, see {workdir / 'delay.log'}")
+        raise PathSimError(f"ngspice gave no delays, see {workdir / 'delay' / 'delay.log'}")
     t0 = got.get(0)
     if t0 is None:
-        raise PathSimError(f"no clock edge in ngspice, see {workdir / 'delay.log'}")
+        raise PathSimError(f"no clock edge in ngspice, see {workdir / 'delay' / 'delay.log'}")
     stages = []
     for i, (pin, node, edge, sta_t) in enumerate(b["meas"]):
         t = got.get(i)
@@ -479,7 +483,7 @@ def run(odb, spef, our_lib, cd: bool, period: float, workdir: Path, energy_perio
     end = stages[-1]
     if end["spice_ns"] is None:
         raise PathSimError(f"the endpoint {end['pin']} never made its {end['edge']} in ngspice "
-                           f"(see {workdir / 'delay.log'})")
+                           f"(see {workdir / 'delay' / 'delay.log'})")
     err = (end["spice_ns"] - end["sta_ns"]) / end["sta_ns"]
     res = {"endpoint": end["pin"], "sta_ns": end["sta_ns"], "spice_ns": end["spice_ns"], "rel_error": round(err, 4),
            "cells": len({s['pin'].rsplit('/', 1)[0] for s in stages if '/' in s['pin']}),
@@ -497,7 +501,8 @@ def run(odb, spef, our_lib, cd: bool, period: float, workdir: Path, energy_perio
         log = logs[act]
         m = re.search(r"SDC_E (\S+) (\S+)", log)
         if not m:
-            raise PathSimError(f"ngspice gave no energy, see {workdir}/energy_{int(act * 100)}.log")
+            name = f"energy_{int(act * 100)}"
+            raise PathSimError(f"ngspice gave no energy, see {workdir / name / (name + '.log')}")
         res[f"energy_{int(act * 100)}_pj"] = round(float(m.group(1)) / be["ncyc"] * 1e12, 4)
         res[f"energy_{int(act * 100)}_vdd_pj"] = round(-float(m.group(2)) * VDD / be["ncyc"] * 1e12, 4)
     return res

@@ -121,9 +121,15 @@ def extract(mag: Path, workdir: Path):
 
 def finish(lvs: Path = None, pex: Path = None):
     """The post-processing of every extraction (ours and the hs neighbours'): canonical order, and the
-    LOD parameters on the netlist with C. Idempotent."""
+    LOD parameters on the netlist with C. Idempotent, and writes only what changes: parallel comparison
+    workers call it on the same cached hs extraction while others read it (sim/compare.py)."""
     for p in (lvs, pex):
         if p is not None:
-            p.write_text(canonical_netlist(p.read_text()))
+            _rewrite(p, canonical_netlist(p.read_text()))
     if pex is not None:
-        pex.write_text(with_lod(pex.read_text()))
+        _rewrite(pex, with_lod(pex.read_text()))
+
+
+def _rewrite(path: Path, text: str):
+    if path.read_text() != text:
+        path.write_text(text)
