@@ -26,10 +26,10 @@ from . import BUILD, REPO
 
 # Guard per kind of call, in seconds: at least 10 x the longest wall time measured for it (the first figure
 # of each comment). "here": build/tool_times.log of this repo under taskset -c 0,1 (flow build cd_buf_1,
-# dr_buf_1, cd_g4_2 --jobs 1; the tests that call the tools). "CI": the CI run of the unchanged repo
-# (make test, 8 cores, cells and benches 8 side by side, make block --jobs 2), from its build/ (step seconds
-# in results.json, runtime_s in compare.json/drive.json, ORFS's elapsed table, file times). ngspice is
-# single-threaded here, so a CI figure is one core's.
+# dr_buf_1, cd_g4_2 --jobs 1; cd_g4_2 characterised at ff; the tests that call the tools). "CI": the CI run
+# of the unchanged repo (make test, 8 cores, cells and benches 8 side by side, make block --jobs 2), from
+# its build/ (step seconds in results.json, runtime_s in compare.json/drive.json, ORFS's elapsed table, file
+# times). ngspice is single-threaded here, so a CI figure is one core's.
 GUARDS = {
     # ---- one cell (flow steps, the checks' own tests)
     "magic_cell": 600,          # 2.7 s here: hs buf_1 extraction (compare); a cell's export 0.4 s, DRC of its arrays 1.3 s
@@ -46,7 +46,8 @@ GUARDS = {
     "ngspice_compare": 1800,    # 98.5 s CI: cd_g4_2 against its hs neighbours; here 3.9 s (cd_buf_1)
     "ngspice_drive": 1200,      # 41.5 s CI: cd_g4_1 and cd_g4_2
     "ngspice_arc": 600,         # 1.9 s CI: dr_ao21_1 (file times); here 0.35 s (dr_buf_1)
-    "ngspice_session": 1800,    # 8.9 s here: longest command of cd_buf_1's tt characterisation (test_liberty_cd)
+    "ngspice_session": 1800,    # 49.6 s here: longest command of cd_g4_2's ff characterisation (the longest cell
+                                # and corner; 16822 commands, one core); cd_buf_1 at tt 9.4 s (test_liberty_cd)
     "sta_liberty": 300,         # 2.2 s here: OpenSTA on the merged Liberty of every cell (test_liberty_cd)
     # ---- the block (make block)
     "orfs_flow": 7200,          # 105 s CI: the CD block, synthesis to 6_final (static 103 s), NUM_CORES=2; also >= 10 x
@@ -111,6 +112,7 @@ def run(cmd, *, guard: str, cwd=None, input=None, capture_output=False, **kw) ->
         kw["stdout"] = kw["stderr"] = subprocess.PIPE
     if input is not None:
         kw["stdin"] = subprocess.PIPE
+    kw.setdefault("stdin", subprocess.DEVNULL)   # batch tools: none may sit waiting for a terminal
     t0 = time.monotonic()
     # own process group, so that a hung tool's children (make -> openroad) go with it
     p = subprocess.Popen(cmd, cwd=cwd, start_new_session=True, **kw)
