@@ -6,7 +6,6 @@ fix); a test that ends neither passed, failed nor as a strict expected failure o
 session; and the session must leave the committed tree as it found it (everything goes to build/)."""
 import hashlib
 import json
-import subprocess
 import time
 from collections import defaultdict
 from pathlib import Path
@@ -25,8 +24,9 @@ def pytest_addoption(parser):
 
 def _tree() -> dict:
     """The working tree's state as git sees it: every changed or untracked file with its content digest."""
-    out = subprocess.run(["git", "status", "--porcelain", "--untracked-files=all"], cwd=REPO,
-                         capture_output=True, text=True, timeout=120)
+    from steadydelaycells import proc
+    out = proc.run(["git", "status", "--porcelain", "--untracked-files=all"], guard="git_status", cwd=REPO,
+                   capture_output=True, text=True)
     if out.returncode != 0:     # not a git checkout (an unpacked copy): nothing to compare
         return {}
     state = {}

@@ -3,18 +3,17 @@ import fcntl
 import json
 import os
 import shutil
-import subprocess
 import sys
 
 import pytest
 
-from steadydelaycells import REPO
+from steadydelaycells import REPO, proc
 
 
 def _flow(*args, env=None):
     e = dict(os.environ, **(env or {}))
-    p = subprocess.run([sys.executable, "-m", "steadydelaycells.flow", "build", *args], cwd=REPO,
-                       capture_output=True, text=True, env=e)
+    p = proc.run([sys.executable, "-m", "steadydelaycells.flow", "build", *args], guard="flow_cli", cwd=REPO,
+                 capture_output=True, text=True, env=e)
     return p.returncode, (p.stdout + p.stderr).strip().splitlines()
 
 
@@ -59,7 +58,7 @@ def _copy(name):
 
 def _in(copy, module, *args, env=None):
     e = dict(os.environ, PYTHONPATH=str(copy), **(env or {}))
-    p = subprocess.run([sys.executable, "-m", module, *args], cwd=copy, capture_output=True, text=True, env=e)
+    p = proc.run([sys.executable, "-m", module, *args], guard="flow_cli", cwd=copy, capture_output=True, text=True, env=e)
     return p.returncode, (p.stdout + p.stderr).strip().splitlines()
 
 
@@ -136,7 +135,7 @@ def test_failed_build_leaves_no_old_result():
     code = ("from steadydelaycells import flow\n"
             "def stop(cell, ctx):\n    raise RuntimeError('stopped')\n"
             "flow.run_cell('cd_buf_1', [('layout', stop)], quiet=True)\n")
-    p = subprocess.run([sys.executable, "-c", code], cwd=copy, capture_output=True, text=True,
+    p = proc.run([sys.executable, "-c", code], guard="flow_cli", cwd=copy, capture_output=True, text=True,
                        env=dict(os.environ, PYTHONPATH=str(copy)))
     assert p.returncode == 0, p.stderr
     res = json.loads(old[0].read_text())
@@ -215,7 +214,7 @@ def test_block_missing_tool_stops_before_writing():
     marker.parent.mkdir(parents=True, exist_ok=True)
     marker.write_text("kept\n")
     try:
-        p = subprocess.run([sys.executable, "-m", "steadydelaycells.block"], cwd=REPO, capture_output=True,
+        p = proc.run([sys.executable, "-m", "steadydelaycells.block"], guard="flow_cli", cwd=REPO, capture_output=True,
                            text=True, env=dict(os.environ, PATH=str(bin_)))
         out = (p.stdout + p.stderr).strip().splitlines()
         assert p.returncode != 0 and out == ["error: 'make' is not on PATH; install it or add its folder to PATH"]

@@ -4,14 +4,13 @@ strict expected failures that exist; every `not built` row is still not built. A
 left out: no test carries a mark other than parametrize and xfail, and no test source calls for one."""
 import json
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
 import unmet
-from steadydelaycells import BUILD, catalog
+from steadydelaycells import BUILD, catalog, proc
 
 ROOT = Path(__file__).resolve().parents[1]
 WORK = BUILD / "tests" / "unmet"
@@ -26,8 +25,8 @@ def collected():
     whatever this session selected)."""
     out = WORK / "marks.json"
     out.unlink(missing_ok=True)
-    r = subprocess.run([sys.executable, "-m", "pytest", "--collect-only", "-q", "-p", "no:cacheprovider",
-                        f"--basetemp={WORK / 'tmp'}", f"--sdc-xfail-list={out}", "tests"], cwd=ROOT, capture_output=True, text=True, timeout=600)
+    r = proc.run([sys.executable, "-m", "pytest", "--collect-only", "-q", "-p", "no:cacheprovider",
+                        f"--basetemp={WORK / 'tmp'}", f"--sdc-xfail-list={out}", "tests"], guard="pytest_collect", cwd=ROOT, capture_output=True, text=True)
     assert r.returncode == 0, r.stdout[-3000:] + r.stderr[-3000:]
     return {t["nodeid"]: t["marks"] for t in json.loads(out.read_text())}
 
@@ -119,7 +118,8 @@ def test_release_refuses_while_the_list_holds_a_row(n_rows):
     f = WORK / f"unmet_{n_rows}.md"
     f.parent.mkdir(parents=True, exist_ok=True)
     f.write_text("\n".join([*lines[:lines.index(table[0])], *head, *rows]) + "\n")
-    r = subprocess.run(["make", "-s", "release-check", f"UNMET={f}"], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    r = proc.run(["make", "-s", "release-check", f"UNMET={f}"], guard="make_release_check", cwd=ROOT,
+                 capture_output=True, text=True)
     if n_rows == 0:
         assert r.returncode == 0 and r.stdout.strip() == f"{f} holds no row", r.stdout + r.stderr
     else:

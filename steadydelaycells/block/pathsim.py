@@ -34,10 +34,9 @@ import itertools
 import random
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
-from .. import catalog, env
+from .. import catalog, env, proc
 from ..sim import compare, functional, spice
 
 VDD = 1.8
@@ -48,6 +47,7 @@ NCYC = {1.0: 16, 0.1: 40}
 HS_PREFIX = "sky130_fd_sc_hs__"
 SUPPLY = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 FLOPS = ("sky130_fd_sc_hs__dfxtp",)
+SEED = 1   # the side inputs' random sequences of the energy benches: the same every run
 
 
 class PathSimError(RuntimeError):
@@ -153,8 +153,8 @@ def sta_path(odb, spef, our_lib, cd, period, workdir: Path) -> dict:
     rpt = workdir / "path.rpt"
     tcl = workdir / "path.tcl"
     tcl.write_text(sta_tcl(Path(odb).resolve(), Path(spef).resolve() if spef else None, libs, cd, period, rpt))
-    p = subprocess.run([env.tool("openroad"), "-no_init", "-no_splash", "-exit", str(tcl)], cwd=workdir,
-                       capture_output=True, text=True, timeout=600)
+    p = proc.run([env.tool("openroad"), "-no_init", "-no_splash", "-exit", str(tcl)], guard="openroad_block",
+                 cwd=workdir, capture_output=True, text=True)
     log = p.stdout + p.stderr
     (workdir / "path.log").write_text(log)
     if "SDC_DONE" not in log:
@@ -269,7 +269,7 @@ def pwl(points) -> str:
     return "PWL(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
 
 
-def build(path: dict, cd: bool, workdir: Path, period: float, activity: float | None, seed: int = 1) -> dict:
+def build(path: dict, cd: bool, workdir: Path, period: float, activity: float | None, seed: int = SEED) -> dict:
     """Netlist text of the path: delay bench (activity None) or energy bench (random side inputs)."""
     pts, insts = path["points"], path["insts"]
     T = period * 1e-9
@@ -438,14 +438,17 @@ def deck(b: dict, models: Path, activity: float | None, out: Path) -> str:
     return "\n".join(L + ctl) + "\n"
 
 
-def ngspice(text: str, workdir: Path, name: str, timeout=3000) -> str:
-    cir = workdir / f"{name}.spice"
+def ngspice(text: str, workdir: Path, name: str, guard: str) -> str:
+    """ngspice in a folder of its own, workdir/<name> (runs side by side must not share .spiceinit or
+    ngspice's scratch files); deck and log are <name>.spice and <name>.log there."""
+    run_dir = workdir / name
+    run_dir.mkdir(parents=True, exist_ok=True)
+    cir = run_dir / f"{name}.spice"
     cir.write_text(text)
-    spice.write_spiceinit(workdir)
-    p = subprocess.run([env.tool("ngspice"), "-b", cir.name], cwd=workdir, capture_output=True, text=True,
-                       timeout=timeout)
+    spice.write_spiceinit(run_dir)
+    p = proc.run([env.tool("ngspice"), "-b", cir.name], guard=guard, cwd=run_dir, capture_output=True, text=True)
     log = p.stdout + p.stderr
-    (workdir / f"{name}.log").write_text(log)
+    (run_dir / f"{name}.log").write_text(log)
     return log
 
 
@@ -459,7 +462,7 @@ def run(odb, spef, our_lib, cd: bool, period: float, workdir: Path, energy_perio
     # delay: one edge, the clock's other edge well after the endpoint
     last = max(p["time"] for p in path["points"]) - path["edge0"]
     b = build(path, cd, workdir, max(period, 2 * last + 2.0), None)
-    log = ngspice(deck(b, models, None, workdir), workdir, "delay")
+    log = ngspice(deck(b, models, None, workdir), workdir, "delay", guard="ngspice_path_delay")
     got = {}
     for line in log.splitlines():
         m = re.match(r"SDC_T (\d+) (\S+)", line)
@@ -469,10 +472,10 @@ def run(odb, spef, our_lib, cd: bool, period: float, workdir: Path, energy_perio
             except ValueError:
                 got[int(m.group(1))] = None
     if not got:
-        raise PathSimError(f"ngspice gave no delays, see {workdir / 'delay.log'}")
+        raise PathSimError(f"ngspice gave no delays, see {workdir / 'delay' / 'delay.log'}")
     t0 = got.get(0)
     if t0 is None:
-        raise PathSimError(f"no clock edge in ngspice, see {workdir / 'delay.log'}")
+        raise PathSimError(f"no clock edge in ngspice, see {workdir / 'delay' / 'delay.log'}")
     stages = []
     for i, (pin, node, edge, sta_t) in enumerate(b["meas"]):
         t = got.get(i)
@@ -481,7 +484,7 @@ def run(odb, spef, our_lib, cd: bool, period: float, workdir: Path, energy_perio
     end = stages[-1]
     if end["spice_ns"] is None:
         raise PathSimError(f"the endpoint {end['pin']} never made its {end['edge']} in ngspice "
-                           f"(see {workdir / 'delay.log'})")
+                           f"(see {workdir / 'delay' / 'delay.log'})")
     err = (end["spice_ns"] - end["sta_ns"]) / end["sta_ns"]
     res = {"endpoint": end["pin"], "sta_ns": end["sta_ns"], "spice_ns": end["spice_ns"], "rel_error": round(err, 4),
            "cells": len({s['pin'].rsplit('/', 1)[0] for s in stages if '/' in s['pin']}),
@@ -493,12 +496,14 @@ def run(odb, spef, our_lib, cd: bool, period: float, workdir: Path, energy_perio
     benches = {act: build(path, cd, workdir, ep, act) for act in (1.0, 0.1)}
     with ThreadPoolExecutor(2) as ex:   # the two activities side by side (ngspice is single-threaded)
         logs = dict(zip(benches, ex.map(lambda a: ngspice(deck(benches[a], models, a, workdir), workdir,
-                                                           f"energy_{int(a * 100)}"), benches)))
+                                                           f"energy_{int(a * 100)}", guard="ngspice_path_energy"),
+                                        benches)))
     for act, be in benches.items():
         log = logs[act]
         m = re.search(r"SDC_E (\S+) (\S+)", log)
         if not m:
-            raise PathSimError(f"ngspice gave no energy, see {workdir}/energy_{int(act * 100)}.log")
+            name = f"energy_{int(act * 100)}"
+            raise PathSimError(f"ngspice gave no energy, see {workdir / name / (name + '.log')}")
         res[f"energy_{int(act * 100)}_pj"] = round(float(m.group(1)) / be["ncyc"] * 1e12, 4)
         res[f"energy_{int(act * 100)}_vdd_pj"] = round(-float(m.group(2)) * VDD / be["ncyc"] * 1e12, 4)
     return res
