@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 WORK = BUILD / "tests" / "unmet"
 ALLOWED_MARKS = {"parametrize", "xfail", "usefixtures"}
 # the word that must not appear in tests/, spelled so that this file does not hold it either
-LEAVE_OUT = "sk" "ip"
+LEAVE_OUT = "".join(("sk", "ip"))
 
 
 @pytest.fixture(scope="module")
