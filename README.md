@@ -145,7 +145,10 @@ neighbours are extracted and simulated alike.
   one stage (window sweep). `checks/kit_xor.py`: no cell equals a kit hs cell of the same width.
 - pytest ends with a table of stage times (build steps summed over cells, wall time per test file): a log,
   never an assertion. Tests count (samples, vectors, errors), never seconds; every random source has a
-  fixed seed.
+  fixed seed (Icarus `$random(seed)`, OR_SEED, the router, the energy benches).
+- Every external tool runs through `steadydelaycells/proc.py`: a guard per kind of call (one table, each
+  at least 10x the time measured on 2 cores) only catches a hung tool, and says "hung: ..." when it fires;
+  each call's wall time goes to `build/tool_times.log`. One run folder per ngspice run.
 
 ## Packages
 Python packages are pinned in `pyproject.toml`. laygo2 0.6.9 declares no dependencies; numpy, PyYAML and
