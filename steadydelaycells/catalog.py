@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
-from . import CELLS_DIR, BUILD, built_view
+from . import BUILD, CELLS_DIR, REPO, built_view
 
 
 @dataclass
@@ -117,4 +117,4 @@ def committed_views() -> list:
     out = []
     for c in all_cells().values():
         out += [c.lef, c.verilog, c.sheet]
-    return out + [CELLS_DIR.parent / r for r in REPORTS]
+    return out + [REPO / r for r in REPORTS]

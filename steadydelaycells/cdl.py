@@ -10,7 +10,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import REPO
+from .files import rel
 
 # The library's devices, those of the hs row (TOOLCHAIN.md): the stick generator draws only these.
 MODELS = {"sky130_fd_pr__nfet_01v8_lvt": "n", "sky130_fd_pr__pfet_01v8": "p"}
@@ -18,15 +18,6 @@ MODELS = {"sky130_fd_pr__nfet_01v8_lvt": "n", "sky130_fd_pr__pfet_01v8": "p"}
 
 class CdlError(ValueError):
     """Broken input; the message starts with 'file:line: ' (the file relative to the repo)."""
-
-
-def rel(path) -> str:
-    """The path relative to the repo, for messages (no machine paths)."""
-    p = Path(path).resolve()
-    try:
-        return str(p.relative_to(REPO.resolve()))
-    except ValueError:
-        return p.name
 
 
 @dataclass(frozen=True)

@@ -2,7 +2,6 @@
 then a pass/fail table. `python -m steadydelaycells.flow build|check [--jobs N] [CELL ...]`."""
 import argparse
 import json
-import os
 import shutil
 import sys
 import time
@@ -10,7 +9,7 @@ import traceback
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from . import BUILD, REPO, catalog, cdl, env, lock
+from . import BUILD, REPO, catalog, cdl, env, files, lock
 
 # every program the build, the block and the test suite run (yosys and make: the block's ORFS flow)
 TOOLS = ("magic", "netgen", "klayout", "ngspice", "iverilog", "vvp", "openroad", "sta", "yosys", "make")
@@ -22,12 +21,6 @@ def preflight():
     env.flow_home()
     for t in TOOLS:
         env.tool(t)
-
-
-def _write_atomic(path: Path, text: str):
-    tmp = path.with_suffix(path.suffix + ".tmp")
-    tmp.write_text(text)
-    os.replace(tmp, path)
 
 
 def _fresh(folder: Path) -> Path:
@@ -55,8 +48,7 @@ def step_layout(cell, ctx):
 def step_views(cell, ctx):
     from .views.lef import write_lef
     from .views import verilog
-    cell.built_lef.parent.mkdir(parents=True, exist_ok=True)
-    _write_atomic(cell.built_lef, write_lef(cell, ctx["layout"]))
+    files.write(cell.built_lef, write_lef(cell, ctx["layout"]))
     verilog.write(cell)
     return True, "lef, verilog", {}
 
@@ -174,7 +166,7 @@ def run_cell(name, steps, quiet=False):
             print(f"{cell.name:12s} {sname:7s} {'ok  ' if ok else 'FAIL'} {dt:6.1f}s  {summary}", flush=True)
         if not ok and sname == "layout":
             break
-    _write_atomic(cell.build / "results.json", json.dumps(results, indent=1, default=str))
+    files.write(cell.build / "results.json", json.dumps(results, indent=1, default=str))
     return name, results
 
 
@@ -189,10 +181,16 @@ def _forget_derived(cell):
 
 
 def run(names, steps, jobs, quiet=False):
+    """Build the named cells (all when none) for a caller that has not checked them (pytest's session)."""
     cells = catalog.select(names)
     cdl.check_cells(cells)  # broken CDL or plan: one line, before anything is deleted or written
+    with lock.held():
+        return _run_cells(cells, steps, jobs, quiet)
+
+
+def _run_cells(cells, steps, jobs, quiet=False):
     out = {}
-    with lock.held(), ProcessPoolExecutor(max_workers=max(1, min(jobs, len(cells)))) as ex:
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(cells)))) as ex:
         futs = [ex.submit(run_cell, c.name, steps, quiet) for c in cells]
         for f in as_completed(futs):
             name, res = f.result()
@@ -214,7 +212,7 @@ def library_drc(names):
     n_k, r_k = klayout_drc.run(out, "sdc_library_abut", d / "klayout", threads=4, guard="klayout_library")
     res = {"ok": n_m == 0 and n_k == 0, "magic": n_m, "magic_rules": r_m, "klayout": n_k,
            "klayout_rules": r_k, "cells": list(cells), "summary": f"magic {n_m} klayout {n_k}"}
-    _write_atomic(BUILD / "library" / "drc.json", json.dumps(res, indent=1))
+    files.write(BUILD / "library" / "drc.json", json.dumps(res, indent=1))
     return res
 
 
@@ -237,15 +235,16 @@ def main(argv=None):
     if a.action == "preflight":   # the machine check alone (.ci/run, before anything is installed)
         print(f"preflight ok: PDK_ROOT, FLOW_HOME and {' '.join(TOOLS)} found")
         return 0
-    cdl.check_cells(catalog.select(a.cells))  # unknown names, broken CDLs and plans: before anything is written
+    cells = catalog.select(a.cells)
+    cdl.check_cells(cells)  # unknown names, broken CDLs and plans: before anything is written
     with lock.held():  # the whole build, views and datasheets included: one build at a time in a checkout
-        return _build(a)
+        return _build(a, cells)
 
 
-def _build(a):
+def _build(a, cells):
     steps = BUILD_STEPS if a.action == "build" else CHECK_STEPS
     t = time.time()
-    res = run(a.cells, steps, a.jobs)
+    res = _run_cells(cells, steps, a.jobs)
     lib = library_drc(a.cells)
     print(f"{'library':12s} {'abut':7s} {'ok  ' if lib['ok'] else 'FAIL'}          {lib['summary']}", flush=True)
     bad = 0
@@ -265,16 +264,10 @@ def _build(a):
               f"{len(dres) + len(dmiss)} pairs: _2 faster" + "".join(f"; {b}: {w}" for b, w in dmiss.items()), flush=True)
     if a.action == "build":  # datasheets last: they quote every result above; none for a failed cell
         from .views import datasheet
-        cells = [c for c in catalog.select(a.cells) if c.family in datasheet.WRITERS]
-        why = {c.name: datasheet.unusable(c) for c in cells}
-        for c in cells:
-            if why[c.name]:
-                c.built_sheet.unlink(missing_ok=True)
-            else:
-                datasheet.write(c)
-        no = {n: w for n, w in why.items() if w}
+        sheets = [c for c in cells if c.family in datasheet.WRITERS]
+        no = datasheet.write_all(sheets)
         bad += bool(no)
-        print(f"{'library':12s} {'sheets':7s} {'ok  ' if not no else 'FAIL'}          {len(cells) - len(no)}/{len(cells)} "
+        print(f"{'library':12s} {'sheets':7s} {'ok  ' if not no else 'FAIL'}          {len(sheets) - len(no)}/{len(sheets)} "
               "datasheets -> build/views" + "".join(f"; {n}: {w}" for n, w in no.items()), flush=True)
     print()
     print(table(res, steps))

@@ -22,7 +22,8 @@ import time
 from contextlib import contextmanager
 from pathlib import Path
 
-from . import BUILD, REPO
+from . import BUILD
+from .files import rel   # a folder as the messages show it
 
 # Guard per kind of call, in seconds: at least 10 x the longest wall time measured for it (the first figure
 # of each comment). "here": build/tool_times.log of this repo under taskset -c 0,1 (flow build cd_buf_1,
@@ -79,13 +80,6 @@ class Hung(RuntimeError):
     """A tool ran past its guard (it was killed, with every process it started)."""
 
 
-def rel(folder) -> str:
-    """A folder as the messages show it: relative to the repository where it lies inside it."""
-    p = Path(folder).resolve()
-    try:
-        return str(p.relative_to(REPO))
-    except ValueError:
-        return str(p)
 
 
 def _log(tool: str, key: str, seconds: float, folder, note: str = ""):

@@ -5,6 +5,7 @@ import re
 
 import pytest
 
+from built import need
 from steadydelaycells import BUILD, catalog
 from steadydelaycells.checks import arc_resim
 
@@ -12,14 +13,6 @@ from steadydelaycells.checks import arc_resim
 WORK = BUILD / "damage" / "arc_resim"
 LABEL = "tt_025C_1v80"
 CELLS = sorted(catalog.all_cells())   # every cell: one without its tt Liberty fails
-
-
-def need(request, path):
-    """path, built by the suite's one library build (conftest `built`) when it is missing."""
-    if not path.exists():
-        request.getfixturevalue("built")
-    assert path.exists(), f"{path} is missing after the library build"
-    return path
 
 
 def extracted(request, name):

@@ -7,6 +7,7 @@ other sample matches, which is the control: the undamaged netlist is the flow's 
 import itertools
 import re
 
+from built import need
 from steadydelaycells import BUILD, catalog
 from steadydelaycells.sim import functional
 
@@ -14,14 +15,6 @@ from steadydelaycells.sim import functional
 WORK = BUILD / "damage" / "cd_faults"
 CELL = "cd_ao21_1"
 CORNERS = ("tt", "ss")
-
-
-def need(request, path):
-    """path, built by the suite's one library build (conftest `built`) when it is missing."""
-    if not path.exists():
-        request.getfixturevalue("built")
-    assert path.exists(), f"{path} is missing after the library build"
-    return path
 
 
 def swap_nets(text: str, a: str, b: str) -> str:

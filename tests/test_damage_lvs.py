@@ -17,6 +17,7 @@ from pathlib import Path
 
 import pytest
 
+from built import need
 from steadydelaycells import BUILD, catalog
 from steadydelaycells.checks import magic, netgen_lvs
 
@@ -110,14 +111,6 @@ def nets(mag: Mag) -> list:
 
 def _devices(net):
     return any(l in ("polycont", "ndiffc", "pdiffc") for l, _ in net["rects"])
-
-
-def need(request, path):
-    """path, built by the suite's one library build (conftest `built`) when it is missing."""
-    if not path.exists():
-        request.getfixturevalue("built")
-    assert path.exists(), f"{path} is missing after the library build"
-    return path
 
 
 @pytest.fixture(scope="module")

@@ -4,19 +4,12 @@ only the rails), a kit cell with one poly shape moved still on diff and li1. The
 import klayout.db as kdb
 import pytest
 
+from built import need
 from steadydelaycells import BUILD, catalog, env
 from steadydelaycells.checks import kit_xor
 
 WORK = BUILD / "damage" / "kit_xor"
 KIT_CELL = "sky130_fd_sc_hs__a21o_2"
-
-
-def need(request, path):
-    """path, built by the suite's one library build (conftest `built`) when it is missing."""
-    if not path.exists():
-        request.getfixturevalue("built")
-    assert path.exists(), f"{path} is missing after the library build"
-    return path
 
 
 @pytest.fixture(scope="module")

@@ -4,19 +4,12 @@ import re
 
 import pytest
 
+from built import need
 from steadydelaycells import BUILD, catalog
 from steadydelaycells.checks import lef_layout
 
 WORK = BUILD / "damage" / "lef_layout"
 CELLS = sorted(catalog.all_cells())   # every cell: one without a LEF fails
-
-
-def need(request, path):
-    """path, built by the suite's one library build (conftest `built`) when it is missing."""
-    if not path.exists():
-        request.getfixturevalue("built")
-    assert path.exists(), f"{path} is missing after the library build"
-    return path
 
 
 def layout_of(request, cell):

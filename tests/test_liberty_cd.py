@@ -12,6 +12,7 @@ import re
 
 import pytest
 
+from built import need
 from steadydelaycells import BUILD, REPO, catalog, env, proc
 from steadydelaycells.char import cd, libread
 from steadydelaycells.sim import spice
@@ -225,10 +226,7 @@ def test_regenerates_byte_identical(name, tmp_path):
 @pytest.mark.parametrize("cell", lib_cells(), ids=lambda c: c.name)
 def test_liberty_made_from_current_netlist(request, cell):
     """Each file names the sha256 of the extracted netlist it was made from; it must be today's."""
-    pex = cell.build / "ext" / f"{cell.name}.pex.spice"
-    if not pex.exists():
-        request.getfixturevalue("built")
-    assert pex.exists(), f"{pex} is missing after the library build"
+    need(request, cell.build / "ext" / f"{cell.name}.pex.spice")
     for label in LABELS:
         assert cd.lib_digest(cd.lib_path(cell, label)) == cd.netlist_digest(cell), \
             f"{cd.lib_path(cell, label).name} is stale: run python -m steadydelaycells.char.cd {cell.name}"

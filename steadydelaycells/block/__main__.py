@@ -126,12 +126,10 @@ def _run(a):
     (design.OUT / "results.json").write_text(json.dumps(res, indent=1, default=str))
     md = report.write(res, built_view(REPO / "reports" / "block.md"))
     print(f"block report           {md} ({res['seconds']:.0f} s)")
+    # every step's verdict (VERDICTS: DRC counts, LVS, SPICE against STA) is in its "ok"
     bad = [k for k, v in res.items() if isinstance(v, dict) and not v.get("ok", True)]
-    bad += [k for k, v in res.items() if k.endswith(("_magic_drc", "_klayout_drc")) and v.get("count")]
-    bad += [k for k, v in res.items() if k.endswith("_lvs") and not v.get("match")]
-    bad += [k for k, v in res.items() if k.endswith("_router_drc") and v.get("violations")]
     if bad:
-        print(f"block: short or failing: {' '.join(sorted(set(bad)))}")
+        print(f"block: short or failing: {' '.join(sorted(bad))}")
     return 1 if bad else 0
 
 

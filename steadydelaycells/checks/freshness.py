@@ -3,12 +3,8 @@ copy the build regenerated under build/views/ (same relative path), byte for byt
 the writers are never imported, so a damaged copy is judged exactly as a real one."""
 from pathlib import Path
 
-from .. import REPO, built_view
-
-
-def _rel(p: Path) -> str:
-    p = Path(p).resolve()
-    return str(p.relative_to(REPO)) if p.is_relative_to(REPO) else str(p)
+from .. import built_view
+from ..files import rel
 
 
 def differ(committed: Path, built: Path = None) -> str:
@@ -16,9 +12,9 @@ def differ(committed: Path, built: Path = None) -> str:
     committed = Path(committed)
     built = Path(built) if built else built_view(committed)
     if not built.exists():
-        return f"{_rel(built)} was not regenerated: the build wrote no copy of {_rel(committed)}"
+        return f"{rel(built)} was not regenerated: the build wrote no copy of {rel(committed)}"
     if not committed.exists():
-        return f"{_rel(committed)} is not committed: run make views and commit it"
+        return f"{rel(committed)} is not committed: run make views and commit it"
     a, b = committed.read_bytes(), built.read_bytes()
     if a == b:
         return ""
@@ -30,10 +26,6 @@ def differ(committed: Path, built: Path = None) -> str:
 
     def show(lines, line):      # the differing part of the line, with some context before it
         return repr(line[lo:col + 50]) if n < len(lines) else "end of file"
-    return (f"{_rel(committed)} is stale: line {n + 1} col {col + 1} is {show(la, x)}, the build's {_rel(built)} "
+    return (f"{rel(committed)} is stale: line {n + 1} col {col + 1} is {show(la, x)}, the build's {rel(built)} "
             f"has {show(lb, y)}; run make views and commit it")
 
-
-def stale(committed_paths) -> list:
-    """One line per committed view that differs from (or lacks) its regenerated copy."""
-    return [d for d in (differ(p) for p in committed_paths) if d]

@@ -55,14 +55,13 @@ import argparse
 import itertools
 import json
 import math
-import os
 import re
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from .. import BUILD, REPO, built_view, catalog, env
+from .. import BUILD, REPO, built_view, catalog, env, files
 from .. import results as build_results
 from . import functional, spice
 
@@ -1007,12 +1006,7 @@ def run(names=(), jobs=None, out: Path = REPORT, quiet=False, work: Path = WORK)
                       flush=True)
     order = [c.name for c in cells]
     missing = {n: missing[n] for n in order if n in missing}
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    text = report(results, missing)
-    tmp = out.with_suffix(out.suffix + ".tmp")
-    tmp.write_text(text)
-    os.replace(tmp, out)
+    out = files.write(out, report(results, missing))
     return {"results": results, "missing": missing, "report": out}
 
 

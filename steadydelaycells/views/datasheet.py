@@ -19,11 +19,10 @@ by adding its writer.
 """
 import argparse
 import json
-import os
 import sys
 from pathlib import Path
 
-from .. import BUILD, REPO, catalog
+from .. import BUILD, REPO, catalog, files
 from .. import results as build_results
 from ..char import libread
 from ..sim import cdbench, spice
@@ -785,28 +784,31 @@ def unusable(cell) -> str:
 
 
 def write(cell) -> Path:
-    p = path(cell)
-    p.parent.mkdir(parents=True, exist_ok=True)
-    tmp = p.with_suffix(".md.tmp")
-    tmp.write_text(text(cell))
-    os.replace(tmp, p)
-    return p
+    return files.write(path(cell), text(cell))
+
+
+def write_all(cells) -> dict:
+    """The datasheet of each cell that has a passing build; a cell without one gets none (the build's old
+    one is removed). {cell name: why it has none} for those."""
+    why = {}
+    for cell in cells:
+        why[cell.name] = unusable(cell)
+        if why[cell.name]:
+            cell.built_sheet.unlink(missing_ok=True)
+        else:
+            write(cell)
+    return {n: w for n, w in why.items() if w}
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="steadydelaycells.views.datasheet")
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv)
-    rc = 0
-    for cell in catalog.select(a.cells):
-        why = unusable(cell)
-        if why:
-            cell.built_sheet.unlink(missing_ok=True)
-            print(f"{cell.name:12s} no datasheet: {why}")
-            rc = 1
-            continue
-        print(f"{cell.name:12s} -> {rel(write(cell))}")
-    return rc
+    cells = catalog.select(a.cells)
+    none = write_all(cells)
+    for cell in cells:
+        print(f"{cell.name:12s} " + (f"no datasheet: {none[cell.name]}" if cell.name in none else f"-> {rel(path(cell))}"))
+    return 1 if none else 0
 
 
 if __name__ == "__main__":

@@ -16,9 +16,10 @@ An arc of a clocked (CD) cell is written the same way as a combinational one: e.
   Arc("A", "CLK", None, "non_seq_setup_falling", {"rise_constraint": ...})
 a constraint arc sits on the constrained pin and uses rise_constraint/fall_constraint tables.
 """
-import os
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from .. import files
 
 DECIMALS = 7
 NUM = "{:." + str(DECIMALS) + "f}"
@@ -316,15 +317,8 @@ def write(path, lib_name: str, corner: Corner, cells, thresholds=None) -> Path:
 
 
 def write_text(path, text: str) -> Path:
-    """Write text to path (only if it changed; through a temporary file, so that an interrupted run
-    never leaves half a library) and return the path."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    if not path.exists() or path.read_text() != text:
-        tmp = path.with_name(path.name + ".tmp")
-        tmp.write_text(text)
-        os.replace(tmp, path)
-    return path
+    """Write text to path (only if it changed; an interrupted run never leaves half a library)."""
+    return files.write(path, text)
 
 
 def _split(text: str) -> tuple:

@@ -3,10 +3,9 @@
 The only command that writes them. Run it after `make` (LEF, Verilog, datasheets, reports/compare.md),
 `make block` (reports/block.md) and `python -m steadydelaycells.char.hsval` (reports/characteriser.md);
 review the diff and commit. A view the build did not regenerate is left as it is and named."""
-import shutil
 import sys
 
-from .. import REPO, built_view, catalog
+from .. import REPO, built_view, catalog, files
 
 
 def main(argv=None) -> int:
@@ -19,10 +18,7 @@ def main(argv=None) -> int:
         if p.exists() and p.read_bytes() == b.read_bytes():
             same += 1
             continue
-        p.parent.mkdir(parents=True, exist_ok=True)
-        tmp = p.with_name(p.name + ".tmp")
-        shutil.copyfile(b, tmp)
-        tmp.replace(p)
+        files.write(p, b.read_bytes())
         copied.append(str(p.relative_to(REPO)))
     for c in copied:
         print(f"refreshed {c}")
