@@ -20,7 +20,8 @@ def write(path, data) -> Path:
     mode = "b" if isinstance(data, bytes) else ""
     if path.exists() and (path.read_bytes() if mode else path.read_text()) == data:
         return path
-    tmp = path.with_name(path.name + ".tmp")
+    # the temporary file is the writer's own: parallel workers may write one file (magic.finish)
+    tmp = path.with_name(f"{path.name}.{os.getpid()}.tmp")
     with open(tmp, "w" + mode) as f:
         f.write(data)
     os.replace(tmp, path)

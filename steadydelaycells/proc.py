@@ -80,8 +80,6 @@ class Hung(RuntimeError):
     """A tool ran past its guard (it was killed, with every process it started)."""
 
 
-
-
 def _log(tool: str, key: str, seconds: float, folder, note: str = ""):
     LOG.parent.mkdir(parents=True, exist_ok=True)
     line = f"{tool}\t{key}\t{seconds:.2f}\t{rel(folder)}" + (f"\t{note}" if note else "") + "\n"

@@ -13,7 +13,7 @@ import sys
 import time
 import traceback
 
-from .. import REPO, built_view, catalog, env, lock
+from .. import REPO, built_view, catalog, env, files, lock
 from . import design, orfs, pathsim, pinaccess, report, signoff, simulate, sta
 
 PERIOD_NS = {"cd": 4.0, "static": 2.5}
@@ -123,7 +123,7 @@ def _run(a):
     for v in (["cd", "static"] if a.only is None else [a.only]):
         run_variant(v, p, res, a.jobs)
     res["seconds"] = round(time.monotonic() - t0, 1)
-    (design.OUT / "results.json").write_text(json.dumps(res, indent=1, default=str))
+    files.write(design.OUT / "results.json", json.dumps(res, indent=1, default=str))
     md = report.write(res, built_view(REPO / "reports" / "block.md"))
     print(f"block report           {md} ({res['seconds']:.0f} s)")
     # every step's verdict (VERDICTS: DRC counts, LVS, SPICE against STA) is in its "ok"

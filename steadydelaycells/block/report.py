@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from .. import env, proc
+from .. import env, files, proc
 from . import pathsim
 
 
@@ -171,7 +171,4 @@ def write(res: dict, path: Path) -> Path:
             L += [f"{v} critical path, SPICE against OpenSTA: {_pct(r['rel_error'])} ({'within' if ok else 'outside'} "
                   f"the {100 * pathsim.SPICE_STA_TOL:.0f} % of issue 6{'' if ok else '; listed in UNMET.md'}).", ""]
     L += ["Picture of the routed block: build/block/block.png (when routed).", ""]
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(L))
-    return path
+    return files.write(path, "\n".join(L))

@@ -2,7 +2,7 @@
 import re
 from pathlib import Path
 
-from .. import env, proc
+from .. import env, files, proc
 
 
 class MagicError(RuntimeError):
@@ -125,11 +125,6 @@ def finish(lvs: Path = None, pex: Path = None):
     workers call it on the same cached hs extraction while others read it (sim/compare.py)."""
     for p in (lvs, pex):
         if p is not None:
-            _rewrite(p, canonical_netlist(p.read_text()))
+            files.write(p, canonical_netlist(p.read_text()))
     if pex is not None:
-        _rewrite(pex, with_lod(pex.read_text()))
-
-
-def _rewrite(path: Path, text: str):
-    if path.read_text() != text:
-        path.write_text(text)
+        files.write(pex, with_lod(pex.read_text()))

@@ -7,7 +7,7 @@ timing belongs to the Liberty view.
 """
 from pathlib import Path
 
-from .. import REPO
+from .. import REPO, files
 from ..catalog import Cell
 
 
@@ -110,12 +110,7 @@ def write_verilog_dr(cell: Cell) -> str:
 
 def write(cell: Cell, path: Path = None) -> Path:
     """Write the model to the build's copy (build/views/..., or path); rewrite only when the text changed."""
-    path = Path(path) if path else cell.built_verilog
-    text = write_verilog(cell)
-    if not path.exists() or path.read_text() != text:
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
-    return path
+    return files.write(Path(path) if path else cell.built_verilog, write_verilog(cell))
 
 
 def main(argv=None):
