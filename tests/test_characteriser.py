@@ -69,9 +69,7 @@ def test_timing_tables_within_bounds(validation, cell):
 
 def test_committed_report_is_regenerated(validation):
     """reports/characteriser.md equals the report of this validation, regenerated into build/views/."""
-    hsval.REPORT.parent.mkdir(parents=True, exist_ok=True)
-    hsval.REPORT.write_text(hsval.report_text(validation))
-    assert REPO / "build" in hsval.REPORT.parents
+    assert REPO / "build" in hsval.write_report(validation).parents
     assert freshness.differ(REPO / "reports" / "characteriser.md") == ""
 
 

@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import BUILD, REPO, built_view, env, proc
+from .. import BUILD, REPO, built_view, env, files, proc
 from ..checks import magic
 from ..sim import spice
 from ..views import liberty as lib
@@ -294,12 +294,14 @@ def report_text(vals: dict) -> str:
     return "\n".join(L)
 
 
+def write_report(vals: dict) -> Path:
+    """The report of a validation, into build/views/ (`make views` copies it to reports/)."""
+    return files.write(REPORT, report_text(vals))
+
+
 def main(argv=None):
     vals = validate()
-    text = report_text(vals)
-    REPORT.parent.mkdir(parents=True, exist_ok=True)
-    REPORT.write_text(text)
-    print(text)
+    print(write_report(vals).read_text())
     ok = all(passes(v) for v in vals.values())
     print(f"wrote {REPORT.relative_to(REPO)}; acceptance {'met' if ok else 'NOT met'}")
     raise SystemExit(0 if ok else 1)
