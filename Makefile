@@ -10,8 +10,10 @@ CELL ?=
 export PYTHONPYCACHEPREFIX := $(CURDIR)/build/pycache
 
 UNMET ?= UNMET.md
+# the rows of its table (header and separator lines not counted)
+UNMET_ROWS = grep '^|' $(UNMET) | tail -n +3 | grep -c '^|' || true
 
-.PHONY: all library check test clean venv block views release release-check
+.PHONY: all library check test clean venv block views release release-check unmet
 
 all: library
 
@@ -44,9 +46,15 @@ views: $(STAMP)
 
 # No release is cut while UNMET.md holds a row, nor from a tree with uncommitted changes.
 release-check:
-	@n=$$(grep '^|' $(UNMET) | tail -n +3 | grep -c '^|' || true); \
+	@n=$$($(UNMET_ROWS)); \
 	if [ "$$n" -gt 0 ]; then echo "error: $(UNMET) holds $$n rows (unmet figures, parts not built): no release is cut while it holds a row"; exit 1; fi; \
 	echo "$(UNMET) holds no row"
+
+# The list with its count, header and rows (.ci/run prints it last). No reader in a pipe stops early
+# (head did: grep died of SIGPIPE and .ci/run, under pipefail, exited 141 after the header).
+unmet:
+	@echo "unmet figures and parts not built ($(UNMET)): $$($(UNMET_ROWS)) rows"; \
+	grep '^|' $(UNMET) | sed 2d
 
 release: release-check
 	@test -z "$$(git status --porcelain)" || { echo "error: the tree has uncommitted changes: commit them before a release"; exit 1; }

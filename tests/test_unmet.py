@@ -108,18 +108,28 @@ def test_mark_helper_refuses_a_wrong_row():
         unmet.xfail("th22")
 
 
-@pytest.mark.parametrize("n_rows", [0, 1, 22])
-def test_release_refuses_while_the_list_holds_a_row(n_rows):
-    """make release-check (the gate of make release) passes on an empty table and refuses one row."""
-    lines = _unmet_lines()
+def _table_of(n_rows):
+    """A copy of UNMET.md whose table holds n_rows rows (its own rows, repeated as needed): (path, head, rows)."""
+    lines = unmet.PATH.read_text().splitlines()
     table = [ln for ln in lines if ln.startswith("|")]
     head, body = table[:2], table[2:]
     rows = (body * (1 + n_rows // max(1, len(body))))[:n_rows]
     f = WORK / f"unmet_{n_rows}.md"
     f.parent.mkdir(parents=True, exist_ok=True)
     f.write_text("\n".join([*lines[:lines.index(table[0])], *head, *rows]) + "\n")
-    r = proc.run(["make", "-s", "release-check", f"UNMET={f}"], guard="make_release_check", cwd=ROOT,
-                 capture_output=True, text=True)
+    return f, head, rows
+
+
+def _make(target, f):
+    return proc.run(["make", "-s", target, f"UNMET={f}"], guard="make_release_check", cwd=ROOT,
+                    capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("n_rows", [0, 1, 22])
+def test_release_refuses_while_the_list_holds_a_row(n_rows):
+    """make release-check (the gate of make release) passes on an empty table and refuses one row."""
+    f, _, _ = _table_of(n_rows)
+    r = _make("release-check", f)
     if n_rows == 0:
         assert r.returncode == 0 and r.stdout.strip() == f"{f} holds no row", r.stdout + r.stderr
     else:
@@ -128,5 +138,11 @@ def test_release_refuses_while_the_list_holds_a_row(n_rows):
                                     "no release is cut while it holds a row"), r.stdout
 
 
-def _unmet_lines():
-    return unmet.PATH.read_text().splitlines()
+@pytest.mark.parametrize("n_rows", [0, 1, 22, 2000])
+def test_list_printed_whole(n_rows):
+    """make unmet (the last lines of .ci/run): the count, the header and every row, and exit 0; 2000 rows
+    are more than one pipe buffer, where a reader that stops early would kill the writer (SIGPIPE)."""
+    f, head, rows = _table_of(n_rows)
+    r = _make("unmet", f)
+    assert r.returncode == 0, r.stdout[-500:] + r.stderr
+    assert r.stdout.splitlines() == [f"unmet figures and parts not built ({f}): {n_rows} rows", head[0], *rows]

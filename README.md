@@ -30,6 +30,7 @@ the build, the block and the test suite before they start, with a one-line messa
 - `make views`: copies the regenerated views and reports (`build/views/`) over the committed files, to
   review and commit. The only command that writes them.
 - `make release`: refuses while UNMET.md holds a row or the tree has uncommitted changes; else tags the version.
+- `make unmet`: prints UNMET.md's table with its count of rows (the last lines of `.ci/run`).
 - `make clean`: removes `build/`.
 - Before anything is deleted or written, `make` and `make block` check the kit, the tools, each selected cell's
   CDL and stick plan (`steadydelaycells/cdl.py`; an error names file and line) and, for the block, that every
