@@ -1,11 +1,21 @@
-# One clock; SDC_PERIOD (ns) from the environment (steadydelaycells.block sets it per variant).
+# The block's constraints: every value from the block spec (block/spec.mk, named by SDC_SPEC in the
+# environment; block/config.mk sets it). SDC_VARIANT (cd | static) picks the flow's period; sta.py sets
+# SDC_PERIOD to search the min period, the high time fixed.
 current_design $::env(DESIGN_NAME)
-set period [expr {[info exists ::env(SDC_PERIOD)] ? $::env(SDC_PERIOD) : 4.0}]
-create_clock -name clk -period $period [get_ports clk]
-# I/O budget of a fifth of the period each side (ORFS designs' habit): an input delay of 0 is shorter
-# than the clock tree's insertion delay, so every input register showed a hold violation and CTS ran
-# out of hold buffers (RSZ-0060)
-set io_delay [expr {0.2 * $period}]
-set_input_delay $io_delay -clock clk [all_inputs -no_clocks]
-set_output_delay $io_delay -clock clk [all_outputs]
-set_load 0.005 [all_outputs]
+set sdc_spec [dict create]
+set fh [open $::env(SDC_SPEC) r]
+foreach line [split [read $fh] "\n"] {
+  if {[regexp {^\s*(SPEC_\w+)\s*=\s*(.*?)\s*$} $line -> key value]} { dict set sdc_spec $key $value }
+}
+close $fh
+set period [expr {[info exists ::env(SDC_PERIOD)] ? $::env(SDC_PERIOD)
+                  : [dict get $sdc_spec SPEC_PERIOD_[string toupper $::env(SDC_VARIANT)]]}]
+# a short high phase: the CD cells pre-discharge while clk is high and evaluate while it is low
+create_clock -name clk -period $period -waveform [list 0 [dict get $sdc_spec SPEC_HIGH]] [get_ports clk]
+set_input_delay [dict get $sdc_spec SPEC_INPUT_DELAY] -clock clk [all_inputs -no_clocks]
+set_output_delay [dict get $sdc_spec SPEC_OUTPUT_DELAY] -clock clk [all_outputs]
+set_input_transition [dict get $sdc_spec SPEC_INPUT_TRANSITION] [all_inputs]
+set_load [dict get $sdc_spec SPEC_OUTPUT_LOAD] [all_outputs]
+set_max_transition [dict get $sdc_spec SPEC_MAX_TRANSITION] [current_design]
+set_timing_derate -early [dict get $sdc_spec SPEC_DERATE_EARLY]
+set_timing_derate -late [dict get $sdc_spec SPEC_DERATE_LATE]

@@ -12,7 +12,7 @@ from pathlib import Path
 from . import BUILD, REPO, catalog, cdl, env, files, lock
 
 # every program the build, the block and the test suite run (yosys and make: the block's ORFS flow)
-TOOLS = ("magic", "netgen", "klayout", "ngspice", "iverilog", "vvp", "openroad", "sta", "yosys", "make")
+TOOLS = ("magic", "netgen", "klayout", "ngspice", "iverilog", "vvp", "openroad", "sta", "yosys", "make", "tclsh")
 
 
 def preflight():

@@ -1,6 +1,8 @@
 """Run OpenROAD-flow-scripts on block/config.mk, with WORK_HOME inside build/block/<variant>.
 
-    r = run("cd", env_extra, period_ns)   -> Run(ok, seconds, results, logs, reports, log)
+    r = run("cd", env_extra)   -> Run(ok, seconds, results, logs, reports, log)
+
+The constraints (period, high time, I/O) are block/spec.mk's, read by block/constraint.sdc.
 """
 from __future__ import annotations
 
@@ -45,8 +47,7 @@ def work_dir(variant: str) -> Path:
     return OUT / variant
 
 
-def run(variant: str, env_extra: dict, period_ns: float, jobs: int | None = None, fresh=True,
-        target: str = "") -> Run:
+def run(variant: str, env_extra: dict, jobs: int | None = None, fresh=True, target: str = "") -> Run:
     """The whole flow (synthesis to 6_final.gds); one line per ORFS stage on stdout."""
     work = work_dir(variant)
     if fresh and work.exists():
@@ -54,7 +55,8 @@ def run(variant: str, env_extra: dict, period_ns: float, jobs: int | None = None
         shutil.rmtree(work)
     work.mkdir(parents=True, exist_ok=True)
     flow = env.flow_home()
-    e = dict(os.environ, **env_extra, SDC_VARIANT=variant, SDC_PERIOD=str(period_ns), TMPDIR="/tmp")
+    e = dict(os.environ, **env_extra, SDC_VARIANT=variant, TMPDIR="/tmp")
+    e.pop("SDC_PERIOD", None)   # the SDC takes the variant's period from the spec
     jobs = jobs or min(env.cpus(), 3)
     cmd = ["make", "-f", str(flow / "Makefile"), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
            f"NUM_CORES={jobs}", f"FLOW_HOME={flow}"] + ([target] if target else [])
