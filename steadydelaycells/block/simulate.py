@@ -29,7 +29,7 @@ def run(p: Plan, src: dict, workdir: Path = OUT / "sim") -> dict:
         m.write_text(delayed_model(c.built_verilog.read_text()))
         models.append(m)
     files = [TB, REPO / "block" / "sdc_block.v", REPO / "block" / "sdc_adders.v",
-             REPO / "block" / "sdc_block_static.v", src["wrap"], src["every"], *models]
+             REPO / "block" / "sdc_block_static.v", src["wrap"], src["every"], src["step"], *models]
     exe = workdir / "block_tb.vvp"
     c = proc.run([env.tool("iverilog"), "-g2012", "-o", str(exe), *map(str, files)], guard="iverilog_block",
                  cwd=workdir, capture_output=True, text=True)
