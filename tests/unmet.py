@@ -54,6 +54,6 @@ def param(test: str, pid: str, *values):
 
 
 def mark(test: str):
-    """The strict xfail of the row that names the unparametrised `test`, or a mark that does nothing."""
+    """The strict xfail of the row that names the unparametrised `test`, or a decorator that does nothing."""
     rid = _row_naming(test)
-    return xfail(rid) if rid else pytest.mark.usefixtures()
+    return xfail(rid) if rid else (lambda f: f)

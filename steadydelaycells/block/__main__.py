@@ -14,9 +14,8 @@ import time
 import traceback
 
 from .. import REPO, built_view, catalog, env, files, lock
-from . import design, orfs, pathsim, pinaccess, report, signoff, simulate, sta
+from . import design, orfs, pathsim, pinaccess, report, signoff, simulate, spec, sta
 
-PERIOD_NS = {"cd": 4.0, "static": 2.5}
 # a step is ok only when its check holds, not merely when it ran
 VERDICTS = {"_router_drc": lambda r: r["violations"] == 0, "_magic_drc": lambda r: r["count"] == 0,
             "_klayout_drc": lambda r: r["count"] == 0, "_lvs": lambda r: bool(r["match"]),
@@ -48,6 +47,8 @@ def step(res: dict, name: str, fn, *args):
 
 
 def run_variant(variant: str, p, res: dict, jobs: int):
+    s = spec.read()
+    period = s.period(variant)
     # no result of an earlier run may stand in for this one (orfs.run clears it too, but only once it runs)
     shutil.rmtree(orfs.work_dir(variant), ignore_errors=True)
     r = step(res, f"{variant}_flow", lambda: _flow(variant, p, jobs))
@@ -57,15 +58,16 @@ def run_variant(variant: str, p, res: dict, jobs: int):
     odb = run.results / ("6_final.odb" if routed else "4_cts.odb")
     if odb.exists():
         step(res, f"{variant}_sta", lambda: {**sta.run(odb, run.results / "6_final.spef" if routed else None, lib,
-                                                        variant == "cd", PERIOD_NS[variant], run.work / "sta"),
+                                                        variant == "cd", period, run.work / "sta"),
                                              "stage": "routed" if routed else "cts (placement RC)"})
         step(res, f"{variant}_area", lambda: report.area(odb))
         if routed:
             # SPICE of the critical path (delay vs STA; energy per add at the block's min period)
             mp = (res.get(f"{variant}_sta") or {}).get("min_period_ns")
             step(res, f"{variant}_spice", lambda: pathsim.run(odb, run.results / "6_final.spef", lib, variant == "cd",
-                                                              PERIOD_NS[variant], run.work / "spice",
-                                                              energy_period=mp or PERIOD_NS[variant]))
+                                                              period, run.work / "spice",
+                                                              energy_period=mp or period,
+                                                              high=s.num("SPEC_HIGH"), corners=s.corners))
     if not routed:
         return
     step(res, f"{variant}_router_drc", lambda: signoff.router_drc(run))
@@ -82,7 +84,7 @@ def run_variant(variant: str, p, res: dict, jobs: int):
 
 
 def _flow(variant, p, jobs):
-    r = orfs.run(variant, design.flow_env(p), PERIOD_NS[variant], jobs=jobs)
+    r = orfs.run(variant, design.flow_env(p), jobs=jobs)
     stage = orfs.last_stage(r)
     if not r.ok:
         raise RuntimeError(f"flow stopped in {stage}: {orfs.first_error(r)}")
@@ -107,7 +109,10 @@ def _run(a):
     p = design.plan()
     # a cell left out of the block is a failure of the run, not a smaller block
     res["plan"] = {"ok": not p.short, "wrap": p.wrap, "adders": p.adders, "extras": p.extras, "short": p.short,
-                   "catalog": len(catalog.all_cells())}
+                   "catalog": len(catalog.all_cells()), "phase_cell": design.PHASE_CELL}
+    res["spec"] = dict(spec.read())
+    # the CD cells' minimum pre-discharge pulses (their datasheets'), which the high time must cover
+    res["pulse_needs"] = design.pulse_needs(p)
     print(f"block plan             {len(p.cells)} of {len(catalog.all_cells())} cells "
           f"(carry wrapper: {p.wrap}); not in the block: {', '.join(f'{k} ({v})' for k, v in p.short.items()) or '-'}",
           flush=True)

@@ -37,10 +37,11 @@ import shutil
 from pathlib import Path
 
 from .. import catalog, env, proc
+from . import spec as block_spec
 from ..sim import compare, functional, spice
 
 VDD = 1.8
-SPICE_STA_TOL = 0.15     # the critical path in SPICE against OpenSTA: within this fraction (issue 6)
+SPICE_STA_TOL = block_spec.read().num("SPEC_SPICE_STA_TOL")   # the critical path in SPICE against OpenSTA
 CLK_RAMP_PS = 10.0
 T_IN_PS = 300.0
 NCYC = {1.0: 16, 0.1: 40}
@@ -60,7 +61,7 @@ def _esc(name: str) -> str:
 
 
 def sta_tcl(odb: Path, spef: Path | None, libs: list, cd: bool, period: float, rpt: Path) -> str:
-    from .sta import HS_LIB  # noqa: F401  (same libraries as sta.py)
+    from .sta import SDC
     reads = "\n".join(f"read_liberty {{{l}}}" for l in libs)
     rc = env.hs_platform() / "setRC.tcl"
     spef_cmd = f"read_spef {{{spef}}}" if spef else f"source {{{rc}}}\nestimate_parasitics -placement"
@@ -69,10 +70,11 @@ def sta_tcl(odb: Path, spef: Path | None, libs: list, cd: bool, period: float, r
 {reads}
 read_db {{{odb}}}
 {spef_cmd}
-create_clock -name clk -period {period} [get_ports clk]
-set_input_delay 0 -clock clk [all_inputs -no_clocks]
-set_output_delay 0 -clock clk [all_outputs]
-set_load 0.005 [all_outputs]
+set ::env(DESIGN_NAME) {"sdc_block" if cd else "sdc_block_static"}
+set ::env(SDC_VARIANT) {"cd" if cd else "static"}
+set ::env(SDC_SPEC) {{{block_spec.PATH}}}
+set ::env(SDC_PERIOD) {period}
+read_sdc {{{SDC}}}
 set_propagated_clock [all_clocks]
 set regs {{}}
 foreach p [get_pins -quiet -of_objects [get_cells -quiet -filter "ref_name =~ sky130_fd_sc_hs__df*"] -filter "direction == input"] {{
@@ -81,6 +83,7 @@ foreach p [get_pins -quiet -of_objects [get_cells -quiet -filter "ref_name =~ sk
 report_checks -path_delay max {edge} [get_clocks clk] -to $regs -format full_clock_expanded -fields {{input_pin slew cap}} -digits 5 > {{{rpt}}}
 set fh [open {{{rpt}}} r]; set text [read $fh]; close $fh
 set insts {{}}
+set clknets {{}}
 foreach line [split $text "\\n"] {{
   if {{[string match "*data arrival time*" $line]}} break
   if {{[regexp {{[v^] (\\S+)/(\\S+) \\((\\S+)\\)\\s*$}} $line -> inst port ref]}} {{
@@ -108,9 +111,35 @@ foreach inst $insts {{
       set vals {{}}
       foreach v [list $af $sf $ar $sr] {{ lappend vals [expr {{$v eq "" ? "NA" : $v}}] }}
       puts "SDC_PIN $inst $port input $nn $cap $isclk [join $vals]"
+      if {{$isclk && $nn ne "-"}} {{ lappend clknets $nn }}
     }}
   }}
 }}
+# the cells that drive the clock pins of the path's cells, back to clk's port: each net once, with its
+# total capacitance (pins and wire), its driver and the driver's input net
+proc esc {{name}} {{ return [string map {{[ \\\\[ ] \\\\]}} $name] }}
+proc net_of {{name}} {{ return [get_nets [esc $name]] }}
+proc total_cap {{net}} {{
+  # (the body runs in with_output_to_variable's own scope: the name goes in as a word of it)
+  with_output_to_variable v [list report_net -digits 6 [esc $net]]
+  if {{[regexp {{Total capacitance:\\s*([\\d.]+)}} $v -> c]}} {{ return $c }}
+  return 0
+}}
+proc dump_net {{net}} {{
+  if {{[info exists ::seen($net)]}} return
+  set ::seen($net) 1
+  set drv [get_pins -quiet -of_objects [net_of $net] -filter "direction == output"]
+  if {{$drv eq ""}} {{ puts "SDC_NET $net [total_cap $net] - - - - - 0"; return }}
+  set inst [get_cells -of_objects $drv]
+  set ref [get_property $inst ref_name]
+  set q [lindex [get_pins -of_objects $inst -filter "direction == input"] 0]
+  set in_net [get_full_name [get_nets -of_objects $q]]
+  set lp [get_lib_pins -quiet $ref/[get_property $q lib_pin_name]]
+  set cap [expr {{$lp eq "" ? 0 : [get_property $lp capacitance]}}]
+  puts "SDC_NET $net [total_cap $net] [get_full_name $inst] $ref [get_property $drv lib_pin_name] [get_property $q lib_pin_name] $in_net $cap"
+  dump_net $in_net
+}}
+foreach n $clknets {{ dump_net $n }}
 puts "SDC_DONE"
 """
 
@@ -160,7 +189,7 @@ def sta_path(odb, spef, our_lib, cd, period, workdir: Path) -> dict:
     if "SDC_DONE" not in log:
         raise PathSimError(f"OpenSTA did not finish the path dump, see {workdir / 'path.log'}")
     path = parse_report(rpt.read_text())
-    insts = {}
+    insts, nets = {}, {}
     for line in log.splitlines():
         f = line.split()
         if not f:
@@ -173,7 +202,11 @@ def sta_path(odb, spef, our_lib, cd, period, workdir: Path) -> dict:
             num = [None if x in ("INF", "-INF", "NA") else float(x) for x in f[7:11]]
             insts[f[1]]["pins"][f[2]] = {"dir": "input", "net": f[4], "cap": float(f[5]), "clock": f[6] == "1",
                                          "arr_fall": num[0], "slew_fall": num[1], "arr_rise": num[2], "slew_rise": num[3]}
+        elif f[0] == "SDC_NET":
+            nets[f[1]] = {"cap": float(f[2]), "inst": None if f[3] == "-" else f[3], "ref": f[4], "out": f[5],
+                          "in": f[6], "in_net": f[7], "in_cap": float(f[8])}
     path["insts"] = insts
+    path["clock_nets"] = nets
     return path
 
 
@@ -269,35 +302,35 @@ def pwl(points) -> str:
     return "PWL(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
 
 
-def build(path: dict, cd: bool, workdir: Path, period: float, activity: float | None, seed: int = SEED) -> dict:
-    """Netlist text of the path: delay bench (activity None) or energy bench (random side inputs)."""
+def build(path: dict, cd: bool, workdir: Path, period: float, activity: float | None, seed: int = SEED,
+          high: float | None = None, vdd: float = VDD) -> dict:
+    """Netlist text of the path: delay bench (activity None) or energy bench (random side inputs).
+    `high`: clk's high time (ns; the spec's), `vdd`: the corner's supply."""
     pts, insts = path["points"], path["insts"]
     T = period * 1e-9
-    t_edge = 0.5 * T if cd else T            # the measured clock edge (CD: the fall; static: the 2nd rise)
+    H = (high if high is not None else period / 2) * 1e-9
+    t_edge = H if cd else T                  # the measured clock edge (CD: the fall; static: the 2nd rise)
     ncyc = 1 if activity is None else NCYC[activity]
-    t_stop = (1 if cd else 1.5) * T if activity is None else (ncyc + 1) * T + (0.0 if cd else 0.5 * T)
-    rel = lambda a: None if a is None else (a - path["edge0"]) * 1e-9   # STA time -> time after the edge
+    t_stop = (1 if cd else 1.5) * T if activity is None else (ncyc + 1) * T + (0.0 if cd else H)
     name = Net()
-    on_pins = {p["pin"]: p for p in pts}
-    net_of = {}
-    lines, sources, texts, loads = [], [], {}, []
+    lines, sources, texts = [], [], {}
+    net_cap, pin_cap = {}, {}                # node -> routed total C (pF); node -> C of the modelled pins on it
     rnd = random.Random(seed)
 
     def clock_wave(t_rel, ramp):
-        """Ideal clock, t_rel after the port's. CD: high first, falling at k T + T/2, rising at (k + 1) T;
+        """Ideal clock, t_rel after the port's. CD: high first, falling at k T + H, rising at (k + 1) T;
         static: low first, a first rise at 0.2 T (the launching register takes its initial D), then
-        rising at k T and falling at k T + T/2 (k >= 1)."""
+        rising at k T and falling at k T + H (k >= 1)."""
         if cd:
-            w = [(0.0, VDD)]
+            w = [(0.0, vdd)]
             for k in range(ncyc + 1):
-                tf, tr = k * T + 0.5 * T + t_rel, (k + 1) * T + t_rel
-                w += [(tf, VDD), (tf + ramp, 0.0), (tr, 0.0), (tr + ramp, VDD)]
+                tf, tr = k * T + H + t_rel, (k + 1) * T + t_rel
+                w += [(tf, vdd), (tf + ramp, 0.0), (tr, 0.0), (tr + ramp, vdd)]
         else:
             w = [(0.0, 0.0)]
             for k in range(ncyc + 2):
                 tr = (k * T if k else 0.2 * T) + t_rel
-                tf = (k * T if k else 0.2 * T) + 0.5 * T + t_rel
-                w += [(tr, 0.0), (tr + ramp, VDD), (tf, VDD), (tf + ramp, 0.0)]
+                w += [(tr, 0.0), (tr + ramp, vdd), (tr + H, vdd), (tr + H + ramp, 0.0)]
         return w
 
     def random_wave(initial, t_change):
@@ -306,12 +339,20 @@ def build(path: dict, cd: bool, workdir: Path, period: float, activity: float | 
             vals.append(v)
             if activity is not None and rnd.random() < activity:
                 v = 1 - v
-        w = [(0.0, VDD * vals[0])]
+        w = [(0.0, vdd * vals[0])]
         for k in range(1, len(vals)):
             if vals[k] != vals[k - 1]:
                 t = k * T + t_change
-                w += [(t, VDD * vals[k - 1]), (t + 50e-12, VDD * vals[k])]
+                w += [(t, vdd * vals[k - 1]), (t + 50e-12, vdd * vals[k])]
         return w
+
+    def instance(ref, conn):
+        if ref not in texts:
+            texts[ref] = subckt_text(ref, workdir)
+        for q in texts[ref][1]:
+            if q in SUPPLY:
+                conn[q] = SUPPLY[q]
+        lines.append(f"X{len(lines)} " + " ".join(conn[q] for q in texts[ref][1]) + f" {ref}")
 
     # the clock port
     clk = name("clk")
@@ -322,8 +363,31 @@ def build(path: dict, cd: bool, workdir: Path, period: float, activity: float | 
         if p["inst"] is None:
             continue
         by_inst.setdefault(p["inst"], []).append(i)
+    on_nets = {"clk"} | {insts[i]["pins"][pts[k]["port"]]["net"] for i, ks in by_inst.items() for k in ks
+                         if insts[i]["pins"].get(pts[k]["port"], {}).get("dir") == "output"}
+    clock_nets = path.get("clock_nets", {})
+    driven = set()
+
+    def clock_node(net):
+        """The node of a clock net; the cells that drive it (back to the path or clk's port) instantiated."""
+        node = name(net)
+        if net in on_nets or net in driven:
+            return node
+        d = clock_nets.get(net)
+        if d is None or d["inst"] is None:
+            if net != "clk":
+                raise PathSimError(f"clock net {net}: no driver found back to clk")
+            return node
+        driven.add(net)
+        net_cap[node] = d["cap"]
+        src = clock_node(d["in_net"])
+        pin_cap[src] = pin_cap.get(src, 0.0) + d["in_cap"]
+        instance(d["ref"], {d["in"]: src, d["out"]: node})
+        return node
+
     prev_net = clk
     meas = [(pts[0]["pin"], clk, pts[0]["edge"], pts[0]["time"])]
+    leads = []                               # (instance, its CLK node, its on-path data node): D-Q stages
     n_src = 0
     for inst, idx in by_inst.items():
         ref = insts[inst]["ref"]
@@ -336,10 +400,12 @@ def build(path: dict, cd: bool, workdir: Path, period: float, activity: float | 
         conn = {}
         if p_in:
             conn[p_in["port"]] = prev_net
+            pin_cap[prev_net] = pin_cap.get(prev_net, 0.0) + pins[p_in["port"]]["cap"]
             meas.append((p_in["pin"], prev_net, p_in["edge"], p_in["time"]))
         if p_out:
             nout = name(pins[p_out["port"]]["net"])
             conn[p_out["port"]] = nout
+            net_cap[nout] = p_out["cap"] or 0.0
             meas.append((p_out["pin"], nout, p_out["edge"], p_out["time"]))
         # side inputs
         inputs = [q for q, d in pins.items() if d["dir"] == "input"]
@@ -366,54 +432,49 @@ def build(path: dict, cd: bool, workdir: Path, period: float, activity: float | 
             if q in conn:
                 continue
             d = pins[q]
+            if d["clock"]:
+                # an off-path clock pin: driven by its own clock cells (phase steps, tree buffers)
+                conn[q] = clock_node(d["net"])
+                pin_cap[conn[q]] = pin_cap.get(conn[q], 0.0) + d["cap"]
+                if cell is not None and cell.family == "cd" and p_in is not None and p_in["port"] != q:
+                    leads.append((inst, conn[q], conn[p_in["port"]]))
+                continue
             node = f"s{n_src}"
             n_src += 1
             conn[q] = node
-            if d["clock"]:
-                # an off-path clock pin: ideal ramp at STA's arrival and slew
-                t = rel(d["arr_fall"] if cd else d["arr_rise"])
-                s = d["slew_fall"] if cd else d["slew_rise"]
-                if t is None:
-                    raise PathSimError(f"no clock arrival at {inst}/{q}")
-                sources.append((f"v{node}", node, clock_wave(t, ramp_s(s))))
-                continue
             v0 = side.get(q, 0)
             if activity is None:
                 if ref.startswith(FLOPS) and q == "D":
-                    # the register holds the opposite first: D flips at clk's first fall
-                    sources.append((f"v{node}", node, [(0.0, VDD * (1 - v0)), (0.5 * T, VDD * (1 - v0)),
-                                                       (0.5 * T + 50e-12, VDD * v0)]))
+                    # the register holds the opposite first: D flips at clk's first fall (0.2 T + H)
+                    t_d = 0.2 * T + H
+                    sources.append((f"v{node}", node, [(0.0, vdd * (1 - v0)), (t_d, vdd * (1 - v0)),
+                                                       (t_d + 50e-12, vdd * v0)]))
                 else:
-                    sources.append((f"v{node}", node, [(0.0, VDD * v0)]))
+                    sources.append((f"v{node}", node, [(0.0, vdd * v0)]))
             else:
-                t_ch = 0.5 * T if ref.startswith(FLOPS) else T_IN_PS * 1e-12
+                t_ch = H if ref.startswith(FLOPS) else T_IN_PS * 1e-12
                 sources.append((f"v{node}", node, random_wave(rnd.randint(0, 1), t_ch)))
         for q in order:
-            if q in SUPPLY:
-                conn[q] = SUPPLY[q]
-            elif q not in conn:
+            if q not in conn and q not in SUPPLY:
                 conn[q] = f"o{n_src}"   # an output off the path (open)
                 n_src += 1
-        lines.append(f"X{len(lines)} " + " ".join(conn[q] for q in order) + f" {ref}")
+        instance(ref, conn)
         if p_out:
-            c_tot = p_out["cap"] or 0.0
-            nxt = pts[pts.index(p_out) + 1] if pts.index(p_out) + 1 < len(pts) else None
-            c_next = 0.0
-            if nxt is not None and nxt["inst"] in by_inst:
-                c_next = insts[nxt["inst"]]["pins"][nxt["port"]]["cap"]
-            loads.append((nout, max(c_tot - c_next, 0.0)))
             prev_net = nout
-    # endpoint (a register D, not instantiated): its load is in the last Cap
-    return {"cells": texts, "insts": lines, "sources": sources, "loads": loads, "meas": meas,
-            "t_edge": t_edge, "t_stop": t_stop, "T": T, "ncyc": ncyc}
+    # each net's routed load less the pins of the cells in the netlist (the endpoint register is not
+    # instantiated: its pin stays in the last net's load)
+    loads = [(node, max(c - pin_cap.get(node, 0.0), 0.0)) for node, c in net_cap.items()]
+    return {"cells": texts, "insts": lines, "sources": sources, "loads": loads, "meas": meas, "leads": leads,
+            "t_edge": t_edge, "t_stop": t_stop, "T": T, "ncyc": ncyc, "vdd": vdd}
 
 
-def deck(b: dict, models: Path, activity: float | None, out: Path) -> str:
-    L = ["* block critical path (steadydelaycells.block.pathsim)", f'.include "{models}"', ".temp 25",
+def deck(b: dict, models: Path, activity: float | None, out: Path, temp: float = 25.0) -> str:
+    L = ["* block critical path (steadydelaycells.block.pathsim)", f'.include "{models}"', f".temp {temp}",
          ".option method=gear"]
     for text, _ in b["cells"].values():
         L.append(text)
-    L.append(f"vdd vdd 0 {VDD}")
+    vdd = b["vdd"]
+    L.append(f"vdd vdd 0 {vdd}")
     for nm, node, w in b["sources"]:
         L.append(f"{nm} {node} 0 {pwl(w)}")
     L += b["insts"]
@@ -423,13 +484,19 @@ def deck(b: dict, models: Path, activity: float | None, out: Path) -> str:
     ctl = [".control", f"tran {'2p' if activity is None else '5p'} {b['t_stop']:.6e}"]
     if activity is None:
         for i, (pin, node, edge, _) in enumerate(b["meas"]):
-            ctl.append(f"meas tran t{i} when v({node})={VDD / 2} {edge}=1 td={b['t_edge'] - 20e-12:.6e}")
+            ctl.append(f"meas tran t{i} when v({node})={vdd / 2} {edge}=1 td={b['t_edge'] - 20e-12:.6e}")
+        # D-Q stages: the fall of the clock pin and of the on-path data pin
+        for i, (_, ck, dn) in enumerate(b["leads"]):
+            ctl.append(f"meas tran lc{i} when v({ck})={vdd / 2} fall=1 td={b['t_edge'] - 20e-12:.6e}")
+            ctl.append(f"meas tran ld{i} when v({dn})={vdd / 2} fall=1 td={b['t_edge'] - 20e-12:.6e}")
         ctl.append(f"echo SDC_CLK_EDGE {b['t_edge']:.6e}")
         for i in range(len(b["meas"])):
             ctl.append(f"echo SDC_T {i} $&t{i}")
+        for i in range(len(b["leads"])):
+            ctl.append(f"echo SDC_LEAD {i} $&lc{i} $&ld{i}")
     else:
         t0, t1 = b["T"], b["T"] * (b["ncyc"] + 1)
-        terms = [f"-{VDD}*i(vdd)"] + [f"-v({node})*i({nm})" for nm, node, _ in b["sources"]]
+        terms = [f"-{vdd}*i(vdd)"] + [f"-v({node})*i({nm})" for nm, node, _ in b["sources"]]
         ctl.append("let ptot = " + " + ".join(terms))
         ctl.append(f"meas tran etot integ ptot from={t0:.6e} to={t1:.6e}")
         ctl.append(f"meas tran evdd integ i(vdd) from={t0:.6e} to={t1:.6e}")
@@ -452,30 +519,39 @@ def ngspice(text: str, workdir: Path, name: str, guard: str) -> str:
     return log
 
 
-def run(odb, spef, our_lib, cd: bool, period: float, workdir: Path, energy_period: float | None = None) -> dict:
-    workdir = Path(workdir).resolve()
-    if workdir.exists():
-        shutil.rmtree(workdir)
-    workdir.mkdir(parents=True)
-    path = sta_path(odb, spef, our_lib, cd, period, workdir)
-    models = spice.write_wrapper("tt", workdir)
-    # delay: one edge, the clock's other edge well after the endpoint
-    last = max(p["time"] for p in path["points"]) - path["edge0"]
-    b = build(path, cd, workdir, max(period, 2 * last + 2.0), None)
-    log = ngspice(deck(b, models, None, workdir), workdir, "delay", guard="ngspice_path_delay")
-    got = {}
+def _floats(log: str, tag: str) -> dict:
+    """{index: [floats or None]} of the `SDC_<tag> i v...` lines of an ngspice log."""
+    out = {}
     for line in log.splitlines():
-        m = re.match(r"SDC_T (\d+) (\S+)", line)
-        if m:
-            try:
-                got[int(m.group(1))] = float(m.group(2))
-            except ValueError:
-                got[int(m.group(1))] = None
+        f = line.split()
+        if len(f) >= 3 and f[0] == f"SDC_{tag}" and f[1].isdigit():
+            vals = []
+            for x in f[2:]:
+                try:
+                    vals.append(float(x))
+                except ValueError:
+                    vals.append(None)
+            out[int(f[1])] = vals
+    return out
+
+
+def delay(path: dict, cd: bool, workdir: Path, period: float, high: float, corner: str) -> dict:
+    """The path's delay bench at `corner`: every on-path pin's arrival and, at each D-Q stage, the lead
+    of its clock's fall over its data's."""
+    c = spice.corner(corner)
+    models = spice.write_wrapper(corner, workdir)
+    # one edge; the clock's other edge well after the endpoint
+    last = max(p["time"] for p in path["points"]) - path["edge0"]
+    b = build(path, cd, workdir, max(period, 2 * last + 2.0), None, high=high, vdd=c.vdd)
+    name = f"delay_{corner}"
+    log = ngspice(deck(b, models, None, workdir, temp=c.temp), workdir, name, guard="ngspice_path_delay")
+    got = {i: v[0] for i, v in _floats(log, "T").items()}
+    where = workdir / name / f"{name}.log"
     if not got:
-        raise PathSimError(f"ngspice gave no delays, see {workdir / 'delay' / 'delay.log'}")
+        raise PathSimError(f"ngspice gave no delays, see {where}")
     t0 = got.get(0)
     if t0 is None:
-        raise PathSimError(f"no clock edge in ngspice, see {workdir / 'delay' / 'delay.log'}")
+        raise PathSimError(f"no clock edge in ngspice, see {where}")
     stages = []
     for i, (pin, node, edge, sta_t) in enumerate(b["meas"]):
         t = got.get(i)
@@ -483,27 +559,64 @@ def run(odb, spef, our_lib, cd: bool, period: float, workdir: Path, energy_perio
                        "spice_ns": None if t is None else round((t - t0) * 1e9, 4)})
     end = stages[-1]
     if end["spice_ns"] is None:
-        raise PathSimError(f"the endpoint {end['pin']} never made its {end['edge']} in ngspice "
-                           f"(see {workdir / 'delay' / 'delay.log'})")
+        raise PathSimError(f"the endpoint {end['pin']} never made its {end['edge']} in ngspice at {corner} "
+                           f"(see {where})")
+    leads = []
+    for i, (ck, dn) in _floats(log, "LEAD").items():
+        inst = b["leads"][i][0]
+        leads.append({"inst": inst, "clock_ns": None if ck is None else round((ck - t0) * 1e9, 4),
+                      "data_ns": None if dn is None else round((dn - t0) * 1e9, 4),
+                      "lead_ns": None if ck is None or dn is None else round((dn - ck) * 1e9, 4)})
+    return {"stages": stages, "spice_ns": end["spice_ns"], "leads": leads}
+
+
+def run(odb, spef, our_lib, cd: bool, period: float, workdir: Path, energy_period: float | None = None,
+        high: float | None = None, corners=("tt",)) -> dict:
+    """The critical path at tt (against STA) and at the other `corners`; energy per add at tt."""
+    workdir = Path(workdir).resolve()
+    if workdir.exists():
+        shutil.rmtree(workdir)
+    workdir.mkdir(parents=True)
+    path = sta_path(odb, spef, our_lib, cd, period, workdir)
+    high = period / 2 if high is None else high
+    at = {c: delay(path, cd, workdir, period, high, c) for c in ("tt", *[c for c in corners if c != "tt"])}
+    tt = at["tt"]
+    stages = tt["stages"]
+    end = stages[-1]
     err = (end["spice_ns"] - end["sta_ns"]) / end["sta_ns"]
     res = {"endpoint": end["pin"], "sta_ns": end["sta_ns"], "spice_ns": end["spice_ns"], "rel_error": round(err, 4),
            "cells": len({s['pin'].rsplit('/', 1)[0] for s in stages if '/' in s['pin']}),
-           "stages": stages, "workdir": str(workdir)}
-    # energy per add at 100 % and 10 % activity
+           "stages": stages, "high_ns": high, "workdir": str(workdir),
+           "corners": {c: {"spice_ns": v["spice_ns"], "leads": v["leads"]} for c, v in at.items()}}
+    # energy per add at 100 % and 10 % activity at tt, at `energy_period`; at the other corners at 100 % only
+    # (run time: the 10 % bench is the long one), at that period scaled by the path's SPICE delay against tt's
+    # (the block at the corner runs that much slower)
     ep = energy_period or period
     res["energy_period_ns"] = ep
     from concurrent.futures import ThreadPoolExecutor
-    benches = {act: build(path, cd, workdir, ep, act) for act in (1.0, 0.1)}
-    with ThreadPoolExecutor(2) as ex:   # the two activities side by side (ngspice is single-threaded)
-        logs = dict(zip(benches, ex.map(lambda a: ngspice(deck(benches[a], models, a, workdir), workdir,
-                                                           f"energy_{int(a * 100)}", guard="ngspice_path_energy"),
-                                        benches)))
-    for act, be in benches.items():
-        log = logs[act]
+    jobs = {}
+    for c in at:
+        cn = spice.corner(c)
+        ep_c = ep * at[c]["spice_ns"] / tt["spice_ns"]
+        res["corners"][c]["energy_period_ns"] = round(ep_c, 4)
+        models = spice.write_wrapper(c, workdir)
+        for act in ((1.0, 0.1) if c == "tt" else (1.0,)):
+            jobs[(c, act)] = (build(path, cd, workdir, ep_c, act, high=high, vdd=cn.vdd), models, cn.temp)
+
+    def one(key):
+        (c, act), (be, models, temp) = key, jobs[key]
+        return ngspice(deck(be, models, act, workdir, temp=temp), workdir, f"energy_{c}_{int(act * 100)}",
+                       guard="ngspice_path_energy")
+    with ThreadPoolExecutor(2) as ex:   # two runs side by side (ngspice is single-threaded)
+        logs = dict(zip(jobs, ex.map(one, jobs)))
+    for (c, act), log in logs.items():
+        be = jobs[(c, act)][0]
         m = re.search(r"SDC_E (\S+) (\S+)", log)
         if not m:
-            name = f"energy_{int(act * 100)}"
+            name = f"energy_{c}_{int(act * 100)}"
             raise PathSimError(f"ngspice gave no energy, see {workdir / name / (name + '.log')}")
-        res[f"energy_{int(act * 100)}_pj"] = round(float(m.group(1)) / be["ncyc"] * 1e12, 4)
-        res[f"energy_{int(act * 100)}_vdd_pj"] = round(-float(m.group(2)) * VDD / be["ncyc"] * 1e12, 4)
+        res["corners"][c][f"energy_{int(act * 100)}_pj"] = round(float(m.group(1)) / be["ncyc"] * 1e12, 4)
+        res["corners"][c][f"energy_{int(act * 100)}_vdd_pj"] = round(-float(m.group(2)) * be["vdd"] / be["ncyc"] * 1e12, 4)
+    for k in ("energy_100_pj", "energy_10_pj", "energy_100_vdd_pj", "energy_10_vdd_pj"):
+        res[k] = res["corners"]["tt"][k]
     return res

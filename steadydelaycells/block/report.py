@@ -104,6 +104,120 @@ def _nominp(sta: dict) -> str:
     return "none (CD window slack negative at every period)" if w is not None and w < 0 else "none up to 4x the target"
 
 
+def stage_leads(sta: dict) -> dict:
+    """{instance: (lead ns, clock net)}: a D-Q stage's lead is that of its latest data pin."""
+    out = {}
+    for pin, d in (sta.get("leads") or {}).items():
+        inst = pin.rsplit("/", 1)[0]
+        if inst not in out or d["data_ns"] > out[inst][2]:
+            out[inst] = (d["lead_ns"], d["clock_net"], d["data_ns"])
+    return {i: (v[0], v[1]) for i, v in out.items()}
+
+
+def _f(v, fmt="{:.3f}"):
+    return "-" if v is None else fmt.format(v)
+
+
+def clocking(res: dict, spec: dict) -> list:
+    """The clock section: the high time and what sets it, the phase steps, the phase nets, the D-Q leads."""
+    sta, cs = res.get("cd_sta", {}), res.get("cd_spice", {})
+    if not sta.get("steps"):
+        return []
+    high, margin = float(spec["SPEC_HIGH"]), float(spec["SPEC_HIGH_MARGIN"])
+    needs = res.get("pulse_needs", {})
+    worst_ss = max(((v.get("ss"), c) for c, v in needs.items() if v.get("ss") is not None), default=(None, "-"))
+    inp = sta.get("setup_ns")
+    need = None if inp is None or worst_ss[0] is None else (1 + margin) * max(inp, worst_ss[0] / 1000)
+    phase = res.get("plan", {}).get("phase_cell", "-")
+    steps = [s for s in sta["steps"].values() if s["ref"] == phase]
+    match = [abs(s["rise_ns"] - s["fall_ns"]) / max(s["rise_ns"], s["fall_ns"]) for s in steps]
+    nets = {n: c for n, c in sta.get("clock_nets", {}).items() if c["driver"] == phase}
+    pulses = sta.get("pulses", {})
+    min_pulse = min(pulses.items(), key=lambda kv: kv[1]) if pulses else ("-", None)
+    L = ["## The clock: a short high phase and a phase line that keeps it", "",
+         f"One spec (block/spec.mk) is read by the SDC, the flow's config and sta.py. CLK is high for "
+         f"{high:.3f} ns (the CD cells' pre-discharge and the input half), then low for the rest of the period: "
+         f"the min-period search varies the period with the high time fixed.", "",
+         "| what sets the high time | ns |", "|---|---:|",
+         f"| input half: the latest path launched at clk's rise into a CD data pin, plus its setup (STA, tt) | {_f(inp)} |",
+         f"| slowest CD cell's minimum pre-discharge pulse at ss ({worst_ss[1]}, its datasheet) "
+         f"| {_f(None if worst_ss[0] is None else worst_ss[0] / 1000)} |",
+         f"| needed: (1 + {margin:.2f}) x the longer | {_f(need)} |",
+         f"| the spec's high time | {high:.3f} |", "",
+         f"Phase line: {len(steps)} {phase} steps (one library cell, balanced edges). Per step (STA, tt, routed): "
+         f"rise {_f(min((s['rise_ns'] for s in steps), default=None))}-{_f(max((s['rise_ns'] for s in steps), default=None))} ns, "
+         f"fall {_f(min((s['fall_ns'] for s in steps), default=None))}-{_f(max((s['fall_ns'] for s in steps), default=None))} ns, "
+         f"rise/fall mismatch at most {_f(max(match, default=None), '{:.1%}')} (spec: within {float(spec['SPEC_STEP_MATCH']):.0%}). "
+         f"Phase nets: {len(nets)}, the most loaded {_f(max((c['cap_pf'] for c in nets.values()), default=None), '{:.4f}')} pF "
+         f"(spec: at most {float(spec['SPEC_PHASE_MAX_LOAD']):.3f} pF, pins and wire). The shortest high pulse at a CD "
+         f"cell's CLK pin: {_f(min_pulse[1])} ns ({min_pulse[0]}).", ""]
+    # D-Q leads, per clock net (a level of the adders)
+    by_net, clock_at = {}, {}
+    drivers = sta.get("clock_nets", {})
+    for pin, d in sta["leads"].items():
+        # the clock tree's leaves (level 0: clk itself) as one row
+        n = d["clock_net"] if drivers.get(d["clock_net"], {}).get("driver") == phase else "clk (tree leaves)"
+        clock_at[n] = min(clock_at.get(n, d["clock_ns"]), d["clock_ns"])
+    for inst, (lead, net) in stage_leads(sta).items():
+        n = net if drivers.get(net, {}).get("driver") == phase else "clk (tree leaves)"
+        by_net.setdefault(n, []).append((lead, inst))
+    order = sorted(by_net, key=lambda n: clock_at[n])
+    L += ["D-Q lead of each carry stage: its clock's fall ahead of its latest data's fall (a stage's lead is "
+          "that of its latest data pin; the first stages of a chain, clocked by clk with settled inputs, have none). "
+          f"Spec: at least {float(spec['SPEC_DQ_LEAD']):.3f} ns at tt and ss. STA (tt) for every stage, by clock net; "
+          "SPICE (tt, ss) for the stages of the critical path.", "",
+          "| clock net | stages | clock falls (ns after clk's fall at the port) | lead min (ns) | lead max (ns) |",
+          "|---|---:|---:|---:|---:|"]
+    edge0 = high
+    for n in order:
+        v = by_net[n]
+        L.append(f"| {n} | {len(v)} | {clock_at[n] - edge0:.3f} | {min(v)[0]:.3f} | {max(v)[0]:.3f} |")
+    L.append("")
+    cor = cs.get("corners", {})
+    if cor:
+        L += ["| critical-path stage | " + " | ".join(f"lead {c} (ns)" for c in cor) + " |",
+              "|---|" + "---:|" * len(cor)]
+        insts = [d["inst"] for d in next(iter(cor.values()))["leads"]]
+        for i, inst in enumerate(insts):
+            L.append(f"| {inst} | " + " | ".join(_f(cor[c]["leads"][i]["lead_ns"]) if i < len(cor[c]["leads"]) else "-"
+                                             for c in cor) + " |")
+        L.append("")
+    return L
+
+
+def ratios(res: dict, spec: dict) -> list:
+    """CD/static period and EDP at tt (STA periods, SPICE energies) and ss (SPICE paths), beside the paper's."""
+    cd, st = res.get("cd_sta", {}), res.get("static_sta", {})
+    cs, ss = res.get("cd_spice", {}), res.get("static_spice", {})
+    tp, ep = float(spec["SPEC_PAPER_PERIOD_RATIO"]), float(spec["SPEC_PAPER_EDP_RATIO"])
+    L = ["## CD against static", "",
+         "| | tt | ss | the paper |", "|---|---:|---:|---:|"]
+    r_tt = (cd["min_period_ns"] / st["min_period_ns"]) if cd.get("min_period_ns") and st.get("min_period_ns") else None
+    c_ss, s_ss = cs.get("corners", {}).get("ss", {}), ss.get("corners", {}).get("ss", {})
+    # ss: each block's tt min period scaled by its critical path's SPICE delay at ss against tt
+    per_ss = {}
+    for v, sta_v, sp in (("cd", cd, cs), ("static", st, ss)):
+        c = sp.get("corners", {})
+        if sta_v.get("min_period_ns") and c.get("ss", {}).get("spice_ns") and c.get("tt", {}).get("spice_ns"):
+            per_ss[v] = sta_v["min_period_ns"] * c["ss"]["spice_ns"] / c["tt"]["spice_ns"]
+    r_ss = per_ss["cd"] / per_ss["static"] if len(per_ss) == 2 else None
+    L.append(f"| min period, CD / static | {_f(r_tt, '{:.2f}')} | {_f(r_ss, '{:.2f}')} | {tp:.2f} |")
+    L.append(f"| min period (ns), CD and static | {_f(cd.get('min_period_ns'))}, {_f(st.get('min_period_ns'))} "
+             f"| {_f(per_ss.get('cd'))}, {_f(per_ss.get('static'))} | - |")
+    for act in (100, 10):
+        e_c, e_s = cs.get(f"energy_{act}_pj"), ss.get(f"energy_{act}_pj")
+        edp = (e_c * cd["min_period_ns"]) / (e_s * st["min_period_ns"]) if e_c and e_s and r_tt else None
+        e_c2, e_s2 = c_ss.get(f"energy_{act}_pj"), s_ss.get(f"energy_{act}_pj")
+        edp_ss = (e_c2 * per_ss["cd"]) / (e_s2 * per_ss["static"]) if e_c2 and e_s2 and r_ss else None
+        L.append(f"| energy-delay product at {act} % activity, CD / static | {_f(edp, '{:.2f}')} | {_f(edp_ss, '{:.2f}')} | "
+                 f"{ep:.2f}{'' if act == 100 else ' (100 %)'} |")
+    L += ["", "tt: min periods from STA on the routed blocks, energies per add from SPICE of the critical paths (below). "
+          "ss (hs has no ss Liberty here): each block's tt min period scaled by its critical path's SPICE delay at ss "
+          "against tt, and the energies per add of the same paths in SPICE at ss at those periods. The high time is the "
+          "spec's at both (set from the tt input half and the ss pre-discharge).", ""]
+    return L
+
+
 def write(res: dict, path: Path) -> Path:
     plan = res.get("plan", {})
     cd_sta, st_sta = res.get("cd_sta", {}), res.get("static_sta", {})
@@ -146,6 +260,9 @@ def write(res: dict, path: Path) -> Path:
                                            if not cd_sta.get("min_period_ns") else "the static block has none"))
         L += [f"CD/static critical path: {ev / sp:.2f} (evaluation half period against the static register-to-register "
               f"path); {mins}.", ""]
+    spec = res.get("spec", {})
+    if spec:
+        L += ratios(res, spec) + clocking(res, spec)
     cs, ss = res.get("cd_spice", {}), res.get("static_spice", {})
     L += ["## The critical path in SPICE", "",
           "ngspice at tt (25 C, 1.80 V) on the STA critical path of each routed block (steadydelaycells.block.pathsim): "
@@ -169,6 +286,6 @@ def write(res: dict, path: Path) -> Path:
         if r.get("rel_error") is not None:
             ok = abs(r["rel_error"]) <= pathsim.SPICE_STA_TOL
             L += [f"{v} critical path, SPICE against OpenSTA: {_pct(r['rel_error'])} ({'within' if ok else 'outside'} "
-                  f"the {100 * pathsim.SPICE_STA_TOL:.0f} % of issue 6{'' if ok else '; listed in UNMET.md'}).", ""]
+                  f"the spec's {100 * pathsim.SPICE_STA_TOL:.0f} %{'' if ok else '; listed in UNMET.md'}).", ""]
     L += ["Picture of the routed block: build/block/block.png (when routed).", ""]
     return files.write(path, "\n".join(L))

@@ -18,8 +18,9 @@ expected failures or a `not built` entry.
 |---|---|---|---|---|---|
 | char-hs-and2_1 | characteriser against the kit's tt Liberty on hs and2_1 (every cell_rise, cell_fall and transition entry, kit indices) | median <= 5 %, worst <= 15 % | median 5.3 %, worst 94.5 % (B->X cell_rise, slew 1.5 ns, load 0: 85.2 vs 43.8 ps); cause: uniform LOD sa = sb = 0.265 um on every FET | xfail | tests/test_characteriser.py::test_timing_tables_within_bounds[sky130_fd_sc_hs__and2_1] |
 | char-hs-inv_1 | characteriser against the kit's tt Liberty on hs inv_1 | median <= 5 %, worst <= 15 % | median 3.2 %, worst 145.3 % (A->Y cell_fall, slew 0.667 ns, load 0: -1.4 vs 3.1 ps) | xfail | tests/test_characteriser.py::test_timing_tables_within_bounds[sky130_fd_sc_hs__inv_1] |
-| block-static-spice | static baseline block: its critical path in SPICE against OpenSTA | within 15 % | -15.6 % (SPICE 2.484 ns, STA 2.942 ns) | xfail | tests/test_block.py::test_spice_against_sta[static] |
-| block-cd-period | CD block min period against the static baseline's: a CD path slower than the static one is a defect | CD <= static | 4.920 ns against 2.746 ns (1.79x) | xfail | tests/test_block.py::test_cd_block_not_slower_than_static |
+| block-cd-spice | CD block: its critical path in SPICE (extracted cells, SPEF loads, clock pins driven by their own phase steps) against OpenSTA at tt | within 10 % (block/spec.mk) | -16.1 % (SPICE 1.144 ns, STA 1.363 ns): the Liberty's D-Q arcs are characterised with the data 50 ps after CLK, slower than in the D-Q mode the block clocks them in (>= 100 ps); the hs clock buffers' kit Liberty 20-30 % slower than their extraction | xfail | tests/test_block.py::test_spice_against_sta[cd] |
+| block-dq-lead | CD block in D-Q mode: every CD stage but the first of its chain clocked at least 100 ps before its latest data, at tt and ss | >= 0.100 ns (block/spec.mk) | STA tt: 0.110-0.188 ns at every stage; SPICE on the critical path: tt 0.005-0.160 ns, ss -0.006-0.241 ns (the data runs ahead of STA's, see block-cd-spice: the phase plan follows STA) | xfail | tests/test_block.py::test_every_cd_stage_in_dq_mode |
+| block-paper | CD block against the static baseline as the paper's CD CLA against its static one (100 % activity) | min period ratio <= 0.61, EDP ratio <= 0.36 | min period 1.768 / 1.959 ns = 0.90 at tt (0.91 at ss); EDP 3.23 at 100 %, 3.78 at 10 % (energy per add of the critical path with its clock cells: 4.94 against 1.38 pJ) | xfail | tests/test_block.py::test_cd_period_ratio_reaches_the_paper |
 | dq-cd_and2_1 | cd_and2_1 D-Q against the tpd of and2_1 (both extracted, reports/compare.md) | D-Q <= tpd at tt and ss | tt 137.7 / 108.6 ps (1.27), ss 204.3 / 141.6 ps (1.44) | xfail | tests/test_compare.py::test_cd_not_slower_than_static[cd_and2_1-tt], tests/test_compare.py::test_cd_not_slower_than_static[cd_and2_1-ss] |
 | dq-cd_and2_2 | cd_and2_2 D-Q against the tpd of and2_2 | D-Q <= tpd at tt and ss | tt 111.4 / 108.9 ps (1.02), ss 172.3 / 139.5 ps (1.24) | xfail | tests/test_compare.py::test_cd_not_slower_than_static[cd_and2_2-tt], tests/test_compare.py::test_cd_not_slower_than_static[cd_and2_2-ss] |
 | dq-cd_and3_1 | cd_and3_1 D-Q against the tpd of and3_1 | D-Q <= tpd at tt and ss | tt 163.1 / 119.7 ps (1.36), ss 241.4 / 182.4 ps (1.32) | xfail | tests/test_compare.py::test_cd_not_slower_than_static[cd_and3_1-tt], tests/test_compare.py::test_cd_not_slower_than_static[cd_and3_1-ss] |
@@ -34,7 +35,6 @@ expected failures or a `not built` entry.
 | th34w2 | NCL threshold gate TH34w2 (3 of 4, one input of weight 2, with hysteresis) | a cell, as TH22 | not built | not built | cell th34w2_1 |
 | cd-comparator | CD comparator slice: its critical tree CD cells clocked in phases, beside a static hs comparator, routed | DRC 0, LVS match, faster than the static one after extraction | not built | not built | - |
 | orfs-dropin | the library routed in a designer's own ORFS block (release files and a drop-in config, nothing under FLOW_HOME) | routes clean with the drop-in alone | not built (only this project's own block flow) | not built | - |
-| liberty-regen | CI regenerates every committed Liberty file into build/ and compares it byte for byte | 66 of 66 files | 3 of 66 (cd_buf_1, cd_tbs_1, dr_buf_1 at tt); the rest checked by the digest of the netlist they name | not built | - |
+| liberty-regen | CI regenerates every committed Liberty file into build/ and compares it byte for byte | 69 of 69 files | 3 of 69 (cd_buf_1, cd_tbs_1, dr_buf_1 at tt); the rest checked by the digest of the netlist they name | not built | - |
 | independent-resim | every reported figure and every Liberty entry type compared with a simulation independent of the code that made it | every table type, every cell and corner | one arc per cell at tt (checks/arc_resim.py), reusing the characteriser's CD benches | not built | - |
 | gate-boundaries | every gate has a case just past its limit on each side, and one just inside | every limit of checks/, sim/, char/, block/ | most limits tested only on real cells far inside them, or by one gross damage | not built | - |
-| block-spec | a test compares the block's SDC, derates, limits and corner/RC pairs with one spec | one spec file read by the SDC, the flow config and sta.py | no spec file; the SDC and sta.py each hold their own numbers | not built | - |
