@@ -7,6 +7,11 @@ from pathlib import Path
 from . import BUILD, CELLS_DIR, REPO, built_view
 
 
+# a timing-block cell that states balanced edges (Cell.balanced_loads_ff) promises its CLK->CLKD rise and fall
+# delays within this fraction of each other: |rise - fall| / max(rise, fall)
+BALANCED_WITHIN = 0.10
+
+
 @dataclass
 class Cell:
     name: str                 # e.g. cd_and2_1
@@ -21,6 +26,11 @@ class Cell:
     pad_rows: dict = field(default_factory=dict)  # optional gate-pad row overrides {slot: (n_row, p_row)}
     # timing-block cells (family "tb"): CLK in, CLKD out; the datasheet's CLK->CLKD delay range per corner (ps)
     delay_range_ps: dict = field(default_factory=dict)
+    # timing-block cells with balanced edges (a phase step of a delay line): the CLKD loads (fF) and CLK slews
+    # (ps, 20-80 %) from the smallest to the largest over which the datasheet states CLK->CLKD rise and fall
+    # within BALANCED_WITHIN of each other at tt and ss, both inside delay_range_ps; empty: no claim
+    balanced_loads_ff: tuple = ()
+    balanced_slews_ps: tuple = ()
     # cells with several outputs (family "dr", dual-rail domino): the output pins in CDL order, and for each
     # the Verilog expression over the input pins that makes it rise during evaluation (its pull-down);
     # `output` stays the first of them, `function` the logic function of the true rail

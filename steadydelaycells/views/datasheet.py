@@ -22,7 +22,7 @@ import json
 import sys
 from pathlib import Path
 
-from .. import BUILD, REPO, catalog, files
+from .. import BUILD, REPO, catalog, cdl, files
 from .. import results as build_results
 from ..char import libread
 from ..sim import cdbench, spice
@@ -498,9 +498,14 @@ def sheet_tb(cell) -> str:
     res = results(cell)
     rc = recount(cell)
     L = header(cell, res, f"timing block, CLK -> {cell.output} delay")
+    stages = tb_stages(cell)
+    what = (f"a chain of {stages} inverters, each with its pull-up as strong as its pull-down (wide devices in "
+            "fingers): a phase step of a delay line, whose rise and fall delays match so that a clock pulse keeps "
+            "its width from step to step (see Balanced edges)." if cell.balanced_loads_ff else
+            f"a chain of {stages} inverters: the same timing block the CD cells embed. In a CD cell the window is "
+            "open from CLK's fall until clkd's fall.")
     L += symbol(cell, "delay") + ["## Function", "",
-          f"- {cell.output} = {cell.clock} delayed (not inverted) by a chain of {rc['count'] // 2} inverters: the same "
-          "timing block the CD cells embed. In a CD cell the window is open from CLK's fall until clkd's fall.",
+          f"- {cell.output} = {cell.clock} delayed (not inverted) by {what}",
           f"- Verilog: `{cell.output}` follows `{cell.clock}` ({rel(cell.verilog)}).", ""]
     libs = {c: lib_numbers(cell, c) for c in CORNERS}
     rows = []
@@ -527,6 +532,8 @@ def sheet_tb(cell) -> str:
         L += table(("corner", "stated range ps", "rise ps", "fall ps", "in range"), rows)
     else:
         L.append("No transient test result in the build.")
+    if cell.balanced_loads_ff:
+        L += [""] + balanced_tb(cell)
     L += ["", "## Leakage and energy", ""]
     rows = power_rows(cell)
     if rows:
@@ -537,6 +544,46 @@ def sheet_tb(cell) -> str:
         L.append("No Liberty committed for this cell yet.")
     L += [""] + compare_energy(cell) + [""] + hs_section(cell) + [""] + checks(res)
     return "\n".join(L) + "\n"
+
+
+def tb_stages(cell) -> int:
+    """Inverter stages of a timing block: the nets its transistors drive (every terminal but the supplies)."""
+    net = cdl.read(cell.cdl, cell.name)
+    return len({t for fet in net.fets.values() for t in (fet.d, fet.s)} - {"VPWR", "VGND"})
+
+
+def balanced_tb(cell) -> list:
+    """The stated balanced-edge range, and rise/fall at the committed Liberty's index points inside it."""
+    (l0, l1), (s0, s1) = cell.balanced_loads_ff, cell.balanced_slews_ps
+    L = ["## Balanced edges", "",
+         f"Stated: {cell.clock} -> {cell.output} rise and fall delays (50 % to 50 %) within "
+         f"{catalog.BALANCED_WITHIN * 100:g} % of each other (|rise - fall| / max(rise, fall)) and inside the stated "
+         f"range, at tt and ss, for {cell.output} loads {l0:g}-{l1:g} fF (**max {cell.output} load {l1:g} fF**) and "
+         f"{cell.clock} slews {s0:g}-{s1:g} ps (20-80 %). Simulated on the extracted layout at the four corners of "
+         "that range by tests/test_tb_balanced.py (checks/tb_balance.py, a bench of its own).", ""]
+    rows = []
+    for c in CORNERS:
+        g = liberty(cell, c)
+        if g is None:
+            continue
+        out = g.find("pin", cell.output)[0]
+        (t,) = [t for t in out.find("timing") if t.attrs.get("related_pin") == cell.clock]
+        i1, i2, rise = libread.table(t.find("cell_rise")[0])
+        _, _, fall = libread.table(t.find("cell_fall")[0])
+        si = [i for i, x in enumerate(i1) if s0 <= x * 1e3 <= s1]
+        for j, load in enumerate(i2):
+            if not l0 <= load * 1e3 <= l1:
+                continue
+            rows.append((spice.corner(c).label, f"{load * 1e3:g}", *(
+                f"{rise[i][j] * 1e3:.1f} / {fall[i][j] * 1e3:.1f} ({abs(rise[i][j] - fall[i][j]) / max(rise[i][j], fall[i][j]) * 100:.1f} %)"
+                for i in si)))
+    if rows:
+        slews = [x for x in i1 if s0 <= x * 1e3 <= s1]
+        L += ["From the committed Liberty, at its index points inside that range: rise / fall ps (mismatch).", ""]
+        L += table(("corner", "load fF", *(f"slew {x * 1e3:g} ps" for x in slews)), rows)
+    else:
+        L.append("No Liberty committed for this cell yet.")
+    return L
 
 
 # --------------------------------------------------------------------------- the dual-rail domino family
