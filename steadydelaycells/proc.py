@@ -46,6 +46,7 @@ GUARDS = {
     "klayout_library": 600,     # 3.7 s CI: the array of all 22 cells, 4 threads (file times); here 3.9 s (one cell)
     "ngspice_compare": 1800,    # 98.5 s CI: cd_g4_2 against its hs neighbours; here 3.9 s (cd_buf_1)
     "ngspice_drive": 1200,      # 41.5 s CI: cd_g4_1 and cd_g4_2
+    "ngspice_balance": 600,     # 9.1 s here: cd_tbb_1 at ss, 4 instances, the kit's full model library (checks/tb_balance.py)
     "ngspice_arc": 600,         # 1.9 s CI: dr_ao21_1 (file times); here 0.35 s (dr_buf_1)
     "ngspice_session": 1800,    # 49.6 s here: longest command of cd_g4_2's ff characterisation (the longest cell
                                 # and corner; 16822 commands, one core); cd_buf_1 at tt 9.4 s (test_liberty_cd)
