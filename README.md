@@ -63,6 +63,7 @@ Inputs must not rise during evaluation; they may fall (D-Q mode) until the windo
 | cd_g4_1 / _2 | X = G3 \| P3 G2 \| P3 P2 G10 (G3:0 from G1:0) | long | 20 / 28 | 22 / 30 | 12.28 / 17.72 |
 | cd_tbs_1 | CLKD = CLK delayed (two stages) | - | 4 | 4 | 1.94 |
 | cd_tbl_1 | CLKD = CLK delayed (four stages) | - | 8 | 8 | 3.88 |
+| cd_tbb_1 | CLKD = CLK delayed (two stages, balanced edges: a phase step, rise and fall within 10 % for 2-30 fF) | - | 8 | 10 | 7.28 |
 
 Footed dual-rail domino cells (family `dr`): CLK low = precharge (both rails low, the spacer), CLK high =
 evaluation (exactly one rail of each output rises and holds until CLK falls); each rail has a precharge
@@ -81,7 +82,7 @@ A-B-C pull-down, two stacks in parallel; cd_g4_2 also MD and its G10-P2-P3 path)
 
 Every cell has a generated datasheet `cells/<function>/<cell>.md` (regenerated into `build/views/`). Liberty files
 `cells/<function>/<cell>__<corner>.lib` (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95), each naming the
-digest of the extracted netlist it was made from, for all 22 cells at all three corners.
+digest of the extracted netlist it was made from, for all 23 cells at all three corners.
 `python -m steadydelaycells.char.cd [--corners=tt,ss,ff] [--jobs N] CELL ...` makes them; with `--jobs` every
 cell and corner runs in a process of its own (minutes for a TB cell; 7-47 minutes per CD cell and corner,
 measured with nine runs on six cores, cd_g4_2 at ff the longest).
@@ -135,7 +136,9 @@ neighbours are extracted and simulated alike.
   glitch on nx and X against a bound derived from the extracted Vt of nfet_01v8_lvt, and the window: the
   timing block's window must be at least 1.3 x the narrowest window that still evaluates correctly.
 - The library array: every cell beside every other (and hs cells, taps, both orientations), DRC 0.
-- Timing-block cells get a CLK->CLKD transient test against the delay range their data states.
+- Timing-block cells get a CLK->CLKD transient test against the delay range their data states; one that
+  states balanced edges (cd_tbb_1) is simulated at its smallest and largest load and slew by a bench of its
+  own (`checks/tb_balance.py`, tests/test_tb_balanced.py): rise and fall within 10 % of each other.
 - Domino cells (`sim/domino.py`): dual-rail encoding and monotonicity on every vector, 10 us hold at ss
   100 C (a copy of dr_xor2_1 without keepers must fail it), and the chain dr_xor2/dr_and2 -> cd_ao21 ->
   cd_g4 on extracted netlists beside a static hs path.
