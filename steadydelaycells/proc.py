@@ -39,6 +39,7 @@ GUARDS = {
     "openroad_place": 300,      # 5.5 s CI: place step of cd_and3_2; here 3.0 s (cd_g4_2)
     "ngspice_sim": 1200,        # 45 s CI: sim step of cd_g4_2 (tt and ss); here 39 s (cd_g4_2), 2.6 s (dr_buf_1 with hold)
     "ngspice_cdbench": 3600,    # 290 s here: cd_g4_2 (CI 223 s); cd_buf_1 2.3 s
+    "ngspice_predischarge": 600,  # 16.4 s here: cd_g4_2's reference transient at ss (1025 cycles); cd_buf_1 0.1 s
     "iverilog_model": 120,      # 0.02 s here
     "vvp_model": 120,           # 0.01 s here
     # ---- the library (every cell), comparisons, re-simulation and characterisation
@@ -64,6 +65,7 @@ GUARDS = {
     "klayout_png": 600,         # 3.0 s CI: block.png (file times)
     # ---- tests only
     "iverilog_library": 120,    # 0.01 s here: every cell's Verilog (test_verilog)
+    "ngspice_pulse_resim": 300,   # 24 s here (cold file cache; 5 s warm): test_predischarge_resim, three instances
     "ngspice_op": 120,          # 1.1 s here: test_compare's DC run; 0.03 s test_guard's
     "flow_cli": 120,            # 0.07 s here: the flow refusing bad input (test_errors)
     "git_status": 120,          # 0.02 s here: the session's check of the committed tree (conftest)
