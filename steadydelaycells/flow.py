@@ -118,18 +118,21 @@ BENCH_OK = ("cq_ok", "dq_ok", "glitch_logic_ok", "glitch_nx_ok", "glitch_x_ok", 
 
 
 def step_bench(cell, ctx):
-    """CD benches on the extracted layout: C-Q, D-Q, glitch against its Vt bound, window margin."""
+    """CD benches on the extracted layout: C-Q, D-Q, glitch against its Vt bound, window margin; the
+    minimum pre-discharge pulse (sim/predischarge.py, under the key "predischarge")."""
     if cell.family == "dr":
         return True, "dual-rail domino: its benches run in the sim step", {"skipped": True}
     if cell.family != "cd":
         return True, "no logic block (tb cell)", {"skipped": True}
-    from .sim import cdbench
+    from .sim import cdbench, predischarge
     pex = ctx.get("pex") or cell.build / "ext" / f"{cell.name}.pex.spice"
     res = cdbench.run(cell, dut=pex, workdir=_fresh(cell.build / "cdbench"))
     ok = all(res[c].get(k) for c in res for k in BENCH_OK)
     tt = res["tt"]
-    return ok, (f"tt C-Q {tt['cq_ps']:.0f} D-Q {tt['dq_ps']:.0f} ps, nx glitch {tt['glitch_nx_V'] * 1000:.0f}/"
-                f"{tt['bound_nx_V'] * 1000:.0f} mV, margin " + "/".join(f"{res[c]['margin']:.2f}" for c in res)), res
+    s = (f"tt C-Q {tt['cq_ps']:.0f} D-Q {tt['dq_ps']:.0f} ps, nx glitch {tt['glitch_nx_V'] * 1000:.0f}/"
+         f"{tt['bound_nx_V'] * 1000:.0f} mV, margin " + "/".join(f"{res[c]['margin']:.2f}" for c in res))
+    pd = predischarge.run(cell, pex, _fresh(cell.build / "predischarge"))
+    return ok and pd["ok"], s + ", min pulse " + predischarge.summary(pd), {**res, "predischarge": pd}
 
 
 def step_place(cell, ctx):

@@ -365,6 +365,43 @@ def window_cd(cell, res) -> list:
     return L
 
 
+def pulse_cd(cell, res) -> list:
+    from ..sim import predischarge as pd
+    p = res.get("bench", {}).get("predischarge", {})
+    labels = [spice.corner(c).label for c in CORNERS]
+    L = ["## Minimum pre-discharge pulse", ""]
+    if not all(lab in p for lab in labels):
+        return L + ["No pre-discharge pulse result in the build."]
+    r0 = p[labels[0]]
+    evals = " / ".join(f"{f(p[lab]['eval_ps'], '.0f')} ps at {lab}" for lab in labels)
+    L += [f"The shortest CLK high time w (CLK rise 50 % to fall 50 %) after which every evaluation is as good as after"
+          f" a long one (sim/predischarge.py, the extracted layout with C; CLK and data slew {pd.SLEW_PS:g} ps 20-80 %,"
+          f" {pd.LOAD_F * 1e15:g} fF on X). For a given w one transient runs every ordered pair (previous -> next) of"
+          f" the {len(cell.inputs)} inputs' {2 ** len(cell.inputs)} vectors, self pairs included ({r0['pairs']} pairs),"
+          f" once each, in a de Bruijn order: each cycle is CLK low for {evals} (the evaluation), then CLK high for w;"
+          " the next vector's inputs switch with their 50 % at CLK's rise 50 %. A pair passes when, in its next"
+          f" vector's evaluation: (a) f = 0: C-Q (CLK fall 50 % -> X fall 50 %) is within"
+          f" {(pd.CQ_LIMIT - 1) * 100:.0f} % of the same pair's C-Q in the same order with w = {f(r0['long_ps'], '.0f')} ps;"
+          f" (b) f = 1: X stays above {pd.X_HIGH:g} VDD from CLK's fall to the end of the evaluation; (c) clkd is"
+          f" above {pd.CLKD_HIGH:g} VDD and X above {pd.X_HIGH:g} VDD when CLK falls (the timing block has recovered,"
+          " the pre-discharge completed). Minimum = the smallest w at which every pair passes, on the grid of a"
+          f" {pd.N_STEPS}-step bisection of [{r0['range_ps'][0]:g}, {r0['range_ps'][1]:g}] ps (resolution"
+          f" {f(r0['resolution_ps'], 'g')} ps; pass/fail taken as monotonic in w); worst pair = the one furthest from"
+          " passing one resolution step below it, with the criterion it fails. ngspice: largest step"
+          f" {pd.T_MAX_PS:g} ps, charge tolerance {pd.CHGTOL:g} C, a time point on CLK's 50 %; against finer"
+          " numerics the figure holds to one resolution step (sim/predischarge.py, Numerics).", ""]
+    rows = []
+    for lab in labels:
+        r = p[lab]
+        below = "-" if r["min_pulse_ps"] is None else f"{r['min_pulse_ps'] - r['resolution_ps']:g}"
+        rows.append((lab, f(r["min_pulse_ps"], "g"), below, r["worst_pair"] or "-", r["worst_criterion"] or "-",
+                     r["failing_pairs_below"], f(r["resolution_ps"], "g")))
+    L += table(("corner", "minimum pulse ps", "fails at ps", "worst pair (previous->next)", "worst pair fails on",
+                "pairs failing there", "resolution ps"), rows)
+    L += ["", "Vectors list the inputs in pin order (" + ", ".join(cell.inputs) + ")."]
+    return L
+
+
 def power_cd(cell, res) -> list:
     L = ["## Leakage and energy per evaluation", ""]
     rows = power_rows(cell)
@@ -474,7 +511,7 @@ def sheet_cd(cell) -> str:
     kind = base.split("_", 1)[1]
     L = header(cell, res, f"constant-delay {KINDS.get(kind, kind.upper())}, drive {drive}")
     L += symbol(cell, "CD") + function_cd(cell) + [""] + area_section(cell, res) + [""] + timing_cd(cell, res) + [""]
-    L += glitch_cd(cell, res) + [""] + window_cd(cell, res) + [""] + power_cd(cell, res) + [""]
+    L += glitch_cd(cell, res) + [""] + window_cd(cell, res) + [""] + pulse_cd(cell, res) + [""] + power_cd(cell, res) + [""]
     L += hs_section(cell) + [""]
     base = cell.name.rsplit("_", 1)[0]
     if any(b == base for b, _, _ in _pairs()):
