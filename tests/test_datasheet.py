@@ -16,7 +16,7 @@ CELLS = sorted(catalog.all_cells())   # every cell: a family without a writer fa
 
 SECTIONS = {
     "cd": ["## Function", "## Pins", "## Area and devices", "## Delay (CD bench", "## Contention glitch and its bound",
-           "## Evaluation window", "## Leakage and energy per evaluation", "## Against the nearest hs cell",
+           "## Evaluation window", "## Minimum pre-discharge pulse", "## Leakage and energy per evaluation", "## Against the nearest hs cell",
            "## Build checks"],
     "dr": ["## Function", "## Pins", "## Area and devices", "## Delay", "## Encoding, monotonicity and hold",
            "## Leakage and energy per evaluation", "## Against the nearest hs cell", "## Build checks"],
@@ -89,6 +89,29 @@ def test_required_sections(name):
         assert "**Y_T = Y_F = 0** (the spacer)" in text and f"**Y = {cell.function}**" in text
     else:
         assert f"{cell.output} = {cell.clock} delayed" in text
+
+
+CD_CELLS = [n for n in CELLS if catalog.get(n).family == "cd"]
+PULSE_CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
+
+
+@pytest.mark.parametrize("name", CD_CELLS)
+def test_committed_sheet_states_min_pulse_at_both_corners(name):
+    """The committed datasheet of every CD cell states its minimum pre-discharge pulse at tt and ss
+    (a number of ps, the pair that fails one step below, the resolution), equal to the build's."""
+    cell = catalog.get(name)
+    assert cell.sheet.exists(), f"{cell.sheet} missing: run make views and commit it"
+    text = cell.sheet.read_text()
+    assert "## Minimum pre-discharge pulse" in text
+    section = text.split("## Minimum pre-discharge pulse", 1)[1].split("\n## ", 1)[0]
+    res = datasheet.results(cell)["bench"]["predischarge"]
+    for label in PULSE_CORNERS:
+        rows = [ln for ln in section.splitlines() if ln.startswith(f"| {label} |")]
+        assert len(rows) == 1, f"{name}: no {label} row in the pulse section"
+        cells = [c.strip() for c in rows[0].strip("|").split("|")]
+        r = res[label]
+        assert float(cells[1]) == r["min_pulse_ps"] > 0 and float(cells[6]) == r["resolution_ps"] > 0, (rows, r)
+        assert "->" in cells[3] and cells[3] == r["worst_pair"], (rows, r)
 
 
 def test_aoi22_states_its_exact_function():
