@@ -106,6 +106,17 @@ Minimum: the hand CDL's logic block with clkd replaced by an ideal edge (15 ps 2
 
 Bisection resolution 0.78125 ps.
 
+## Minimum pre-discharge pulse
+
+The shortest CLK high time w (CLK rise 50 % to fall 50 %) after which every evaluation is as good as after a long one (sim/predischarge.py, the extracted layout with C; CLK and data slew 100 ps 20-80 %, 5 fF on X). For a given w one transient runs every ordered pair (previous -> next) of the 1 inputs' 2 vectors, self pairs included (4 pairs), once each, in a de Bruijn order: each cycle is CLK low for 1500 ps at tt_025C_1v80 / 2000 ps at ss_100C_1v60 (the evaluation), then CLK high for w; the next vector's inputs switch with their 50 % at CLK's rise 50 %. A pair passes when, in its next vector's evaluation: (a) f = 0: C-Q (CLK fall 50 % -> X fall 50 %) is within 5 % of the same pair's C-Q in the same order with w = 2000 ps; (b) f = 1: X stays above 0.8 VDD from CLK's fall to the end of the evaluation; (c) clkd is above 0.9 VDD and X above 0.8 VDD when CLK falls (the timing block has recovered, the pre-discharge completed). Minimum = the smallest w at which every pair passes, on the grid of a 7-step bisection of [0, 640] ps (resolution 5 ps; pass/fail taken as monotonic in w); worst pair = the one furthest from passing one resolution step below it, with the criterion it fails. ngspice: largest step 500 ps, charge tolerance 3e-16 C, a time point on CLK's 50 %; against finer numerics the figure holds to one resolution step (sim/predischarge.py, Numerics).
+
+| corner | minimum pulse ps | fails at ps | worst pair (previous->next) | worst pair fails on | pairs failing there | resolution ps |
+|---|---:|---:|---|---|---:|---:|
+| tt_025C_1v80 | 180 | 175 | 0->0 | X at CLK fall | 1 | 5 |
+| ss_100C_1v60 | 260 | 255 | 0->0 | X at CLK fall | 1 | 5 |
+
+Vectors list the inputs in pin order (A).
+
 ## Leakage and energy per evaluation
 
 From the committed Liberty (cell_leakage_power: the mean over its states; energy at the mid slew 131.7 ps and load 23.2 fF). Energy of an evaluation that switches X (f = 0: X falls when CLK falls, rises again when CLK rises) = the internal rise + fall energy of X related to CLK + C_load VDD^2; of one that does not (f = 1, contention) = the CLK pin's rise + fall energy. "current": the Liberty was made from the present extraction.
@@ -149,5 +160,5 @@ sim/drive.py: both cells loaded with 4 x C_in of cd_buf_1 (its largest input pin
 | drc | pass | tapsw: magic 0 klayout 0 abut: magic 0 klayout 0 |
 | lvs | pass | match |
 | sim | pass | tt ok (8 samples) ss ok (8 samples) |
-| bench | pass | tt C-Q 135 D-Q 90 ps, nx glitch 266/512 mV, margin 3.91/4.66 |
+| bench | pass | tt C-Q 135 D-Q 90 ps, nx glitch 266/512 mV, margin 3.91/4.66, min pulse tt 180 ps (0->0), ss 260 ps (0->0) |
 | place | pass | 11 instances, 5 taps |
