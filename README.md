@@ -134,6 +134,10 @@ neighbours are extracted and simulated alike.
 - CD benches on the extracted netlist at tt and ss (`sim/cdbench.py`): C-Q and D-Q delay, the contention
   glitch on nx and X against a bound derived from the extracted Vt of nfet_01v8_lvt, and the window: the
   timing block's window must be at least 1.3 x the narrowest window that still evaluates correctly.
+- The minimum pre-discharge pulse (CLK high time) of every CD cell at tt and ss (`sim/predischarge.py`, in
+  the bench step, stated in the datasheet): the smallest w on a 5 ps grid at which every ordered pair of
+  input vectors, run in one transient per w, evaluates as after a 2 ns pulse (C-Q within 5 %, X held high,
+  clkd and X recovered when CLK falls); re-simulated for cd_and2_1 by a bench of its own in the tests.
 - The library array: every cell beside every other (and hs cells, taps, both orientations), DRC 0.
 - Timing-block cells get a CLK->CLKD transient test against the delay range their data states.
 - Domino cells (`sim/domino.py`): dual-rail encoding and monotonicity on every vector, 10 us hold at ss
