@@ -335,7 +335,7 @@ def test_written_sdc_check_finds_a_changed_value(block):
     for old, new in ((f"-waveform {{0.0000 {high}}}", f"-waveform {{0.0000 {period / 2:.4f}}}"),
                      (f"-waveform {{0.0000 {high}}} ", ""),
                      (f"-period {period:.4f}", f"-period {period + 0.001:.4f}"),
-                     ("set_load -pin_load 0.0050 [get_ports {x}]", "set_load -pin_load 0.0051 [get_ports {x}]"),
+                     ("set_load -pin_load 0.0050 [get_ports {x[0]}]", "set_load -pin_load 0.0051 [get_ports {x[0]}]"),
                      ("set_max_transition 1.0000", "set_max_transition 1.5000")):
         assert old in text, old
         assert sdc_against_spec(text.replace(old, new, 1), ports, period) != [], old

@@ -1,32 +1,35 @@
-"""ngspice on the routed block's critical path: SPICE delay against OpenSTA, and energy per add.
+"""ngspice on the routed block's critical path: SPICE delay against OpenSTA, D-Q leads, energy per add.
 
-    r = run(odb, spef, our_lib, cd, period_ns, workdir)
+    r = run(odb, spef, our_lib, cd, period_ns, workdir, energy_period=, high=, corners=)
 
 The path is the one sta.py reports as the critical one: CD block, the evaluation (launched at clk's
 fall, ending on a register D); static baseline, clk's rise to a register D. OpenSTA (same libraries,
-same SPEF, same clock as sta.py) writes the path pin by pin (full_clock_expanded: the clock tree, the
-delay line of the phases, the cells), each on-path instance's pins and nets, the Liberty functions of
-their outputs, input pin capacitances and, for the clock pins off the path (a CD cell in D-Q mode is
-clocked by its own phase), the clock's arrival and slew there.
+same SPEF, the block's own SDC as sta.py) writes the path pin by pin (full_clock_expanded: the clock
+tree, the phase line, the cells), each on-path instance's pins and nets, the Liberty functions of their
+outputs, input pin capacitances and, for the clock pins off the path (a CD cell in D-Q mode is clocked
+by its own phase), the cells that drive them back to clk's port, each net with its routed total C.
 
-Netlist: every instance on the path is its Magic extraction with C (ours: build/cells/<cell>/ext/
-<cell>.pex.spice, copied into the work folder; hs: extracted from the platform GDS at run time with
-the same Magic commands, compare.extract_hs), FET-only tt models (sim/spice.py), 25 C, 1.80 V. Each
-on-path net carries its routed load from the SPEF as one lumped C (OpenSTA's Cap: wire + pins) less
-the input capacitance of the next on-path pin, whose cell is in the netlist (no wire R: the SPEF's RC
-is lumped). The clock port is an ideal ramp (STA: slew 0; here 10 ps).
+Netlist: every instance on the path, and every cell driving one of its clock pins, is its Magic
+extraction with C (ours: build/cells/<cell>/ext/<cell>.pex.spice, copied into the work folder; hs:
+extracted from the platform GDS at run time with the same Magic commands, compare.extract_hs), FET-only
+models of the corner (sim/spice.py). Each net carries its routed load from the SPEF as one lumped C
+(OpenSTA's total: wire + pins) less the input capacitance of the pins in the netlist (no wire R: the
+SPEF's RC is lumped). The clock port is an ideal ramp (STA: slew 0; here 10 ps), high for the spec's
+high time first (CD) or low first (static).
 
-* Delay: side inputs held at a vector that sensitises each on-path arc in the direction STA reports
-  (the first such vector in binary order; a CD cell launched from CLK gets an f = 0 vector); clock pins
-  off the path are ideal ramps at STA's arrival and slew (20-80 %, ramp = slew / 0.6). The arrival of
-  every on-path pin (50 %) after clk's 50 % is set beside STA's; the error is that of the endpoint.
-* Energy per add: the same netlist for NCYC cycles of the clock at `period_ns` (the block's min period
-  where it has one), every side input (and the launching register's D) a random sequence in which each
-  input toggles with probability `activity` per cycle (1.0: every cycle; seed fixed), changing
-  T_IN_PS after clk's rise (a register's clock-to-Q), the static D at clk's fall. Off-path clock pins
-  repeat their ramps every cycle. Energy = the energy delivered by every source (VDD and the ideal
-  input and clock sources, integral of v i) over the counted cycles (a warm-up cycle first) / cycles.
-  This is the energy of the critical path's cells, not of the whole block.
+* Delay, at every corner: side inputs held at a vector that sensitises each on-path arc in the direction
+  STA reports (the first such vector in binary order; a CD cell launched from CLK gets an f = 0 vector).
+  The arrival of every on-path pin (50 %) after clk's 50 % is set beside STA's (tt); the error is that of
+  the endpoint. At each D-Q stage (a CD cell whose on-path input is a data pin) the fall of its CLK pin
+  and of that data pin: the lead.
+* Energy per add: the same netlist for NCYC cycles of the clock at `energy_period` (the block's min period
+  where it has one; at another corner scaled by the path's delay there against tt's), every side input
+  (and the launching register's D) a random sequence in which each input toggles with probability
+  `activity` per cycle (1.0: every cycle; seed fixed), changing T_IN_PS after clk's rise (a register's
+  clock-to-Q), the static D at clk's fall. Energy = the energy delivered by every source (VDD and the ideal
+  input and clock sources, integral of v i) over the counted cycles (a warm-up cycle first) / cycles: the
+  critical path's cells and the clock cells that drive them (their nets' whole routed loads), not the
+  whole block.
 """
 from __future__ import annotations
 
@@ -56,10 +59,6 @@ class PathSimError(RuntimeError):
 
 
 # --------------------------------------------------------------------------- the path from OpenSTA
-def _esc(name: str) -> str:
-    return name.replace("[", "\\[").replace("]", "\\]")
-
-
 def sta_tcl(odb: Path, spef: Path | None, libs: list, cd: bool, period: float, rpt: Path) -> str:
     from .sta import SDC
     reads = "\n".join(f"read_liberty {{{l}}}" for l in libs)
@@ -282,10 +281,6 @@ def subckt_text(ref: str, workdir: Path) -> tuple:
     if ref.lower() not in subckts:
         raise PathSimError(f"{dst} has no subckt {ref}")
     return text, subckts[ref.lower()]
-
-
-def ramp_s(slew_ns: float) -> float:
-    return max(slew_ns / 0.6, 0.005) * 1e-9
 
 
 class Net:

@@ -258,19 +258,20 @@ def write(res: dict, path: Path) -> Path:
                 if cd_sta.get("min_period_ns") and st_sta.get("min_period_ns") else
                 "no min-period ratio: " + ("the CD block meets setup at no period (negative window slack)"
                                            if not cd_sta.get("min_period_ns") else "the static block has none"))
-        L += [f"CD/static critical path: {ev / sp:.2f} (evaluation half period against the static register-to-register "
-              f"path); {mins}.", ""]
+        L += [f"The CD block's period is its high time ({cd_sta.get('high_ns', 0):.3f} ns) plus its evaluation "
+              f"({ev:.3f} ns); CD/static {mins}.", ""]
     spec = res.get("spec", {})
     if spec:
         L += ratios(res, spec) + clocking(res, spec)
     cs, ss = res.get("cd_spice", {}), res.get("static_spice", {})
     L += ["## The critical path in SPICE", "",
-          "ngspice at tt (25 C, 1.80 V) on the STA critical path of each routed block (steadydelaycells.block.pathsim): "
-          "every cell on the path as its Magic extraction with C (ours from build/cells, hs from the platform GDS), "
-          "each net's routed load from the SPEF lumped, side inputs at a sensitising vector, off-path clock pins as "
-          "ideal ramps at STA's arrival. Energy per add: the same path with random side inputs toggling at 100 % and "
-          "10 % activity (the paper's Table IV columns), at the block's min period, energy of every source "
-          "(VDD, ideal inputs and clocks) per cycle: the critical path's cells, not the whole block.", "",
+          "ngspice at tt (25 C, 1.80 V) and ss (100 C, 1.60 V) on the STA critical path of each routed block "
+          "(steadydelaycells.block.pathsim): every cell on the path, and every cell driving one of its clock pins "
+          "back to clk (phase steps, tree buffers), as its Magic extraction with C (ours from build/cells, hs from "
+          "the platform GDS), each net's routed load from the SPEF lumped, side inputs at a sensitising vector. "
+          "Energy per add: the same netlist with random side inputs toggling at 100 % and 10 % activity (the "
+          "paper's Table IV columns), at the block's min period, energy of every source (VDD, ideal inputs and "
+          "clk) per cycle: the critical path's cells and their clock cells, not the whole block.", "",
           "| | CD block | static baseline |", "|---|---|---|",
           f"| path endpoint | {_g(res, 'cd_spice', 'endpoint')} | {_g(res, 'static_spice', 'endpoint')} |",
           f"| cells on the path | {_g(res, 'cd_spice', 'cells')} | {_g(res, 'static_spice', 'cells')} |",

@@ -86,13 +86,19 @@ digest of the extracted netlist it was made from, for all 23 cells at all three 
 `python -m steadydelaycells.char.cd [--corners=tt,ss,ff] [--jobs N] CELL ...` makes them; with `--jobs` every
 cell and corner runs in a process of its own (minutes for a TB cell; 7-47 minutes per CD cell and corner,
 measured with nine runs on six cores, cd_g4_2 at ff the longest).
-`make block` runs the block of issue 6 through OpenROAD-flow-scripts: all 22 cells, routed, router, Magic
-and KLayout DRC 0 and netgen LVS match on the CD block and its static baseline, OpenSTA with the CD window
-checks (zero-cycle, `steadydelaycells/block/sta.py`), and ngspice on each block's critical path (extracted
-cells, SPEF loads): SPICE delay against STA and energy per add at 100 % and 10 % activity
-(`steadydelaycells/block/pathsim.py`; reports/block.md). The CD carries are clocked by staggered phases, one
-cd_tbs_1 step per carry stage; CTS builds a tree on clk only and our cells stay dont_touch except during
-clock_tree_synthesis itself, so the flow keeps the delay line (block/config.mk, block/dont_touch*.tcl).
+`make block` runs the block through OpenROAD-flow-scripts: all 23 cells, routed, router, Magic and KLayout
+DRC 0 and netgen LVS match on the CD block and its static baseline (the same adders in hs cells, the flow's
+timing repair on), OpenSTA with the CD window checks (zero-cycle, `steadydelaycells/block/sta.py`), and
+ngspice on each block's critical path at tt and ss (extracted cells, SPEF loads, the clock pins driven by their
+own clock cells): SPICE delay against STA, D-Q leads and energy per add at 100 % and 10 % activity
+(`steadydelaycells/block/pathsim.py`; reports/block.md, beside the paper's ratios). Every timing figure the
+block is built and measured to is in one spec, `block/spec.mk` (period targets and search range, the short CLK
+high time and what sets it, I/O delays, transition, load, limits, corners and their RC corner, the phase
+line's limits), read by the SDC, the flow's config and sta.py, and compared with each of them by
+`tests/test_block_spec.py`. The CD carries run in D-Q mode: clocked from a phase line of cd_tbb_1 steps
+(balanced edges, so every phase keeps the high pulse), each level's clock at least the spec's lead before its
+data; CTS builds a tree on clk only and our cells stay dont_touch except during clock_tree_synthesis itself,
+so the flow keeps the phase line (block/config.mk, block/dont_touch*.tcl).
 
 `reports/compare.md` compares each cell, extracted, with its nearest hs cell in the same bench; a CD cell
 whose D-Q is above the tpd of the static hs cell it replaces is a defect, listed in UNMET.md.
