@@ -24,9 +24,9 @@ MACRO cd_tbb_1
     PORT
       LAYER li1 ;
         RECT 0.155000 0.470000 0.875000 0.640000 ;
-        RECT 0.875000 0.470000 1.045000 0.800000 ;
+        RECT 0.875000 0.430000 1.045000 0.760000 ;
         RECT 0.875000 1.950000 1.045000 2.920000 ;
-        RECT 1.835000 0.470000 2.005000 0.800000 ;
+        RECT 1.835000 0.430000 2.005000 0.760000 ;
         RECT 1.835000 2.250000 2.005000 2.920000 ;
     END
   END CLKD
@@ -68,13 +68,14 @@ MACRO cd_tbb_1
       RECT 1.035000 1.210000 1.365000 1.380000 ;
       RECT 1.045000 1.565000 1.355000 1.580000 ;
       RECT 1.115000 1.380000 1.285000 1.565000 ;
-      RECT 1.995000 1.210000 2.245000 1.380000 ;
+      RECT 1.995000 1.210000 2.485000 1.380000 ;
       RECT 2.005000 1.565000 2.075000 1.765000 ;
-      RECT 2.075000 1.380000 2.245000 1.935000 ;
-      RECT 2.245000 1.195000 2.315000 1.395000 ;
-      RECT 2.315000 1.025000 2.485000 1.380000 ;
+      RECT 2.075000 1.380000 2.315000 1.395000 ;
+      RECT 2.075000 1.395000 2.245000 1.935000 ;
+      RECT 2.485000 1.195000 2.555000 1.380000 ;
+      RECT 2.555000 1.025000 2.725000 1.380000 ;
       RECT 2.795000 1.950000 2.965000 2.920000 ;
-      RECT 3.275000 0.360000 3.445000 1.030000 ;
+      RECT 3.275000 0.505000 3.445000 1.010000 ;
     LAYER mcon ;
       RECT 0.875000 0.470000 1.045000 0.640000 ;
       RECT 0.875000 1.950000 1.045000 2.120000 ;
@@ -82,7 +83,7 @@ MACRO cd_tbb_1
       RECT 1.835000 0.470000 2.005000 0.640000 ;
       RECT 1.835000 2.690000 2.005000 2.860000 ;
       RECT 2.075000 1.765000 2.245000 1.935000 ;
-      RECT 2.315000 1.025000 2.485000 1.195000 ;
+      RECT 2.555000 1.025000 2.725000 1.195000 ;
       RECT 2.795000 1.950000 2.965000 2.120000 ;
       RECT 3.275000 0.840000 3.445000 1.010000 ;
     LAYER met1 ;
@@ -100,9 +101,9 @@ MACRO cd_tbb_1
       RECT 2.015000 1.735000 2.305000 1.950000 ;
       RECT 2.015000 1.950000 2.735000 1.965000 ;
       RECT 2.075000 1.965000 2.735000 2.120000 ;
-      RECT 2.255000 0.995000 3.215000 1.010000 ;
-      RECT 2.255000 1.010000 2.545000 1.225000 ;
-      RECT 2.315000 0.840000 3.215000 0.995000 ;
+      RECT 2.495000 0.995000 3.215000 1.010000 ;
+      RECT 2.495000 1.010000 2.785000 1.225000 ;
+      RECT 2.555000 0.840000 3.215000 0.995000 ;
       RECT 2.735000 1.920000 3.025000 1.965000 ;
       RECT 2.735000 1.965000 3.025000 2.150000 ;
       RECT 3.215000 0.810000 3.505000 0.995000 ;

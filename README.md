@@ -63,7 +63,7 @@ Inputs must not rise during evaluation; they may fall (D-Q mode) until the windo
 | cd_g4_1 / _2 | X = G3 \| P3 G2 \| P3 P2 G10 (G3:0 from G1:0) | long | 20 / 28 | 22 / 30 | 12.28 / 17.72 |
 | cd_tbs_1 | CLKD = CLK delayed (two stages) | - | 4 | 4 | 1.94 |
 | cd_tbl_1 | CLKD = CLK delayed (four stages) | - | 8 | 8 | 3.88 |
-| cd_tbb_1 | CLKD = CLK delayed (two stages, balanced edges: a phase step, rise and fall within 10 % for 2-30 fF) | - | 8 | 10 | 7.28 |
+| cd_tbb_1 | CLKD = CLK delayed (two stages, balanced edges: a phase step, rise and fall within 10 % for 2-30 fF) | - | 8 | 10 | 6.93 |
 
 Footed dual-rail domino cells (family `dr`): CLK low = precharge (both rails low, the spacer), CLK high =
 evaluation (exactly one rail of each output rises and holds until CLK falls); each rail has a precharge

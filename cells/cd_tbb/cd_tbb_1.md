@@ -19,7 +19,7 @@ CLK -->| cd_tbb_1 |
 
 | pin | direction | role | C tt fF | C ss fF |
 |---|---|---|---:|---:|
-| CLK | input | clock in | 3.68 | 3.65 |
+| CLK | input | clock in | 3.66 | 3.62 |
 | VGND | supply | ground | - | - |
 | VNB | supply | p-substrate (ground) | - | - |
 | VPB | supply | n-well (VPWR) | - | - |
@@ -34,10 +34,10 @@ Transistors and total width, our recount of the CD paper's Table II for this cel
 
 | block | transistors | nMOS | pMOS | W um |
 |---|---:|---:|---:|---:|
-| timing block | 10 | 4 | 6 | 7.28 |
-| **total** | 10 | 4 | 6 | 7.28 |
+| timing block | 10 | 4 | 6 | 6.93 |
+| **total** | 10 | 4 | 6 | 6.93 |
 
-Layout: 10 transistors (each finger a device), total W 7.28 um.
+Layout: 10 transistors (each finger a device), total W 6.93 um.
 
 ## CLK -> CLKD delay
 
@@ -45,8 +45,8 @@ Stated range and the transient test on the extracted layout (sim/tbdelay.py: CLK
 
 | corner | stated range ps | rise ps | fall ps | in range |
 |---|---|---:|---:|---|
-| tt_025C_1v80 | 50-155 | 76.4 | 77.3 | yes |
-| ss_100C_1v60 | 70-210 | 106.7 | 103.3 | yes |
+| tt_025C_1v80 | 50-165 | 77.2 | 79.5 | yes |
+| ss_100C_1v60 | 75-225 | 108.5 | 107.5 | yes |
 
 ## Balanced edges
 
@@ -56,12 +56,12 @@ From the committed Liberty, at its index points inside that range: rise / fall p
 
 | corner | load fF | slew 26 ps | slew 58.5 ps | slew 131.7 ps |
 |---|---:|---|---|---|
-| tt_025C_1v80 | 4.7 | 65.0 / 64.2 (1.2 %) | 75.4 / 76.2 (1.1 %) | 95.5 / 99.6 (4.1 %) |
-| tt_025C_1v80 | 11.6 | 76.5 / 75.1 (1.8 %) | 86.8 / 87.0 (0.3 %) | 107.3 / 111.0 (3.3 %) |
-| tt_025C_1v80 | 26.5 | 98.6 / 94.4 (4.3 %) | 108.9 / 106.4 (2.3 %) | 129.5 / 130.9 (1.0 %) |
-| ss_100C_1v60 | 4.7 | 93.4 / 89.7 (3.9 %) | 105.3 / 101.9 (3.3 %) | 133.1 / 128.5 (3.4 %) |
-| ss_100C_1v60 | 11.6 | 109.3 / 105.7 (3.3 %) | 121.1 / 117.8 (2.7 %) | 148.9 / 144.5 (2.9 %) |
-| ss_100C_1v60 | 26.5 | 138.7 / 134.9 (2.8 %) | 150.6 / 147.0 (2.3 %) | 178.3 / 173.9 (2.5 %) |
+| tt_025C_1v80 | 4.7 | 65.8 / 66.3 (0.8 %) | 76.2 / 78.3 (2.7 %) | 96.5 / 101.3 (4.8 %) |
+| tt_025C_1v80 | 11.6 | 77.5 / 78.8 (1.7 %) | 87.8 / 90.8 (3.3 %) | 108.6 / 114.4 (5.1 %) |
+| tt_025C_1v80 | 26.5 | 99.7 / 101.8 (2.1 %) | 109.9 / 113.7 (3.3 %) | 130.9 / 137.8 (5.0 %) |
+| ss_100C_1v60 | 4.7 | 95.3 / 93.9 (1.6 %) | 107.1 / 106.0 (1.1 %) | 134.9 / 132.3 (2.0 %) |
+| ss_100C_1v60 | 11.6 | 111.6 / 113.0 (1.2 %) | 123.3 / 125.0 (1.4 %) | 151.1 / 151.4 (0.2 %) |
+| ss_100C_1v60 | 26.5 | 141.2 / 148.9 (5.2 %) | 152.9 / 161.0 (5.0 %) | 180.7 / 187.5 (3.6 %) |
 
 ## Leakage and energy
 
@@ -69,16 +69,16 @@ From the committed Liberty: energy of one CLK cycle (CLKD rises and falls) at th
 
 | corner | leakage nW | E per cycle fJ | current |
 |---|---:|---:|---|
-| tt_025C_1v80 | 5.921 | 85.20 | yes |
-| ss_100C_1v60 | 27.760 | 67.50 | yes |
-| ff_n40C_1v95 | 1.302 | 102.15 | yes |
+| tt_025C_1v80 | 5.921 | 82.76 | yes |
+| ss_100C_1v60 | 27.754 | 65.60 | yes |
+| ff_n40C_1v95 | 1.302 | 99.07 | yes |
 
 Neighbour bench (sim/compare.py): energy per operation = one pre-discharge and one evaluation, averaged over every input vector in binary order and back, 5 fF load; leakage by DC operating points, every vector with CLK low (evaluated) and high.
 
 | corner | energy per operation fJ | leakage nW | CLK low nW | CLK high nW |
 |---|---:|---:|---:|---:|
-| tt_025C_1v80 | 62.79 | 5.921 | 7.888 | 3.955 |
-| ss_100C_1v60 | 50.01 | 27.760 | 36.992 | 18.527 |
+| tt_025C_1v80 | 60.35 | 5.921 | 7.887 | 3.954 |
+| ss_100C_1v60 | 48.11 | 27.754 | 36.990 | 18.518 |
 
 ## Against the nearest hs cell
 
@@ -86,8 +86,8 @@ Both extracted with the same Magic commands (C, no R), same bench and corner (si
 
 | hs cell | corner | area ratio | CLK->CLKD ps | hs tpd ps | CLK->CLKD / tpd | C-Q / tpd | energy ratio | leakage ratio | transistors ours/hs |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---|
-| clkbuf_2 | tt | 2.00 | 91.2 | 100.9 | 0.90 | n/a | 1.36 | 1.30 | 10/6 |
-| clkbuf_2 | ss | 2.00 | 121.9 | 135.7 | 0.90 | n/a | 1.36 | 1.39 | 10/6 |
+| clkbuf_2 | tt | 2.00 | 93.2 | 100.9 | 0.92 | n/a | 1.31 | 1.30 | 10/6 |
+| clkbuf_2 | ss | 2.00 | 123.7 | 135.7 | 0.91 | n/a | 1.31 | 1.39 | 10/6 |
 
 ## Build checks
 
@@ -96,6 +96,6 @@ Both extracted with the same Magic commands (C, no R), same bench and corner (si
 | layout | pass | 8 sites, 10 transistors |
 | drc | pass | tapsw: magic 0 klayout 0 abut: magic 0 klayout 0 |
 | lvs | pass | match |
-| sim | pass | tt 76.4/77.3 ps in [50, 155] ss 106.7/103.3 ps in [70, 210] |
+| sim | pass | tt 77.2/79.5 ps in [50, 165] ss 108.5/107.5 ps in [75, 225] |
 | bench | pass | no logic block (tb cell) |
 | place | pass | 10 instances, 4 taps |
