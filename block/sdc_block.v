@@ -20,18 +20,20 @@ module sdc_block (
     // carries, c: even groups' bit carries, d: the RCA's) is one step after m[Q_(l)]: the step in which
     // its fall comes 0.10-0.21 ns before its latest data (STA, routed; reports/block.md). Level 0 is clk;
     // level 1's a and b come through a tap step of their own on clk (t1): one step after clk was 0.19-0.20
-    // ns ahead of their data, at their window's end, one step after m[1] (three more loads) 0.10.
+    // ns ahead of their data, at their window's end, one step after m[1] (three more loads) 0.10. Level 2's
+    // a through a tap on m[2] (t2), its b, c and d one step after m[2]: one step after m[3] was 0.09-0.10
+    // ahead of their data.
     function integer QA(input integer l);
-        case (l) 2: QA = 3; 3: QA = 4; default: QA = 6; endcase
+        case (l) 3: QA = 4; default: QA = 6; endcase
     endfunction
     function integer QB(input integer l);
-        case (l) 2: QB = 2; 3: QB = 5; 4: QB = 6; default: QB = 8; endcase
+        case (l) 2: QB = 2; 3: QB = 4; 4: QB = 6; default: QB = 8; endcase
     endfunction
     function integer QC(input integer l);
-        case (l) 2: QC = 3; 3: QC = 4; default: QC = 6; endcase
+        case (l) 3: QC = 4; default: QC = 6; endcase
     endfunction
     function integer QD(input integer l);
-        case (l) 1: QD = 1; default: QD = 3; endcase
+        case (l) 1: QD = 1; default: QD = 1; endcase
     endfunction
     localparam M = 8;
     reg [31:0] ra, rb;
@@ -56,22 +58,29 @@ module sdc_block (
         assign lv_c[1] = 1'b0;
         assign lv_a[5] = 1'b0;
         assign lv_c[5] = 1'b0;
-        wire t1;
+        wire t1, t2;
         sdc_step tap1 (.A(clk), .X(t1));
+        sdc_step tap2 (.A(m[2]), .X(t2));
         for (i = 1; i < 6; i = i + 1) begin : level
             if (i == 1) begin : a1
                 sdc_step ua (.A(t1), .X(lv_a[i]));
                 sdc_step ub (.A(t1), .X(lv_b[i]));
             end else begin : ab
-                if (i <= 4) begin : a
+                if (i == 2) begin : a2
+                    sdc_step u (.A(t2), .X(lv_a[i]));
+                end else if (i <= 4) begin : a
                     sdc_step u (.A(m[QA(i)]), .X(lv_a[i]));
                 end
                 sdc_step ub (.A(m[QB(i)]), .X(lv_b[i]));
             end
-            if (i >= 2 && i <= 4) begin : c
+            if (i == 2) begin : c2
+                sdc_step u (.A(m[2]), .X(lv_c[i]));
+            end else if (i >= 3 && i <= 4) begin : c
                 sdc_step u (.A(m[QC(i)]), .X(lv_c[i]));
             end
-            if (i <= 2) begin : d
+            if (i == 2) begin : d2
+                sdc_step u (.A(m[2]), .X(lv_d[i]));
+            end else if (i == 1) begin : d
                 sdc_step u (.A(m[QD(i)]), .X(lv_d[i]));
             end else begin : nd
                 assign lv_d[i] = 1'b0;

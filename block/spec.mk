@@ -15,7 +15,7 @@ SPEC_SEARCH_STEPS = 14
 # half (registers launch at the rise; the first CD stages' inputs settle before the fall). Set from measured
 # needs: HIGH >= (1 + HIGH_MARGIN) x the longer of the routed block's input path and the slowest CD cell's
 # minimum pre-discharge pulse at ss (its datasheet).
-SPEC_HIGH = 0.58
+SPEC_HIGH = 0.62
 SPEC_HIGH_MARGIN = 0.10
 # I/O, against clk's rise: every input but clk, every output. The input delay stays above the clock tree's
 # insertion delay (an input delay of 0 showed a hold violation at every input register, RSZ-0060).

@@ -18,9 +18,10 @@ expected failures or a `not built` entry.
 |---|---|---|---|---|---|
 | char-hs-and2_1 | characteriser against the kit's tt Liberty on hs and2_1 (every cell_rise, cell_fall and transition entry, kit indices) | median <= 5 %, worst <= 15 % | median 5.3 %, worst 94.5 % (B->X cell_rise, slew 1.5 ns, load 0: 85.2 vs 43.8 ps); cause: uniform LOD sa = sb = 0.265 um on every FET | xfail | tests/test_characteriser.py::test_timing_tables_within_bounds[sky130_fd_sc_hs__and2_1] |
 | char-hs-inv_1 | characteriser against the kit's tt Liberty on hs inv_1 | median <= 5 %, worst <= 15 % | median 3.2 %, worst 145.3 % (A->Y cell_fall, slew 0.667 ns, load 0: -1.4 vs 3.1 ps) | xfail | tests/test_characteriser.py::test_timing_tables_within_bounds[sky130_fd_sc_hs__inv_1] |
-| block-cd-spice | CD block: its critical path in SPICE (extracted cells, SPEF loads, clock pins driven by their own phase steps) against OpenSTA at tt | within 10 % (block/spec.mk) | -17.2 % (SPICE 1.137 ns, STA 1.372 ns): the Liberty's D-Q arcs are characterised with the data 50 ps after CLK, slower than in the D-Q mode the block clocks them in (>= 100 ps); the hs clock buffers' kit Liberty 20-30 % slower than their extraction | xfail | tests/test_block.py::test_spice_against_sta[cd] |
-| block-dq-lead | CD block in D-Q mode: every CD stage but the first of its chain clocked at least 100 ps before its latest data, at tt and ss | >= 0.100 ns (block/spec.mk) | STA tt: 0.112-0.197 ns at every stage; SPICE on the critical path: tt 0.013-0.157 ns, ss 0.004-0.237 ns (the data runs ahead of STA's, see block-cd-spice: the phase plan follows STA) | xfail | tests/test_block.py::test_every_cd_stage_in_dq_mode |
-| block-paper | CD block against the static baseline as the paper's CD CLA against its static one (100 % activity) | min period ratio <= 0.61, EDP ratio <= 0.36 | min period 1.728 / 1.959 ns = 0.88 at tt (0.89 at ss); EDP 2.93 at 100 %, 3.42 at 10 % (2.98 at ss; energy per add of the critical path with its clock cells: 4.59 against 1.38 pJ at tt) | xfail | tests/test_block.py::test_cd_period_ratio_reaches_the_paper |
+| block-cd-spice | CD block: its critical path in SPICE (extracted cells, SPEF loads, clock pins driven by their own phase steps) against OpenSTA at tt | within 10 % (block/spec.mk) | -13.9 % (SPICE 1.166 ns, STA 1.355 ns): the Liberty's D-Q arcs are characterised with the data 50 ps after CLK, slower than in the D-Q mode the block clocks them in (>= 100 ps); the hs clock buffers' kit Liberty 20-30 % slower than their extraction | xfail | tests/test_block.py::test_spice_against_sta[cd] |
+| block-dq-lead | CD block in D-Q mode: every CD stage but the first of its chain clocked at least 100 ps before its latest data, at tt and ss | >= 0.100 ns (block/spec.mk) | STA tt: 0.109-0.185 ns at every stage; SPICE on the critical path: tt -0.004-0.156 ns, ss -0.024-0.235 ns (the data runs ahead of STA's, see block-cd-spice: the phase plan follows STA) | xfail | tests/test_block.py::test_every_cd_stage_in_dq_mode |
+| block-phase-load | CD block's phase line: no phase net drives more CLK load (pins and wire) than the spec's | <= 0.030 pF (block/spec.mk) | level[2] b (group 1's three bit carries): 0.0304 pF routed; the other 13 phase nets 0.008-0.026 pF; steps' rise/fall within 1.6 %, shortest CLK pulse 0.638 ns against 0.25 ns needed | xfail | tests/test_block.py::test_phase_line_keeps_the_pulse |
+| block-paper | CD block against the static baseline as the paper's CD CLA against its static one (100 % activity) | min period ratio <= 0.61, EDP ratio <= 0.36 | min period 1.754 / 1.959 ns = 0.90 at tt (0.92 at ss); EDP 3.48 at 100 %, 4.08 at 10 % (3.58 at ss; energy per add of the critical path with its clock cells: 5.37 against 1.38 pJ at tt) | xfail | tests/test_block.py::test_cd_period_ratio_reaches_the_paper |
 | dq-cd_and2_1 | cd_and2_1 D-Q against the tpd of and2_1 (both extracted, reports/compare.md) | D-Q <= tpd at tt and ss | tt 137.7 / 108.6 ps (1.27), ss 204.3 / 141.6 ps (1.44) | xfail | tests/test_compare.py::test_cd_not_slower_than_static[cd_and2_1-tt], tests/test_compare.py::test_cd_not_slower_than_static[cd_and2_1-ss] |
 | dq-cd_and2_2 | cd_and2_2 D-Q against the tpd of and2_2 | D-Q <= tpd at tt and ss | tt 111.4 / 108.9 ps (1.02), ss 172.3 / 139.5 ps (1.24) | xfail | tests/test_compare.py::test_cd_not_slower_than_static[cd_and2_2-tt], tests/test_compare.py::test_cd_not_slower_than_static[cd_and2_2-ss] |
 | dq-cd_and3_1 | cd_and3_1 D-Q against the tpd of and3_1 | D-Q <= tpd at tt and ss | tt 163.1 / 119.7 ps (1.36), ss 241.4 / 182.4 ps (1.32) | xfail | tests/test_compare.py::test_cd_not_slower_than_static[cd_and3_1-tt], tests/test_compare.py::test_cd_not_slower_than_static[cd_and3_1-ss] |
