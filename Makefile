@@ -33,7 +33,7 @@ library: $(STAMP)
 check: $(STAMP)
 	$(PY) -m steadydelaycells.flow check --jobs $(JOBS) $(CELL)
 
-# The block (issue 6): CD adders and every cell, routed on sky130hs and checked, beside a static baseline.
+# The block: CD adders and every cell, routed on sky130hs and checked, beside a static baseline (its spec: block/spec.mk).
 block: $(STAMP)
 	$(PY) -m steadydelaycells.block --jobs 2
 
