@@ -58,12 +58,14 @@ GUARDS = {
     "iverilog_block": 300,      # 0.03 s here (test_block)
     "vvp_block": 300,           # 0.2 s here (test_block)
     "openroad_block": 600,      # 3.0 s CI: STA of the static block (path dump 2.6 s, area and netlist 0.2 s)
-    "ngspice_path_delay": 900,  # 17 s CI: the static block's critical path, delay bench (file times)
-    "ngspice_path_energy": 1800,  # 69 s CI: static block, 10 % activity beside the 100 % run (file times)
+    "ngspice_path_delay": 900,  # 21 s here: the CD block's critical path with its clock cells at ss (file times)
+    "ngspice_path_energy": 1800,  # 161 s here: CD block, 10 % activity beside the others, 2 cores (file times)
     "magic_block": 1800,        # 57 s CI: extraction of the CD block (file times); its DRC 4.7 s, merge 6.5 s
     "klayout_block": 900,       # 9.1 s CI: the CD block's merged GDS, 2 threads
     "netgen_block": 600,        # 0.4 s CI: the CD block (file times)
     "klayout_png": 600,         # 3.0 s CI: block.png (file times)
+    "tclsh_sdc": 60,            # 0.02 s here: the block's SDC with recorded commands (test_block_spec)
+    "make_flow_vars": 120,      # 0.6 s here: ORFS print-VAR of block/config.mk (test_block_spec)
     # ---- tests only
     "iverilog_library": 120,    # 0.01 s here: every cell's Verilog (test_verilog)
     "ngspice_pulse_resim": 300,   # 24 s here (cold file cache; 5 s warm): test_predischarge_resim, three instances

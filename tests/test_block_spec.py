@@ -6,10 +6,11 @@ import os
 import re
 import shlex
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from steadydelaycells import proc   # the guarded tool runner (infrastructure, not what this checks)
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "block" / "spec.mk"
@@ -58,8 +59,8 @@ def run_sdc(sdc: Path, variant: str, period=None, spec: Path = SPEC) -> list:
                SDC_SPEC=str(spec))
     if period is not None:
         env["SDC_PERIOD"] = str(period)
-    p = subprocess.run([shutil.which("tclsh"), str(stub), str(sdc)], env=env, capture_output=True, text=True,
-                       timeout=60)
+    p = proc.run([shutil.which("tclsh"), str(stub), str(sdc)], guard="tclsh_sdc", cwd=WORK, env=env,
+                 capture_output=True, text=True)
     assert p.returncode == 0, p.stderr
     return [shlex.split(l.replace("{", "'").replace("}", "'"))[1:] for l in p.stdout.splitlines() if l.startswith("SDC ")]
 
@@ -194,9 +195,9 @@ def flow_vars(variant: str, names: list) -> dict:
     """The flow's own values of `names` for block/config.mk (ORFS' Makefile, print-VAR)."""
     flow = Path(os.environ["FLOW_HOME"])
     env = dict(os.environ, SDC_REPO=str(ROOT), SDC_BLOCK_BUILD=str(ROOT / "build" / "block"), SDC_VARIANT=variant)
-    p = subprocess.run(["make", "-s", "-f", str(flow / "Makefile"), f"DESIGN_CONFIG={ROOT / 'block' / 'config.mk'}",
-                        f"WORK_HOME={WORK / 'flow'}", f"FLOW_HOME={flow}", *[f"print-{n}" for n in names]],
-                       env=env, capture_output=True, text=True, timeout=120, cwd=WORK)
+    p = proc.run(["make", "-s", "-f", str(flow / "Makefile"), f"DESIGN_CONFIG={ROOT / 'block' / 'config.mk'}",
+                  f"WORK_HOME={WORK / 'flow'}", f"FLOW_HOME={flow}", *[f"print-{n}" for n in names]],
+                 guard="make_flow_vars", env=env, capture_output=True, text=True, cwd=WORK)
     assert p.returncode == 0, p.stderr[-2000:]
     out = {}
     for line in p.stdout.splitlines():

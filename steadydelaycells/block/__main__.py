@@ -19,7 +19,8 @@ from . import design, orfs, pathsim, pinaccess, report, signoff, simulate, spec,
 # a step is ok only when its check holds, not merely when it ran
 VERDICTS = {"_router_drc": lambda r: r["violations"] == 0, "_magic_drc": lambda r: r["count"] == 0,
             "_klayout_drc": lambda r: r["count"] == 0, "_lvs": lambda r: bool(r["match"]),
-            "_spice": lambda r: abs(r["rel_error"]) <= pathsim.SPICE_STA_TOL, "behaviour": lambda r: r["errors"] == 0}
+            "_spice": lambda r: abs(r["rel_error"]) <= spec.read().num("SPEC_SPICE_STA_TOL"),
+            "behaviour": lambda r: r["errors"] == 0}
 
 
 def preflight():

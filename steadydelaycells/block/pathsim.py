@@ -44,7 +44,6 @@ from . import spec as block_spec
 from ..sim import compare, functional, spice
 
 VDD = 1.8
-SPICE_STA_TOL = block_spec.read().num("SPEC_SPICE_STA_TOL")   # the critical path in SPICE against OpenSTA
 CLK_RAMP_PS = 10.0
 T_IN_PS = 300.0
 NCYC = {1.0: 16, 0.1: 40}
@@ -297,8 +296,8 @@ def pwl(points) -> str:
     return "PWL(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
 
 
-def build(path: dict, cd: bool, workdir: Path, period: float, activity: float | None, seed: int = SEED,
-          high: float | None = None, vdd: float = VDD) -> dict:
+def build(path: dict, cd: bool, workdir: Path, period: float, activity: float | None, high: float | None = None,
+          vdd: float = VDD, seed: int = SEED) -> dict:
     """Netlist text of the path: delay bench (activity None) or energy bench (random side inputs).
     `high`: clk's high time (ns; the spec's), `vdd`: the corner's supply."""
     pts, insts = path["points"], path["insts"]

@@ -5,7 +5,6 @@ from __future__ import annotations
 from pathlib import Path
 
 from .. import env, files, proc
-from . import pathsim
 
 
 def _period(v) -> str:
@@ -283,10 +282,11 @@ def write(res: dict, path: Path) -> Path:
           f"| energy per add, 100 % activity (pJ) | {_g(res, 'cd_spice', 'energy_100_pj')} | {_g(res, 'static_spice', 'energy_100_pj')} |",
           f"| energy per add, 10 % activity (pJ) | {_g(res, 'cd_spice', 'energy_10_pj')} | {_g(res, 'static_spice', 'energy_10_pj')} |",
           ""]
+    tol = float(res.get("spec", {}).get("SPEC_SPICE_STA_TOL", "nan"))
     for v, r in (("CD", cs), ("static", ss)):
         if r.get("rel_error") is not None:
-            ok = abs(r["rel_error"]) <= pathsim.SPICE_STA_TOL
+            ok = abs(r["rel_error"]) <= tol
             L += [f"{v} critical path, SPICE against OpenSTA: {_pct(r['rel_error'])} ({'within' if ok else 'outside'} "
-                  f"the spec's {100 * pathsim.SPICE_STA_TOL:.0f} %{'' if ok else '; listed in UNMET.md'}).", ""]
+                  f"the spec's {100 * tol:.0f} %{'' if ok else '; listed in UNMET.md'}).", ""]
     L += ["Picture of the routed block: build/block/block.png (when routed).", ""]
     return files.write(path, "\n".join(L))

@@ -8,7 +8,7 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from .. import REPO
+from .. import REPO, env, files
 
 PATH = REPO / "block" / "spec.mk"
 LINE = re.compile(r"^\s*(SPEC_\w+)\s*=\s*(.*?)\s*$")
@@ -32,6 +32,9 @@ class Spec(dict):
 
 
 def read(path: Path = PATH) -> Spec:
+    if not Path(path).is_file():
+        raise env.SetupError(f"{files.rel(path)} is missing: the block's spec (periods, high time, I/O, corners); "
+                             "restore it from git")
     s = Spec()
     for line in Path(path).read_text().splitlines():
         m = LINE.match(line)
